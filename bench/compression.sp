@@ -1,0 +1,112 @@
+bitkeel 1.95 GHz compression sweep
+.include netlist/bitkeel.spice
+
+.param mode=0 pc=-8
+.param fc=1.95e9 edge=2n
+.param coarse_start=-20 coarse_step={20/9} coarse_hold=30n
+.param ref_level=-25 ref_hold=40n step_hold=80n
+
+* raised-cosine edges between levels of available power
+.func ramp(x) {0.5 - 0.5*cos(pi*min(max(x, 0), 1))}
+.func amplitude(d) {sqrt(0.4*exp(0.2302585093*d))}
+.func coarse_index(t) {min(floor(t/coarse_hold), 9)}
+.func coarse_level(k) {coarse_start + k*coarse_step}
+.func coarse_previous(k) {amplitude(coarse_level(k - 1))*u(k - 0.5)}
+.func coarse_envelope(t) {coarse_previous(coarse_index(t)) + (amplitude(coarse_level(coarse_index(t))) - coarse_previous(coarse_index(t)))*ramp((t - coarse_index(t)*coarse_hold)/edge)}
+.func fine_index(t) {min(floor((t - ref_hold)/step_hold), 6)}
+.func fine_level(j) {pc - 3 + j + (ref_level - pc + 3 - j)*u(-j - 0.5)}
+.func fine_previous(j) {amplitude(fine_level(j - 1))*u(j + 0.5)}
+.func fine_envelope(t) {fine_previous(fine_index(t)) + (amplitude(fine_level(fine_index(t))) - fine_previous(fine_index(t)))*ramp((t - max(ref_hold + fine_index(t)*step_hold, 0))/edge)}
+
+* 50 ohm generator and load
+bgen gen 0 v = ((1 - mode)*coarse_envelope(time) + mode*fine_envelope(time))*sin(2*pi*fc*time)
+rsource gen rf_in 50
+rload rf_out 0 50
+blevel level 0 v = (1 - mode)*coarse_level(coarse_index(time)) + mode*fine_level(fine_index(time))
+
+xdut rf_in rf_out vdd vdd_drv vdd_pa 0 bitkeel
+vvdd vdd 0 {vdd}
+vvdd_drv vdd_drv 0 {vdd}
+vvdd_pa vdd_pa 0 {vdd}
+
+xrtwin rtwin 0 0 rppd w=1u l=9.75u
+vrtwin rtwin 0 1
+
+.control
+save v(xdut.xcore.xref.rsrc) i(vrtwin)
+op
+let iref_ua = v(xdut.xcore.xref.rsrc) * abs(i(vrtwin)) * 1e6
+echo "iref_ua = $&iref_ua"
+
+save v(rf_out) v(level) v(vdd) i(vvdd) i(vvdd_drv) i(vvdd_pa) v(xdut.drv_out) v(xdut.pa_out) v(xdut.xcore.xdrv.mid) v(xdut.xcore.xpa.mid)
+
+* coarse pass
+tran 10p 300n 0 10p
+let vout = v(rf_out)
+let pavs = v(level)
+let irail = -(i(vvdd) + i(vvdd_drv) + i(vvdd_pa))
+let prail = v(vdd) * irail
+let lv_vds_drv = v(xdut.xcore.xdrv.mid)
+let lv_vds_pa = v(xdut.xcore.xpa.mid)
+let hv_vds_drv = v(xdut.drv_out) - v(xdut.xcore.xdrv.mid)
+let hv_vds_pa = v(xdut.pa_out) - v(xdut.xcore.xpa.mid)
+let drain_drv = v(xdut.drv_out)
+let drain_pa = v(xdut.pa_out)
+write coarse.raw vout pavs irail prail lv_vds_drv lv_vds_pa hv_vds_drv hv_vds_pa drain_drv drain_pa
+
+* fundamental of each coarse level over its last 39 periods
+let wsin = vout * sin(2*pi*1.95e9*time)
+let wcos = vout * cos(2*pi*1.95e9*time)
+let gains = vector(10)
+let k = 0
+while k < 10
+  let t2 = 30n*(k + 1)
+  let t1 = t2 - 20n
+  meas tran qs integ wsin from=$&t1 to=$&t2
+  meas tran qc integ wcos from=$&t1 to=$&t2
+  let amp = 2/20n*sqrt(qs^2 + qc^2)
+  let level_dbm = -20 + k*20/9
+  let gains[k] = 10*log10(amp^2/100/1e-3) - level_dbm
+  let k = k + 1
+end
+
+* first level 1 dB below the first level's gain
+let target = gains[0] - 1
+let found = 0
+let pcx = 0
+let k = 1
+while k < 10
+  if found = 0
+    if gains[k] < target
+      let d0 = -20 + (k - 1)*20/9
+      let g0 = gains[k - 1]
+      let g1 = gains[k]
+      let pcx = d0 + 20/9*(g0 - target)/(g0 - g1)
+      let found = 1
+    end
+  end
+  let k = k + 1
+end
+echo "coarse_found = $&found"
+echo "coarse_p1db_in_deck_dbm = $&pcx"
+set pcv = "$&pcx"
+
+* fine pass around the coarse estimate
+alterparam mode=1
+alterparam pc=$pcv
+reset
+save v(rf_out) v(level) v(vdd) i(vvdd) i(vvdd_drv) i(vvdd_pa) v(xdut.drv_out) v(xdut.pa_out) v(xdut.xcore.xdrv.mid) v(xdut.xcore.xpa.mid)
+tran 10p 600n 0 10p
+let vout = v(rf_out)
+let pavs = v(level)
+let irail = -(i(vvdd) + i(vvdd_drv) + i(vvdd_pa))
+let prail = v(vdd) * irail
+let lv_vds_drv = v(xdut.xcore.xdrv.mid)
+let lv_vds_pa = v(xdut.xcore.xpa.mid)
+let hv_vds_drv = v(xdut.drv_out) - v(xdut.xcore.xdrv.mid)
+let hv_vds_pa = v(xdut.pa_out) - v(xdut.xcore.xpa.mid)
+let drain_drv = v(xdut.drv_out)
+let drain_pa = v(xdut.pa_out)
+write compression.raw vout pavs irail prail lv_vds_drv lv_vds_pa hv_vds_drv hv_vds_pa drain_drv drain_pa
+.endc
+.end

@@ -1,0 +1,5 @@
+import sys
+
+from bitkeel.measure import main
+
+sys.exit(main())

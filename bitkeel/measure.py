@@ -1,0 +1,98 @@
+import argparse
+import math
+import sys
+
+import numpy as np
+
+from bitkeel import MeasureError
+from bitkeel.units import parse_si
+
+
+class Report:
+    def __init__(self, stream=sys.stdout):
+        self.stream = stream
+        self.figures = {}
+        self.rejected = []
+
+    def __call__(self, name, value):
+        value = float(np.real(value))
+        if not math.isfinite(value):
+            self.rejected.append(name)
+            print(f"bitkeel.measure: {name} is not finite, not printed", file=sys.stderr)
+            return
+        self.figures[name] = value
+        text = np.format_float_positional(value, precision=6, unique=False,
+                                          fractional=False, trim="-")
+        print(f"{name} = {text}", file=self.stream)
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="python -m bitkeel.measure",
+                                  description="Figures of the bitkeel testbenches.")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    sparams = commands.add_parser("sparams", help="gain, match and stability from .s2p files")
+    sparams.add_argument("point", help="Touchstone file holding the 1.95 GHz point")
+    sparams.add_argument("sweep", help="Touchstone file of the 0.1 to 10 GHz sweep")
+
+    compression = commands.add_parser("compression", help="P1dB, PAE, stress and settling")
+    compression.add_argument("fine", help="raw file of the fine pass")
+    compression.add_argument("--coarse", required=True, help="raw file of the coarse pass")
+    compression.add_argument("--tstop", required=True, type=parse_si,
+                             help="stop time of the fine pass (e.g. 600n)")
+    compression.add_argument("--coarse-tstop", type=parse_si,
+                             help="stop time of the coarse pass, checked when given")
+    compression.add_argument("--table", help="CSV file for the per-level table")
+
+    imd3 = commands.add_parser("imd3", help="two-tone IMD3 of a complex envelope")
+    imd3.add_argument("raw")
+    imd3.add_argument("--i", default="out_i", help="in-phase vector (default out_i)")
+    imd3.add_argument("--q", default="out_q", help="quadrature vector (default out_q)")
+    imd3.add_argument("--spacing", type=parse_si, default=5e6, help="tone spacing in Hz")
+    imd3.add_argument("--tstop", type=parse_si, help="requested stop time")
+    imd3.add_argument("--figure", default="imd3_dbc", help="figure name (default imd3_dbc)")
+
+    supply = commands.add_parser("supply", help="quiescent current and its rail sensitivity")
+    supply.add_argument("op", help="raw file of the operating point")
+    supply.add_argument("ac", help="raw file of the AC sweep with the rails at ac 1 V")
+    supply.add_argument("--vdd", required=True, type=parse_si)
+
+    idle = commands.add_parser("idle", help="start-up, reference and quiescent power")
+    idle.add_argument("raw")
+    idle.add_argument("--tstop", required=True, type=parse_si)
+    idle.add_argument("--vdd", required=True, type=parse_si)
+
+    stress = commands.add_parser("stress", help="common-gate drain-gate stress at P1dB")
+    stress.add_argument("raw")
+    stress.add_argument("--tstop", required=True, type=parse_si)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    if args.command == "sparams":
+        from bitkeel import rf as module
+    elif args.command == "compression":
+        from bitkeel import compression as module
+    elif args.command == "imd3":
+        from bitkeel import imd3 as module
+    elif args.command == "supply":
+        from bitkeel import supply as module
+    elif args.command == "idle":
+        from bitkeel import idle as module
+    else:
+        from bitkeel import stress as module
+
+    report = Report()
+    try:
+        status = module.run(args, report)
+    except MeasureError as error:
+        print(f"bitkeel.measure: {args.command}: error: {error}", file=sys.stderr)
+        return 2
+    if report.rejected:
+        return 1
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

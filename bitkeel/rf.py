@@ -1,0 +1,64 @@
+import numpy as np
+
+from bitkeel import MeasureError
+
+POINT_HZ = 1.95e9
+
+
+def delta(s):
+    return s[..., 0, 0] * s[..., 1, 1] - s[..., 0, 1] * s[..., 1, 0]
+
+
+def mu(s):
+    s11, s12, s21, s22 = s[..., 0, 0], s[..., 0, 1], s[..., 1, 0], s[..., 1, 1]
+    return (1 - abs(s11) ** 2) / (abs(s22 - np.conj(s11) * delta(s)) + abs(s12 * s21))
+
+
+def rollet_k(s):
+    s11, s12, s21, s22 = s[..., 0, 0], s[..., 0, 1], s[..., 1, 0], s[..., 1, 1]
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return ((1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta(s)) ** 2)
+                / (2 * abs(s12 * s21)))
+
+
+def db(value):
+    return 20 * np.log10(np.abs(value))
+
+
+def read_touchstone(path):
+    import skrf
+
+    try:
+        network = skrf.Network(str(path))
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except Exception as error:
+        raise MeasureError(f"{path}: not a readable Touchstone file ({error})") from None
+    if network.nports != 2 or len(network.f) == 0:
+        raise MeasureError(f"{path}: expected a two-port with at least one frequency")
+    if not np.all(np.isfinite(network.s)):
+        raise MeasureError(f"{path}: non-finite S-parameters")
+    return network.f, network.s
+
+
+def run(args, report):
+    frequency, s = read_touchstone(args.point)
+    index = int(np.argmin(abs(frequency - POINT_HZ)))
+    if abs(frequency[index] - POINT_HZ) > 1e6:
+        raise MeasureError(f"{args.point}: no point at {POINT_HZ / 1e9:g} GHz "
+                           f"(nearest {frequency[index] / 1e9:.6g} GHz)")
+    point = s[index]
+    report("gain_db", db(point[1, 0]))
+    report("s11_db", db(point[0, 0]))
+    report("s22_db", db(point[1, 1]))
+
+    frequency, s = read_touchstone(args.sweep)
+    values = mu(s)
+    lowest = int(np.argmin(values))
+    report("mu_min", values[lowest])
+    report("mu_min_ghz", frequency[lowest] / 1e9)
+    k = rollet_k(s)
+    k = k[np.isfinite(k)]
+    if k.size:
+        report("k_min", np.min(k))
+    return 0

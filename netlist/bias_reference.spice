@@ -1,0 +1,54 @@
+.subckt bias_reference vdd vss iout_drv iout_pa iout_cg
+
+* beta multiplier
+xp1 pgate_source pgate vdd vdd sg13_hv_pmos w=240u l=1u ng=24    $ 0.2 uA/um keeps xp10 saturated at 0.15 V
+xp1c pgate pcascode pgate_source vdd sg13_hv_pmos w=16u l=0.5u ng=2  $ narrow cascode, small drain cap
+xn4 pgate ncascode core vss sg13_hv_nmos w=40u l=0.45u ng=4      $ holds xn2 drain low while off
+xn2 core ngate rsrc vss sg13_lv_nmos w=16u l=1u ng=4             $ four units, k = 4
+xr rsrc vss vss rppd w=1u l=9.75u                                $ 2.6 kohm sets 50 uA
+xp2 ngate_source pgate vdd vdd sg13_hv_pmos w=240u l=1u ng=24     $ 1:1 with xp1
+xp2c ngate pcascode ngate_source vdd sg13_hv_pmos w=16u l=0.5u ng=2  $ matches xp1c
+xn1 ngate ngate vss vss sg13_lv_nmos w=4u l=1u ng=1              $ unit device, long for matching and ro
+
+* nmos cascode bias
+xp4 ncascode pgate vdd vdd sg13_hv_pmos w=120u l=1u ng=12         $ 25 uA, its 0.4 V at ss_cold needs no accuracy
+xn3 ncascode ncascode nstack vss sg13_hv_nmos w=20u l=0.45u ng=2 $ density of xn4
+xn7 nstack nstack vss vss sg13_lv_nmos w=2u l=1u ng=1            $ half unit, puts core at the ngate level
+
+* pmos cascode bias
+xp3 pdiode pdiode vdd vdd sg13_hv_pmos w=8u l=0.5u ng=1          $ density of the cascodes at 25 uA
+xr2 pdiode pcascode vss rhigh w=1u l=10u                         $ 15 kohm, leaves 0.2 V across the copies
+xn5 pcascode ncascode bias_sink vss sg13_hv_nmos w=20u l=0.45u ng=2  $ density of xn4
+xn6 bias_sink ngate vss vss sg13_lv_nmos w=2u l=1u ng=1          $ half unit, 25 uA
+
+* start-up
+xs1 start vss vdd vdd sg13_hv_pmos w=1u l=20u ng=1               $ weak pull-up, 1 to 4 uA
+xs2 start ncascode start_sink vss sg13_hv_nmos w=2u l=0.45u ng=1 $ shields xs4 from the rail
+xs4 start_sink ngate vss vss sg13_lv_nmos w=1u l=1u ng=1         $ quarter unit outruns xs1 once started
+xs3 pgate start vss vss sg13_hv_nmos w=2u l=1u ng=1              $ pulls pgate down while start is high
+xs5 pcascode start vss vss sg13_hv_nmos w=2u l=1u ng=1           $ opens the cascodes, which sit off while unbiased
+
+* outputs
+xp6 drv_source pfilter vdd vdd sg13_hv_pmos w=240u l=1u ng=24       $ 1:1 with xp1
+xp7 iout_drv pcascode drv_source vdd sg13_hv_pmos w=16u l=0.5u ng=2  $ cascode for supply rejection
+xp8 pa_source pfilter vdd vdd sg13_hv_pmos w=240u l=1u ng=24        $ 1:1 with xp1
+xp9 iout_pa pcascode pa_source vdd sg13_hv_pmos w=16u l=0.5u ng=2 $ cascode for supply rejection
+xp10 iout_cg pfilter vdd vdd sg13_hv_pmos w=240u l=1u ng=24         $ no cascode, saturated at 0.15 V
+
+* gate filters
+xc1 vdd pgate cap_cmim w=30u l=30u                               $ 1.35 pF
+xr3 pgate pfilter vss rhigh w=1u l=1.9u                          $ 3 kohm, no dc current
+xc4 vdd pfilter cap_cmim w=115u l=115u                           $ 20 pF, outweighs the copies' gate-drain cap so vsg holds at 10 MHz
+xc2 vdd pcascode cap_cmim w=36u l=36u                            $ 2 pF
+xc3 ngate vss cap_cmim w=30u l=30u                               $ 1.35 pF
+
+* estimated wire loads
+xw1 pgate vss cparasitic c=30f
+xw2 ngate vss cparasitic c=15f
+xw3 ncascode vss cparasitic c=15f
+xw4 core vss cparasitic c=10f
+xw5 rsrc vss cparasitic c=10f
+xw6 pcascode vss cparasitic c=20f
+xw7 start vss cparasitic c=5f
+xw8 pfilter vss cparasitic c=20f
+.ends bias_reference

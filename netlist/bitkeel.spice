@@ -1,0 +1,23 @@
+.include coil.spice
+
+.subckt bitkeel rf_in rf_out vdd vdd_drv vdd_pa vss
+xcore drv_in drv_out pa_in pa_out vdd vss core
+
+* input match
+xrin rf_in vss vss rppd w=10u l=0.95u       $ 31 ohm termination sets a broad input match
+xlin rf_in vss coil l=11.5n                 $ tunes out the driver gate through cin
+xcin rf_in drv_in cap_cmim w=27u l=27u      $ 1.09 pF
+
+* driver load and high-pass t interstage
+xld vdd_drv drv_out coil l=15.4n            $ resonates the driver drain
+xc1 drv_out inter cap_cmim w=32u l=32u      $ 1.54 pF
+xlx inter vss coil l=19.7n                  $ holds the middle node at vss below rf, so rail ripple stops here
+xrmid inter vss vss rppd w=2u l=4.5u        $ 615 ohm sets the driver gain and damps the interstage
+xc2 inter pa_in cap_cmim w=35.8u l=35.8u    $ 1.92 pF
+
+* output match to a 55 ohm load line
+xlp vdd_pa pa_out coil l=4.9n               $ resonates the drain and the output network
+xcs pa_out rf_out cap_cmim w=81u l=81u      $ 9.8 pF series arm
+xcp rf_out vss cap_cmim w=23.4u l=23.4u     $ 0.82 pF shunt arm lifts 50 ohm to the load line
+xrbleed rf_out vss vss rppd w=1u l=3.8u     $ 1 kohm keeps mu above 1 at low frequency, where the port is otherwise lossless
+.ends bitkeel

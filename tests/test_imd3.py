@@ -1,0 +1,61 @@
+import numpy as np
+import pytest
+
+from bitkeel.imd3 import imd3_dbc
+from test_raw import figures, run_measure, time_grid, write_raw
+
+HALF_SPACING = 2.5e6
+
+
+def envelope_grid(stop=2.1e-6):
+    return time_grid(stop, seed=4, shortest=1e-9, longest=4e-9)
+
+
+def two_tone(time, products=(0.0, 0.0), tones=(1.0, 1.0)):
+    theta = 2 * np.pi * HALF_SPACING * time
+    return (tones[0] * np.exp(-1j * theta) + tones[1] * np.exp(1j * theta)
+            + products[0] * np.exp(-3j * theta + 0.4j) + products[1] * np.exp(3j * theta))
+
+
+def test_cubic_nonlinearity_matches_closed_form():
+    # y = k1 x + k3 |x|^2 x on x = A (e^{j theta} + e^{-j theta}), a real envelope, puts
+    # k1 A + 3 k3 A^3 in each tone and k3 A^3 in each third-order product
+    time = envelope_grid()
+    gain, cubic, amplitude = 1.0 * np.exp(0.3j), -0.05 * np.exp(0.5j), 1.0
+    x = amplitude * two_tone(time).real
+    y = gain * x + cubic * np.abs(x) ** 2 * x
+    expected = 20 * np.log10(abs(cubic) * amplitude**3
+                             / abs(gain * amplitude + 3 * cubic * amplitude**3))
+    assert expected == pytest.approx(-24.645, abs=0.01)
+    assert imd3_dbc(time, y, 5e6) == pytest.approx(expected, abs=0.1)
+
+
+@pytest.mark.parametrize("products", [(10 ** (-30 / 20), 10 ** (-38 / 20)),
+                                      (10 ** (-38 / 20), 10 ** (-30 / 20))])
+def test_worse_side_is_picked(products):
+    time = envelope_grid()
+    envelope = two_tone(time, products, tones=(0.8, 1.0))
+    expected = -30 - 10 * np.log10((0.8**2 + 1.0) / 2)
+    assert imd3_dbc(time, envelope, 5e6) == pytest.approx(expected, abs=0.05)
+
+
+def test_cli_prints_the_named_figure(tmp_path):
+    time = envelope_grid()
+    envelope = two_tone(time, (0.01, 0.02))
+    path = write_raw(tmp_path / "env.raw",
+                     {"time": time, "env_i": envelope.real, "env_q": envelope.imag})
+    result = run_measure("imd3", path, "--i", "ENV_I", "--q", "env_q", "--tstop", "2.1u",
+                         "--figure", "imd3_p1db_dbc")
+    assert result.returncode == 0, result.stderr
+    assert figures(result) == {"imd3_p1db_dbc": pytest.approx(20 * np.log10(0.02), abs=0.05)}
+
+
+def test_record_shorter_than_one_period_fails(tmp_path):
+    time = np.linspace(0, 300e-9, 301)
+    envelope = two_tone(time)
+    path = write_raw(tmp_path / "env.raw",
+                     {"time": time, "out_i": envelope.real, "out_q": envelope.imag})
+    result = run_measure("imd3", path, "--tstop", "300n")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "envelope period" in result.stderr

@@ -1,0 +1,61 @@
+import numpy as np
+import pytest
+
+from test_raw import figures, run_measure, write_raw
+
+
+def test_supply(tmp_path):
+    op = write_raw(tmp_path / "op.raw", {"ipa": [-5e-3], "iref": [40e-6]},
+                   plotname="Operating Point")
+    frequency = np.logspace(0, 7, 71)
+    ipa = 1e-3 / (1 + 1j * frequency / 1e3) + 2e-4
+    vgate = 0.01 + 0.02j * frequency / 1e7
+    ac = write_raw(tmp_path / "ac.raw",
+                   {"frequency": frequency.astype(complex), "ipa": ipa, "vgate": vgate},
+                   plotname="AC Analysis", binary=False)
+    result = run_measure("supply", op, ac, "--vdd", "2")
+    assert result.returncode == 0, result.stderr
+    value = figures(result)
+    assert value["iq_pa_ma"] == pytest.approx(5.0)
+    assert value["iref_ua"] == pytest.approx(40.0)
+    worst = np.argmax(np.abs(ipa))
+    assert value["iq_sensitivity"] == pytest.approx(abs(ipa[worst]) / 5e-3 * 2, rel=1e-5)
+    assert value["iq_sensitivity_hz"] == pytest.approx(1.0)
+    assert value["pa_gate_ripple_10mhz"] == pytest.approx(abs(0.01 + 0.02j), rel=1e-5)
+
+
+def idle_record(iref):
+    time = np.linspace(0, 3e-6, 3001)
+    vrail = 2.0 * np.clip((time - 0.1e-6) / 1e-6, 0, 1)
+    on = np.clip(time - 1.05e-6, 0, None)
+    ipa = 4e-3 * (1 - np.exp(-on / 100e-9))
+    reference = np.full_like(time, iref)
+    return {
+        "time": time,
+        "vrail": vrail,
+        "ipa": ipa,
+        "iref": reference,
+        "prail": vrail * (ipa + 5 * reference),
+        "bias_lv_m1_g": 0.7 * vrail / 2,
+        "bias_lv_m2_d": -1.4 * vrail / 2,
+    }
+
+
+def test_idle_started(tmp_path):
+    path = write_raw(tmp_path / "idle.raw", idle_record(50e-6))
+    result = run_measure("idle", path, "--tstop", "3u", "--vdd", "2")
+    assert result.returncode == 0, result.stderr
+    value = figures(result)
+    assert value["iref_ua"] == pytest.approx(50.0)
+    assert value["bias_lv_stress_v"] == pytest.approx(1.4)
+    # rail at 90 % at 1.0 us, ipa inside 5 % from 1.05 us + 100 ns ln 20
+    assert value["startup_ns"] == pytest.approx(50 + 100 * np.log(20), abs=0.5)
+    assert value["pq_mw"] == pytest.approx(2.0 * (4e-3 + 250e-6) * 1e3, rel=1e-6)
+
+
+def test_idle_reference_not_started(tmp_path):
+    path = write_raw(tmp_path / "idle.raw", idle_record(0.2e-6))
+    result = run_measure("idle", path, "--tstop", "3u", "--vdd", "2")
+    assert result.returncode == 0
+    assert set(figures(result)) == {"iref_ua", "bias_lv_stress_v"}
+    assert "did not start" in result.stderr
