@@ -16,8 +16,8 @@ xrmid inter vss vss rppd w=2u l=4.5u        $ 615 ohm sets the driver gain and d
 xc2 inter pa_in cap_cmim w=35.8u l=35.8u    $ 1.92 pF
 
 * output match to a 55 ohm load line
-xlp vdd_pa pa_out coil l=4.9n               $ resonates the drain and the output network
-xcs pa_out rf_out cap_cmim w=81u l=81u      $ 9.8 pF series arm
-xcp rf_out vss cap_cmim w=23.4u l=23.4u     $ 0.82 pF shunt arm lifts 50 ohm to the load line
+xlp vdd_pa pa_out coil l=6.4n               $ resonates the drain and the output network
+xcs pa_out rf_out cap_cmim w=57.7u l=57.7u  $ 5 pF series arm, small to keep rail ripple current out of the load
+xcp rf_out vss cap_cmim w=12.8u l=12.8u     $ 0.25 pF shunt arm, with xcs lifts 50 ohm to the load line
 xrbleed rf_out vss vss rppd w=1u l=3.8u     $ 1 kohm keeps mu above 1 at low frequency, where the port is otherwise lossless
 .ends bitkeel

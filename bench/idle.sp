@@ -1,0 +1,40 @@
+bitkeel start-up and quiescent power after a 1 us rail ramp
+.include netlist/bitkeel.spice
+
+xdut rf_in rf_out vdd vdd_drv vdd_pa 0 bitkeel
+vvdd vdd 0 pwl(0 0 1u {vdd})
+vvdd_drv vdd_drv 0 pwl(0 0 1u {vdd})
+vvdd_pa vdd_pa 0 pwl(0 0 1u {vdd})
+rsource rf_in 0 50
+rload rf_out 0 50
+
+xrtwin rtwin 0 0 rppd w=1u l=9.75u
+vrtwin rtwin 0 1
+
+.control
+save v(vdd) i(vvdd) i(vvdd_drv) i(vvdd_pa) i(vrtwin) v(xdut.xcore.xref.rsrc)
++ v(xdut.xcore.xref.core) v(xdut.xcore.xref.ngate) v(xdut.xcore.xref.nstack) v(xdut.xcore.xref.bias_sink)
++ v(xdut.xcore.xref.start_sink) v(xdut.xcore.iout_drv) v(xdut.xcore.iout_pa) v(xdut.xcore.xmirror.cg_source)
+tran 1n 3.5u uic
+
+let vrail = v(vdd)
+let ipa = -i(vvdd_pa)
+let iref = v(xdut.xcore.xref.rsrc) * abs(i(vrtwin))
+let prail = -v(vdd) * (i(vvdd) + i(vvdd_drv) + i(vvdd_pa))
+
+* lv devices of the bias blocks
+let bias_lv_n2_ds = v(xdut.xcore.xref.core) - v(xdut.xcore.xref.rsrc)
+let bias_lv_n2_gs = v(xdut.xcore.xref.ngate) - v(xdut.xcore.xref.rsrc)
+let bias_lv_n2_gd = v(xdut.xcore.xref.ngate) - v(xdut.xcore.xref.core)
+let bias_lv_n1 = v(xdut.xcore.xref.ngate)
+let bias_lv_n7 = v(xdut.xcore.xref.nstack)
+let bias_lv_n6_ds = v(xdut.xcore.xref.bias_sink)
+let bias_lv_n6_gd = v(xdut.xcore.xref.ngate) - v(xdut.xcore.xref.bias_sink)
+let bias_lv_s4_ds = v(xdut.xcore.xref.start_sink)
+let bias_lv_s4_gd = v(xdut.xcore.xref.ngate) - v(xdut.xcore.xref.start_sink)
+let bias_lv_m1 = v(xdut.xcore.iout_drv)
+let bias_lv_m2 = v(xdut.xcore.iout_pa)
+let bias_lv_m4 = v(xdut.xcore.xmirror.cg_source)
+write idle.raw vrail ipa iref prail bias_lv_n2_ds bias_lv_n2_gs bias_lv_n2_gd bias_lv_n1 bias_lv_n7 bias_lv_n6_ds bias_lv_n6_gd bias_lv_s4_ds bias_lv_s4_gd bias_lv_m1 bias_lv_m2 bias_lv_m4
+.endc
+.end
