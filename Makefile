@@ -1,0 +1,44 @@
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+CONFIG := signoff/bitkeel.toml
+CORNERS := tt ss_hot ss_cold ff_cold
+SIM := signoff sim $(CONFIG)
+
+.PHONY: tt corners supply layout pex model test venv
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet numpy scipy scikit-rf pytest
+	touch $@
+
+# sparams and compression at typical, then gain, P1dB and PAE
+tt: venv
+	$(SIM) sparams --corner tt
+	$(SIM) compression --corner tt
+	@echo "bitkeel at tt (schematic):"
+	@grep -h '^gain,tt,' build/signoff/bitkeel.sim.sparams/spec/values.csv | awk -F, '{print "  gain", $$3, $$4}'
+	@grep -h '^p1db,tt,' build/signoff/bitkeel.sim.compression/spec/values.csv | awk -F, '{print "  P1dB", $$3, $$4}'
+	@grep -h '^pae,tt,' build/signoff/bitkeel.sim.compression/spec/values.csv | awk -F, '{print "  PAE", $$3, $$4}'
+
+corners: venv
+	@for corner in $(CORNERS); do \
+	  $(SIM) sparams --corner $$corner --samples 0 || exit 1; \
+	  $(SIM) compression --corner $$corner || exit 1; \
+	done
+
+supply: venv
+	$(SIM) supply --corner tt
+
+# the drawn core and the envelope model are not built yet; signoff/pending lists them
+layout pex model:
+	@echo "make $@: not built yet, see signoff/pending" >&2
+	@exit 1
+
+test: venv
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)
