@@ -41,19 +41,19 @@ samples at tt. Limits are the specification's.
 | stability | sparams.mu_min | above 1 | 1.106 | 1.098 | 1.099 | 1.116 |
 | p1db_typical, p1db | compression.p1db_dbm (dBm) | at least 8 | 9.29 | **7.33** | 10.36 | 10.21 |
 | pae | compression.pae_pct (%) | at least 12 | 22.8 | 18.3 | 30.7 | 24.5 |
-| lv_vds_peak | compression.lv_vds_peak_v (V) | at most 1.3 | 1.10 | | 1.20 (worst) | |
-| hv_vds_peak | compression.hv_vds_peak_v (V) | at most 3.3 | 1.87 | | | 2.19 (worst) |
-| bias_settling | compression.settle_ns (ns) | at most 60 | 5.4 | | 5.9 (worst) | |
+| lv_vds_peak | compression.lv_vds_peak_v (V) | at most 1.3 | 1.10 | 1.05 | 1.20 | 1.08 |
+| hv_vds_peak | compression.hv_vds_peak_v (V) | at most 3.3 | 1.87 | 1.56 | 1.82 | 2.19 |
+| bias_settling | compression.settle_ns (ns) | at most 60 | 5.4 | 4.9 | 5.9 | 5.6 |
 | supply_sensitivity | supply.iq_sensitivity (%/%) | at most 0.3 | 0.185 | **0.597** | **0.356** | 0.239 |
 | quiescent_power | idle.pq_mw (mW) | at most 40 | 17.3 | | | |
 | quiescent_power_mismatch | idle.pq_mw, worst of 20 (mW) | at most 40 | 18.8 | | | |
 | startup | idle.startup_ns (ns) | at most 2000 | 849 | 1043 | 1356 | 586 |
 | reference_started | idle.iref_ua (uA) | at least 10 | 50.9 | 57.6 | 32.7 | 43.3 |
-| cg_stress_relief (stretch) | stress.vdg_ratio | below 0.999 | 0.83 | | 0.85 (worst) | |
+| cg_stress_relief (stretch) | stress.vdg_ratio | at most 0.999 | 0.83 | 0.80 | 0.85 | 0.84 |
 | imd3, model_p1db_agreement, imd3_at_p1db (stretch) | model bench | | not built | | | |
 
-Figures in bold miss their limit and are listed in signoff/pending. A blank cell is a value that the
-run judged but that is not the worst corner. The stretch row imd3_at_p1db is not measured because
+Figures in bold miss their limit and are listed in signoff/pending. Rows bound at tt alone have
+no other corners. The stretch row imd3_at_p1db is not measured because
 the envelope model is not built yet; stretch rows gate nothing, so it is not a pending row.
 
 Other figures at tt from the same run: S11 -12.3 dB, S22 -2.0 dB at 1.95 GHz, common-gate
