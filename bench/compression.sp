@@ -2,27 +2,13 @@ bitkeel 1.95 GHz compression sweep
 .include netlist/bitkeel.spice
 
 .param mode=0 pc=-8
-.param fc=1.95e9 edge=2n
-.param coarse_start=-20 coarse_step={20/9} coarse_hold=30n
-.param ref_level=-25 ref_hold=40n step_hold=80n
-
-* raised-cosine edges between levels of available power
-.func ramp(x) {0.5 - 0.5*cos(pi*min(max(x, 0), 1))}
-.func amplitude(d) {sqrt(0.4*exp(0.2302585093*d))}
-.func coarse_index(t) {min(floor(t/coarse_hold), 9)}
-.func coarse_level(k) {coarse_start + k*coarse_step}
-.func coarse_previous(k) {amplitude(coarse_level(k - 1))*u(k - 0.5)}
-.func coarse_envelope(t) {coarse_previous(coarse_index(t)) + (amplitude(coarse_level(coarse_index(t))) - coarse_previous(coarse_index(t)))*ramp((t - coarse_index(t)*coarse_hold)/edge)}
-.func fine_index(t) {min(floor((t - ref_hold)/step_hold), 6)}
-.func fine_level(j) {pc - 3 + j + (ref_level - pc + 3 - j)*u(-j - 0.5)}
-.func fine_previous(j) {amplitude(fine_level(j - 1))*u(j + 0.5)}
-.func fine_envelope(t) {fine_previous(fine_index(t)) + (amplitude(fine_level(fine_index(t))) - fine_previous(fine_index(t)))*ramp((t - max(ref_hold + fine_index(t)*step_hold, 0))/edge)}
+.include bench/staircase.inc
 
 * 50 ohm generator and load
-bgen gen 0 v = ((1 - mode)*coarse_envelope(time) + mode*fine_envelope(time))*sin(2*pi*fc*time)
+bgen gen 0 v = ((1 - mode)*coarse_envelope(time) + mode*fine_envelope(time, pc, 7))*sin(2*pi*fc*time)
 rsource gen rf_in 50
 rload rf_out 0 50
-blevel level 0 v = (1 - mode)*coarse_level(coarse_index(time)) + mode*fine_level(fine_index(time))
+blevel level 0 v = (1 - mode)*coarse_level(coarse_index(time)) + mode*fine_level(fine_index(time, 7), pc, 7)
 
 xdut rf_in rf_out vdd vdd_drv vdd_pa 0 bitkeel
 vvdd vdd 0 {vdd}

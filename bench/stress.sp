@@ -2,34 +2,20 @@ bitkeel common-gate stress against a copy with hard ac-grounded cg gates
 .include netlist/bitkeel.spice
 
 .param mode=0 pc_a=-9 pc_b=-9
-.param fc=1.95e9 edge=2n
-.param coarse_start=-20 coarse_step={20/9} coarse_hold=30n
-.param ref_level=-25 ref_hold=40n step_hold=80n
-
-* raised-cosine edges between levels of available power
-.func ramp(x) {0.5 - 0.5*cos(pi*min(max(x, 0), 1))}
-.func amplitude(d) {sqrt(0.4*exp(0.2302585093*d))}
-.func coarse_index(t) {min(floor(t/coarse_hold), 9)}
-.func coarse_level(k) {coarse_start + k*coarse_step}
-.func coarse_previous(k) {amplitude(coarse_level(k - 1))*u(k - 0.5)}
-.func coarse_envelope(t) {coarse_previous(coarse_index(t)) + (amplitude(coarse_level(coarse_index(t))) - coarse_previous(coarse_index(t)))*ramp((t - coarse_index(t)*coarse_hold)/edge)}
-.func fine_index(t) {min(floor((t - ref_hold)/step_hold), 2)}
-.func fine_level(j, p) {p - 1 + j + (ref_level - p + 1 - j)*u(-j - 0.5)}
-.func fine_previous(j, p) {amplitude(fine_level(j - 1, p))*u(j + 0.5)}
-.func fine_envelope(t, p) {fine_previous(fine_index(t), p) + (amplitude(fine_level(fine_index(t), p)) - fine_previous(fine_index(t), p))*ramp((t - max(ref_hold + fine_index(t)*step_hold, 0))/edge)}
+.include bench/staircase.inc
 
 * product copy
-bgen_a gen_a 0 v = ((1 - mode)*coarse_envelope(time) + mode*fine_envelope(time, pc_a))*sin(2*pi*fc*time)
+bgen_a gen_a 0 v = ((1 - mode)*coarse_envelope(time) + mode*fine_envelope(time, pc_a, 3))*sin(2*pi*fc*time)
 rsource_a gen_a rf_in_a 50
 rload_a rf_out_a 0 50
-blevel_a level_a 0 v = (1 - mode)*coarse_level(coarse_index(time)) + mode*fine_level(fine_index(time), pc_a)
+blevel_a level_a 0 v = (1 - mode)*coarse_level(coarse_index(time)) + mode*fine_level(fine_index(time, 3), pc_a, 3)
 xa rf_in_a rf_out_a vdd vdd vdd 0 bitkeel
 
 * copy with its cg gates held at ac ground, four 8.4 pF cmim each
-bgen_b gen_b 0 v = ((1 - mode)*coarse_envelope(time) + mode*fine_envelope(time, pc_b))*sin(2*pi*fc*time)
+bgen_b gen_b 0 v = ((1 - mode)*coarse_envelope(time) + mode*fine_envelope(time, pc_b, 3))*sin(2*pi*fc*time)
 rsource_b gen_b rf_in_b 50
 rload_b rf_out_b 0 50
-blevel_b level_b 0 v = (1 - mode)*coarse_level(coarse_index(time)) + mode*fine_level(fine_index(time), pc_b)
+blevel_b level_b 0 v = (1 - mode)*coarse_level(coarse_index(time)) + mode*fine_level(fine_index(time, 3), pc_b, 3)
 xb rf_in_b rf_out_b vdd vdd vdd 0 bitkeel
 xground_drv1 xb.xcore.cg_drv 0 cap_cmim w=75u l=75u
 xground_drv2 xb.xcore.cg_drv 0 cap_cmim w=75u l=75u

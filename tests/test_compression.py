@@ -71,6 +71,11 @@ def coarse_pass():
     return pavs, compression, vectors
 
 
+def write_coarse(tmp_path):
+    pavs, compression, vectors = coarse_pass()
+    return write_raw(tmp_path / "coarse.raw", vectors), pavs, compression
+
+
 def expected_p1db(pin, compression):
     for index in range(len(pin) - 1):
         if compression[index] < 1 <= compression[index + 1]:
@@ -95,8 +100,7 @@ def test_off_centre_p1db(tmp_path):
     bounds, pavs, pdc, (vectors, swing) = fine_pass(OFFSETS, OFF_CENTRE,
                                                     taus=(4e-9, 6e-9, 20e-9, 8e-9, 5e-9, 3e-9, 7e-9))
     fine = write_raw(tmp_path / "fine.raw", vectors)
-    coarse_pavs, coarse_compression, coarse_vectors = coarse_pass()
-    coarse = write_raw(tmp_path / "coarse.raw", coarse_vectors)
+    coarse, coarse_pavs, coarse_compression = write_coarse(tmp_path)
     table = tmp_path / "levels.csv"
     result = run_measure("compression", fine, "--coarse", coarse, "--tstop", "600n",
                          "--table", table)
@@ -139,8 +143,7 @@ def test_unbracketed_steps_fail(tmp_path):
     compression = np.array([0.0, 0.02, 0.04, 0.06, 0.1, 0.2, 0.4, 0.8])
     _, _, _, (vectors, _) = fine_pass(OFFSETS, compression)
     fine = write_raw(tmp_path / "fine.raw", vectors)
-    _, _, coarse_vectors = coarse_pass()
-    coarse = write_raw(tmp_path / "coarse.raw", coarse_vectors)
+    coarse, _, _ = write_coarse(tmp_path)
     result = run_measure("compression", fine, "--coarse", coarse, "--tstop", "600n")
     assert result.returncode != 0
     assert "bracket" in result.stderr
@@ -198,8 +201,7 @@ def test_slow_step_in_record_gives_no_small_settle(tmp_path):
     _, _, _, (vectors, _) = fine_pass(OFFSETS, OFF_CENTRE,
                                       taus=(5e-9, 5e-9, 500e-9, 5e-9, 5e-9, 5e-9, 5e-9))
     fine = write_raw(tmp_path / "fine.raw", vectors)
-    _, _, coarse_vectors = coarse_pass()
-    coarse = write_raw(tmp_path / "coarse.raw", coarse_vectors)
+    coarse, _, _ = write_coarse(tmp_path)
     result = run_measure("compression", fine, "--coarse", coarse, "--tstop", "600n")
     assert result.returncode == 0, result.stderr
     value = figures(result)

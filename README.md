@@ -93,9 +93,9 @@ holds rows the run ends SIGNOFF OPEN.
 
 ## Run time
 
-The whole `signoff run`, with the planted start-up fault, took 2 min 27 s of wall time and 14.9
-CPU-minutes on the schematic (882 s user and 12 s system, measured with /usr/bin/time on an
-8-core machine), against the budget of 110 CPU-minutes. CPU per bench at tt, one sample, from
+A whole `.ci/run` in a fresh clone with an empty HOME (pytest, then `signoff run` with the planted
+start-up fault) took 2 min 34 s of wall time and 13.7 CPU-minutes on the schematic (808 s user and
+13 s system, measured with `time` on an 8-core machine), against the budget of 110 CPU-minutes. CPU per bench at tt, one sample, from
 separate `signoff sim` runs with /usr/bin/time:
 
 | bench | CPU at tt |
