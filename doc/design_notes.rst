@@ -65,7 +65,7 @@ Start-up slowed by the output gate filter
 
 A 50 kohm filter resistor into the output pmos gates rejected 10 MHz ripple well but pushed start-up
 at ss_cold to 2.3 us, over the 2 us limit. The filter is now 3 kohm of rhigh onto 20 pF to vdd, and
-start-up at ss_cold is 1.24 us in the block bench, still above the 1 us target.
+start-up at ss_cold is 1.24 us in the block bench and 1.36 us in the whole amplifier (idle bench), inside the 2 us limit but above the 1 us target.
 
 Stimulus functions rejected by ngspice
 --------------------------------------
