@@ -18,7 +18,7 @@ $(VENV)/.installed: pyproject.toml
 
 # sparams and compression at typical, then gain, P1dB and PAE
 tt: venv
-	$(SIM) sparams --corner tt
+	$(SIM) sparams --corner tt --samples 0
 	$(SIM) compression --corner tt
 	@echo "bitkeel at tt (schematic):"
 	@grep -h '^gain,tt,' build/signoff/bitkeel.sim.sparams/spec/values.csv | awk -F, '{print "  gain", $$3, $$4}'

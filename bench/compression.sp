@@ -15,8 +15,7 @@ vvdd vdd 0 {vdd}
 vvdd_drv vdd_drv 0 {vdd}
 vvdd_pa vdd_pa 0 {vdd}
 
-xrtwin rtwin 0 0 rppd w=1u l=9.75u
-vrtwin rtwin 0 1
+.include bench/reference_twin.inc
 
 .control
 save v(xdut.xcore.xref.rsrc) i(vrtwin)

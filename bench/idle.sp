@@ -8,8 +8,7 @@ vvdd_pa vdd_pa 0 pwl(0 0 1u {vdd})
 rsource rf_in 0 50
 rload rf_out 0 50
 
-xrtwin rtwin 0 0 rppd w=1u l=9.75u
-vrtwin rtwin 0 1
+.include bench/reference_twin.inc
 
 .control
 save v(vdd) i(vvdd) i(vvdd_drv) i(vvdd_pa) i(vrtwin) v(xdut.xcore.xref.rsrc)

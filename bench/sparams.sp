@@ -11,9 +11,7 @@ vvdd_pa vdd_pa 0 {vdd}
 vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rf_out 0 dc 0 portnum 2 z0 50
 
-* twin of the reference resistor, so its current reads at any corner
-xrtwin rtwin 0 0 rppd w=1u l=9.75u
-vrtwin rtwin 0 1
+.include bench/reference_twin.inc
 
 .control
 save v(xdut.xcore.xref.rsrc) i(vrtwin) i(vvdd) i(vvdd_drv) i(vvdd_pa)

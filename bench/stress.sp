@@ -27,8 +27,7 @@ xground_pa3 xb.xcore.cg_pa 0 cap_cmim w=75u l=75u
 xground_pa4 xb.xcore.cg_pa 0 cap_cmim w=75u l=75u
 
 vvdd vdd 0 {vdd}
-xrtwin rtwin 0 0 rppd w=1u l=9.75u
-vrtwin rtwin 0 1
+.include bench/reference_twin.inc
 
 .control
 save v(xa.xcore.xref.rsrc) i(vrtwin)

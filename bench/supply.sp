@@ -8,8 +8,7 @@ vvdd_pa vdd_pa 0 dc {vdd} ac 1
 rsource rf_in 0 50
 rload rf_out 0 50
 
-xrtwin rtwin 0 0 rppd w=1u l=9.75u
-vrtwin rtwin 0 1
+.include bench/reference_twin.inc
 
 .control
 save v(xdut.xcore.xref.rsrc) i(vrtwin) i(vvdd_pa) v(xdut.pa_in)
