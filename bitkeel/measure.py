@@ -9,8 +9,9 @@ from bitkeel.units import parse_si
 
 
 class Report:
-    def __init__(self, stream=sys.stdout):
-        self.stream = stream
+    """Figures held back until every input of the subcommand has been read."""
+
+    def __init__(self):
         self.figures = {}
         self.rejected = []
 
@@ -21,9 +22,12 @@ class Report:
             print(f"bitkeel.measure: {name} is not finite, not printed", file=sys.stderr)
             return
         self.figures[name] = value
-        text = np.format_float_positional(value, precision=6, unique=False,
-                                          fractional=False, trim="-")
-        print(f"{name} = {text}", file=self.stream)
+
+    def write(self, stream=sys.stdout):
+        for name, value in self.figures.items():
+            text = np.format_float_positional(value, precision=6, unique=False,
+                                              fractional=False, trim="-")
+            print(f"{name} = {text}", file=stream)
 
 
 def parser():
@@ -34,6 +38,8 @@ def parser():
     sparams = commands.add_parser("sparams", help="gain, match and stability from .s2p files")
     sparams.add_argument("point", help="Touchstone file holding the 1.95 GHz point")
     sparams.add_argument("sweep", help="Touchstone file of the 0.1 to 10 GHz sweep")
+    sparams.add_argument("--per-decade", type=int, default=50,
+                         help="points a decade that the sweep must hold (default 50)")
 
     compression = commands.add_parser("compression", help="P1dB, PAE, stress and settling")
     compression.add_argument("fine", help="raw file of the fine pass")
@@ -51,6 +57,9 @@ def parser():
     imd3.add_argument("--spacing", type=parse_si, default=5e6, help="tone spacing in Hz")
     imd3.add_argument("--tstop", type=parse_si, help="requested stop time")
     imd3.add_argument("--figure", default="imd3_dbc", help="figure name (default imd3_dbc)")
+    imd3.add_argument("--settle", type=parse_si, default=400e-9,
+                      help="start of the record left out while the envelope settles "
+                           "(default 400n, one envelope period at 5 MHz spacing)")
 
     supply = commands.add_parser("supply", help="quiescent current and its rail sensitivity")
     supply.add_argument("op", help="raw file of the operating point")
@@ -89,6 +98,7 @@ def main(argv=None):
     except MeasureError as error:
         print(f"bitkeel.measure: {args.command}: error: {error}", file=sys.stderr)
         return 2
+    report.write()
     if report.rejected:
         return 1
     return status

@@ -3,6 +3,7 @@ import numpy as np
 from bitkeel import MeasureError
 
 POINT_HZ = 1.95e9
+SWEEP_HZ = (0.1e9, 10e9)
 
 
 def delta(s):
@@ -41,18 +42,32 @@ def read_touchstone(path):
     return network.f, network.s
 
 
+def check_sweep(path, frequency, per_decade):
+    """Refuse a sweep that stops short of either end or thins out between them."""
+    low, high = SWEEP_HZ
+    if abs(frequency[0] / low - 1) > 1e-3 or abs(frequency[-1] / high - 1) > 1e-3:
+        raise MeasureError(f"{path}: sweep spans {frequency[0] / 1e9:.6g} to "
+                           f"{frequency[-1] / 1e9:.6g} GHz, not {low / 1e9:g} to "
+                           f"{high / 1e9:g} GHz")
+    steps = np.diff(np.log10(frequency))
+    if np.any(steps <= 0) or np.max(steps) > (1 + 1e-3) / per_decade:
+        raise MeasureError(f"{path}: sweep does not rise at {per_decade} or more points "
+                           f"a decade")
+
+
 def run(args, report):
-    frequency, s = read_touchstone(args.point)
-    index = int(np.argmin(abs(frequency - POINT_HZ)))
-    if abs(frequency[index] - POINT_HZ) > 1e6:
+    point_frequency, point_s = read_touchstone(args.point)
+    frequency, s = read_touchstone(args.sweep)
+    check_sweep(args.sweep, frequency, args.per_decade)
+    index = int(np.argmin(abs(point_frequency - POINT_HZ)))
+    if abs(point_frequency[index] - POINT_HZ) > 1e6:
         raise MeasureError(f"{args.point}: no point at {POINT_HZ / 1e9:g} GHz "
-                           f"(nearest {frequency[index] / 1e9:.6g} GHz)")
-    point = s[index]
+                           f"(nearest {point_frequency[index] / 1e9:.6g} GHz)")
+    point = point_s[index]
     report("gain_db", db(point[1, 0]))
     report("s11_db", db(point[0, 0]))
     report("s22_db", db(point[1, 1]))
 
-    frequency, s = read_touchstone(args.sweep)
     values = mu(s)
     lowest = int(np.argmin(values))
     report("mu_min", values[lowest])

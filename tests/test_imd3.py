@@ -59,3 +59,44 @@ def test_record_shorter_than_one_period_fails(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "envelope period" in result.stderr
+
+
+def settling_record(time):
+    # tones and products of -30 and -36 dBc, with a start-up transient on the upper
+    # product that dies out with a 100 ns time constant
+    upper = 10 ** (-36 / 20) + np.exp(-time / 100e-9)
+    return two_tone(time, (10 ** (-30 / 20), 0.0)) + upper * np.exp(3j * 2 * np.pi
+                                                                   * HALF_SPACING * time)
+
+
+def test_settling_interval_is_left_out():
+    # 2 us is five envelope periods, so counting whole periods back from the end would
+    # start at time zero, inside the transient
+    time = envelope_grid(stop=2.0e-6)
+    envelope = settling_record(time)
+    counted = imd3_dbc(time, envelope, 5e6, settle=0.0)
+    assert abs(counted - (-30)) > 1.0
+    assert imd3_dbc(time, envelope, 5e6, settle=400e-9) == pytest.approx(-30, abs=0.05)
+
+
+def test_cli_default_settling_gives_the_steady_answer(tmp_path):
+    time = envelope_grid(stop=2.0e-6)
+    envelope = settling_record(time)
+    path = write_raw(tmp_path / "env.raw",
+                     {"time": time, "out_i": envelope.real, "out_q": envelope.imag})
+    result = run_measure("imd3", path, "--tstop", "2u")
+    assert result.returncode == 0, result.stderr
+    assert figures(result) == {"imd3_dbc": pytest.approx(-30, abs=0.05)}
+
+
+def test_cli_record_still_settling_fails(tmp_path):
+    # the upper product grows by 1 dB from one envelope period to the next
+    time = envelope_grid(stop=2.0e-6)
+    growth = 10 ** (time / 400e-9 / 20)
+    envelope = two_tone(time) + 0.03 * growth * np.exp(3j * 2 * np.pi * HALF_SPACING * time)
+    path = write_raw(tmp_path / "env.raw",
+                     {"time": time, "out_i": envelope.real, "out_q": envelope.imag})
+    result = run_measure("imd3", path, "--tstop", "2u")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "not settled" in result.stderr

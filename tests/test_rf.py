@@ -42,12 +42,19 @@ def test_unilateral_mu_is_inverse_s22():
     assert mu(UNILATERAL) == pytest.approx(1 / 0.6, rel=1e-12)
 
 
-@pytest.mark.parametrize("order, lowest", [((UNILATERAL, POZAR, STABLE), 1),
-                                           ((POZAR, STABLE, UNILATERAL), 0)])
-def test_cli_picks_lowest_mu(tmp_path, order, lowest):
-    frequencies = [0.1e9, 2e9, 10e9]
+SWEEP = np.logspace(8, 10, 101)
+
+
+def sweep_sets(placed):
+    """STABLE at every sweep point except the indices given, which take their own set."""
+    return [placed.get(index, STABLE) for index in range(len(SWEEP))]
+
+
+@pytest.mark.parametrize("placed, lowest", [({3: UNILATERAL, 60: POZAR}, 60),
+                                            ({3: POZAR, 60: UNILATERAL}, 3)])
+def test_cli_picks_lowest_mu(tmp_path, placed, lowest):
     point = write_s2p(tmp_path / "point.s2p", [1.95e9], [STABLE])
-    sweep = write_s2p(tmp_path / "sweep.s2p", frequencies, order)
+    sweep = write_s2p(tmp_path / "sweep.s2p", SWEEP, sweep_sets(placed))
     result = run_measure("sparams", point, sweep)
     assert result.returncode == 0, result.stderr
     value = figures(result)
@@ -55,7 +62,7 @@ def test_cli_picks_lowest_mu(tmp_path, order, lowest):
     assert value["s11_db"] == pytest.approx(20 * np.log10(0.2), abs=1e-4)
     assert value["s22_db"] == pytest.approx(20 * np.log10(0.3), abs=1e-4)
     assert value["mu_min"] == pytest.approx(mu(POZAR), abs=1e-4)
-    assert value["mu_min_ghz"] == pytest.approx(frequencies[lowest] / 1e9)
+    assert value["mu_min_ghz"] == pytest.approx(SWEEP[lowest] / 1e9, rel=1e-5)
     assert value["k_min"] == pytest.approx(0.607, abs=1e-3)
 
 
@@ -66,3 +73,24 @@ def test_cli_garbled_touchstone_fails(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "garbled.s2p" in result.stderr
+
+
+def test_cli_sweep_cut_at_a_line_boundary_fails(tmp_path):
+    # a sweep file that ends cleanly after the 0.87 GHz line reads as a valid Touchstone file
+    point = write_s2p(tmp_path / "point.s2p", [1.95e9], [STABLE])
+    kept = SWEEP <= 0.871e9
+    assert SWEEP[kept][-1] == pytest.approx(0.8710e9, rel=1e-3)
+    sweep = write_s2p(tmp_path / "sweep.s2p", SWEEP[kept], sweep_sets({3: POZAR})[:kept.sum()])
+    result = run_measure("sparams", point, sweep)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "sweep spans" in result.stderr
+
+
+def test_cli_thinned_sweep_fails(tmp_path):
+    point = write_s2p(tmp_path / "point.s2p", [1.95e9], [STABLE])
+    sweep = write_s2p(tmp_path / "sweep.s2p", SWEEP[::2], sweep_sets({})[::2])
+    result = run_measure("sparams", point, sweep)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "points a decade" in result.stderr
