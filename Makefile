@@ -6,7 +6,7 @@ CONFIG := signoff/bitkeel.toml
 CORNERS := tt ss_hot ss_cold ff_cold
 SIM := signoff sim $(CONFIG)
 
-.PHONY: tt corners supply layout pex model test venv
+.PHONY: tt corners supply crossings layout pex model test venv
 
 venv: $(VENV)/.installed
 
@@ -33,6 +33,21 @@ corners: venv
 
 supply: venv
 	$(SIM) supply --corner tt
+
+# each block's shortest benches once at the crossings in crossings/list, outside CI
+CROSSING_BENCHES := sparams compression supply idle
+
+crossings: venv
+	@mkdir -p build/crossings
+	@while read name config corner at; do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    echo "$$name $$bench"; \
+	    signoff sim $$config $$bench --corner $$corner $$at --samples 0 \
+	      < /dev/null > build/crossings/$$name.$$bench.log 2>&1; \
+	    echo "exit $$?" >> build/crossings/$$name.$$bench.log; \
+	  done; \
+	done < crossings/list
+	$(PYTHON) crossings/table.py build/crossings crossings/list > doc/crossings.rst
 
 # the drawn core and the envelope model are not built yet; signoff/pending lists them
 layout pex model:
