@@ -13,13 +13,21 @@ rload rf_out 0 50
 .control
 save v(vdd) i(vvdd) i(vvdd_drv) i(vvdd_pa) i(vrtwin) v(xdut.xcore.xref.rsrc)
 + v(xdut.xcore.xref.core) v(xdut.xcore.xref.ngate) v(xdut.xcore.xref.nstack) v(xdut.xcore.xref.bias_sink)
-+ v(xdut.xcore.xref.start_sink) v(xdut.xcore.iout_drv) v(xdut.xcore.iout_pa) v(xdut.xcore.xmirror.cg_source)
++ v(xdut.xcore.xref.start_sink) v(xdut.xcore.iout_cg) v(xdut.xcore.xmirror.cg_source)
++ v(xdut.xcore.xmirror.drv_drain) v(xdut.xcore.xmirror.drv_gate)
++ v(xdut.xcore.xmirror.pa_drain) v(xdut.xcore.xmirror.pa_gate)
 tran 1n 3.5u uic
 
 let vrail = v(vdd)
 let ipa = -i(vvdd_pa)
+let idrv = -i(vvdd_drv)
 let iref = v(xdut.xcore.xref.rsrc) * abs(i(vrtwin))
 let prail = -v(vdd) * (i(vvdd) + i(vvdd_drv) + i(vvdd_pa))
+
+* cg_bias source headroom
+* xp10 in bias_reference drives iout_cg, and 0.2 V stands for its saturation voltage,
+* which the block bench reads below 0.17 V at every corner
+let cg_source_spare = v(vdd) - v(xdut.xcore.iout_cg) - 0.2
 
 * lv devices of the bias blocks
 let bias_lv_n2_ds = v(xdut.xcore.xref.core) - v(xdut.xcore.xref.rsrc)
@@ -31,9 +39,13 @@ let bias_lv_n6_ds = v(xdut.xcore.xref.bias_sink)
 let bias_lv_n6_gd = v(xdut.xcore.xref.ngate) - v(xdut.xcore.xref.bias_sink)
 let bias_lv_s4_ds = v(xdut.xcore.xref.start_sink)
 let bias_lv_s4_gd = v(xdut.xcore.xref.ngate) - v(xdut.xcore.xref.start_sink)
-let bias_lv_m1 = v(xdut.xcore.iout_drv)
-let bias_lv_m2 = v(xdut.xcore.iout_pa)
 let bias_lv_m4 = v(xdut.xcore.xmirror.cg_source)
-write idle.raw vrail ipa iref prail bias_lv_n2_ds bias_lv_n2_gs bias_lv_n2_gd bias_lv_n1 bias_lv_n7 bias_lv_n6_ds bias_lv_n6_gd bias_lv_s4_ds bias_lv_s4_gd bias_lv_m1 bias_lv_m2 bias_lv_m4
+let bias_lv_m1_ds = v(xdut.xcore.xmirror.drv_drain)
+let bias_lv_m1_gs = v(xdut.xcore.xmirror.drv_gate)
+let bias_lv_m1_gd = v(xdut.xcore.xmirror.drv_gate) - v(xdut.xcore.xmirror.drv_drain)
+let bias_lv_m2_ds = v(xdut.xcore.xmirror.pa_drain)
+let bias_lv_m2_gs = v(xdut.xcore.xmirror.pa_gate)
+let bias_lv_m2_gd = v(xdut.xcore.xmirror.pa_gate) - v(xdut.xcore.xmirror.pa_drain)
+write idle.raw vrail ipa idrv iref prail cg_source_spare bias_lv_n2_ds bias_lv_n2_gs bias_lv_n2_gd bias_lv_n1 bias_lv_n7 bias_lv_n6_ds bias_lv_n6_gd bias_lv_s4_ds bias_lv_s4_gd bias_lv_m4 bias_lv_m1_ds bias_lv_m1_gs bias_lv_m1_gd bias_lv_m2_ds bias_lv_m2_gs bias_lv_m2_gd
 .endc
 .end

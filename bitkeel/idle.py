@@ -64,4 +64,15 @@ def run(args, report):
         raise MeasureError(f"{args.raw}: ipa does not settle within 5 % of its final value")
     report("startup_ns", max(0.0, settled - rail_up) * 1e9)
     report("pq_mw", waveform.mean(time, np.real(plot.vector("prail")), start, stop) * 1e3)
+
+    if plot.has("cg_source_spare"):
+        spare = np.real(plot.vector("cg_source_spare"))
+        report("cg_source_spare_v", waveform.mean(time, spare, start, stop))
+
+    # stage currents over the reference current
+    iref = waveform.mean(time, np.real(plot.vector("iref")), start, stop)
+    report("pa_mirror_ratio", final / iref)
+    if plot.has("idrv"):
+        idrv = waveform.mean(time, np.real(plot.vector("idrv")), start, stop)
+        report("drv_mirror_ratio", idrv / iref)
     return 0

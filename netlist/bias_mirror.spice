@@ -1,24 +1,42 @@
 .subckt bias_mirror vdd vss iin_drv iin_pa iin_cg cs_drv cs_pa cg_bias
 
+* cg_bias generator
+xm3 iin_cg cg_loop cg_source vss sg13_hv_nmos w=16u l=0.45u ng=2       $ 3.125 uA/um like the cg devices
+xm4 cg_source cg_source vss vss sg13_lv_nmos w=1.25u l=0.13u ng=1      $ 40 uA/um lifts the cg source near 0.7 V, room for the lv drain dip at p1db
+xm6 vss iin_cg cg_loop cg_loop sg13_hv_pmos w=400u l=0.5u ng=40        $ follower, wide so its low vsg leaves xm3 saturated
+xr3 vdd cg_loop vss rppd w=1u l=60u                                    $ follower pull-up, 5 to 50 uA over the corners
+xc3 iin_cg vss cap_cmim w=36u l=36u                                    $ 2 pF dominant pole of the loop
+xr4 cg_loop cg_bias vss rhigh w=1u l=6.65u                             $ 10 kohm, carries no dc
+xc4 cg_bias vss cap_cmim w=80u l=80u                                   $ 10 pF, 1.6 MHz with xr4 takes the rail ripple the loop leaves
+
 * driver replica
-xm1 iin_drv iin_drv vss vss sg13_lv_nmos w=2.3u l=0.2u ng=1     $ 60:1, 2.3u offsets the narrow-width shift against 5u cs fingers
-xr1 iin_drv cs_drv vss rhigh w=1u l=3.25u                     $ 5 kohm isolates the replica from rf
-xc1 iin_drv vss cap_cmim w=36u l=36u                          $ 2 pF
+xm5 iin_drv cg_bias drv_drain vss sg13_hv_nmos w=60u l=0.45u ng=6      $ cascode replica, 2/3 the driver cg density offsets its lower vds
+xm1 drv_drain drv_gate vss vss sg13_lv_nmos w=5u l=0.2u ng=1           $ one finger of the driver cs, 24:1
+xm7 drv_supply iin_drv drv_gate vss sg13_hv_nmos w=800u l=0.45u ng=80  $ follower, the replica drain sits above its gate, wide for a low vgs
+xm12 vdd cg_bias drv_supply vss sg13_hv_nmos w=100u l=0.45u ng=10       $ follower supply, holds the replica gate low until cg_bias is up
+xm8 drv_gate drv_gate vss vss sg13_lv_nmos w=1.2u l=0.2u ng=1          $ follower load, about 20 uA
+xr1 drv_gate cs_drv vss rhigh w=1u l=3.25u                             $ 5 kohm isolates the replica from rf
+xc1 iin_drv vss cap_cmim w=80u l=80u                                   $ 10 pF dominant pole of the loop
+xc5 drv_gate vss cap_cmim w=50u l=50u                                  $ 3.8 pF shunts rf off the follower
 
 * power replica
-xm2 iin_pa iin_pa vss vss sg13_lv_nmos w=4.6u l=0.13u ng=1     $ 87:1 to the 400u power cs, 12.5 uA/um
-xr2 iin_pa cs_pa vss rhigh w=1u l=1.9u                        $ 3 kohm isolates the replica from rf
-xc2 iin_pa vss cap_cmim w=36u l=36u                           $ 2 pF
-
-* cascode replica
-xm3 iin_cg iin_cg cg_source vss sg13_hv_nmos w=8u l=0.45u ng=1 $ 6.25 uA/um like the cg devices
-xm4 cg_source cg_source vss vss sg13_lv_nmos w=1.15u l=0.13u ng=1 $ half the power cs density of xm2 lifts the cg source near 0.7 V, room for the lv drain dip at p1db
-xr3 iin_cg cg_bias vss rhigh w=1u l=0.96u                     $ joins the replica top to cg_bias, carries no dc
-xc3 cg_bias vss cap_cmim w=36u l=36u                          $ 2 pF
+xm9 iin_pa cg_bias pa_drain vss sg13_hv_nmos w=30u l=0.45u ng=3        $ cascode replica, 2/3 the power cg density offsets its lower vds
+xm2 pa_drain pa_gate vss vss sg13_lv_nmos w=5u l=0.13u ng=1            $ one finger of the power cs, 80:1
+xm10 pa_supply iin_pa pa_gate vss sg13_hv_nmos w=800u l=0.45u ng=80    $ follower, the replica drain sits above its gate, wide for a low vgs
+xm13 vdd cg_bias pa_supply vss sg13_hv_nmos w=100u l=0.45u ng=10        $ follower supply, holds the replica gate low until cg_bias is up
+xm11 pa_gate pa_gate vss vss sg13_lv_nmos w=2.8u l=0.13u ng=1          $ follower load, about 20 uA
+xr2 pa_gate cs_pa vss rhigh w=1u l=1.9u                                $ 3 kohm isolates the replica from rf
+xc2 iin_pa vss cap_cmim w=80u l=80u                                    $ 10 pF dominant pole of the loop
+xc6 pa_gate vss cap_cmim w=50u l=50u                                   $ 3.8 pF shunts rf off the follower
 
 * estimated wire loads
 xw1 iin_drv vss cparasitic c=15f
 xw2 iin_pa vss cparasitic c=15f
 xw3 iin_cg vss cparasitic c=10f
 xw4 cg_source vss cparasitic c=5f
+xw5 drv_drain vss cparasitic c=5f
+xw6 pa_drain vss cparasitic c=5f
+xw7 drv_gate vss cparasitic c=10f
+xw8 pa_gate vss cparasitic c=10f
+xw9 cg_loop vss cparasitic c=10f
 .ends bias_mirror

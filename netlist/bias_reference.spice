@@ -29,11 +29,11 @@ xs3 pgate start vss vss sg13_hv_nmos w=2u l=1u ng=1              $ pulls pgate d
 xs5 pcascode start vss vss sg13_hv_nmos w=2u l=1u ng=1           $ opens the cascodes, which sit off while unbiased
 
 * outputs
-xp6 drv_source pfilter vdd vdd sg13_hv_pmos w=240u l=1u ng=24       $ 1:1 with xp1
-xp7 iout_drv pcascode drv_source vdd sg13_hv_pmos w=16u l=0.5u ng=2  $ cascode for supply rejection
-xp8 pa_source pfilter vdd vdd sg13_hv_pmos w=240u l=1u ng=24        $ 1:1 with xp1
-xp9 iout_pa pcascode pa_source vdd sg13_hv_pmos w=16u l=0.5u ng=2 $ cascode for supply rejection
-xp10 iout_cg pfilter vdd vdd sg13_hv_pmos w=240u l=1u ng=24         $ no cascode, saturated at 0.15 V
+xp6 drv_source pfilter vdd vdd sg13_hv_pmos w=600u l=1u ng=60       $ 2.5:1 with xp1, 125 uA for one driver cs finger
+xp7 iout_drv pcascode drv_source vdd sg13_hv_pmos w=40u l=0.5u ng=5  $ cascode for supply rejection, density of xp1c
+xp8 pa_source pfilter vdd vdd sg13_hv_pmos w=300u l=1u ng=30        $ 1.25:1 with xp1, 62.5 uA for one power cs finger
+xp9 iout_pa pcascode pa_source vdd sg13_hv_pmos w=20u l=0.5u ng=2  $ cascode for supply rejection, density of xp1c
+xp10 iout_cg pfilter vdd vdd sg13_hv_pmos w=240u l=1u ng=24         $ 1:1 with xp1, no cascode, its drain sits near 1 V below the follower
 
 * gate filters
 xc1 vdd pgate cap_cmim w=30u l=30u                               $ 1.35 pF

@@ -29,13 +29,16 @@ def idle_record(iref):
     vrail = 2.0 * np.clip((time - 0.1e-6) / 1e-6, 0, 1)
     on = np.clip(time - 1.05e-6, 0, None)
     ipa = 4e-3 * (1 - np.exp(-on / 100e-9))
+    idrv = 2.5e-3 * (1 - np.exp(-on / 50e-9))
     reference = np.full_like(time, iref)
     return {
         "time": time,
         "vrail": vrail,
         "ipa": ipa,
+        "idrv": idrv,
         "iref": reference,
         "prail": vrail * (ipa + 5 * reference),
+        "cg_source_spare": 0.4 * vrail / 2,
         "bias_lv_m1_g": 0.7 * vrail / 2,
         "bias_lv_m2_d": -1.4 * vrail / 2,
     }
@@ -51,6 +54,9 @@ def test_idle_started(tmp_path):
     # rail at 90 % at 1.0 us, ipa inside 5 % from 1.05 us + 100 ns ln 20
     assert value["startup_ns"] == pytest.approx(50 + 100 * np.log(20), abs=0.5)
     assert value["pq_mw"] == pytest.approx(2.0 * (4e-3 + 250e-6) * 1e3, rel=1e-6)
+    assert value["cg_source_spare_v"] == pytest.approx(0.4)
+    assert value["pa_mirror_ratio"] == pytest.approx(80.0, rel=1e-6)
+    assert value["drv_mirror_ratio"] == pytest.approx(50.0, rel=1e-6)
 
 
 def test_idle_reference_not_started(tmp_path):
