@@ -25,8 +25,8 @@ let iref = v(xdut.xcore.xref.rsrc) * abs(i(vrtwin))
 let prail = -v(vdd) * (i(vvdd) + i(vvdd_drv) + i(vvdd_pa))
 
 * cg_bias source headroom
-* xp10 in bias_reference drives iout_cg, and 0.2 V stands for its saturation voltage,
-* which the block bench reads below 0.17 V at every corner
+* 0.2 V stands for the saturation voltage of xp10, which bench/bias_headroom.sp reads
+* below 0.17 V at every corner, because a bench in CI cannot probe devices
 let cg_source_spare = v(vdd) - v(xdut.xcore.iout_cg) - 0.2
 
 * lv devices of the bias blocks

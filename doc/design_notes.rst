@@ -73,3 +73,127 @@ Stimulus functions rejected by ngspice
 The first compression deck built its staircase from .func definitions with conditional expressions
 whose branches called other functions, and ngspice stopped with "no such function". The envelope
 is now written with min, max and the unit step u(), without conditionals inside functions.
+
+cg_bias source in triode at 1.8 V
+---------------------------------
+
+With cg_bias taken from the top of a replica stack fed by xp10, the source had 76 mV across it at
+ss_hot against a saturation voltage of 160 mV, so cg_bias followed the rail and the supply bench
+read 0.597 %/% at ss_hot and 0.356 %/% at ss_cold (schematic). Halving the common-gate density to
+3.125 uA/um lowered cg_bias by 66 mV at tt but only 36 mV at ss_hot, which still left the source
+48 mV short of saturation. A wider source does not help, because the saturation voltage of an hv
+pmos stays above 125 mV at ss_hot however wide it is drawn, while cg_bias must sit within about
+0.1 V of the 1.8 V rail to keep the common-gate source near 0.7 V.
+
+xp10 now drives the drain of the hv replica xm3 (iin_cg), which sits near 1 V, and never cg_bias.
+xm3's gate is the node cg_loop, held by the pmos follower xm6 from iin_cg, so the loop sets cg_loop
+to the level at which xm3 and the lv diode xm4 carry exactly the reference current. cg_loop is
+pulled up by the rppd resistor xr3, whose current (5 to 50 uA over the corners) the follower
+absorbs. xr4 and xc4 (10 kohm, 10 pF) filter cg_loop into cg_bias and carry no DC current, so the
+ripple that the loop leaves above 1 MHz stays off the common-gate gates. xm4 was widened to 1.25u
+to bring the power-stage common-gate source back to 0.70 V at tt, because xm3 now runs at a lower
+drain-source voltage than the rf devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - cg_bias (V)
+     - Mid of the power stage (V)
+     - VDS less VDSAT of xp10 (V)
+     - VDSAT of xp10 (V)
+   * - tt
+     - 1.588
+     - 0.704
+     - 0.860
+     - 0.135
+   * - ss_hot
+     - 1.710
+     - 0.744
+     - 0.408
+     - 0.160
+   * - ss_cold
+     - 1.686
+     - 0.732
+     - 0.682
+     - 0.103
+   * - ff_cold
+     - 1.470
+     - 0.667
+     - 1.249
+     - 0.108
+
+The first cut held the common-gate source at 0.697, 0.690, 0.714 and 0.659 V at the same corners.
+The source now tracks the lv threshold of xm4, so it rises by 54 mV at ss_hot, where the earlier
+value was pulled down by the starved source, and by 18 mV at ss_cold.
+
+The xm6 pull-up cannot be a saturated source at ss_hot, where cg_loop sits 90 mV below the rail.
+Its ripple is removed by the loop below 1 MHz and by xr4 and xc4 above. The idle bench prints
+cg_source_spare_v as vdd less v(iout_cg) less 0.2 V, because xp10's saturation voltage stays below
+0.17 V at every corner. bench/bias_headroom.sp reads the true margins by device probes. It is run
+outside CI with ``signoff sim bench/bias_headroom.toml bias_headroom --corner CORNER``.
+
+Replicas at the wrong drain-source voltage
+------------------------------------------
+
+The power-stage replica was a diode at 0.56 V of drain-source voltage while the rf device sat at
+0.69 V, an 8 % systematic error in the power-stage current, and the width of both replicas had
+been trimmed to hide it. Each replica is now one finger of its rf device (5u at l=0.13u for the
+power stage, 5u at l=0.2u for the driver) under an hv cascode replica whose gate is cg_bias, so its
+drain follows the rf device's common-gate source. Because that drain sits above the replica's own
+gate, the loop is closed by an hv nmos follower from the replica's input node to its gate (xm10,
+xm7). The follower's drain is fed by an hv nmos from cg_bias (xm13, xm12), which keeps rail ripple
+off the follower and holds the replica gates low until cg_bias is up. One finger needs 62.5 uA for
+the power stage and 125 uA for the driver, so xp8 and xp6 are 1.25 and 2.5 times xp1.
+
+The cascode replicas first ran at the rf density and sat 17 mV below the rf source, because they
+see about 0.5 V of drain-source voltage against 1.3 V, which read 101.1 and 60.4 at tt. They now
+run at two thirds of the rf density.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Power stage over reference
+     - Driver over reference
+   * - tt
+     - 99.45
+     - 59.78
+   * - ss_hot
+     - 98.84
+     - 59.52
+   * - ss_cold
+     - 99.26
+     - 59.69
+   * - ff_cold
+     - 100.07
+     - 60.04
+
+The design ratios are 100 and 60. Over the 20 mismatch samples at tt the power-stage ratio spreads
+with a sigma of 6.2 %, because a single 5u finger carries the whole replica. At ss_hot the cascodes
+of the xp8 and xp6 outputs sit at the edge of saturation (2 mV and -22 mV of margin), because the
+follower lifts iout_pa and iout_drv to about 1.25 V.
+
+Replica loop peaking at 5 MHz
+-----------------------------
+
+The first replica loops used 2 pF on the input node, 0.5 pF on the replica gate and followers at
+2 to 5 uA, and the supply bench peaked at 5 MHz with 0.35 to 0.47 %/% at every corner. The
+follower's pole lay close to the loop's unity-gain frequency, and the pull-up resistor of the
+cg_loop follower fed the rail straight into cg_bias. The input nodes now carry 10 pF, the replica
+gates 3.8 pF, the followers run at about 20 uA, and cg_bias is filtered as described above. A
+current step into each input node settles with at most 2 % overshoot at every corner.
+
+Supply sensitivity at 10 MHz
+----------------------------
+
+The supply bench reads 0.196, 0.168, 0.258 and 0.231 %/% at tt, ss_hot, ss_cold and ff_cold
+(schematic), the worst value at 10 MHz except at ss_hot, against 0.05 to 0.06 %/% at DC. With both
+power-stage gates held at AC ground by a bench copy, the 10 MHz figure is still 0.146, 0.220 and
+0.169 %/% at tt, ss_cold and ff_cold. That part is the displacement current of the output network
+and the drain's coupling into the common-gate source, so the bias cannot bring ss_cold and ff_cold
+below 0.2 %/% alone.
+
+Reducing the output gate filter of the reference (xc4) from 20 to 10 pF brought start-up at ss_cold
+from 1.30 to 0.94 us but raised the supply sensitivity at ff_cold to 0.306 %/%, so the filter stays
+at 20 pF and start-up at ss_cold stays above its 1 us target.
