@@ -27,6 +27,7 @@ xs2 start ncascode start_sink vss sg13_hv_nmos w=2u l=0.45u ng=1 $ shields xs4 f
 xs4 start_sink ngate vss vss sg13_lv_nmos w=1u l=1u ng=1         $ quarter unit outruns xs1 once started
 xs3 pgate start vss vss sg13_hv_nmos w=2u l=1u ng=1              $ pulls pgate down while start is high
 xs5 pcascode start vss vss sg13_hv_nmos w=2u l=1u ng=1           $ opens the cascodes, which sit off while unbiased
+xs6 pfilter start vss vss sg13_hv_nmos w=4u l=1u ng=1            $ pulls the 20 pF output filter down with pgate, so it cannot hold the core back
 
 * outputs
 xp6 drv_source pfilter vdd vdd sg13_hv_pmos w=600u l=1u ng=60       $ 2.5:1 with xp1, 125 uA for one driver cs finger
