@@ -138,7 +138,7 @@ Replicas at the wrong drain-source voltage
 
 The power-stage replica was a diode at 0.56 V of drain-source voltage while the rf device sat at
 0.69 V, an 8 % systematic error in the power-stage current, and the width of both replicas had
-been trimmed to hide it. Each replica is now one finger of its rf device (5u at l=0.13u for the
+been trimmed to bring the ratios back. Each replica is now one finger of its rf device (5u at l=0.13u for the
 power stage, 5u at l=0.2u for the driver) under an hv cascode replica whose gate is cg_bias, so its
 drain follows the rf device's common-gate source. Because that drain sits above the replica's own
 gate, the loop is closed by an hv nmos follower from the replica's input node to its gate (xm10,
@@ -170,30 +170,54 @@ run at two thirds of the rf density.
      - 60.04
 
 The design ratios are 100 and 60. Over the 20 mismatch samples at tt the power-stage ratio spreads
-with a sigma of 6.2 %, because a single 5u finger carries the whole replica. At ss_hot the cascodes
+with a sigma of 7.0 %, because a single 5u finger carries the whole replica. The worst quiescent
+power over the same samples is 18.6 mW, against 18.8 mW in the first cut. At ss_hot the cascodes
 of the xp8 and xp6 outputs sit at the edge of saturation (2 mV and -22 mV of margin), because the
 follower lifts iout_pa and iout_drv to about 1.25 V.
 
 Replica loop peaking at 5 MHz
 -----------------------------
 
-The first replica loops used 2 pF on the input node, 0.5 pF on the replica gate and followers at
-2 to 5 uA, and the supply bench peaked at 5 MHz with 0.35 to 0.47 %/% at every corner. The
-follower's pole lay close to the loop's unity-gain frequency, and the pull-up resistor of the
-cg_loop follower fed the rail straight into cg_bias. The input nodes now carry 10 pF, the replica
-gates 3.8 pF, the followers run at about 20 uA, and cg_bias is filtered as described above. A
-current step into each input node settles with at most 2 % overshoot at every corner.
+The first replica loops had 10 pF on the input node, 0.5 pF on the replica gate, followers at 2 to
+4 uA with their drains on vdd, and cg_bias taken straight from the cg_loop follower. The supply
+bench peaked near 5 MHz with 0.36 to 0.47 %/% at every corner (schematic). The follower's pole lay
+close to the loop's unity-gain frequency, the rail reached the replica input nodes through the
+followers' gate-drain capacitance, and the pull-up resistor of the cg_loop follower fed the rail
+straight into cg_bias. The replica gates now carry 3.8 pF, the followers run at about 20 uA from
+xm12 and xm13, and cg_bias is filtered as described above. A current step into each input node
+settles with at most 2 % overshoot at every corner.
 
 Supply sensitivity at 10 MHz
 ----------------------------
 
-The supply bench reads 0.196, 0.168, 0.258 and 0.231 %/% at tt, ss_hot, ss_cold and ff_cold
+The supply bench reads 0.195, 0.170, 0.257 and 0.230 %/% at tt, ss_hot, ss_cold and ff_cold
 (schematic), the worst value at 10 MHz except at ss_hot, against 0.05 to 0.06 %/% at DC. With both
-power-stage gates held at AC ground by a bench copy, the 10 MHz figure is still 0.146, 0.220 and
-0.169 %/% at tt, ss_cold and ff_cold. That part is the displacement current of the output network
+power-stage gates held at AC ground in a scratch copy of the bench, the 10 MHz figure is still
+0.146, 0.220 and 0.169 %/% at tt, ss_cold and ff_cold. That part is the displacement current of the output network
 and the drain's coupling into the common-gate source, so the bias cannot bring ss_cold and ff_cold
 below 0.2 %/% alone.
 
-Reducing the output gate filter of the reference (xc4) from 20 to 10 pF brought start-up at ss_cold
-from 1.30 to 0.94 us but raised the supply sensitivity at ff_cold to 0.306 %/%, so the filter stays
-at 20 pF and start-up at ss_cold stays above its 1 us target.
+The crossing at ss_cold and 2.2 V reads 0.323 %/% at 10 MHz (schematic), over the 0.3 %/% limit,
+with 0.265 %/% left when both power-stage gates are held at AC ground. The first cut read 0.289 %/%
+there, because its cg_bias ripple at 10 MHz partly cancelled the drain's coupling.
+
+Start-up held back by the output gate filter
+--------------------------------------------
+
+After its start-up pulse the reference still has to discharge the 20 pF output gate filter (xc4)
+through 3 kohm, and at low current the beta multiplier grows slowly, so start-up took 1.30 us at
+ss_cold (schematic). Halving xc4 to 10 pF gave 0.94 us but raised the supply sensitivity at ff_cold
+to 0.306 %/%. The start-up circuit now also pulls pfilter down (xs6, 4u/1u) while the start node is
+high, which gives 318, 747, 826 and 101 ns at tt, ss_hot, ss_cold and ff_cold. The power-stage
+current overshoots to 8.2 mA at ss_hot before it settles.
+
+Common-gate devices at half density
+-----------------------------------
+
+The common-gate devices were doubled to 1600u and 960u (3.125 uA/um) to lower cg_bias. With the
+first-cut bias and matching unchanged, S21 at tt fell from 20.0 to 13.8 dB and P1dB to 8.33 dBm at
+tt and 7.29 dBm at ss_hot (schematic), because the larger devices detune the interstage and output
+networks. With the bias described above the compression bench reads 8.45 dBm and 13.3 dB of
+small-signal gain at tt and 7.56 dBm at ss_hot. The 0.4 dB of gain below the first-cut bias at tt
+comes from the driver current, now 3.04 mA against 3.28 mA, which the width-trimmed diode replica
+delivered with the wider common-gate device (64.5:1 instead of 60:1).
