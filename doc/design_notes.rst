@@ -138,9 +138,9 @@ Replicas at the wrong drain-source voltage
 
 The power-stage replica was a diode at 0.56 V of drain-source voltage while the rf device sat at
 0.69 V, an 8 % systematic error in the power-stage current, and the width of both replicas had
-been trimmed to bring the ratios back. Each replica is now one finger of its rf device (5u at l=0.13u for the
-power stage, 5u at l=0.2u for the driver) under an hv cascode replica whose gate is cg_bias, so its
-drain follows the rf device's common-gate source. Because that drain sits above the replica's own
+been trimmed to bring the ratios back. Each replica is now one finger of its rf device (5u at
+l=0.13u for the power stage, 5u at l=0.2u for the driver) under an hv cascode replica whose gate is
+cg_bias, so its drain follows the rf device's common-gate source. Because that drain sits above the replica's own
 gate, the loop is closed by an hv nmos follower from the replica's input node to its gate (xm10,
 xm7). The follower's drain is fed by an hv nmos from cg_bias (xm13, xm12), which keeps rail ripple
 off the follower and holds the replica gates low until cg_bias is up. One finger needs 62.5 uA for
@@ -173,7 +173,8 @@ The design ratios are 100 and 60. Over the 20 mismatch samples at tt the power-s
 with a sigma of 7.0 %, because a single 5u finger carries the whole replica. The worst quiescent
 power over the same samples is 18.6 mW, against 18.8 mW in the first cut. At ss_hot the cascodes
 of the xp8 and xp6 outputs sit at the edge of saturation (2 mV and -22 mV of margin), because the
-follower lifts iout_pa and iout_drv to about 1.25 V.
+follower lifts iout_pa and iout_drv to about 1.25 V. Moving pcascode up by shortening xr2 to 9.3u
+gained only 15 mV there and took the same from the lower copies, so xr2 was kept.
 
 Replica loop peaking at 5 MHz
 -----------------------------
