@@ -34,7 +34,7 @@ xp6 drv_source pfilter vdd vdd sg13_hv_pmos w=600u l=1u ng=60       $ 2.5:1 with
 xp7 iout_drv pcascode drv_source vdd sg13_hv_pmos w=40u l=0.5u ng=5  $ cascode for supply rejection, density of xp1c
 xp8 pa_source pfilter vdd vdd sg13_hv_pmos w=300u l=1u ng=30        $ 1.25:1 with xp1, 62.5 uA for one power cs finger
 xp9 iout_pa pcascode pa_source vdd sg13_hv_pmos w=20u l=0.5u ng=2  $ cascode for supply rejection, density of xp1c
-xp10 iout_cg pfilter vdd vdd sg13_hv_pmos w=240u l=1u ng=24         $ 1:1 with xp1, no cascode, its drain sits near 1 V below the follower
+xp10 iout_cg pfilter vdd vdd sg13_hv_pmos w=240u l=1u ng=24         $ 1:1 with xp1, drives the replica drain near 1 V, so it stays saturated at 1.8 V
 
 * gate filters
 xc1 vdd pgate cap_cmim w=30u l=30u                               $ 1.35 pF
