@@ -14,7 +14,7 @@ xm5 iin_drv cg_bias drv_drain vss sg13_hv_nmos w=60u l=0.45u ng=6      $ cascode
 xm1 drv_drain drv_gate vss vss sg13_lv_nmos w=5u l=0.2u ng=1           $ one finger of the driver cs, 24:1
 xm7 drv_supply iin_drv drv_gate vss sg13_hv_nmos w=800u l=0.45u ng=80  $ follower, the replica drain sits above its gate, wide for a low vgs
 xm12 vdd cg_bias drv_supply vss sg13_hv_nmos w=100u l=0.45u ng=10       $ follower supply, holds the replica gate low until cg_bias is up
-xm8 drv_gate drv_gate vss vss sg13_lv_nmos w=1.2u l=0.2u ng=1          $ follower load, about 20 uA
+xm8 drv_gate drv_gate vss vss sg13_lv_nmos w=0.85u l=0.2u ng=1         $ follower load, about 15 uA
 xr1 drv_gate cs_drv vss rhigh w=1u l=3.25u                             $ 5 kohm isolates the replica from rf
 xc1 iin_drv vss cap_cmim w=80u l=80u                                   $ 10 pF dominant pole of the loop
 xc5 drv_gate vss cap_cmim w=50u l=50u                                  $ 3.8 pF shunts rf off the follower
@@ -24,7 +24,7 @@ xm9 iin_pa cg_bias pa_drain vss sg13_hv_nmos w=30u l=0.45u ng=3        $ cascode
 xm2 pa_drain pa_gate vss vss sg13_lv_nmos w=5u l=0.13u ng=1            $ one finger of the power cs, 80:1
 xm10 pa_supply iin_pa pa_gate vss sg13_hv_nmos w=800u l=0.45u ng=80    $ follower, the replica drain sits above its gate, wide for a low vgs
 xm13 vdd cg_bias pa_supply vss sg13_hv_nmos w=100u l=0.45u ng=10        $ follower supply, holds the replica gate low until cg_bias is up
-xm11 pa_gate pa_gate vss vss sg13_lv_nmos w=2.8u l=0.13u ng=1          $ follower load, about 20 uA
+xm11 pa_gate pa_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=1            $ follower load, about 15 uA
 xr2 pa_gate cs_pa vss rhigh w=1u l=1.9u                                $ 3 kohm isolates the replica from rf
 xc2 iin_pa vss cap_cmim w=80u l=80u                                    $ 10 pF dominant pole of the loop
 xc6 pa_gate vss cap_cmim w=50u l=50u                                   $ 3.8 pF shunts rf off the follower
