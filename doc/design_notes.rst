@@ -157,22 +157,22 @@ run at two thirds of the rf density.
      - Power stage over reference
      - Driver over reference
    * - tt
-     - 99.45
-     - 59.78
+     - 99.47
+     - 59.79
    * - ss_hot
-     - 98.84
-     - 59.52
+     - 98.88
+     - 59.53
    * - ss_cold
-     - 99.26
-     - 59.69
+     - 99.28
+     - 59.70
    * - ff_cold
-     - 100.07
+     - 100.09
      - 60.04
 
 The design ratios are 100 and 60. Over the 20 mismatch samples at tt the power-stage ratio spreads
 with a sigma of 7.0 %, because a single 5u finger carries the whole replica. The worst quiescent
 power over the same samples is 18.6 mW, against 18.8 mW in the first cut. At ss_hot the cascodes
-of the xp8 and xp6 outputs sit at the edge of saturation (2 mV and -22 mV of margin), because the
+of the xp8 and xp6 outputs sit at the edge of saturation (19 mV and -6 mV of margin), because the
 follower lifts iout_pa and iout_drv to about 1.25 V. Moving pcascode up by shortening xr2 to 9.3u
 gained only 15 mV there and took the same from the lower copies, so xr2 was kept.
 
@@ -184,21 +184,22 @@ The first replica loops had 10 pF on the input node, 0.5 pF on the replica gate,
 bench peaked near 5 MHz with 0.36 to 0.47 %/% at every corner (schematic). The follower's pole lay
 close to the loop's unity-gain frequency, the rail reached the replica input nodes through the
 followers' gate-drain capacitance, and the pull-up resistor of the cg_loop follower fed the rail
-straight into cg_bias. The replica gates now carry 3.8 pF, the followers run at about 20 uA from
+straight into cg_bias. The replica gates now carry 3.8 pF, the followers run at about 15 uA from
 xm12 and xm13, and cg_bias is filtered as described above. A current step into each input node
-settles with at most 2 % overshoot at every corner.
+settles with at most 5.3 % overshoot (driver, ss_cold) at every corner. The bias rail then draws
+454 uA at tt and 487 uA at ss_hot.
 
 Supply sensitivity at 10 MHz
 ----------------------------
 
-The supply bench reads 0.195, 0.170, 0.257 and 0.230 %/% at tt, ss_hot, ss_cold and ff_cold
+The supply bench reads 0.193, 0.166, 0.259 and 0.224 %/% at tt, ss_hot, ss_cold and ff_cold
 (schematic), the worst value at 10 MHz except at ss_hot, against 0.05 to 0.06 %/% at DC. With both
 power-stage gates held at AC ground in a scratch copy of the bench, the 10 MHz figure is still
 0.146, 0.220 and 0.169 %/% at tt, ss_cold and ff_cold. That part is the displacement current of the output network
 and the drain's coupling into the common-gate source, so the bias cannot bring ss_cold and ff_cold
 below 0.2 %/% alone.
 
-The crossing at ss_cold and 2.2 V reads 0.323 %/% at 10 MHz (schematic), over the 0.3 %/% limit,
+The crossing at ss_cold and 2.2 V reads 0.326 %/% at 10 MHz (schematic), over the 0.3 %/% limit,
 with 0.265 %/% left when both power-stage gates are held at AC ground. The first cut read 0.289 %/%
 there, because its cg_bias ripple at 10 MHz partly cancelled the drain's coupling.
 
@@ -209,7 +210,7 @@ After its start-up pulse the reference still has to discharge the 20 pF output g
 through 3 kohm, and at low current the beta multiplier grows slowly, so start-up took 1.30 us at
 ss_cold (schematic). Halving xc4 to 10 pF gave 0.94 us but raised the supply sensitivity at ff_cold
 to 0.306 %/%. The start-up circuit now also pulls pfilter down (xs6, 4u/1u) while the start node is
-high, which gives 318, 747, 826 and 101 ns at tt, ss_hot, ss_cold and ff_cold. The power-stage
+high, which gives 323, 717, 792 and 89 ns at tt, ss_hot, ss_cold and ff_cold. The power-stage
 current overshoots to 8.2 mA at ss_hot before it settles.
 
 Common-gate devices at half density
