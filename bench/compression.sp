@@ -77,11 +77,12 @@ echo "coarse_p1db_in_deck_dbm = $&pcx"
 set pcv = "$&pcx"
 
 * fine pass around the coarse estimate
+* 10 ps moved p1db by 0.045 dB at ss_hot against 5 ps, so the fine pass runs at 5 ps
 alterparam mode=1
 alterparam pc=$pcv
 reset
-save v(rf_out) v(level) v(vdd) i(vvdd) i(vvdd_drv) i(vvdd_pa) v(xdut.drv_out) v(xdut.pa_out) v(xdut.xcore.xdrv.mid) v(xdut.xcore.xpa.mid)
-tran 10p 600n 0 10p
+save v(rf_out) v(level) v(vdd) i(vvdd) i(vvdd_drv) i(vvdd_pa) v(xdut.drv_out) v(xdut.pa_out) v(xdut.xcore.xdrv.mid) v(xdut.xcore.xpa.mid) v(xdut.xcore.cg_pa)
+tran 5p 600n 0 5p
 let vout = v(rf_out)
 let pavs = v(level)
 let irail = -(i(vvdd) + i(vvdd_drv) + i(vvdd_pa))
@@ -92,6 +93,7 @@ let hv_vds_drv = v(xdut.drv_out) - v(xdut.xcore.xdrv.mid)
 let hv_vds_pa = v(xdut.pa_out) - v(xdut.xcore.xpa.mid)
 let drain_drv = v(xdut.drv_out)
 let drain_pa = v(xdut.pa_out)
-write compression.raw vout pavs irail prail lv_vds_drv lv_vds_pa hv_vds_drv hv_vds_pa drain_drv drain_pa
+let hv_vgs_pa = v(xdut.xcore.cg_pa) - v(xdut.xcore.xpa.mid)
+write compression.raw vout pavs irail prail lv_vds_drv lv_vds_pa hv_vds_drv hv_vds_pa drain_drv drain_pa hv_vgs_pa
 .endc
 .end

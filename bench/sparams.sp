@@ -1,11 +1,15 @@
 bitkeel s-parameters at 1.95 GHz and from 0.1 to 10 GHz
 .include netlist/bitkeel.spice
 .csparam Rbase=50
+.param lreturn=0
 
-xdut rf_in rf_out vdd vdd_drv vdd_pa 0 bitkeel
+xdut rf_in rf_out vdd vdd_drv vdd_pa return bitkeel
 vvdd vdd 0 {vdd}
 vvdd_drv vdd_drv 0 {vdd}
 vvdd_pa vdd_pa 0 {vdd}
+
+* ground return, a short here and a lossless coil in the later sweeps
+lreturn return 0 {lreturn}
 
 * 50 ohm ports
 vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
@@ -28,17 +32,47 @@ wrs2p point.s2p
 sp dec 50 0.1G 10G
 wrs2p sweep.s2p
 
-* gate-to-drain ratio of each cg device
-ac lin 1 1.95G 1.95G
+* gate-to-drain ratio of each cg device at the carrier and its harmonics
+ac lin 3 1.95G 5.85G
 let ratio_drv = v(xdut.xcore.cg_drv) / v(xdut.drv_out)
 let ratio_pa = v(xdut.xcore.cg_pa) / v(xdut.pa_out)
 let k_drv = abs(ratio_drv)
 let k_pa = abs(ratio_pa)
 let k_drv_deg = 180 / pi * cph(ratio_drv)
 let k_pa_deg = 180 / pi * cph(ratio_pa)
-echo "cg_ratio_drv = $&k_drv"
-echo "cg_ratio_drv_deg = $&k_drv_deg"
-echo "cg_ratio_pa = $&k_pa"
-echo "cg_ratio_pa_deg = $&k_pa_deg"
+let ratio = k_drv[0]
+let phase = k_drv_deg[0]
+echo "cg_ratio_drv = $&ratio"
+echo "cg_ratio_drv_deg = $&phase"
+let ratio = k_pa[0]
+let phase = k_pa_deg[0]
+echo "cg_ratio_pa = $&ratio"
+echo "cg_ratio_pa_deg = $&phase"
+let ratio = k_drv[1]
+let phase = k_drv_deg[1]
+echo "cg_ratio_drv_2f0 = $&ratio"
+echo "cg_ratio_drv_2f0_deg = $&phase"
+let ratio = k_pa[1]
+let phase = k_pa_deg[1]
+echo "cg_ratio_pa_2f0 = $&ratio"
+echo "cg_ratio_pa_2f0_deg = $&phase"
+let ratio = k_drv[2]
+let phase = k_drv_deg[2]
+echo "cg_ratio_drv_3f0 = $&ratio"
+echo "cg_ratio_drv_3f0_deg = $&phase"
+let ratio = k_pa[2]
+let phase = k_pa_deg[2]
+echo "cg_ratio_pa_3f0 = $&ratio"
+echo "cg_ratio_pa_3f0_deg = $&phase"
+
+* the sweep again over 0.1 and 0.2 nH of ground return
+alterparam lreturn=0.1n
+reset
+sp dec 50 0.1G 10G
+wrs2p sweep_gnd100p.s2p
+alterparam lreturn=0.2n
+reset
+sp dec 50 0.1G 10G
+wrs2p sweep_gnd200p.s2p
 .endc
 .end

@@ -30,6 +30,8 @@ def measure_levels(plot, time, frequency=waveform.CARRIER_HZ, label=""):
     prail = np.real(plot.vector("prail"))
     groups = {prefix: [np.real(v) for v in plot.prefixed(prefix).values()]
               for prefix in ("lv_vds_", "hv_vds_", "drain_")}
+    # the record starts at the operating point, before the stimulus rises
+    vgs = np.real(plot.vector("hv_vgs_pa")) if plot.has("hv_vgs_pa") else None
     rows = []
     for window in waveform.windows(time, np.real(plot.vector("pavs")), frequency, label):
         start, stop = window["start"], window["stop"]
@@ -57,6 +59,8 @@ def measure_levels(plot, time, frequency=waveform.CARRIER_HZ, label=""):
         if groups["drain_"]:
             row["drain_min_v"] = min(waveform.extreme(time, v, start, stop, np.min)
                                      for v in groups["drain_"])
+        if vgs is not None:
+            row["hv_vgs_rise_v"] = waveform.extreme(time, vgs, start, stop, np.max) - vgs[0]
         rows.append(row)
     return rows
 
@@ -159,7 +163,8 @@ def run(args, report):
     report("gain_ss_db", reference["gain_db"])
     if found is not None:
         report("pae_pct", 100 * waveform.at([row["pae"] for row in steps], bracket))
-        for name in ("lv_vds_peak_v", "hv_vds_peak_v", "drain_min_v", "lv_vds_min_v"):
+        for name in ("lv_vds_peak_v", "hv_vds_peak_v", "drain_min_v", "lv_vds_min_v",
+                     "hv_vgs_rise_v"):
             if name in reference:
                 report(name, waveform.at([row[name] for row in steps], bracket))
             else:

@@ -26,6 +26,13 @@ class Report:
         print(f"{name} = {text}", file=self.stream)
 
 
+def named_file(text):
+    name, separator, path = text.partition("=")
+    if not separator or not name.isidentifier() or not path:
+        raise argparse.ArgumentTypeError(f"expected NAME=FILE, got {text!r}")
+    return name, path
+
+
 def parser():
     top = argparse.ArgumentParser(prog="python -m bitkeel.measure",
                                   description="Figures of the bitkeel testbenches.")
@@ -34,6 +41,8 @@ def parser():
     sparams = commands.add_parser("sparams", help="gain, match and stability from .s2p files")
     sparams.add_argument("point", help="Touchstone file holding the 1.95 GHz point")
     sparams.add_argument("sweep", help="Touchstone file of the 0.1 to 10 GHz sweep")
+    sparams.add_argument("--ground", action="append", type=named_file, metavar="NAME=FILE",
+                         help="the sweep again over a ground-return coil; mu_min_NAME is printed")
 
     compression = commands.add_parser("compression", help="P1dB, PAE, stress and settling")
     compression.add_argument("fine", help="raw file of the fine pass")

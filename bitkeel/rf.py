@@ -3,6 +3,7 @@ import numpy as np
 from bitkeel import MeasureError
 
 POINT_HZ = 1.95e9
+BAND_HZ = (1.7e9, 2.2e9)
 
 
 def delta(s):
@@ -61,4 +62,23 @@ def run(args, report):
     k = k[np.isfinite(k)]
     if k.size:
         report("k_min", np.min(k))
+    band_minimum(frequency, values, "mu_band_min", report)
+
+    # the same sweep over a ground-return coil
+    for name, path in args.ground or []:
+        frequency, s = read_touchstone(path)
+        values = mu(s)
+        lowest = int(np.argmin(values))
+        report(f"mu_min_{name}", values[lowest])
+        report(f"mu_min_{name}_ghz", frequency[lowest] / 1e9)
+        band_minimum(frequency, values, f"mu_band_min_{name}", report)
     return 0
+
+
+def band_minimum(frequency, values, name, report):
+    inside = (frequency >= BAND_HZ[0] * (1 - 1e-9)) & (frequency <= BAND_HZ[1] * (1 + 1e-9))
+    if not np.any(inside):
+        raise MeasureError(f"no sweep point from {BAND_HZ[0] / 1e9:g} to {BAND_HZ[1] / 1e9:g} GHz")
+    lowest = np.flatnonzero(inside)[int(np.argmin(values[inside]))]
+    report(name, values[lowest])
+    report(f"{name}_ghz", frequency[lowest] / 1e9)

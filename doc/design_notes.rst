@@ -73,3 +73,158 @@ Stimulus functions rejected by ngspice
 The first compression deck built its staircase from .func definitions with conditional expressions
 whose branches called other functions, and ngspice stopped with "no such function". The envelope
 is now written with min, max and the unit step u(), without conditionals inside functions.
+
+P1dB at ss_hot limited by the lv knee
+-------------------------------------
+
+At ss_hot the first cut reached 7.33 dBm against the 8 dBm limit. At the current peak the lv
+drain-source voltage of the power stage fell to about 0.12 V, because the hv gate-source voltage
+rose with the current and the common-gate gate dipped with the drain. The compression bench now
+prints this rise as hv_vgs_rise_v, the peak gate-source voltage of the power-stage hv device over a
+step less its value at the operating point, interpolated at P1dB. Note that it includes the
+excursion of the hv device into triode at the current peak, so it reads near 0.6 V even at the
+lower density.
+
+Both common-gate devices now run at 3.125 uA/um (power stage 1600u, driver 960u, cg replica 16u),
+half the first cut's density. Alone, with the first cut's networks, this doubled k to 0.23 and cost
+6 dB of gain, so the networks and the loads were retuned (next sections). The remaining P1dB came
+from a lower k on the power stage. Raising the shunt arm from 10 pF (k 0.12) to 20 pF (k 0.06)
+gave +0.33 dB at ss_hot. A wider lv device (600u at 8.3 uA/um, replica scaled to 6.9u) gave
+9.18 dBm at ss_hot but cost 2.7 dB of gain and took the lv crest to 1.30 V, so it was not kept.
+Removing the output shunt capacitor or raising the load line moved P1dB by less than 0.2 dB.
+
+Gain lost with the half-density common-gate devices
+---------------------------------------------------
+
+With only the hv devices widened, S21 at tt fell from 20.0 dB to 13.9 dB. The driver accounts for
+4.5 dB of it and the power stage for 1.2 dB. With its common-gate gate held at AC ground the driver
+still lost 2.5 dB, so most of the loss is the wider device itself and not the feedback. Ld was
+retuned from 15.4 nH to 12 nH and Lp from 6.4 nH to 5.3 nH for the larger drain capacitance, and
+the interstage resistor was raised from 615 ohm to 1.8 kohm. S21 is now 17.3 dB at tt, short of
+the 18.5 dB target, and 14.5 dB at ss_cold, where the reference runs at 33 uA.
+
+lv drain crest above 1.3 V with the wide common-gate device
+-----------------------------------------------------------
+
+With 0.4 pF or less on the power-stage middle node the lv drain-source peak at P1dB read 1.303 V
+at ff_cold and 1.38 V at ss_cold (schematic). A 30 ns CW run at ss_cold showed the cause. At the
+current peak the drain falls to about 0.4 V and the hv device is in triode. When the lv device
+turns off, the drain rises quickly and the wide channel of the hv device couples that rise into
+the middle node, which overshoots about 0.3 V above the level that the gate sets. A 1 pF cap_cmim
+from the middle node to vss takes that charge and holds the crest at 1.26 V at ss_cold, at a cost
+of about 0.3 dB of gain.
+
+Common-gate shunt arms and start-up
+-----------------------------------
+
+A 30 pF power-stage arm with a 5 pF driver arm gave the lowest k (0.04) and the best gain at
+ss_cold, but start-up at ss_cold took 2417 ns against the 2 us limit (1841 ns at tt). Every
+picofarad of the arms is charged to cg_bias from the reference's 33 uA cg output at ss_cold, which
+adds about 56 ns per picofarad. The arms are now 10 pF and 2.5 pF, and start-up at ss_cold is
+1702 ns. A cg_bias source with more current would allow larger arms and a lower k.
+
+Ground return
+-------------
+
+Every shunt element of the matching returns through vss, while the ports and supplies return to
+their own ground. The sparams bench therefore repeats the sweep with a lossless coil of 0.1 nH and
+0.2 nH between vss and that ground and prints mu_min_gnd100p and mu_min_gnd200p. With the first
+cut's networks and the half-density devices, mu fell to 0.80 at 1.82 GHz with 0.2 nH at tt.
+
+Moving one group of returns at a time to the port ground in a bench copy showed where the loop
+closes (0.2 nH, tt): mu rose from 0.77 to 0.99 for the two common-gate arms, to 0.91 for the
+output shunt capacitor and bleed, to 0.84 for the interstage coil and resistor, and not at all for
+the input network. A bypass capacitor from vdd_pa or vdd_drv to vss makes it worse (0.51 with
+10 pF on either), because the supplies are AC ground at the port ground and the capacitor
+resonates with the return coil. The output bleed was lowered from 1 kohm to 500 ohm, which costs
+0.4 dB of gain and lifts mu with 0.1 nH above 1 at every corner. The fixed port list leaves no way
+to separate the returns inside the amplifier.
+
+A scan in steps of 10 pH gives the largest return inductance that keeps mu above 1 from 0.1 to
+10 GHz (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest return inductance
+     - mu with 0.1 nH
+     - mu with 0.2 nH
+   * - tt
+     - TT_L
+     - TT_M1
+     - TT_M2
+   * - ss_hot
+     - SH_L
+     - SH_M1
+     - SH_M2
+   * - ss_cold
+     - SC_L
+     - SC_M1
+     - SC_M2
+   * - ff_cold
+     - FC_L
+     - FC_M1
+     - FC_M2
+
+0.2 nH is not met at any corner. The minimum sits near 1.9 GHz in every case, and each measure
+tried that reached it there (a lower interstage resistor, a lower bleed) cost more gain than
+ss_cold can spare.
+
+Feedback networks at the harmonics
+----------------------------------
+
+Each common-gate gate is fed from cg_bias through 5 kohm of rppd and returned to vss by a shunt
+arm of cap_cmim with a damping rppd in series. The damping resistor adds a phase lead of
+arctan(2 pi f R C) to the gate, so at 3f0 the first cut's 28 ohm on 1.26 pF left the driver gate
+104 degrees from its drain. Without a return coil mu_min is set by the output bleed at 0.1 GHz and
+the in-band minimum is above 1.4, and the damping resistors moved neither by more than 0.01. Each
+damping resistor is therefore kept small beside its arm's reactance at 3f0, so that the gate
+follows its drain at the harmonics as well as at the carrier. The remaining lead of the driver
+gate at 2f0 and 3f0 comes from the middle node, which drives the gate through Cgs, and the damping
+resistor does not set it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Network
+     - Series
+     - Shunt arm
+     - Damping
+     - Ratio and phase at f0, 2f0, 3f0 (tt)
+   * - driver
+     - 5 kohm
+     - 2.5 pF
+     - 3.5 ohm
+     - DRV_RATIO
+   * - power stage
+     - 5 kohm
+     - 10 pF
+     - 1.2 ohm
+     - PA_RATIO
+
+Compression time step
+---------------------
+
+At ss_hot the compression transient was run with its maximum step at 10 ps and at 5 ps in both
+passes (schematic, same circuit).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Maximum step
+     - P1dB (dBm)
+     - Small-signal gain (dB)
+     - CPU (s)
+   * - 10 ps
+     - 8.407
+     - 16.977
+     - 67
+   * - 5 ps
+     - 8.362
+     - 17.104
+     - 102
+
+P1dB moved by 0.045 dB, more than 0.03 dB, so the fine pass now runs at 5 ps. The coarse pass
+only places the steps and stays at 10 ps, and so does the stress bench, whose figure is a ratio of
+two copies run with the same step.

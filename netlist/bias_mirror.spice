@@ -11,7 +11,7 @@ xr2 iin_pa cs_pa vss rhigh w=1u l=1.9u                        $ 3 kohm isolates 
 xc2 iin_pa vss cap_cmim w=36u l=36u                           $ 2 pF
 
 * cascode replica
-xm3 iin_cg iin_cg cg_source vss sg13_hv_nmos w=8u l=0.45u ng=1 $ 6.25 uA/um like the cg devices
+xm3 iin_cg iin_cg cg_source vss sg13_hv_nmos w=16u l=0.45u ng=1 $ 3.125 uA/um like the cg devices
 xm4 cg_source cg_source vss vss sg13_lv_nmos w=1.15u l=0.13u ng=1 $ half the power cs density of xm2 lifts the cg source near 0.7 V, room for the lv drain dip at p1db
 xr3 iin_cg cg_bias vss rhigh w=1u l=0.96u                     $ joins the replica top to cg_bias, carries no dc
 xc3 cg_bias vss cap_cmim w=36u l=36u                          $ 2 pF
