@@ -77,7 +77,7 @@ echo "coarse_p1db_in_deck_dbm = $&pcx"
 set pcv = "$&pcx"
 
 * fine pass around the coarse estimate
-* 10 ps moved p1db by 0.045 dB at ss_hot against 5 ps, so the fine pass runs at 5 ps
+* The fine pass steps at 5 ps, because 10 ps reads P1dB 0.045 dB high at ss_hot.
 alterparam mode=1
 alterparam pc=$pcv
 reset

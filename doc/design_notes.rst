@@ -87,11 +87,61 @@ lower density.
 
 Both common-gate devices now run at 3.125 uA/um (power stage 1600u, driver 960u, cg replica 16u),
 half the first cut's density. Alone, with the first cut's networks, this doubled k to 0.23 and cost
-6 dB of gain, so the networks and the loads were retuned (next sections). The remaining P1dB came
-from a lower k on the power stage. Raising the shunt arm from 10 pF (k 0.12) to 20 pF (k 0.06)
-gave +0.33 dB at ss_hot. A wider lv device (600u at 8.3 uA/um, replica scaled to 6.9u) gave
-9.18 dBm at ss_hot but cost 2.7 dB of gain and took the lv crest to 1.30 V, so it was not kept.
-Removing the output shunt capacitor or raising the load line moved P1dB by less than 0.2 dB.
+6 dB of gain, so the networks and the loads were retuned (next sections). A lower k on the power
+stage helps P1dB, because the gate then dips less with the drain. Raising the shunt arm from 10 pF
+(k 0.12) to 20 pF (k 0.06) gave +0.33 dB at ss_hot, but start-up limits the arm to 10 pF (below).
+A wider lv device (600u at 8.3 uA/um, replica scaled to 6.9u) gave 9.18 dBm at ss_hot but cost
+2.7 dB of gain and took the lv crest to 1.30 V, so it was not kept. Moving Lp between 4.6 and 6.4 nH
+or removing the output shunt capacitor moved P1dB by less than 0.2 dB.
+
+The compression figures with every change of this and the following sections are below
+(schematic, fine pass at 5 ps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - P1dB (dBm)
+     - Gain (dB)
+     - PAE (%)
+     - lv peak (V)
+     - hv peak (V)
+     - lowest lv VDS (V)
+     - hv VGS rise (V)
+   * - tt
+     - 9.61
+     - 17.43
+     - 21.1
+     - 1.18
+     - 2.01
+     - 0.085
+     - 0.60
+   * - ss_hot
+     - 8.54
+     - 17.18
+     - 19.2
+     - 1.17
+     - 1.71
+     - 0.105
+     - 0.59
+   * - ss_cold
+     - 10.68
+     - 14.58
+     - 26.5
+     - 1.26
+     - 1.96
+     - 0.053
+     - 0.67
+   * - ff_cold
+     - 10.09
+     - 16.81
+     - 21.3
+     - 1.16
+     - 2.29
+     - 0.071
+     - 0.58
+
+P1dB at ss_hot is 0.16 dB short of the 8.7 dBm target that leaves room for extraction.
 
 Gain lost with the half-density common-gate devices
 ---------------------------------------------------
@@ -100,8 +150,9 @@ With only the hv devices widened, S21 at tt fell from 20.0 dB to 13.9 dB. The dr
 4.5 dB of it and the power stage for 1.2 dB. With its common-gate gate held at AC ground the driver
 still lost 2.5 dB, so most of the loss is the wider device itself and not the feedback. Ld was
 retuned from 15.4 nH to 12 nH and Lp from 6.4 nH to 5.3 nH for the larger drain capacitance, and
-the interstage resistor was raised from 615 ohm to 1.8 kohm. S21 is now 17.3 dB at tt, short of
-the 18.5 dB target, and 14.5 dB at ss_cold, where the reference runs at 33 uA.
+the interstage resistor was raised from 615 ohm to 1.8 kohm. S21 is now 17.4 dB at tt, short of
+the 18.5 dB target, 17.2 dB at ss_hot and 14.5 dB at ss_cold, where the reference runs at 33 uA.
+The worst of the 20 mismatch samples at tt is 16.0 dB.
 
 lv drain crest above 1.3 V with the wide common-gate device
 -----------------------------------------------------------
@@ -121,18 +172,19 @@ A 30 pF power-stage arm with a 5 pF driver arm gave the lowest k (0.04) and the 
 ss_cold, but start-up at ss_cold took 2417 ns against the 2 us limit (1841 ns at tt). Every
 picofarad of the arms is charged to cg_bias from the reference's 33 uA cg output at ss_cold, which
 adds about 56 ns per picofarad. The arms are now 10 pF and 2.5 pF, and start-up at ss_cold is
-1702 ns. A cg_bias source with more current would allow larger arms and a lower k.
+1701 ns. A cg_bias source with more current would allow larger arms and a lower k.
 
 Ground return
 -------------
 
 Every shunt element of the matching returns through vss, while the ports and supplies return to
 their own ground. The sparams bench therefore repeats the sweep with a lossless coil of 0.1 nH and
-0.2 nH between vss and that ground and prints mu_min_gnd100p and mu_min_gnd200p. With the first
-cut's networks and the half-density devices, mu fell to 0.80 at 1.82 GHz with 0.2 nH at tt.
+0.2 nH between vss and that ground and prints mu_min_gnd100p and mu_min_gnd200p. The first cut
+read 0.87 with 0.1 nH and 0.53 with 0.2 nH at tt (schematic). With the half-density devices and the
+first cut's networks it read 0.80 with 0.2 nH, with the minimum near 1.8 GHz.
 
 Moving one group of returns at a time to the port ground in a bench copy showed where the loop
-closes (0.2 nH, tt): mu rose from 0.77 to 0.99 for the two common-gate arms, to 0.91 for the
+closes (0.2 nH, tt, an intermediate circuit): mu rose from 0.77 to 0.99 for the two common-gate arms, to 0.91 for the
 output shunt capacitor and bleed, to 0.84 for the interstage coil and resistor, and not at all for
 the input network. A bypass capacitor from vdd_pa or vdd_drv to vss makes it worse (0.51 with
 10 pF on either), because the supplies are AC ground at the port ground and the capacitor
@@ -151,21 +203,21 @@ A scan in steps of 10 pH gives the largest return inductance that keeps mu above
      - mu with 0.1 nH
      - mu with 0.2 nH
    * - tt
-     - TT_L
-     - TT_M1
-     - TT_M2
+     - 0.11 nH
+     - 1.065
+     - 0.649
    * - ss_hot
-     - SH_L
-     - SH_M1
-     - SH_M2
+     - 0.11 nH
+     - 1.087
+     - 0.655
    * - ss_cold
-     - SC_L
-     - SC_M1
-     - SC_M2
+     - 0.17 nH
+     - 1.208
+     - 0.913
    * - ff_cold
-     - FC_L
-     - FC_M1
-     - FC_M2
+     - 0.12 nH
+     - 1.117
+     - 0.727
 
 0.2 nH is not met at any corner. The minimum sits near 1.9 GHz in every case, and each measure
 tried that reached it there (a lower interstage resistor, a lower bleed) cost more gain than
@@ -177,7 +229,7 @@ Feedback networks at the harmonics
 Each common-gate gate is fed from cg_bias through 5 kohm of rppd and returned to vss by a shunt
 arm of cap_cmim with a damping rppd in series. The damping resistor adds a phase lead of
 arctan(2 pi f R C) to the gate, so at 3f0 the first cut's 28 ohm on 1.26 pF left the driver gate
-104 degrees from its drain. Without a return coil mu_min is set by the output bleed at 0.1 GHz and
+109 degrees from its drain. Without a return coil mu_min is set by the output bleed at 0.1 GHz and
 the in-band minimum is above 1.4, and the damping resistors moved neither by more than 0.01. Each
 damping resistor is therefore kept small beside its arm's reactance at 3f0, so that the gate
 follows its drain at the harmonics as well as at the carrier. The remaining lead of the driver
@@ -196,35 +248,49 @@ resistor does not set it.
      - 5 kohm
      - 2.5 pF
      - 3.5 ohm
-     - DRV_RATIO
+     - 0.123 at 6 deg, 0.201 at 50 deg, 0.358 at 63 deg
    * - power stage
      - 5 kohm
      - 10 pF
      - 1.2 ohm
-     - PA_RATIO
+     - 0.103 at 4 deg, 0.137 at 22 deg, 0.230 at 23 deg
 
 Compression time step
 ---------------------
 
-At ss_hot the compression transient was run with its maximum step at 10 ps and at 5 ps in both
-passes (schematic, same circuit).
+At ss_hot the compression transient was run with its maximum step at 10 ps and at 5 ps, once on
+an intermediate circuit (30 pF power-stage arm, both passes halved) and once on the final circuit
+(fine pass halved). Both are schematic.
 
 .. list-table::
    :header-rows: 1
 
-   * - Maximum step
+   * - Circuit
+     - Maximum step
      - P1dB (dBm)
      - Small-signal gain (dB)
      - CPU (s)
-   * - 10 ps
+   * - intermediate
+     - 10 ps
      - 8.407
      - 16.977
      - 67
-   * - 5 ps
+   * - intermediate
+     - 5 ps
      - 8.362
      - 17.104
      - 102
+   * - final
+     - 10 ps
+     - 8.594
+     - 17.050
+     - 67
+   * - final
+     - 5 ps in the fine pass
+     - 8.544
+     - 17.178
+     - 83
 
-P1dB moved by 0.045 dB, more than 0.03 dB, so the fine pass now runs at 5 ps. The coarse pass
-only places the steps and stays at 10 ps, and so does the stress bench, whose figure is a ratio of
-two copies run with the same step.
+P1dB moved by 0.045 dB and 0.050 dB, more than 0.03 dB, so the fine pass now runs at 5 ps. The
+coarse pass only places the steps and stays at 10 ps. So does the stress bench, whose figure is a
+ratio of two copies run with the same step.
