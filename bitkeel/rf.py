@@ -4,6 +4,7 @@ from bitkeel import MeasureError
 
 POINT_HZ = 1.95e9
 SWEEP_HZ = (0.1e9, 10e9)
+BAND_HZ = (1.7e9, 2.2e9)
 
 
 def delta(s):
@@ -55,10 +56,25 @@ def check_sweep(path, frequency, per_decade):
                            f"a decade")
 
 
+def read_sweep(path, per_decade):
+    frequency, s = read_touchstone(path)
+    check_sweep(path, frequency, per_decade)
+    return frequency, s
+
+
+def report_mu(frequency, s, suffix, report):
+    values = mu(s)
+    lowest = int(np.argmin(values))
+    report(f"mu_min{suffix}", values[lowest])
+    report(f"mu_min{suffix}_ghz", frequency[lowest] / 1e9)
+    band_minimum(frequency, values, f"mu_band_min{suffix}", report)
+
+
 def run(args, report):
     point_frequency, point_s = read_touchstone(args.point)
-    frequency, s = read_touchstone(args.sweep)
-    check_sweep(args.sweep, frequency, args.per_decade)
+    frequency, s = read_sweep(args.sweep, args.per_decade)
+    grounds = [(name, read_sweep(path, args.per_decade)) for name, path in args.ground or []]
+
     index = int(np.argmin(abs(point_frequency - POINT_HZ)))
     if abs(point_frequency[index] - POINT_HZ) > 1e6:
         raise MeasureError(f"{args.point}: no point at {POINT_HZ / 1e9:g} GHz "
@@ -68,12 +84,22 @@ def run(args, report):
     report("s11_db", db(point[0, 0]))
     report("s22_db", db(point[1, 1]))
 
-    values = mu(s)
-    lowest = int(np.argmin(values))
-    report("mu_min", values[lowest])
-    report("mu_min_ghz", frequency[lowest] / 1e9)
+    report_mu(frequency, s, "", report)
     k = rollet_k(s)
     k = k[np.isfinite(k)]
     if k.size:
         report("k_min", np.min(k))
+
+    # the same sweep over a ground-return coil
+    for name, (frequency, s) in grounds:
+        report_mu(frequency, s, f"_{name}", report)
     return 0
+
+
+def band_minimum(frequency, values, name, report):
+    inside = (frequency >= BAND_HZ[0] * (1 - 1e-9)) & (frequency <= BAND_HZ[1] * (1 + 1e-9))
+    if not np.any(inside):
+        raise MeasureError(f"no sweep point from {BAND_HZ[0] / 1e9:g} to {BAND_HZ[1] / 1e9:g} GHz")
+    lowest = np.flatnonzero(inside)[int(np.argmin(values[inside]))]
+    report(name, values[lowest])
+    report(f"{name}_ghz", frequency[lowest] / 1e9)
