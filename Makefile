@@ -6,7 +6,10 @@ CONFIG := signoff/bitkeel.toml
 CORNERS := tt ss_hot ss_cold ff_cold
 SIM := signoff sim $(CONFIG)
 
-.PHONY: tt corners supply layout pex model test venv
+.PHONY: tt corners supply layout pex plot model test venv
+
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
 venv: $(VENV)/.installed
 
@@ -34,11 +37,27 @@ corners: venv
 supply: venv
 	$(SIM) supply --corner tt
 
-# the drawn core and the envelope model are not built yet; signoff/pending lists them
-layout pex model:
+# the drawn core, with the resistor layers that Magic leaves out added afterwards
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/core_magic.gds build/layout/core.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s build/layout/core_magic.gds || { tail -20 build/layout/magic.log >&2; exit 1; }
+	$(PYTHON_EXE) layout/fixup.py build/layout/core_magic.gds build/layout/core.gds
+
+pex: layout
+	signoff extract signoff/core.toml core
+
+plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/core.gds doc/core_layout.png
+
+# the envelope model is not built yet; signoff/pending lists it
+model:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 
 test: venv
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
+	$(MAKE) layout
+	signoff run signoff/core.toml

@@ -16,9 +16,4 @@ xm4 cg_source cg_source vss vss sg13_lv_nmos w=1.15u l=0.13u ng=1 $ half the pow
 xr3 iin_cg cg_bias vss rhigh w=1u l=0.96u                     $ joins the replica top to cg_bias, carries no dc
 xc3 cg_bias vss cap_cmim w=36u l=36u                          $ 2 pF
 
-* estimated wire loads
-xw1 iin_drv vss cparasitic c=15f
-xw2 iin_pa vss cparasitic c=15f
-xw3 iin_cg vss cparasitic c=10f
-xw4 cg_source vss cparasitic c=5f
 .ends bias_mirror

@@ -38,17 +38,11 @@ xp10 iout_cg pfilter vdd vdd sg13_hv_pmos w=240u l=1u ng=24         $ no cascode
 * gate filters
 xc1 vdd pgate cap_cmim w=30u l=30u                               $ 1.35 pF
 xr3 pgate pfilter vss rhigh w=1u l=1.9u                          $ 3 kohm, no dc current
-xc4 vdd pfilter cap_cmim w=115u l=115u                           $ 20 pF, outweighs the copies' gate-drain cap so vsg holds at 10 MHz
+xc4a vdd pfilter cap_cmim w=57.5u l=57.5u                        $ 20 pF in all, outweighs the copies' gate-drain cap so vsg holds at 10 MHz
+xc4b vdd pfilter cap_cmim w=57.5u l=57.5u                        $ one quarter, the kit allows 5625 um2 in one mim
+xc4c vdd pfilter cap_cmim w=57.5u l=57.5u                        $ one quarter
+xc4d vdd pfilter cap_cmim w=57.5u l=57.5u                        $ one quarter
 xc2 vdd pcascode cap_cmim w=36u l=36u                            $ 2 pF
 xc3 ngate vss cap_cmim w=30u l=30u                               $ 1.35 pF
 
-* estimated wire loads
-xw1 pgate vss cparasitic c=30f
-xw2 ngate vss cparasitic c=15f
-xw3 ncascode vss cparasitic c=15f
-xw4 core vss cparasitic c=10f
-xw5 rsrc vss cparasitic c=10f
-xw6 pcascode vss cparasitic c=20f
-xw7 start vss cparasitic c=5f
-xw8 pfilter vss cparasitic c=20f
 .ends bias_reference

@@ -17,12 +17,4 @@ xfeedback cg_bias cg_drv cg_pa vss cg_feedback
 xdrv drv_in drv_out cg_drv vss driver_stage
 xpa pa_in pa_out cg_pa vss power_stage
 
-* estimated wire loads
-xw1 drv_in vss cparasitic c=20f
-xw2 drv_out vss cparasitic c=40f
-xw3 pa_in vss cparasitic c=30f
-xw4 pa_out vss cparasitic c=60f
-xw5 cg_drv vss cparasitic c=10f
-xw6 cg_pa vss cparasitic c=10f
-xw7 cg_bias vss cparasitic c=15f
 .ends core

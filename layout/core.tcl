@@ -1,0 +1,532 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
+
+# device sizes, as in netlist/*.spice (total w and l in um, fingers)
+array set size {
+    xp1      {240 1 24}
+    xp1c     {16 0.5 2}
+    xn4      {40 0.45 4}
+    xn2      {16 1 4}
+    xr       {1 9.75}
+    xp2      {240 1 24}
+    xp2c     {16 0.5 2}
+    xn1      {4 1 1}
+    xp4      {120 1 12}
+    xn3      {20 0.45 2}
+    xn7      {2 1 1}
+    xp3      {8 0.5 1}
+    xr2      {1 10}
+    xn5      {20 0.45 2}
+    xn6      {2 1 1}
+    xs1      {1 20 1}
+    xs2      {2 0.45 1}
+    xs4      {1 1 1}
+    xs3      {2 1 1}
+    xs5      {2 1 1}
+    xp6      {240 1 24}
+    xp7      {16 0.5 2}
+    xp8      {240 1 24}
+    xp9      {16 0.5 2}
+    xp10     {240 1 24}
+    xc1      {30 30}
+    xr3      {1 1.9}
+    xc4a     {57.5 57.5}
+    xc4b     {57.5 57.5}
+    xc4c     {57.5 57.5}
+    xc4d     {57.5 57.5}
+    xc2      {36 36}
+    xc3      {30 30}
+    xm1      {2.3 0.2 1}
+    xm1.xr1  {1 3.25}
+    xm1.xc1  {36 36}
+    xm2      {4.6 0.13 1}
+    xm2.xr2  {1 1.9}
+    xm2.xc2  {36 36}
+    xm3      {8 0.45 1}
+    xm4      {1.15 0.13 1}
+    xm3.xr3  {1 0.96}
+    xm3.xc3  {36 36}
+    xrs_drv  {1 19}
+    xcs_drv  {29 29}
+    xrd_drv  {10 0.8}
+    xrs_pa   {1 19}
+    xcs_pa   {58 58}
+    xrd_pa   {20 0.6}
+    xdrv.xcs {120 0.2 24}
+    xdrv.xcg {480 0.45 48}
+    xpa.xcs  {400 0.13 80}
+    xpa.xcg  {800 0.45 80}
+}
+
+# pitches in um
+set grid 0.01
+set gap 2.0
+set slot 0.9
+set track_space 0.6
+set stub_width 0.5
+set via_size 0.5
+
+proc snap {value} {
+    global grid
+    return [expr {round($value / $grid) * $grid}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc extent {layer x1 y1 x2 y2} {
+    select clear
+    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    select area $layer
+    set found [select bbox]
+    select clear
+    return $found
+}
+
+# via stack from a metal up to metal4 at one point
+proc stack {x y from} {
+    global via_size
+    set half [expr {$via_size / 2.0}]
+    set vias {metal1 via1 metal2 via2 metal3 via3}
+    for {set index [lsearch $vias $from]} {$index < 6} {incr index 2} {
+        square [lindex $vias [expr {$index + 1}]] $x $y $half
+    }
+}
+
+# placement along a row, which follows each cell's bounding box
+array set row_x {top 0 bottom 0}
+set stubs {}
+set cells {}
+
+proc place {row name generator args} {
+    global row_x row_base gap cells
+    box 0um 0um 0um 0um
+    eval [list magic::gencell sg13g2::$generator $name] $args
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set width [expr {$x2 - $x1}]
+    set height [expr {$y2 - $y1}]
+    set left [expr {$row_x($row) + 2.0}]
+    if {$row eq "top"} {
+        set bottom $row_base(top)
+    } else {
+        set bottom [expr {$row_base(bottom) - $height}]
+    }
+    move to [snap $left]um [snap $bottom]um
+    select cell $name
+    set placed [box values]
+    select clear
+    lappend cells $name
+    return $placed
+}
+
+proc advance {row right} {
+    global row_x gap
+    if {$right + $gap > $row_x($row)} {
+        set row_x($row) [expr {$right + $gap}]
+    }
+}
+
+proc stub {row net x y} {
+    global stubs
+    lappend stubs [list $row $net [snap $x] [snap $y]]
+}
+
+# stub positions: three slots (source, gate, drain) in each group, a group every 12 um
+proc groups {x1 x2} {
+    set width [expr {$x2 - $x1}]
+    set count [expr {max(1, int($width / 12.0))}]
+    set centres {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend centres [expr {$x1 + ($index + 0.5) * $width / $count}]
+    }
+    return $centres
+}
+
+proc mos {row name generator w l nf drain gate source bulk} {
+    global slot
+
+    # one finger: source left, drain right, full vias; more: source vias low, drain vias high
+    set finger [expr {$w / $nf}]
+    set vias [expr {$nf == 1 ? {100 100} : {-30 +30}}]
+    lassign [place $row $name $generator w $finger l $l nf $nf guard 1 conn_gates 1 \
+        topc 1 botc 1 gtc 0 gbc 0 full_metal 0 viasrc [lindex $vias 0] viadrn [lindex $vias 1] \
+        viagate 0] x1 y1 x2 y2
+    set middle [expr {($y1 + $y2) / 2.0}]
+    set centre [expr {($x1 + $x2) / 2.0}]
+    if {$nf == 1} {
+        lassign [extent metal2 $x1 $y1 $centre $y2] sx1 sy1 sx2 sy2
+        lassign [extent metal2 $centre $y1 $x2 $y2] dx1 dy1 dx2 dy2
+    } else {
+        lassign [extent metal2 $x1 $y1 $x2 $middle] sx1 sy1 sx2 sy2
+        lassign [extent metal2 $x1 $middle $x2 $y2] dx1 dy1 dx2 dy2
+    }
+    set inner1 [expr {min($centre - 0.3, $x1 + 0.7)}]
+    set inner2 [expr {max($centre + 0.3, $x2 - 0.7)}]
+    lassign [extent metal1 $inner1 $middle $inner2 $y2] - - - gate_top
+    lassign [extent metal1 $inner1 $y1 $inner2 $middle] - gate_bottom - -
+    set taps psubdiffcont,hvpsubdiffcont,nsubdiffcont,hvnsubdiffcont
+    lassign [extent $taps $x1 [expr {$middle - 0.3}] $inner1 [expr {$middle + 0.3}]] ring_left - - -
+    lassign [extent $taps $inner2 [expr {$middle - 0.3}] $x2 [expr {$middle + 0.3}]] - - ring_right -
+    if {$gate_top < $middle || $gate_bottom > $middle || $ring_left > $inner1 || $ring_right < $inner2} {
+        error "$name: gate straps or ring sides not found ($x1 $y1 $x2 $y2: $gate_top $gate_bottom $ring_left $ring_right)"
+    }
+    set centres [groups $x1 $x2]
+    set left [expr {[lindex $centres 0] - $slot - 0.3}]
+    set right [expr {[lindex $centres end] + $slot + 0.3}]
+
+    # source and drain straps
+    if {$nf == 1} {
+        set xs [expr {$centre - $slot}]
+        set xd [expr {$centre + $slot}]
+        rect metal2 [expr {min($sx1, $xs - 0.25)}] $sy1 [expr {max($sx2, $xs + 0.25)}] $sy2
+        rect metal2 [expr {min($dx1, $xd - 0.25)}] $dy1 [expr {max($dx2, $xd + 0.25)}] $dy2
+
+        # a lone bottom gate contact is below the metal1 minimum area, so it is lengthened over the ring
+        rect metal1 [expr {$centre - 0.14}] [expr {$gate_bottom - 0.35}] [expr {$centre + 0.14}] [expr {$gate_bottom + 0.05}]
+    } else {
+        rect metal2 [expr {min($sx1, $left)}] $sy1 [expr {max($sx2, $right)}] $sy2
+        rect metal2 [expr {min($dx1, $left)}] $dy1 [expr {max($dx2, $right)}] $dy2
+    }
+
+    # bulk on both sides of the ring
+    foreach side {left right} {
+        if {$side eq "left"} {
+            set xb [expr {$x1 - 0.5}]
+            set edge [expr {$ring_left + 0.1}]
+        } else {
+            set xb [expr {$x2 + 0.5}]
+            set edge [expr {$ring_right - 0.1}]
+        }
+        rect metal1 [expr {$xb - 0.25}] [expr {$middle - 0.25}] $edge [expr {$middle + 0.25}]
+        stack $xb $middle metal1
+        stub $row $bulk $xb $middle
+    }
+
+    foreach centre $centres {
+        set xs [expr {$centre - $slot}]
+        set xd [expr {$centre + $slot}]
+
+        # gate strap runs up across the ring, which has no top contacts
+        set yg [expr {$y2 + 0.7}]
+        rect metal1 [expr {$centre - 0.15}] [expr {$gate_top - 0.1}] [expr {$centre + 0.15}] $yg
+        stack $centre $yg metal1
+
+        set ys [expr {($sy1 + $sy2) / 2.0}]
+        set yd [expr {($dy1 + $dy2) / 2.0}]
+        stack $xs $ys metal2
+        stack $xd $yd metal2
+
+        stub $row $source $xs $ys
+        stub $row $gate $centre $yg
+        stub $row $drain $xd $yd
+    }
+    advance $row [expr {$x2 + 1.0}]
+}
+
+proc res {row name generator w l end1 end2 bulk} {
+    global slot
+    lassign [place $row $name $generator w $w l $l bar 0] x1 y1 x2 y2
+    set middle [expr {($y1 + $y2) / 2.0}]
+    set centre [expr {($x1 + $x2) / 2.0}]
+    lassign [extent metal2 $x1 $middle $x2 $y2] ax1 ay1 ax2 ay2
+    lassign [extent metal2 $x1 $y1 $x2 $middle] bx1 by1 bx2 by2
+    lassign [extent metal1 $x1 $y1 $x2 $y2] mx1 my1 mx2 my2
+    set xa [expr {$centre - $slot}]
+    set xb [expr {$centre + $slot}]
+    set xg [expr {$centre + 2 * $slot}]
+
+    # end straps
+    set ya [expr {($ay1 + $ay2) / 2.0}]
+    set yb [expr {($by1 + $by2) / 2.0}]
+    rect metal2 [expr {$xa - 0.25}] $ay1 $ax2 $ay2
+    rect metal2 $bx1 $by1 [expr {$xb + 0.25}] $by2
+    stack $xa $ya metal2
+    stack $xb $yb metal2
+
+    # bulk tab below the ring
+    set yt [expr {$y1 - 0.7}]
+    rect metal1 [expr {$centre - 0.15}] [expr {$my1 + 0.1}] [expr {$centre + 0.15}] $yt
+    rect metal1 [expr {$centre - 0.15}] [expr {$yt - 0.25}] [expr {$xg + 0.25}] [expr {$yt + 0.25}]
+    stack $xg $yt metal1
+
+    stub $row $end1 $xa $ya
+    stub $row $end2 $xb $yb
+    stub $row $bulk $xg $yt
+    advance $row [expr {max($x2, $xg + 0.3) + 0.7}]
+}
+
+# mim capacitor, top plate first, both plates brought out on the side of the bus
+proc cap {row name w l top bottom} {
+    lassign [place $row $name cap_cmim w $w l $l wmax 200 lmax 200] x1 y1 x2 y2
+    set centre [expr {($x1 + $x2) / 2.0}]
+    set xt [expr {$centre - 3.0}]
+    set xb [expr {$centre + 3.0}]
+    if {$row eq "top"} {
+        set edge $y1
+        set out -1
+    } else {
+        set edge $y2
+        set out 1
+    }
+
+    # bottom plate tab on metal5
+    set yb [expr {$edge + $out * 2.5}]
+    rect metal5 [expr {$xb - 0.5}] [expr {$edge - $out * 0.2}] [expr {$xb + 0.5}] [expr {$yb + $out * 0.5}]
+    square via4 $xb $yb 0.3
+    square via3 $xb $yb 0.25
+
+    # top plate strap on metal6, down to a metal5 island
+    set yt [expr {$edge + $out * 4.0}]
+    rect metal6 [expr {$xt - 1.0}] [expr {$edge - $out * 2.0}] [expr {$xt + 1.0}] [expr {$yt + $out * 1.0}]
+    square metal6 $xt $yt 1.5
+    square via5 $xt $yt 1.0
+    square via4 $xt $yt 0.3
+    square via3 $xt $yt 0.25
+
+    stub $row $top $xt $yt
+    stub $row $bottom $xb $yb
+    advance $row [expr {$x2 + 0.7}]
+}
+
+proc dummy {row generator w l nf net} {
+    global dummies
+    incr dummies
+    mos $row dummy$dummies $generator $w $l $nf $net $net $net $net
+}
+set dummies 0
+
+# split a device into equal cells, so that its replica can sit between them
+proc half {name} {
+    global size
+    lassign $size($name) w l nf
+    return [list [expr {$w / 2.0}] $l [expr {$nf / 2}]]
+}
+
+load core
+cellname rename core core
+box 0um 0um 0um 0um
+set row_base(top) 80.0
+set row_base(bottom) 0.0
+
+# bottom row: both rf stages with their replicas, along the bottom edge
+proc rf_pair {name replica generator drain gate source rdrain rgate rsource} {
+    global size
+    lassign [half $name] w l nf
+    lassign $size($replica) rw rl rnf
+    mos bottom $name.a $generator $w $l $nf $drain $gate $source vss
+    dummy bottom $generator $rw $rl $rnf vss
+    mos bottom $replica $generator $rw $rl $rnf $rdrain $rgate $rsource vss
+    dummy bottom $generator $rw $rl $rnf vss
+    mos bottom $name.b $generator $w $l $nf $drain $gate $source vss
+}
+
+rf_pair xdrv.xcs xm1 sg13_lv_nmos drv_mid drv_in vss iout_drv iout_drv vss
+lassign $size(xdrv.xcg) w l nf
+mos bottom xdrv.xcg sg13_hv_nmos $w $l $nf drv_out cg_drv drv_mid vss
+rf_pair xpa.xcs xm2 sg13_lv_nmos pa_mid pa_in vss iout_pa iout_pa vss
+rf_pair xpa.xcg xm3 sg13_hv_nmos pa_out cg_pa pa_mid iout_cg iout_cg cg_source
+lassign $size(xm4) w l nf
+mos bottom xm4 sg13_lv_nmos $w $l $nf cg_source cg_source vss vss
+
+# bottom row: mirror isolation and cascode feedback networks
+foreach {name generator a b} {
+    xm1.xr1 rhigh iout_drv drv_in
+    xm2.xr2 rhigh iout_pa pa_in
+    xm3.xr3 rhigh iout_cg cg_bias
+    xrs_drv rppd cg_bias cg_drv
+    xrd_drv rppd damp_drv vss
+    xrs_pa rppd cg_bias cg_pa
+    xrd_pa rppd damp_pa vss
+} {
+    lassign $size($name) w l
+    res bottom $name $generator $w $l $a $b vss
+}
+foreach {name top bottom} {
+    xcs_drv cg_drv damp_drv
+    xcs_pa cg_pa damp_pa
+} {
+    lassign $size($name) w l
+    cap bottom $name $w $l $top $bottom
+}
+
+# top row: filter and mirror capacitors, away from the rf stages
+foreach {name top bottom} {
+    xc4a vdd pfilter
+    xc4b vdd pfilter
+    xc4c vdd pfilter
+    xc4d vdd pfilter
+    xc1 vdd pgate
+    xc2 vdd pcascode
+    xc3 ngate vss
+    xm1.xc1 iout_drv vss
+    xm2.xc2 iout_pa vss
+    xm3.xc3 cg_bias vss
+} {
+    lassign $size($name) w l
+    cap top $name $w $l $top $bottom
+}
+foreach {name generator a b} {
+    xr rppd rsrc vss
+    xr2 rhigh pdiode pcascode
+    xr3 rhigh pgate pfilter
+} {
+    lassign $size($name) w l
+    res top $name $generator $w $l $a $b vss
+}
+
+# top row: pmos mirror, common centroid in halves between dummies
+set mirror {
+    xp1  pgate_source pgate   vdd
+    xp2  ngate_source pgate   vdd
+    xp6  drv_source   pfilter vdd
+    xp8  pa_source    pfilter vdd
+    xp10 iout_cg      pfilter vdd
+}
+set order {}
+foreach {name drain gate source} $mirror {lappend order [list $name $drain $gate $source]}
+dummy top sg13_hv_pmos 10 1 1 vdd
+foreach entry [concat $order [lreverse $order]] {
+    lassign $entry name drain gate source
+    lassign [half $name] w l nf
+    set part [expr {[lsearch $cells $name.a] < 0 ? "a" : "b"}]
+    mos top $name.$part sg13_hv_pmos $w $l $nf $drain $gate $source vdd
+}
+dummy top sg13_hv_pmos 10 1 1 vdd
+
+# top row: pmos cascodes, bias and start-up
+foreach {name drain gate source} {
+    xp4  ncascode     pgate    vdd
+    xp1c pgate        pcascode pgate_source
+    xp2c ngate        pcascode ngate_source
+    xp7  iout_drv     pcascode drv_source
+    xp9  iout_pa      pcascode pa_source
+    xp3  pdiode       pdiode   vdd
+    xs1  start        vss      vdd
+} {
+    lassign $size($name) w l nf
+    mos top $name sg13_hv_pmos $w $l $nf $drain $gate $source vdd
+}
+
+# top row: beta multiplier pair, xn1 at the centre of the four xn2 units
+lassign $size(xn2) w l nf
+set unit [expr {$w / $nf}]
+dummy top sg13_lv_nmos $unit $l 1 vss
+foreach part {a b n1 c d} {
+    if {$part eq "n1"} {
+        mos top xn1 sg13_lv_nmos {*}$size(xn1) ngate ngate vss vss
+    } else {
+        mos top xn2.$part sg13_lv_nmos $unit $l 1 core ngate rsrc vss
+    }
+}
+dummy top sg13_lv_nmos $unit $l 1 vss
+
+# top row: nmos cascodes, sinks and start-up
+foreach {name generator drain gate source} {
+    xn4 sg13_hv_nmos pgate     ncascode core
+    xn3 sg13_hv_nmos ncascode  ncascode nstack
+    xn5 sg13_hv_nmos pcascode  ncascode bias_sink
+    xn7 sg13_lv_nmos nstack    nstack   vss
+    xn6 sg13_lv_nmos bias_sink ngate    vss
+    xs2 sg13_hv_nmos start     ncascode start_sink
+    xs4 sg13_lv_nmos start_sink ngate   vss
+    xs3 sg13_hv_nmos pgate     start    vss
+    xs5 sg13_hv_nmos pcascode  start    vss
+} {
+    lassign $size($name) w l nf
+    mos top $name $generator $w $l $nf $drain $gate $source vss
+}
+
+# routing channel: a metal3 track for each net, the top row's nets above the bottom row's
+set nets(top) {}
+set nets(bottom) {}
+foreach entry $stubs {
+    lassign $entry row net
+    if {[lsearch $nets($row) $net] < 0} {lappend nets($row) $net}
+}
+proc track_width {net} {
+    if {$net in {vss vdd}} {return 2.0}
+    if {$net in {drv_out pa_out drv_mid pa_mid}} {return 1.0}
+    return 0.5
+}
+set y [expr {$row_base(bottom) + 6.0}]
+foreach row {bottom top} {
+    foreach net $nets($row) {
+        set width [track_width $net]
+        set track($row,$net) [expr {$y + $width / 2.0}]
+        set y [expr {$y + $width + $track_space}]
+    }
+}
+set channel_top [expr {$y + 6.0}]
+if {$channel_top > $row_base(top)} {
+    error "channel needs [expr {$channel_top - $row_base(bottom)}] um, row_base(top) leaves too little"
+}
+
+# stubs on metal4 from each pad to its track
+foreach entry $stubs {
+    lassign $entry row net x y
+    set ty $track($row,$net)
+    set half [expr {$stub_width / 2.0}]
+    rect metal4 [expr {$x - $half}] $y [expr {$x + $half}] $ty
+    set width [track_width $net]
+    rect via3 [expr {$x - $half}] [expr {$ty - $width / 2.0}] [expr {$x + $half}] [expr {$ty + $width / 2.0}]
+    lappend span($row,$net) $x
+}
+
+# nets on both rows join through a metal4 riser left of the rows
+set riser -2.0
+foreach net $nets(top) {
+    if {[lsearch $nets(bottom) $net] >= 0} {
+        set riser [expr {$riser - 1.5}]
+        set rise($net) $riser
+    }
+}
+set ports {drv_in drv_out pa_in pa_out vdd vss}
+proc port_row {net} {
+    global nets
+    return [expr {[lsearch $nets(bottom) $net] >= 0 ? "bottom" : "top"}]
+}
+set port_x [expr {$riser - 3.0}]
+foreach row {bottom top} {
+    foreach net $nets($row) {
+        set xs $span($row,$net)
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.5}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
+        if {[info exists rise($net)]} {set x1 [expr {$rise($net) - 0.5}]}
+        if {$net in $ports && $row eq [port_row $net]} {set x1 [expr {$port_x - 1.0}]}
+        set width [track_width $net]
+        set ty $track($row,$net)
+        rect metal3 $x1 [expr {$ty - $width / 2.0}] $x2 [expr {$ty + $width / 2.0}]
+    }
+}
+foreach net [array names rise] {
+    set x $rise($net)
+    set y1 $track(bottom,$net)
+    set y2 $track(top,$net)
+    set width [track_width $net]
+    rect metal4 [expr {$x - 0.4}] [expr {$y1 - $width / 2.0}] [expr {$x + 0.4}] [expr {$y2 + $width / 2.0}]
+    rect via3 [expr {$x - 0.4}] [expr {$y1 - $width / 2.0}] [expr {$x + 0.4}] [expr {$y1 + $width / 2.0}]
+    rect via3 [expr {$x - 0.4}] [expr {$y2 - $width / 2.0}] [expr {$x + 0.4}] [expr {$y2 + $width / 2.0}]
+}
+
+# port labels on the tracks at the left edge
+set index 0
+foreach net $ports {
+    set ty $track([port_row $net],$net)
+    box [snap [expr {$port_x - 0.5}]]um [snap [expr {$ty - 0.2}]]um [snap [expr {$port_x + 0.5}]]um [snap [expr {$ty + 0.2}]]um
+    label $net c metal3
+    port make [incr index]
+}
+
+select top cell
+puts "core bounding box [box values]"
+file mkdir build/layout
+gds write build/layout/core_magic.gds
+quit -noprompt
