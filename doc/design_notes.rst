@@ -73,3 +73,115 @@ Stimulus functions rejected by ngspice
 The first compression deck built its staircase from .func definitions with conditional expressions
 whose branches called other functions, and ngspice stopped with "no such function". The envelope
 is now written with min, max and the unit step u(), without conditionals inside functions.
+
+Drawn core
+----------
+
+layout/core.tcl draws the core in Magic from the kit's device generators, and ``make layout`` writes
+build/layout/core.gds. layout/fixup.py then adds the layers that Magic leaves out of the resistors
+(EXTBlock over rppd and rhigh, nSD over rhigh, each 0.18 um past the poly). ``make pex`` extracts
+capacitance only into build/extracted/core.spice, and signoff/core.toml signs the block off on its
+own with the core_idle bench.
+
+Devices are placed in two rows on either side of one routing channel. The bottom row runs along the
+bottom edge of the block and holds both cascode pairs, the mirror isolation resistors, the replica
+capacitors and both feedback networks. The top row holds the reference's filter capacitors, the
+pmos mirror, the cascode bias and the beta multiplier, so the reference sits in the corner farthest
+from the rf devices. Each net has one metal3 track in the channel, and every terminal reaches its
+track on a metal4 stub. A net used by both rows has a track on each side of the channel, and the two
+are joined by a metal4 riser at the left end, where the six ports are labelled on metal3.
+
+Matching follows the mirrors:
+
+- Each rf common-source device, and the power stage's common-gate device, is drawn in two halves
+  with its replica diode between them and a dummy on each side of the replica.
+- The five 240u pmos mirror devices are drawn in 120u halves, in the order xp1 xp2 xp6 xp8 xp10 and
+  back again, between two dummies.
+- xn1 sits in the middle of the four 4u units of xn2, with a dummy at each end.
+
+Multi-finger devices have an even finger count, so source fingers are outermost. Sources are
+strapped on metal2 across the low ends of the fingers and drains across the high ends. Every device
+has its own tap ring with bulk contacts on both sides, and vss is the only net that taps the
+substrate. Dummies have every terminal on vss (nmos) or vdd (pmos), and LVS drops them.
+
+The array at the top of layout/core.tcl holds each device's total width, length and finger count
+once. Cells are placed by their bounding boxes, so a resize reflows the row. A device drawn in
+halves, or a capacitor drawn in several squares, must keep its total in the netlist, because LVS
+merges parallel devices before it compares sizes.
+
+doc/core_layout.png is drawn from build/layout/core.gds by layout/plot.py (``make plot``).
+
+.. list-table:: Drawn core
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_cold
+   * - core_idle.startup_ns, extracted (limit 2000 ns)
+     - 888
+     - 1440
+     - 610
+   * - core_idle.startup_ns, schematic without wire loads
+     - 834
+     - 1318
+     -
+   * - area (core.area_um2)
+     - 159 000 um2
+     -
+     -
+   * - sparams.gain_db, extracted core in the amplifier (schematic 20.00)
+     - 19.51
+     -
+     -
+   * - sparams.mu_min, extracted core in the amplifier (schematic 1.106)
+     - 1.082
+     -
+     -
+
+Extracted wiring capacitance is largest on the filter and bias nets (pfilter 0.44 pF, pgate
+0.30 pF). On the rf nets it is 0.21 pF on the power stage's middle node, 0.13 pF on pa_out, 0.07 pF
+on drv_out and pa_in, 0.06 pF on drv_in, and 0.17 pF and 0.12 pF on the two common-gate gates.
+
+20 pF filter capacitor larger than one MIM
+------------------------------------------
+
+The gate filter capacitor xc4 (20 pF, 115u by 115u) failed MIM.g, because one MIM may cover at most
+5625 um2. Splitting it in the layout alone fails LVS, which compares the summed area and perimeter
+of parallel MIMs within 1%. The netlist now holds four 57.5u squares in parallel with the same
+area. The added perimeter adds about 90 fF (0.4%).
+
+Estimated wire loads refused by LVS
+-----------------------------------
+
+The cparasitic wire loads of core, bias_reference and bias_mirror are ideal capacitors, which LVS
+refuses. They were removed, and the extracted layout now carries the wiring capacitance. A
+schematic run of the whole amplifier has no wire loads in the core until the amplifier's
+configuration takes the layout.
+
+pSD too close to the open gate ends
+-----------------------------------
+
+With gate contacts at the top only, the pSD edge of every pmos ended 0.18 um past the bottom gate
+end and the tap ring's pSD came within 0.18 um of the nmos gates (pSD.i and pSD.j, 407 markers). The
+generators now draw gate contacts at both ends. The lone bottom contact of a short single finger is
+under the 0.09 um2 metal1 minimum (M1.d), so it is lengthened over the ring, which has no metal1 on
+that side.
+
+Gate straps shorted to every net
+--------------------------------
+
+The first extraction put every gate and bulk on one net. The script finds each generated cell's gate
+strap and tap ring with Magic's ``select area``, and a query on a narrow box, or for metal1 where
+the ring is a tap contact, returned nothing. The gate strap then ran from the origin up to its pad
+across the channel. The queries now cover the device's inner width and name the tap contact types,
+and the script stops when a strap or ring side is not found.
+
+Probes through the amplifier's hierarchy
+----------------------------------------
+
+With the core's layout given to the amplifier's configuration, sparams and compression stopped in
+ngspice on ``v(xdut.xcore.xref.rsrc)``. The sign-off tool renames inner nets of the extracted core
+(xref_rsrc) for a bench that instantiates the core directly, as core_idle does, but leaves a probe
+through the level above unchanged. The run times below come from copies of both decks with the
+probes written as ``v(xdut.xcore.xref_rsrc)``, kept under build/.

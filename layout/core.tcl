@@ -111,7 +111,6 @@ proc place {row name generator args} {
     eval [list magic::gencell sg13g2::$generator $name] $args
     select cell $name
     lassign [box values] x1 y1 x2 y2
-    set width [expr {$x2 - $x1}]
     set height [expr {$y2 - $y1}]
     set left [expr {$row_x($row) + 2.0}]
     if {$row eq "top"} {
@@ -296,12 +295,12 @@ proc cap {row name w l top bottom} {
     advance $row [expr {$x2 + 0.7}]
 }
 
+set dummies 0
 proc dummy {row generator w l nf net} {
     global dummies
     incr dummies
     mos $row dummy$dummies $generator $w $l $nf $net $net $net $net
 }
-set dummies 0
 
 # split a device into equal cells, so that its replica can sit between them
 proc half {name} {
@@ -311,9 +310,10 @@ proc half {name} {
 }
 
 load core
-cellname rename core core
 box 0um 0um 0um 0um
-set row_base(top) 80.0
+
+# the channel between the rows takes one track a net, so its height follows the net count
+set row_base(top) 60.0
 set row_base(bottom) 0.0
 
 # bottom row: both rf stages with their replicas, along the bottom edge
@@ -336,7 +336,7 @@ rf_pair xpa.xcg xm3 sg13_hv_nmos pa_out cg_pa pa_mid iout_cg iout_cg cg_source
 lassign $size(xm4) w l nf
 mos bottom xm4 sg13_lv_nmos $w $l $nf cg_source cg_source vss vss
 
-# bottom row: mirror isolation and cascode feedback networks
+# bottom row: mirror isolation, replica capacitors and cascode feedback networks
 foreach {name generator a b} {
     xm1.xr1 rhigh iout_drv drv_in
     xm2.xr2 rhigh iout_pa pa_in
@@ -352,12 +352,15 @@ foreach {name generator a b} {
 foreach {name top bottom} {
     xcs_drv cg_drv damp_drv
     xcs_pa cg_pa damp_pa
+    xm1.xc1 iout_drv vss
+    xm2.xc2 iout_pa vss
+    xm3.xc3 cg_bias vss
 } {
     lassign $size($name) w l
     cap bottom $name $w $l $top $bottom
 }
 
-# top row: filter and mirror capacitors, away from the rf stages
+# top row: reference filter capacitors, away from the rf stages
 foreach {name top bottom} {
     xc4a vdd pfilter
     xc4b vdd pfilter
@@ -366,9 +369,6 @@ foreach {name top bottom} {
     xc1 vdd pgate
     xc2 vdd pcascode
     xc3 ngate vss
-    xm1.xc1 iout_drv vss
-    xm2.xc2 iout_pa vss
-    xm3.xc3 cg_bias vss
 } {
     lassign $size($name) w l
     cap top $name $w $l $top $bottom
