@@ -130,7 +130,7 @@ doc/core_layout.png is drawn from build/layout/core.gds by layout/plot.py (``mak
      - 159 000 um2
      -
      -
-   * - sparams.gain_db, extracted core in the amplifier (schematic 20.00)
+   * - sparams.gain_db, extracted core in the amplifier (schematic 20.10)
      - 19.51
      -
      -
@@ -138,6 +138,12 @@ doc/core_layout.png is drawn from build/layout/core.gds by layout/plot.py (``mak
      - 1.082
      -
      -
+
+Compression at tt on the extracted core gives 12.27 dBm of P1dB and 35.1% PAE against 9.01 dBm and
+22.0% on the schematic without wire loads, with 19.52 dB of small-signal gain against 20.15 dB. The
+drain minimum at P1dB falls from 0.78 V to 0.40 V and the hv drain-source peak rises from 1.82 V to
+2.17 V. The extracted netlist simulates the rf devices finger by finger, and the cause of the 3.3 dB
+shift is not analysed yet. Small-signal mu_min moves from 0.1 GHz to 10 GHz on the extracted core.
 
 Extracted wiring capacitance is largest on the filter and bias nets (pfilter 0.44 pF, pgate
 0.30 pF). On the rf nets it is 0.21 pF on the power stage's middle node, 0.13 pF on pa_out, 0.07 pF
@@ -185,3 +191,29 @@ ngspice on ``v(xdut.xcore.xref.rsrc)``. The sign-off tool renames inner nets of 
 (xref_rsrc) for a bench that instantiates the core directly, as core_idle does, but leaves a probe
 through the level above unchanged. The run times below come from copies of both decks with the
 probes written as ``v(xdut.xcore.xref_rsrc)``, kept under build/.
+
+Run time
+--------
+
+CPU times were measured with /usr/bin/time on an 8-core machine shared with other runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - schematic
+     - extracted core
+   * - ``signoff run -j 1 signoff/core.toml`` (drc, lvs, pex, three corners, the layout fault)
+     -
+     - 87 s
+   * - sparams at tt, one sample
+     - 2.5 s
+     - 6.5 s
+   * - compression at tt
+     - 69 s
+     - 923 s
+
+The extracted netlist holds 407 MOS devices against 31 in the schematic, because every finger of a
+generated device and every dummy is its own device, so a long transient costs about 13 times as
+much. Compression on the extracted core at the four corners alone would take about 62 of the 110
+CPU-minutes of a CI run.
