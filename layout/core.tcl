@@ -91,12 +91,14 @@ proc extent {layer x1 y1 x2 y2} {
 }
 
 # via stack from a metal up to metal4 at one point
-proc stack {x y from} {
+proc stack {x y from {width 0} {height 0}} {
     global via_size
-    set half [expr {$via_size / 2.0}]
+    if {$width == 0} {set width $via_size}
+    if {$height == 0} {set height $via_size}
     set vias {metal1 via1 metal2 via2 metal3 via3}
     for {set index [lsearch $vias $from]} {$index < 6} {incr index 2} {
-        square [lindex $vias [expr {$index + 1}]] $x $y $half
+        rect [lindex $vias [expr {$index + 1}]] [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+            [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
     }
 }
 
@@ -133,9 +135,10 @@ proc advance {row right} {
     }
 }
 
-proc stub {row net x y} {
-    global stubs
-    lappend stubs [list $row $net [snap $x] [snap $y]]
+proc stub {row net x y {width 0}} {
+    global stubs stub_width
+    if {$width == 0} {set width $stub_width}
+    lappend stubs [list $row $net [snap $x] [snap $y] $width]
 }
 
 # stub positions: three slots (source, gate, drain) in each group, a group every 12 um
@@ -150,7 +153,16 @@ proc groups {x1 x2} {
 }
 
 proc mos {row name generator w l nf drain gate source bulk} {
-    global slot
+    global slot stub_width
+
+    # rf devices carry their drain current on wide stubs
+    if {[regexp {^(xdrv|xpa)\.} $name]} {
+        set wide 1.5
+        set pitch 2.0
+    } else {
+        set wide $stub_width
+        set pitch $slot
+    }
 
     # one finger: source left, drain right, full vias; more: source vias low, drain vias high
     set finger [expr {$w / $nf}]
@@ -178,13 +190,13 @@ proc mos {row name generator w l nf drain gate source bulk} {
         error "$name: gate straps or ring sides not found ($x1 $y1 $x2 $y2: $gate_top $gate_bottom $ring_left $ring_right)"
     }
     set centres [groups $x1 $x2]
-    set left [expr {[lindex $centres 0] - $slot - 0.3}]
-    set right [expr {[lindex $centres end] + $slot + 0.3}]
+    set left [expr {[lindex $centres 0] - $pitch - $wide / 2.0 - 0.1}]
+    set right [expr {[lindex $centres end] + $pitch + $wide / 2.0 + 0.1}]
 
     # source and drain straps
     if {$nf == 1} {
-        set xs [expr {$centre - $slot}]
-        set xd [expr {$centre + $slot}]
+        set xs [expr {$centre - $pitch}]
+        set xd [expr {$centre + $pitch}]
         rect metal2 [expr {min($sx1, $xs - 0.25)}] $sy1 [expr {max($sx2, $xs + 0.25)}] $sy2
         rect metal2 [expr {min($dx1, $xd - 0.25)}] $dy1 [expr {max($dx2, $xd + 0.25)}] $dy2
 
@@ -210,8 +222,8 @@ proc mos {row name generator w l nf drain gate source bulk} {
     }
 
     foreach centre $centres {
-        set xs [expr {$centre - $slot}]
-        set xd [expr {$centre + $slot}]
+        set xs [expr {$centre - $pitch}]
+        set xd [expr {$centre + $pitch}]
 
         # gate strap runs up across the ring, which has no top contacts
         set yg [expr {$y2 + 0.7}]
@@ -220,12 +232,12 @@ proc mos {row name generator w l nf drain gate source bulk} {
 
         set ys [expr {($sy1 + $sy2) / 2.0}]
         set yd [expr {($dy1 + $dy2) / 2.0}]
-        stack $xs $ys metal2
-        stack $xd $yd metal2
+        stack $xs $ys metal2 $wide [expr {max(0.5, $sy2 - $sy1)}]
+        stack $xd $yd metal2 $wide [expr {max(0.5, $dy2 - $dy1)}]
 
-        stub $row $source $xs $ys
+        stub $row $source $xs $ys $wide
         stub $row $gate $centre $yg
-        stub $row $drain $xd $yd
+        stub $row $drain $xd $yd $wide
     }
     advance $row [expr {$x2 + 1.0}]
 }
@@ -313,7 +325,7 @@ load core
 box 0um 0um 0um 0um
 
 # the channel between the rows takes one track a net, so its height follows the net count
-set row_base(top) 60.0
+set row_base(top) 67.0
 set row_base(bottom) 0.0
 
 # bottom row: both rf stages with their replicas, along the bottom edge
@@ -452,8 +464,8 @@ foreach entry $stubs {
     if {[lsearch $nets($row) $net] < 0} {lappend nets($row) $net}
 }
 proc track_width {net} {
-    if {$net in {vss vdd}} {return 2.0}
-    if {$net in {drv_out pa_out drv_mid pa_mid}} {return 1.0}
+    if {$net in {vss vdd}} {return 3.0}
+    if {$net in {drv_out pa_out drv_mid pa_mid}} {return 2.0}
     return 0.5
 }
 set y [expr {$row_base(bottom) + 6.0}]
@@ -471,9 +483,9 @@ if {$channel_top > $row_base(top)} {
 
 # stubs on metal4 from each pad to its track
 foreach entry $stubs {
-    lassign $entry row net x y
+    lassign $entry row net x y stub
     set ty $track($row,$net)
-    set half [expr {$stub_width / 2.0}]
+    set half [expr {$stub / 2.0}]
     rect metal4 [expr {$x - $half}] $y [expr {$x + $half}] $ty
     set width [track_width $net]
     rect via3 [expr {$x - $half}] [expr {$ty - $width / 2.0}] [expr {$x + $half}] [expr {$ty + $width / 2.0}]
