@@ -116,38 +116,47 @@ doc/core_layout.png is drawn from build/layout/core.gds by layout/plot.py (``mak
 
    * - figure
      - tt
+     - ss_hot
      - ss_cold
      - ff_cold
    * - core_idle.startup_ns, extracted (limit 2000 ns)
-     - 888
-     - 1440
+     - 890
+     -
+     - 1442
      - 610
    * - core_idle.startup_ns, schematic without wire loads
      - 834
+     -
      - 1318
      -
-   * - area (core.area_um2)
-     - 159 000 um2
-     -
-     -
-   * - sparams.gain_db, extracted core in the amplifier (schematic 20.10)
-     - 19.51
-     -
-     -
-   * - sparams.mu_min, extracted core in the amplifier (schematic 1.106)
-     - 1.082
-     -
-     -
+   * - sparams.gain_db, extracted core in the amplifier
+     - 19.60
+     - 19.92
+     - 17.68
+     - 18.30
+   * - sparams.mu_min, extracted core in the amplifier
+     - 1.079
+     - 1.074
+     - 1.072
+     - 1.083
+
+The core covers 165 000 um2 (core.area_um2). On the schematic without wire loads, sparams at tt
+gives 20.10 dB of gain and a mu_min of 1.106.
 
 Compression at tt on the extracted core gives 12.27 dBm of P1dB and 35.1% PAE against 9.01 dBm and
 22.0% on the schematic without wire loads, with 19.52 dB of small-signal gain against 20.15 dB. The
 drain minimum at P1dB falls from 0.78 V to 0.40 V and the hv drain-source peak rises from 1.82 V to
-2.17 V. The extracted netlist simulates the rf devices finger by finger, and the cause of the 3.3 dB
-shift is not analysed yet. Small-signal mu_min moves from 0.1 GHz to 10 GHz on the extracted core.
+2.17 V. The extracted devices are simulated finger by finger with pre_layout=0, which drops the
+model's own layout estimates (the hv overlap length is 10 nm shorter and the fringe term is gone),
+and the common-gate gate-to-drain ratio at the carrier falls from 0.131 to 0.115 (driver) and from
+0.138 to 0.121 (power stage). The cause of the 3.3 dB shift is not analysed further yet. Small-signal
+mu_min moves from 0.1 GHz to 10 GHz on the extracted core.
 
 Extracted wiring capacitance is largest on the filter and bias nets (pfilter 0.44 pF, pgate
-0.30 pF). On the rf nets it is 0.21 pF on the power stage's middle node, 0.13 pF on pa_out, 0.07 pF
-on drv_out and pa_in, 0.06 pF on drv_in, and 0.17 pF and 0.12 pF on the two common-gate gates.
+0.31 pF). On the rf nets it is 0.22 pF on the power stage's middle node, 0.13 pF on pa_out, 0.08 pF
+on drv_out, 0.07 pF on pa_in, 0.06 pF on drv_in, and 0.16 pF and 0.12 pF on the two common-gate
+gates. The rf devices bring their sources and drains to the channel on 1.5 um stubs, and the rf
+current nets have 2 um tracks (3 um for vss and vdd).
 
 20 pF filter capacitor larger than one MIM
 ------------------------------------------
@@ -205,10 +214,10 @@ CPU times were measured with /usr/bin/time on an 8-core machine shared with othe
      - extracted core
    * - ``signoff run -j 1 signoff/core.toml`` (drc, lvs, pex, three corners, the layout fault)
      -
-     - 87 s
+     - 80 s
    * - sparams at tt, one sample
      - 2.5 s
-     - 6.5 s
+     - 5.8 s
    * - compression at tt
      - 69 s
      - 923 s
