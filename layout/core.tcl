@@ -1,5 +1,3 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
-
 # device sizes, as in netlist/*.spice (total w and l in um, fingers)
 array set size {
     xp1      {240 1 24}
@@ -274,7 +272,7 @@ proc res {row name generator w l end1 end2 bulk} {
     advance $row [expr {max($x2, $xg + 0.3) + 0.7}]
 }
 
-# mim capacitor, top plate first, both plates brought out on the side of the bus
+# mim capacitor, top plate first, both plates brought out on the side of the channel
 proc cap {row name w l top bottom} {
     lassign [place $row $name cap_cmim w $w l $l wmax 200 lmax 200] x1 y1 x2 y2
     set centre [expr {($x1 + $x2) / 2.0}]
