@@ -144,7 +144,7 @@ The core covers 165 000 um2 (core.area_um2). On the schematic without wire loads
 gives 20.10 dB of gain and a mu_min of 1.106.
 
 Compression at tt on the extracted core gives 12.27 dBm of P1dB and 35.1% PAE against 9.01 dBm and
-22.0% on the schematic without wire loads, with 19.52 dB of small-signal gain against 20.15 dB. The
+22.0% on the schematic without wire loads, with 19.61 dB of small-signal gain against 20.15 dB. The
 drain minimum at P1dB falls from 0.78 V to 0.40 V and the hv drain-source peak rises from 1.82 V to
 2.17 V. The extracted devices are simulated finger by finger with pre_layout=0, which drops the
 model's own layout estimates (the hv overlap length is 10 nm shorter and the fringe term is gone),
@@ -220,9 +220,9 @@ CPU times were measured with /usr/bin/time on an 8-core machine shared with othe
      - 5.8 s
    * - compression at tt
      - 69 s
-     - 923 s
+     - 820 s
 
 The extracted netlist holds 407 MOS devices against 31 in the schematic, because every finger of a
-generated device and every dummy is its own device, so a long transient costs about 13 times as
-much. Compression on the extracted core at the four corners alone would take about 62 of the 110
+generated device and every dummy is its own device, so a long transient costs about 12 times as
+much. Compression on the extracted core at the four corners alone would take about 55 of the 110
 CPU-minutes of a CI run.
