@@ -445,3 +445,157 @@ an intermediate circuit (30 pF power-stage arm, both passes halved) and once on 
 P1dB moved by 0.045 dB and 0.050 dB, more than 0.03 dB, so the fine pass now runs at 5 ps. The
 coarse pass only places the steps and stays at 10 ps. So does the stress bench, whose figure is a
 ratio of two copies run with the same step.
+
+
+Drawn core
+----------
+
+layout/core.tcl draws the core in Magic from the kit's device generators, and ``make layout`` writes
+build/layout/core.gds. layout/fixup.py then adds the layers that Magic leaves out of the resistors
+(EXTBlock over rppd and rhigh, nSD over rhigh, each 0.18 um past the poly). ``make pex`` extracts
+capacitance only into build/extracted/core.spice, and signoff/core.toml signs the block off on its
+own with the core_idle bench.
+
+Devices are placed in two rows on either side of one routing channel. The bottom row runs along the
+bottom edge of the block and holds both cascode pairs, the mirror isolation resistors, the replica
+capacitors and both feedback networks. The top row holds the reference's filter capacitors, the
+pmos mirror, the cascode bias and the beta multiplier, so the reference sits in the corner farthest
+from the rf devices. Each net has one metal3 track in the channel, and every terminal reaches its
+track on a metal4 stub. A net used by both rows has a track on each side of the channel, and the two
+are joined by a metal4 riser at the left end, where the six ports are labelled on metal3.
+
+Matching follows the mirrors:
+
+- Each rf common-source device, and the power stage's common-gate device, is drawn in two halves
+  with its replica diode between them and a dummy on each side of the replica.
+- The five 240u pmos mirror devices are drawn in 120u halves, in the order xp1 xp2 xp6 xp8 xp10 and
+  back again, between two dummies.
+- xn1 sits in the middle of the four 4u units of xn2, with a dummy at each end.
+
+Multi-finger devices have an even finger count, so source fingers are outermost. Sources are
+strapped on metal2 across the low ends of the fingers and drains across the high ends. Every device
+has its own tap ring with bulk contacts on both sides, and vss is the only net that taps the
+substrate. Dummies have every terminal on vss (nmos) or vdd (pmos), and LVS drops them.
+
+The array at the top of layout/core.tcl holds each device's total width, length and finger count
+once. Cells are placed by their bounding boxes, so a resize reflows the row. A device drawn in
+halves, or a capacitor drawn in several squares, must keep its total in the netlist, because LVS
+merges parallel devices before it compares sizes.
+
+doc/core_layout.png is drawn from build/layout/core.gds by layout/plot.py (``make plot``).
+
+.. list-table:: Drawn core
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - core_idle.startup_ns, extracted (limit 2000 ns)
+     - 890
+     -
+     - 1442
+     - 610
+   * - core_idle.startup_ns, schematic without wire loads
+     - 834
+     -
+     - 1318
+     -
+   * - sparams.gain_db, extracted core in the amplifier
+     - 19.60
+     - 19.92
+     - 17.68
+     - 18.30
+   * - sparams.mu_min, extracted core in the amplifier
+     - 1.079
+     - 1.074
+     - 1.072
+     - 1.083
+
+The core covers 165 000 um2 (core.area_um2). On the schematic without wire loads, sparams at tt
+gives 20.10 dB of gain and a mu_min of 1.106.
+
+Compression at tt on the extracted core gives 12.27 dBm of P1dB and 35.1% PAE against 9.01 dBm and
+22.0% on the schematic without wire loads, with 19.61 dB of small-signal gain against 20.15 dB. The
+drain minimum at P1dB falls from 0.78 V to 0.40 V and the hv drain-source peak rises from 1.82 V to
+2.17 V. The extracted devices are simulated finger by finger with pre_layout=0, which drops the
+model's own layout estimates (the hv overlap length is 10 nm shorter and the fringe term is gone),
+and the common-gate gate-to-drain ratio at the carrier falls from 0.131 to 0.115 (driver) and from
+0.138 to 0.121 (power stage). The cause of the 3.3 dB shift is not analysed further yet. Small-signal
+mu_min moves from 0.1 GHz to 10 GHz on the extracted core.
+
+Extracted wiring capacitance is largest on the filter and bias nets (pfilter 0.44 pF, pgate
+0.31 pF). On the rf nets it is 0.22 pF on the power stage's middle node, 0.13 pF on pa_out, 0.08 pF
+on drv_out, 0.07 pF on pa_in, 0.06 pF on drv_in, and 0.16 pF and 0.12 pF on the two common-gate
+gates. The rf devices bring their sources and drains to the channel on 1.5 um stubs, and the rf
+current nets have 2 um tracks (3 um for vss and vdd).
+
+20 pF filter capacitor larger than one MIM
+------------------------------------------
+
+The gate filter capacitor xc4 (20 pF, 115u by 115u) failed MIM.g, because one MIM may cover at most
+5625 um2. Splitting it in the layout alone fails LVS, which compares the summed area and perimeter
+of parallel MIMs within 1%. The netlist now holds four 57.5u squares in parallel with the same
+area. The added perimeter adds about 90 fF (0.4%).
+
+Estimated wire loads refused by LVS
+-----------------------------------
+
+The cparasitic wire loads of core, bias_reference and bias_mirror are ideal capacitors, which LVS
+refuses. They were removed, and the extracted layout now carries the wiring capacitance. A
+schematic run of the whole amplifier has no wire loads in the core until the amplifier's
+configuration takes the layout.
+
+pSD too close to the open gate ends
+-----------------------------------
+
+With gate contacts at the top only, the pSD edge of every pmos ended 0.18 um past the bottom gate
+end and the tap ring's pSD came within 0.18 um of the nmos gates (pSD.i and pSD.j, 407 markers). The
+generators now draw gate contacts at both ends. The lone bottom contact of a short single finger is
+under the 0.09 um2 metal1 minimum (M1.d), so it is lengthened over the ring, which has no metal1 on
+that side.
+
+Gate straps shorted to every net
+--------------------------------
+
+The first extraction put every gate and bulk on one net. The script finds each generated cell's gate
+strap and tap ring with Magic's ``select area``, and a query on a narrow box, or for metal1 where
+the ring is a tap contact, returned nothing. The gate strap then ran from the origin up to its pad
+across the channel. The queries now cover the device's inner width and name the tap contact types,
+and the script stops when a strap or ring side is not found.
+
+Probes through the amplifier's hierarchy
+----------------------------------------
+
+With the core's layout given to the amplifier's configuration, sparams and compression stopped in
+ngspice on ``v(xdut.xcore.xref.rsrc)``. The sign-off tool renames inner nets of the extracted core
+(xref_rsrc) for a bench that instantiates the core directly, as core_idle does, but leaves a probe
+through the level above unchanged. The run times below come from copies of both decks with the
+probes written as ``v(xdut.xcore.xref_rsrc)``, kept under build/.
+
+Run time
+--------
+
+CPU times were measured with /usr/bin/time on an 8-core machine shared with other runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - schematic
+     - extracted core
+   * - ``signoff run -j 1 signoff/core.toml`` (drc, lvs, pex, three corners, the layout fault)
+     -
+     - 80 s
+   * - sparams at tt, one sample
+     - 2.5 s
+     - 5.8 s
+   * - compression at tt
+     - 69 s
+     - 820 s
+
+The extracted netlist holds 407 MOS devices against 31 in the schematic, because every finger of a
+generated device and every dummy is its own device, so a long transient costs about 12 times as
+much. Compression on the extracted core at the four corners alone would take about 55 of the 110
+CPU-minutes of a CI run.

@@ -29,14 +29,4 @@ xr2 pa_gate cs_pa vss rhigh w=1u l=1.9u                                $ 3 kohm 
 xc2 iin_pa vss cap_cmim w=80u l=80u                                    $ 10 pF dominant pole of the loop
 xc6 pa_gate vss cap_cmim w=50u l=50u                                   $ 3.8 pF shunts rf off the follower
 
-* estimated wire loads
-xw1 iin_drv vss cparasitic c=15f
-xw2 iin_pa vss cparasitic c=15f
-xw3 iin_cg vss cparasitic c=10f
-xw4 cg_source vss cparasitic c=5f
-xw5 drv_drain vss cparasitic c=5f
-xw6 pa_drain vss cparasitic c=5f
-xw7 drv_gate vss cparasitic c=10f
-xw8 pa_gate vss cparasitic c=10f
-xw9 cg_loop vss cparasitic c=10f
 .ends bias_mirror
