@@ -60,8 +60,10 @@ layout:
 	@test -s build/layout/core_magic.gds || { tail -20 build/layout/magic.log >&2; exit 1; }
 	$(PYTHON_EXE) layout/fixup.py build/layout/core_magic.gds build/layout/core.gds
 
+# capacitance only, with the fingers of each device merged into one instance
 pex: layout
 	signoff extract signoff/core.toml core
+	$(PYTHON_EXE) layout/merge_fingers.py build/extracted/core.spice build/extracted/core_merged.spice netlist/core.spice
 
 plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/core.gds doc/core_layout.png
@@ -71,8 +73,7 @@ model:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 
-test: venv
+test: venv pex
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
-	$(MAKE) layout
 	signoff run signoff/core.toml
+	signoff run $(CONFIG)
