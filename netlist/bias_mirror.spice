@@ -7,7 +7,8 @@ xm6 vss iin_cg cg_loop cg_loop sg13_hv_pmos w=400u l=0.5u ng=40        $ followe
 xr3 vdd cg_loop vss rppd w=1u l=60u                                    $ follower pull-up, 5 to 50 uA over the corners
 xc3 iin_cg vss cap_cmim w=36u l=36u                                    $ 2 pF dominant pole of the loop
 xr4 cg_loop cg_bias vss rhigh w=1u l=6.65u                             $ 10 kohm, carries no dc
-xc4 cg_bias vss cap_cmim w=80u l=80u                                   $ 10 pF, 1.6 MHz with xr4 takes the rail ripple the loop leaves
+xc4a cg_bias vss cap_cmim w=56.6u l=56.6u                              $ 10 pF in two, 1.6 MHz with xr4 takes the rail ripple the loop leaves
+xc4b cg_bias vss cap_cmim w=56.6u l=56.6u                              $ second half, one mim may cover at most 5625 um2
 
 * driver replica
 xm5 iin_drv cg_bias drv_drain vss sg13_hv_nmos w=60u l=0.45u ng=6      $ cascode replica, 2/3 the driver cg density offsets its lower vds
@@ -16,7 +17,8 @@ xm7 drv_supply iin_drv drv_gate vss sg13_hv_nmos w=800u l=0.45u ng=80  $ followe
 xm12 vdd cg_bias drv_supply vss sg13_hv_nmos w=100u l=0.45u ng=10       $ follower supply, holds the replica gate low until cg_bias is up
 xm8 drv_gate drv_gate vss vss sg13_lv_nmos w=0.85u l=0.2u ng=1         $ follower load, about 15 uA
 xr1 drv_gate cs_drv vss rhigh w=1u l=3.25u                             $ 5 kohm isolates the replica from rf
-xc1 iin_drv vss cap_cmim w=80u l=80u                                   $ 10 pF dominant pole of the loop
+xc1a iin_drv vss cap_cmim w=56.6u l=56.6u                              $ 10 pF in two, dominant pole of the loop
+xc1b iin_drv vss cap_cmim w=56.6u l=56.6u                              $ second half
 xc5 drv_gate vss cap_cmim w=50u l=50u                                  $ 3.8 pF shunts rf off the follower
 
 * power replica
@@ -26,7 +28,8 @@ xm10 pa_supply iin_pa pa_gate vss sg13_hv_nmos w=800u l=0.45u ng=80    $ followe
 xm13 vdd cg_bias pa_supply vss sg13_hv_nmos w=100u l=0.45u ng=10        $ follower supply, holds the replica gate low until cg_bias is up
 xm11 pa_gate pa_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=1            $ follower load, about 15 uA
 xr2 pa_gate cs_pa vss rhigh w=1u l=1.9u                                $ 3 kohm isolates the replica from rf
-xc2 iin_pa vss cap_cmim w=80u l=80u                                    $ 10 pF dominant pole of the loop
+xc2a iin_pa vss cap_cmim w=56.6u l=56.6u                               $ 10 pF in two, dominant pole of the loop
+xc2b iin_pa vss cap_cmim w=56.6u l=56.6u                               $ second half
 xc6 pa_gate vss cap_cmim w=50u l=50u                                   $ 3.8 pF shunts rf off the follower
 
 .ends bias_mirror

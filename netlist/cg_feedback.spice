@@ -7,6 +7,7 @@ xrd_drv damp_drv vss vss rppd w=57.7u l=0.5u     $ 3.5 ohm, a third of the arm's
 
 * power-stage cg gate
 xrs_pa cg_bias cg_pa vss rppd w=1u l=19u         $ 5 kohm
-xcs_pa cg_pa damp_pa cap_cmim w=82u l=82u        $ 10 pF sets k near 0.1, the most that cg_bias charges within the start-up budget at ss_cold
+xcs_pa1 cg_pa damp_pa cap_cmim w=58u l=58u       $ 10 pF in two sets k near 0.1, the most that cg_bias charges within the start-up budget at ss_cold
+xcs_pa2 cg_pa damp_pa cap_cmim w=58u l=58u       $ second half, one mim may cover at most 5625 um2
 xrd_pa damp_pa vss vss rppd w=168u l=0.5u        $ 1.2 ohm, under half the arm's reactance at 3f0
 .ends cg_feedback
