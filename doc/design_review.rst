@@ -79,3 +79,94 @@ part that is not built yet; signoff/pending lists each of them with its reason.
        CPU-minute budget.
      - a whole signoff run on the schematic, with CPU per bench in the README. Quoting it again on
        the extracted core is *pending* with the layout.
+
+Review of the first cut
+-----------------------
+
+The first-cut amplifier was reviewed from its netlists, testbenches and waveforms at the four
+corners, with short diagnostic simulations on copies, and every figure of the sparams and
+compression benches was recomputed from the same raw and Touchstone files by separate code. The
+recomputed figures agreed within 0.001 dB, 0.001 % of PAE and 0.001 % of mu. The findings below
+are what failed. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R10
+     - At ss_hot the uncascoded cg_bias source had 76 mV across it against a VDSAT of 160 mV, so
+       cg_bias followed the rail by 0.64 V/V and supply sensitivity read 0.597 %/% (0.356 at
+       ss_cold).
+     - high
+     - The source now feeds the drain of the hv replica near 1 V, and a pmos follower loop sets
+       cg_bias through a 10 kohm and 10 pF filter (bias_mirror, cg_bias generator).
+     - supply at every corner (row supply_sensitivity); idle prints cg_source_spare_v; the
+       schematic-only bench bias_headroom (bench/bias_headroom.toml) prints VDS less VDSAT of
+       the source from the device.
+   * - R11
+     - At ss_hot P1dB was 7.33 dBm, limited by the lv knee at the current peak because the hv
+       gate-source voltage rose 0.40 V.
+     - high
+     - Common-gate devices at half density (3.125 uA/um), feedback networks and loads retuned, a
+       1 pF capacitor on the power stage's mid node for the lv crest.
+     - compression at every corner (rows p1db, pae, lv_vds_peak), printing lv_vds_min_v and
+       hv_vgs_rise_v.
+   * - R12
+     - With 0.1 to 0.2 nH between the amplifier's vss and the port ground, mu fell to 0.52 at tt.
+     - high
+     - Smaller output bleed resistor (500 ohm) and retuned feedback damping. 0.2 nH is not
+       tolerated yet; the largest return that keeps mu above 1 is stated per corner in the README.
+     - sparams at every corner prints mu_min_gnd100p and mu_min_gnd200p beside the locked mu_min.
+   * - R13
+     - mu_min sat at 0.1 GHz, set by the output bleed, and hid the in-band margin.
+     - medium
+     - The in-band minimum is reported separately.
+     - sparams prints mu_band_min and its frequency (1.7 to 2.2 GHz); measurement test
+       tests/test_rf_ground.py.
+   * - R14
+     - At 3f0 the driver's common-gate gate moved 104 degrees from its drain, so the harmonic did
+       not return as negative feedback.
+     - medium
+     - Damping resistors cut to under half the shunt arm's reactance at 3f0 (3.5 and 1.2 ohm).
+     - sparams prints the gate-to-drain ratio and phase at f0, 2f0 and 3f0 (63 and 23 degrees at
+       3f0 at tt).
+   * - R15
+     - The lv drain-source voltage reached 1.28 V at ss_cold on the overdrive step, and slow and
+       cold at 2.2 V was not run.
+     - medium
+     - Crossings run outside CI.
+     - ``make crossings`` writes doc/crossings.rst, with the lv peak over every step of the sweep.
+   * - R16
+     - The power-stage replica ran at 0.56 V of drain-source voltage against the RF device's
+       0.69 V, an 8 % systematic error.
+     - medium
+     - Each replica is one finger of its RF device under an hv cascode gated by cg_bias, with a
+       follower to its gate.
+     - idle prints pa_mirror_ratio and drv_mirror_ratio (99.5 and 59.8 at tt against 100 and 60);
+       row quiescent_power_mismatch.
+   * - R17
+     - imd3 counted whole envelope periods back from the end, so a record whose length is a
+       multiple of 400 ns included the start-up transient.
+     - medium
+     - A settling interval (default 400 ns) is left out, and a record whose last two envelope
+       periods differ by more than 0.2 dB is refused.
+     - tests/test_imd3.py: a record with a 100 ns start-up transient that moves the answer by
+       6.4 dB when counted, and a record still growing, which must fail.
+   * - R18
+     - sparams accepted a sweep file cut at a line boundary (0.1 to 0.87 GHz).
+     - medium
+     - Every sweep must span 0.1 to 10 GHz at 50 points a decade, and no figure is printed before
+       every input is read.
+     - tests/test_rf.py: a sweep cut at 0.87 GHz and a thinned sweep, which must fail with no
+       output; tests/test_rf_ground.py for the ground-return sweeps.
+   * - R19
+     - The 10 ps maximum step moved P1dB at ss_hot by 0.07 dB against 2.5 ps.
+     - low
+     - The fine pass runs at a 5 ps maximum step.
+     - Halving the step at ss_hot moved P1dB by 0.05 dB from 10 to 5 ps (recorded in the design
+       notes).
