@@ -19,28 +19,29 @@ $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet numpy scipy scikit-rf pytest
 	touch $@
 
-# sparams and compression at typical, then gain, P1dB and PAE
-tt: venv
+# sparams and compression at typical on the extracted core, then gain, P1dB and PAE
+tt: venv pex
 	$(SIM) sparams --corner tt --samples 0
 	$(SIM) compression --corner tt
-	@echo "bitkeel at tt (schematic):"
+	@echo "bitkeel at tt (extracted core):"
 	@grep -h '^gain,tt,' build/signoff/bitkeel.sim.sparams/spec/values.csv | awk -F, '{print "  gain", $$3, $$4}'
 	@grep -h '^p1db,tt,' build/signoff/bitkeel.sim.compression/spec/values.csv | awk -F, '{print "  P1dB", $$3, $$4}'
 	@grep -h '^pae,tt,' build/signoff/bitkeel.sim.compression/spec/values.csv | awk -F, '{print "  PAE", $$3, $$4}'
 
+# the schematic at every corner, beside the extracted figures of signoff run
 corners: venv
 	@for corner in $(CORNERS); do \
-	  $(SIM) sparams --corner $$corner --samples 0 || exit 1; \
-	  $(SIM) compression --corner $$corner || exit 1; \
+	  $(SIM) sparams --corner $$corner --samples 0 --schematic || exit 1; \
+	  $(SIM) compression --corner $$corner --schematic || exit 1; \
 	done
 
-supply: venv
+supply: venv pex
 	$(SIM) supply --corner tt
 
 # each block's shortest benches once at the crossings in crossings/list, outside CI
 CROSSING_BENCHES := sparams compression supply idle
 
-crossings: venv
+crossings: venv pex
 	@mkdir -p build/crossings
 	@while read name config corner at; do \
 	  for bench in $(CROSSING_BENCHES); do \

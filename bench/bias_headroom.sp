@@ -35,6 +35,12 @@ echo "xm9_spare_v = $&xm9_spare"
 echo "xm7_spare_v = $&xm7_spare"
 echo "xm10_spare_v = $&xm10_spare"
 
+* cg_bias generator headroom
+let loop_headroom = v(vdd) - v(xdut.xcore.xmirror.cg_loop)
+let follower_current = @n.xdut.xcore.xmirror.xm6.nsg13_hv_pmos[ids]
+echo "loop_headroom_v = $&loop_headroom"
+echo "follower_ua = $&follower_current"
+
 * levels
 let cg_bias = v(xdut.xcore.cg_bias)
 let pa_mid = v(xdut.xcore.xpa.mid)

@@ -131,7 +131,7 @@ The xm6 pull-up cannot be a saturated source at ss_hot, where cg_loop sits 90 mV
 Its ripple is removed by the loop below 1 MHz and by xr4 and xc4 above. The idle bench prints
 cg_source_spare_v as vdd less v(iout_cg) less 0.2 V, because xp10's saturation voltage stays below
 0.17 V at every corner. bench/bias_headroom.sp reads the true margins by device probes. It is run
-outside CI with ``signoff sim bench/bias_headroom.toml bias_headroom --corner CORNER``.
+outside CI with ``signoff sim crossings/crossings.toml bias_headroom --corner CORNER --schematic``.
 
 Replicas at the wrong drain-source voltage
 ------------------------------------------

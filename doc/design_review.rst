@@ -106,7 +106,7 @@ are what failed. No limit was eased.
      - The source now feeds the drain of the hv replica near 1 V, and a pmos follower loop sets
        cg_bias through a 10 kohm and 10 pF filter (bias_mirror, cg_bias generator).
      - supply at every corner (row supply_sensitivity); idle prints cg_source_spare_v; the
-       schematic-only bench bias_headroom (bench/bias_headroom.toml) prints VDS less VDSAT of
+       schematic-only bench bias_headroom (crossings/crossings.toml) prints VDS less VDSAT of
        the source from the device.
    * - R11
      - At ss_hot P1dB was 7.33 dBm, limited by the lv knee at the current peak because the hv
