@@ -11,8 +11,8 @@ xc4a cg_bias vss cap_cmim w=56.6u l=56.6u                              $ 10 pF i
 xc4b cg_bias vss cap_cmim w=56.6u l=56.6u                              $ second half, one mim may cover at most 5625 um2
 
 * driver replica
-xm5 iin_drv cg_bias drv_drain vss sg13_hv_nmos w=60u l=0.45u ng=6      $ cascode replica, 2/3 the driver cg density offsets its lower vds
-xm1 drv_drain drv_gate vss vss sg13_lv_nmos w=5u l=0.2u ng=1           $ one finger of the driver cs, 24:1
+xm5 iin_drv cg_bias drv_drain vss sg13_hv_nmos w=120u l=0.45u ng=12     $ cascode replica, 2/3 the driver cg density offsets its lower vds
+xm1 drv_drain drv_gate vss vss sg13_lv_nmos w=10u l=0.2u ng=2          $ two fingers of the driver cs, 12:1, so one finger's offset counts half
 xm7 drv_supply iin_drv drv_gate vss sg13_hv_nmos w=800u l=0.45u ng=80  $ follower, the replica drain sits above its gate, wide for a low vgs
 xm12 vdd cg_bias drv_supply vss sg13_hv_nmos w=100u l=0.45u ng=10       $ follower supply, holds the replica gate low until cg_bias is up
 xm8 drv_gate drv_gate vss vss sg13_lv_nmos w=0.85u l=0.2u ng=1         $ follower load, about 15 uA
@@ -22,8 +22,8 @@ xc1b iin_drv vss cap_cmim w=56.6u l=56.6u                              $ second 
 xc5 drv_gate vss cap_cmim w=50u l=50u                                  $ 3.8 pF shunts rf off the follower
 
 * power replica
-xm9 iin_pa cg_bias pa_drain vss sg13_hv_nmos w=30u l=0.45u ng=3        $ cascode replica, 2/3 the power cg density offsets its lower vds
-xm2 pa_drain pa_gate vss vss sg13_lv_nmos w=5u l=0.13u ng=1            $ one finger of the power cs, 80:1
+xm9 iin_pa cg_bias pa_drain vss sg13_hv_nmos w=120u l=0.45u ng=12       $ cascode replica, 2/3 the power cg density offsets its lower vds
+xm2 pa_drain pa_gate vss vss sg13_lv_nmos w=20u l=0.13u ng=4           $ four fingers of the power cs, 20:1, so one finger's offset counts a quarter
 xm10 pa_supply iin_pa pa_gate vss sg13_hv_nmos w=800u l=0.45u ng=80    $ follower, the replica drain sits above its gate, wide for a low vgs
 xm13 vdd cg_bias pa_supply vss sg13_hv_nmos w=100u l=0.45u ng=10        $ follower supply, holds the replica gate low until cg_bias is up
 xm11 pa_gate pa_gate vss vss sg13_lv_nmos w=2u l=0.13u ng=1            $ follower load, about 15 uA

@@ -5,7 +5,7 @@ xp1 pgate_source pgate vdd vdd sg13_hv_pmos w=240u l=1u ng=24    $ 0.2 uA/um kee
 xp1c pgate pcascode pgate_source vdd sg13_hv_pmos w=16u l=0.5u ng=2  $ narrow cascode, small drain cap
 xn4 pgate ncascode core vss sg13_hv_nmos w=40u l=0.45u ng=4      $ holds xn2 drain low while off
 xn2 core ngate rsrc vss sg13_lv_nmos w=16u l=1u ng=4             $ four units, k = 4
-xr rsrc vss vss rppd w=1u l=9.75u                                $ 2.6 kohm sets 50 uA
+xr rsrc vss vss rppd w=1u l=9.2u                                $ 2.45 kohm sets 56 uA, 10 % above the first cut for gain at ss_cold
 xp2 ngate_source pgate vdd vdd sg13_hv_pmos w=240u l=1u ng=24     $ 1:1 with xp1
 xp2c ngate pcascode ngate_source vdd sg13_hv_pmos w=16u l=0.5u ng=2  $ matches xp1c
 xn1 ngate ngate vss vss sg13_lv_nmos w=4u l=1u ng=1              $ unit device, long for matching and ro
@@ -30,10 +30,10 @@ xs5 pcascode start vss vss sg13_hv_nmos w=2u l=1u ng=1           $ opens the cas
 xs6 pfilter start vss vss sg13_hv_nmos w=4u l=1u ng=1            $ pulls the 20 pF output filter down with pgate, so it cannot hold the core back
 
 * outputs
-xp6 drv_source pfilter vdd vdd sg13_hv_pmos w=600u l=1u ng=60       $ 2.5:1 with xp1, 125 uA for one driver cs finger
-xp7 iout_drv pcascode drv_source vdd sg13_hv_pmos w=40u l=0.5u ng=5  $ cascode for supply rejection, density of xp1c
-xp8 pa_source pfilter vdd vdd sg13_hv_pmos w=300u l=1u ng=30        $ 1.25:1 with xp1, 62.5 uA for one power cs finger
-xp9 iout_pa pcascode pa_source vdd sg13_hv_pmos w=20u l=0.5u ng=2  $ cascode for supply rejection, density of xp1c
+xp6 drv_source pfilter vdd vdd sg13_hv_pmos w=1200u l=1u ng=120       $ 5:1 with xp1, 280 uA for the two-finger driver replica
+xp7 iout_drv pcascode drv_source vdd sg13_hv_pmos w=80u l=0.5u ng=10  $ cascode for supply rejection, density of xp1c
+xp8 pa_source pfilter vdd vdd sg13_hv_pmos w=1200u l=1u ng=120        $ 5:1 with xp1, 280 uA for the four-finger power replica
+xp9 iout_pa pcascode pa_source vdd sg13_hv_pmos w=80u l=0.5u ng=8  $ cascode for supply rejection, density of xp1c
 xp10 iout_cg pfilter vdd vdd sg13_hv_pmos w=240u l=1u ng=24         $ 1:1 with xp1, drives the replica drain near 1 V, so it stays saturated at 1.8 V
 
 * gate filters
