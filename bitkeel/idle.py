@@ -63,6 +63,18 @@ def run(args, report):
     if settled is None or final == 0:
         raise MeasureError(f"{args.raw}: ipa does not settle within 5 % of its final value")
     report("startup_ns", max(0.0, settled - rail_up) * 1e9)
+
+    # overshoot of the stage currents and settling of the common-gate gates
+    report("iq_pa_peak_ma", np.max(ipa) * 1e3)
+    if plot.has("idrv"):
+        report("iq_drv_peak_ma", np.max(np.real(plot.vector("idrv"))) * 1e3)
+    for name in ("cg_pa", "cg_drv"):
+        if plot.has(name):
+            gate = np.real(plot.vector(name))
+            level = settled_time(time, gate, waveform.mean(time, gate, start, stop), band=0.02)
+            if level is None:
+                raise MeasureError(f"{args.raw}: {name} does not settle within 2 %")
+            report(f"{name}_settle_ns", max(0.0, level - rail_up) * 1e9)
     report("pq_mw", waveform.mean(time, np.real(plot.vector("prail")), start, stop) * 1e3)
 
     if plot.has("cg_source_spare"):

@@ -1,4 +1,5 @@
 import numpy as np
+from scipy.optimize import brentq
 import pytest
 
 from test_raw import figures, run_measure, write_raw
@@ -28,7 +29,7 @@ def idle_record(iref):
     time = np.linspace(0, 3e-6, 3001)
     vrail = 2.0 * np.clip((time - 0.1e-6) / 1e-6, 0, 1)
     on = np.clip(time - 1.05e-6, 0, None)
-    ipa = 4e-3 * (1 - np.exp(-on / 100e-9))
+    ipa = 4e-3 * (1 - np.exp(-on / 100e-9)) * (1 + 1.5 * np.exp(-on / 150e-9))
     idrv = 2.5e-3 * (1 - np.exp(-on / 50e-9))
     reference = np.full_like(time, iref)
     return {
@@ -38,6 +39,8 @@ def idle_record(iref):
         "idrv": idrv,
         "iref": reference,
         "prail": vrail * (ipa + 5 * reference),
+        "cg_pa": 1.6 * (1 - np.exp(-on / 400e-9)),
+        "cg_drv": 1.6 * (1 - np.exp(-on / 200e-9)),
         "cg_source_spare": 0.4 * vrail / 2,
         "bias_lv_m1_g": 0.7 * vrail / 2,
         "bias_lv_m2_d": -1.4 * vrail / 2,
@@ -51,9 +54,18 @@ def test_idle_started(tmp_path):
     value = figures(result)
     assert value["iref_ua"] == pytest.approx(50.0)
     assert value["bias_lv_stress_v"] == pytest.approx(1.4)
-    # rail at 90 % at 1.0 us, ipa inside 5 % from 1.05 us + 100 ns ln 20
-    assert value["startup_ns"] == pytest.approx(50 + 100 * np.log(20), abs=0.5)
-    assert value["pq_mw"] == pytest.approx(2.0 * (4e-3 + 250e-6) * 1e3, rel=1e-6)
+    # rail at 90 % at 1.0 us; ipa rises from 1.05 us, overshoots and falls back inside 5 %
+    # of its final value where its closed form crosses 1.05 times that value
+    relative = lambda t: (1 - np.exp(-t / 100e-9)) * (1 + 1.5 * np.exp(-t / 150e-9)) - 1.05
+    assert value["startup_ns"] == pytest.approx(50 + brentq(relative, 200e-9, 3e-6) * 1e9, abs=2)
+    peak = np.max(idle_record(50e-6)["ipa"]) * 1e3
+    assert 1.2 * 4 < peak < 1.25 * 4
+    assert value["iq_pa_peak_ma"] == pytest.approx(peak, rel=1e-5)
+    assert value["iq_drv_peak_ma"] == pytest.approx(2.5, rel=1e-3)
+    # gates inside 2 % from 1.05 us + tau ln 50
+    assert value["cg_pa_settle_ns"] == pytest.approx(50 + 400 * np.log(50), abs=2)
+    assert value["cg_drv_settle_ns"] == pytest.approx(50 + 200 * np.log(50), abs=2)
+    assert value["pq_mw"] == pytest.approx(2.0 * (4e-3 + 250e-6) * 1e3, rel=1e-4)
     assert value["cg_source_spare_v"] == pytest.approx(0.4)
     assert value["pa_mirror_ratio"] == pytest.approx(80.0, rel=1e-6)
     assert value["drv_mirror_ratio"] == pytest.approx(50.0, rel=1e-6)
