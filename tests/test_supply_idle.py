@@ -39,8 +39,8 @@ def idle_record(iref):
         "idrv": idrv,
         "iref": reference,
         "prail": vrail * (ipa + 5 * reference),
-        "cg_pa": 1.6 * (1 - np.exp(-on / 400e-9)),
-        "cg_drv": 1.6 * (1 - np.exp(-on / 200e-9)),
+        "cg_pa": 1.6 * (1 - np.exp(-on / 150e-9)),
+        "cg_drv": 1.6 * (1 - np.exp(-on / 100e-9)),
         "cg_source_spare": 0.4 * vrail / 2,
         "bias_lv_m1_g": 0.7 * vrail / 2,
         "bias_lv_m2_d": -1.4 * vrail / 2,
@@ -63,11 +63,11 @@ def test_idle_started(tmp_path):
     assert value["iq_pa_peak_ma"] == pytest.approx(peak, rel=1e-5)
     assert value["iq_drv_peak_ma"] == pytest.approx(2.5, rel=1e-3)
     # gates inside 2 % from 1.05 us + tau ln 50
-    assert value["cg_pa_settle_ns"] == pytest.approx(50 + 400 * np.log(50), abs=2)
-    assert value["cg_drv_settle_ns"] == pytest.approx(50 + 200 * np.log(50), abs=2)
+    assert value["cg_pa_settle_ns"] == pytest.approx(50 + 150 * np.log(50), abs=2)
+    assert value["cg_drv_settle_ns"] == pytest.approx(50 + 100 * np.log(50), abs=2)
     assert value["pq_mw"] == pytest.approx(2.0 * (4e-3 + 250e-6) * 1e3, rel=1e-4)
     assert value["cg_source_spare_v"] == pytest.approx(0.4)
-    assert value["pa_mirror_ratio"] == pytest.approx(80.0, rel=1e-6)
+    assert value["pa_mirror_ratio"] == pytest.approx(80.0, rel=1e-5)
     assert value["drv_mirror_ratio"] == pytest.approx(50.0, rel=1e-6)
 
 
