@@ -446,6 +446,11 @@ P1dB moved by 0.045 dB and 0.050 dB, more than 0.03 dB, so the fine pass now run
 coarse pass only places the steps and stays at 10 ps. So does the stress bench, whose figure is a
 ratio of two copies run with the same step.
 
+The step was then halved once more on the combined circuit (new bias and rf sizes, before the
+reference current was raised), in a scratch copy of the deck at ss_hot on the schematic. At 5 ps
+P1dB was 8.527 dBm and the small-signal gain 17.440 dB, at 2.5 ps 8.515 dBm and 17.468 dB. P1dB
+moved by 0.013 dB, less than 0.03 dB, so 5 ps is kept.
+
 
 Drawn core
 ----------
@@ -599,3 +604,49 @@ The extracted netlist holds 407 MOS devices against 31 in the schematic, because
 generated device and every dummy is its own device, so a long transient costs about 12 times as
 much. Compression on the extracted core at the four corners alone would take about 55 of the 110
 CPU-minutes of a CI run.
+
+Gain at ss_cold under mismatch
+------------------------------
+
+With both halves of the second cut combined, every row was met on the schematic, but gain at
+ss_cold was 14.22 dB against the 14 dB limit. A review of the changed plan showed that the
+one-finger replicas (about 4.8 mV of threshold mismatch on the power replica) move the stage
+currents by about 6 % per sigma, and a 20-sample mismatch run at ss_cold (outside CI) read 12.4 to
+16.7 dB, 13 samples below 14 dB. Two causes add up. The beta multiplier on long lv devices gives
+about 36 % less current at -40 C than at 27 C, which keeps the long-channel gm constant but not the
+gm of the short rf devices, and the replica mismatch then moves a stage that already has no margin.
+
+Replicas of four power fingers and two driver fingers alone gave 13.0 to 16.1 dB over the same 20
+samples. Shorter beta-multiplier devices (l=0.2u) flattened the current over temperature but
+raised its mismatch to about 25 %, so that was not kept. Raising the reference current by 10 %
+(rppd 9.75u to 9.2u, 56 uA at tt) with the multi-finger replicas gave 15.6 dB at ss_cold, and a
+25 % rise gave 17.2 dB but took P1dB at ss_hot to 8.02 dBm, because P1dB at ss_hot falls as the
+quiescent current rises. The 10 % rise is kept (P1dB 8.36 dBm at ss_hot, quiescent power 19.5 mW
+at tt, bias rail about 0.77 mA).
+
+Extracted fingers as separate devices
+-------------------------------------
+
+The extraction lists every finger and dummy as its own device, 407 MOS devices against 31 in the
+schematic of the first cut, and the compression bench took 818 CPU-seconds at tt against 69 on the
+schematic. layout/merge_fingers.py writes the extracted core again with the fingers of each device
+(same nets, model, length and finger width) as one instance with ng fingers and the widths, areas
+and perimeters summed, and every parasitic capacitor kept. On the first-cut layout at tt it took
+the compression bench to 86 CPU-seconds, and gave P1dB 8.93 dBm and small-signal gain 20.78 dB
+against 9.01 dBm and 20.10 dB on the schematic without wire loads.
+
+The netlist with separate fingers gave P1dB 12.27 dBm and gain 19.61 dB on the same layout. The
+3.3 dB difference from the merged netlist, whose parameters per device are the sums of the same
+fingers, was not explained, and no third extraction was run to decide between them. Every
+extracted figure of this project comes from the merged netlist.
+
+Probes through the amplifier into the extracted core
+----------------------------------------------------
+
+The sign-off tool renames a probe such as ``v(xcore.xref.rsrc)`` to the extracted net name
+(xref_rsrc) when a bench instantiates the core directly, but not a probe through the level above
+(``v(xdut.xcore.xref.rsrc)``), and ngspice then stops on the missing vector. The merged netlist
+names every net inside a block by its schematic path (xref.rsrc), which ngspice resolves as
+xdut.xcore.xref.rsrc, so every bench probes the same names on the schematic and on the extracted
+core.
+
