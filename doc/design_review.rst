@@ -170,3 +170,60 @@ are what failed. No limit was eased.
      - The fine pass runs at a 5 ps maximum step.
      - Halving the step at ss_hot moved P1dB by 0.05 dB from 10 to 5 ps (recorded in the design
        notes).
+
+Review of the second cut
+------------------------
+
+The changed plan (new cg_bias generator, cascoded replicas, half-density common-gate devices,
+retuned feedback networks and loads) was reviewed before the core was drawn again by a reviewer who
+had no part in it and read only the specification and that plan. The reviewer checked numbers with
+small decks of its own on the kit's models. The findings and what was done with each are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - N1
+     - At ss, 1.8 V, -40 C the cg_bias loop needs cg_loop within about 40 mV of the rail, and the
+       higher reference current of low-resistance passives (22 to 49 %) or a 3-sigma offset of
+       xm4 opens the loop, so cg_bias follows the rail.
+     - medium
+     - None yet. On the amplifier the loop keeps 98 mV at ss_cold, 34 mV at ss_cold with bcs
+       passives and 64 mV at ss_hot, and opens at ss, 1.8 V, 85 C with bcs passives. The case is
+       listed in signoff/pending. A lower stack would cost P1dB at ss_hot, which has 0.36 dB of
+       margin.
+     - bias_headroom (crossings/crossings.toml, schematic) prints loop_headroom_v and
+       follower_ua at every corner and passive crossing; supply at the crossings in
+       doc/crossings.rst.
+   * - N2
+     - One-finger replicas move the stage currents by about 6 % per sigma, and gain at ss_cold had
+       0.2 dB of margin, so about 1.2 sigma misses 14 dB there.
+     - high
+     - Replicas of four power fingers and two driver fingers, and the reference current 10 %
+       higher. A 20-sample run at ss_cold now reads at least 14 dB in every sample.
+     - ``signoff sim signoff/bitkeel.toml sparams --corner ss_cold --samples 20``, run outside CI
+       and recorded in the design notes; row gain at ss_cold.
+   * - N3
+     - While the replica loop starts, the power-stage gate follows cg_bias ahead of the loop, and
+       the stage current overshoots to about 2.3 times its final value for up to 0.5 us.
+     - low
+     - None. No lv device exceeds its rating during the overshoot, and the start-up row holds.
+     - idle prints iq_pa_peak_ma and iq_drv_peak_ma beside startup_ns at every corner.
+   * - N4
+     - cg_bias is sourced only through the follower's pull-up resistor, so the common-gate gates
+       settle within 2 % about 2.1 us after the ramp at ss_cold.
+     - low
+     - None. The power-stage current, which the start-up row judges, settles first.
+     - idle prints cg_pa_settle_ns and cg_drv_settle_ns at every corner.
+   * - N5
+     - The 10 pF, 1.2 ohm power-stage arm has 2.7 ohm of reactance at 3f0, so 0.1 nH of wiring in
+       the arm turns its phase at 3f0 from -66 to +39 degrees, and no bench holds that inductance.
+     - medium
+     - None yet. Magic extracts no inductance, and no bench can place a coil in series inside the
+       arm without changing the product. Listed in signoff/pending.
+     - none yet; listed as arm_inductance in signoff/pending.
