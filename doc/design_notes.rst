@@ -622,7 +622,8 @@ raised its mismatch to about 25 %, so that was not kept. Raising the reference c
 (rppd 9.75u to 9.2u, 56 uA at tt) with the multi-finger replicas gave 15.6 dB at ss_cold, and a
 25 % rise gave 17.2 dB but took P1dB at ss_hot to 8.02 dBm, because P1dB at ss_hot falls as the
 quiescent current rises. The 10 % rise is kept (P1dB 8.36 dBm at ss_hot, quiescent power 19.5 mW
-at tt, bias rail about 0.77 mA).
+at tt, bias rail about 0.77 mA). With it, ``signoff sim signoff/bitkeel.toml sparams --corner
+ss_cold --samples 20 --schematic`` reads 14.44 to 17.38 dB.
 
 Extracted fingers as separate devices
 -------------------------------------

@@ -205,7 +205,7 @@ small decks of its own on the kit's models. The findings and what was done with 
        0.2 dB of margin, so about 1.2 sigma misses 14 dB there.
      - high
      - Replicas of four power fingers and two driver fingers, and the reference current 10 %
-       higher. A 20-sample run at ss_cold now reads at least 14 dB in every sample.
+       higher. A 20-sample run at ss_cold now reads 14.44 to 17.38 dB on the schematic.
      - ``signoff sim signoff/bitkeel.toml sparams --corner ss_cold --samples 20``, run outside CI
        and recorded in the design notes; row gain at ss_cold.
    * - N3
