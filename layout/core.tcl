@@ -1,58 +1,77 @@
 # device sizes, as in netlist/*.spice (total w and l in um, fingers)
 array set size {
-    xp1      {240 1 24}
-    xp1c     {16 0.5 2}
-    xn4      {40 0.45 4}
-    xn2      {16 1 4}
-    xr       {1 9.75}
-    xp2      {240 1 24}
-    xp2c     {16 0.5 2}
-    xn1      {4 1 1}
-    xp4      {120 1 12}
-    xn3      {20 0.45 2}
-    xn7      {2 1 1}
-    xp3      {8 0.5 1}
-    xr2      {1 10}
-    xn5      {20 0.45 2}
-    xn6      {2 1 1}
-    xs1      {1 20 1}
-    xs2      {2 0.45 1}
-    xs4      {1 1 1}
-    xs3      {2 1 1}
-    xs5      {2 1 1}
-    xp6      {240 1 24}
-    xp7      {16 0.5 2}
-    xp8      {240 1 24}
-    xp9      {16 0.5 2}
-    xp10     {240 1 24}
-    xc1      {30 30}
-    xr3      {1 1.9}
-    xc4a     {57.5 57.5}
-    xc4b     {57.5 57.5}
-    xc4c     {57.5 57.5}
-    xc4d     {57.5 57.5}
-    xc2      {36 36}
-    xc3      {30 30}
-    xm1      {2.3 0.2 1}
-    xm1.xr1  {1 3.25}
-    xm1.xc1  {36 36}
-    xm2      {4.6 0.13 1}
-    xm2.xr2  {1 1.9}
-    xm2.xc2  {36 36}
-    xm3      {8 0.45 1}
-    xm4      {1.15 0.13 1}
-    xm3.xr3  {1 0.96}
-    xm3.xc3  {36 36}
-    xrs_drv  {1 19}
-    xcs_drv  {29 29}
-    xrd_drv  {10 0.8}
-    xrs_pa   {1 19}
-    xcs_pa   {58 58}
-    xrd_pa   {20 0.6}
-    xdrv.xcs {120 0.2 24}
-    xdrv.xcg {480 0.45 48}
-    xpa.xcs  {400 0.13 80}
-    xpa.xcg  {800 0.45 80}
+    xp1            {240 1 24}
+    xp1c           {16 0.5 2}
+    xn4            {40 0.45 4}
+    xn2            {16 1 4}
+    xr             {1 9.2}
+    xp2            {240 1 24}
+    xp2c           {16 0.5 2}
+    xn1            {4 1 1}
+    xp4            {120 1 12}
+    xn3            {20 0.45 2}
+    xn7            {2 1 1}
+    xp3            {8 0.5 1}
+    xr2            {1 10}
+    xn5            {20 0.45 2}
+    xn6            {2 1 1}
+    xs1            {1 20 1}
+    xs2            {2 0.45 1}
+    xs4            {1 1 1}
+    xs3            {2 1 1}
+    xs5            {2 1 1}
+    xs6            {4 1 1}
+    xp6            {1200 1 120}
+    xp7            {80 0.5 10}
+    xp8            {1200 1 120}
+    xp9            {80 0.5 8}
+    xp10           {240 1 24}
+    xc1            {30 30}
+    xr3            {1 1.9}
+    xc4a           {57.5 57.5}
+    xc4b           {57.5 57.5}
+    xc4c           {57.5 57.5}
+    xc4d           {57.5 57.5}
+    xc2            {36 36}
+    xc3            {30 30}
+    xm3            {16 0.45 2}
+    xm4            {1.25 0.13 1}
+    xm6            {400 0.5 40}
+    xmirror.xr3    {1 60}
+    xmirror.xc3    {36 36}
+    xr4            {1 6.65}
+    xmirror.xc4a   {56.6 56.6}
+    xmirror.xc4b   {56.6 56.6}
+    xm5            {120 0.45 12}
+    xm1            {10 0.2 2}
+    xm7            {800 0.45 80}
+    xm12           {100 0.45 10}
+    xm8            {0.85 0.2 1}
+    xr1            {1 3.25}
+    xc1a           {56.6 56.6}
+    xc1b           {56.6 56.6}
+    xc5            {50 50}
+    xm9            {120 0.45 12}
+    xm2            {20 0.13 4}
+    xm10           {800 0.45 80}
+    xm13           {100 0.45 10}
+    xm11           {2 0.13 1}
+    xmirror.xr2    {1 1.9}
+    xc2a           {56.6 56.6}
+    xc2b           {56.6 56.6}
+    xc6            {50 50}
+    xrs_drv        {1 19}
+    xcs_drv        {41 41}
+    xrd_drv        {57.7 0.5}
+    xrs_pa         {1 19}
+    xcs_pa1        {58 58}
+    xcs_pa2        {58 58}
+    xrd_pa         {168 0.5}
+    xdrv.xcs       {120 0.2 24}
+    xdrv.xcg       {960 0.45 96}
+    xpa.xcs        {400 0.13 80}
+    xpa.xcg        {1600 0.45 160}
+    xpa.xcmid      {25.8 25.8}
 }
 
 # pitches in um
@@ -323,51 +342,64 @@ load core
 box 0um 0um 0um 0um
 
 # the channel between the rows takes one track a net, so its height follows the net count
-set row_base(top) 67.0
+set row_base(top) 78.0
 set row_base(bottom) 0.0
 
-# bottom row: both rf stages with their replicas, along the bottom edge
+# bottom row: each rf device in halves with its replica fingers between them, along the bottom edge
 proc rf_pair {name replica generator drain gate source rdrain rgate rsource} {
     global size
     lassign [half $name] w l nf
     lassign $size($replica) rw rl rnf
+    set finger [expr {$rw / $rnf}]
     mos bottom $name.a $generator $w $l $nf $drain $gate $source vss
-    dummy bottom $generator $rw $rl $rnf vss
+    dummy bottom $generator [expr {2 * $finger}] $rl 2 vss
     mos bottom $replica $generator $rw $rl $rnf $rdrain $rgate $rsource vss
-    dummy bottom $generator $rw $rl $rnf vss
+    dummy bottom $generator [expr {2 * $finger}] $rl 2 vss
     mos bottom $name.b $generator $w $l $nf $drain $gate $source vss
 }
 
-rf_pair xdrv.xcs xm1 sg13_lv_nmos drv_mid drv_in vss iout_drv iout_drv vss
-lassign $size(xdrv.xcg) w l nf
-mos bottom xdrv.xcg sg13_hv_nmos $w $l $nf drv_out cg_drv drv_mid vss
-rf_pair xpa.xcs xm2 sg13_lv_nmos pa_mid pa_in vss iout_pa iout_pa vss
-rf_pair xpa.xcg xm3 sg13_hv_nmos pa_out cg_pa pa_mid iout_cg iout_cg cg_source
-lassign $size(xm4) w l nf
-mos bottom xm4 sg13_lv_nmos $w $l $nf cg_source cg_source vss vss
+rf_pair xdrv.xcs xm1 sg13_lv_nmos drv_mid drv_in vss drv_drain drv_gate vss
+rf_pair xdrv.xcg xm5 sg13_hv_nmos drv_out cg_drv drv_mid iout_drv cg_bias drv_drain
+rf_pair xpa.xcs xm2 sg13_lv_nmos pa_mid pa_in vss pa_drain pa_gate vss
+rf_pair xpa.xcg xm9 sg13_hv_nmos pa_out cg_pa pa_mid iout_pa cg_bias pa_drain
+cap bottom xpa.xcmid {*}$size(xpa.xcmid) pa_mid vss
 
-# bottom row: mirror isolation, replica capacitors and cascode feedback networks
+# bottom row: cascode feedback networks, replica isolation and the replica loops
 foreach {name generator a b} {
-    xm1.xr1 rhigh iout_drv drv_in
-    xm2.xr2 rhigh iout_pa pa_in
-    xm3.xr3 rhigh iout_cg cg_bias
     xrs_drv rppd cg_bias cg_drv
     xrd_drv rppd damp_drv vss
     xrs_pa rppd cg_bias cg_pa
     xrd_pa rppd damp_pa vss
+    xr1 rhigh drv_gate drv_in
+    xmirror.xr2 rhigh pa_gate pa_in
 } {
     lassign $size($name) w l
     res bottom $name $generator $w $l $a $b vss
 }
 foreach {name top bottom} {
     xcs_drv cg_drv damp_drv
-    xcs_pa cg_pa damp_pa
-    xm1.xc1 iout_drv vss
-    xm2.xc2 iout_pa vss
-    xm3.xc3 cg_bias vss
+    xcs_pa1 cg_pa damp_pa
+    xcs_pa2 cg_pa damp_pa
+    xc5 drv_gate vss
+    xc6 pa_gate vss
+    xc1a iout_drv vss
+    xc1b iout_drv vss
+    xc2a iout_pa vss
+    xc2b iout_pa vss
 } {
     lassign $size($name) w l
     cap bottom $name $w $l $top $bottom
+}
+foreach {name generator drain gate source} {
+    xm7  sg13_hv_nmos drv_supply iout_drv drv_gate
+    xm12 sg13_hv_nmos vdd        cg_bias  drv_supply
+    xm8  sg13_lv_nmos drv_gate   drv_gate vss
+    xm10 sg13_hv_nmos pa_supply  iout_pa  pa_gate
+    xm13 sg13_hv_nmos vdd        cg_bias  pa_supply
+    xm11 sg13_lv_nmos pa_gate    pa_gate  vss
+} {
+    lassign $size($name) w l nf
+    mos bottom $name $generator $w $l $nf $drain $gate $source vss
 }
 
 # top row: reference filter capacitors, away from the rf stages
@@ -402,14 +434,14 @@ set mirror {
 }
 set order {}
 foreach {name drain gate source} $mirror {lappend order [list $name $drain $gate $source]}
-dummy top sg13_hv_pmos 10 1 1 vdd
+dummy top sg13_hv_pmos 20 1 2 vdd
 foreach entry [concat $order [lreverse $order]] {
     lassign $entry name drain gate source
     lassign [half $name] w l nf
     set part [expr {[lsearch $cells $name.a] < 0 ? "a" : "b"}]
     mos top $name.$part sg13_hv_pmos $w $l $nf $drain $gate $source vdd
 }
-dummy top sg13_hv_pmos 10 1 1 vdd
+dummy top sg13_hv_pmos 20 1 2 vdd
 
 # top row: pmos cascodes, bias and start-up
 foreach {name drain gate source} {
@@ -449,9 +481,35 @@ foreach {name generator drain gate source} {
     xs4 sg13_lv_nmos start_sink ngate   vss
     xs3 sg13_hv_nmos pgate     start    vss
     xs5 sg13_hv_nmos pcascode  start    vss
+    xs6 sg13_hv_nmos pfilter   start    vss
 } {
     lassign $size($name) w l nf
     mos top $name $generator $w $l $nf $drain $gate $source vss
+}
+
+# top row: cg_bias generator; the follower xm6 sits in its own well on cg_loop
+foreach {name generator drain gate source bulk} {
+    xm3 sg13_hv_nmos iout_cg   cg_loop   cg_source vss
+    xm4 sg13_lv_nmos cg_source cg_source vss       vss
+    xm6 sg13_hv_pmos vss       iout_cg   cg_loop   cg_loop
+} {
+    lassign $size($name) w l nf
+    mos top $name $generator $w $l $nf $drain $gate $source $bulk
+}
+foreach {name generator a b} {
+    xmirror.xr3 rppd vdd cg_loop
+    xr4 rhigh cg_loop cg_bias
+} {
+    lassign $size($name) w l
+    res top $name $generator $w $l $a $b vss
+}
+foreach {name top bottom} {
+    xmirror.xc3 iout_cg vss
+    xmirror.xc4a cg_bias vss
+    xmirror.xc4b cg_bias vss
+} {
+    lassign $size($name) w l
+    cap top $name $w $l $top $bottom
 }
 
 # routing channel: a metal3 track for each net, the top row's nets above the bottom row's
