@@ -487,7 +487,7 @@ foreach {name generator drain gate source} {
     mos top $name $generator $w $l $nf $drain $gate $source vss
 }
 
-# top row: cg_bias generator; the follower xm6 sits in its own well on cg_loop
+# top row: cg_bias generator, with the follower xm6 in its own well on cg_loop
 foreach {name generator drain gate source bulk} {
     xm3 sg13_hv_nmos iout_cg   cg_loop   cg_source vss
     xm4 sg13_lv_nmos cg_source cg_source vss       vss
