@@ -342,7 +342,7 @@ load core
 box 0um 0um 0um 0um
 
 # the channel between the rows takes one track a net, so its height follows the net count
-set row_base(top) 78.0
+set row_base(top) 63.0
 set row_base(bottom) 0.0
 
 # bottom row: each rf device in halves with its replica fingers between them, along the bottom edge
@@ -512,40 +512,18 @@ foreach {name top bottom} {
     cap top $name $w $l $top $bottom
 }
 
-# routing channel: a metal3 track for each net, the top row's nets above the bottom row's
+# routing channel: metal3 tracks, the top row's nets above the bottom row's
 set nets(top) {}
 set nets(bottom) {}
 foreach entry $stubs {
-    lassign $entry row net
+    lassign $entry row net x
     if {[lsearch $nets($row) $net] < 0} {lappend nets($row) $net}
+    lappend span($row,$net) $x
 }
 proc track_width {net} {
     if {$net in {vss vdd}} {return 3.0}
     if {$net in {drv_out pa_out drv_mid pa_mid}} {return 2.0}
     return 0.5
-}
-set y [expr {$row_base(bottom) + 6.0}]
-foreach row {bottom top} {
-    foreach net $nets($row) {
-        set width [track_width $net]
-        set track($row,$net) [expr {$y + $width / 2.0}]
-        set y [expr {$y + $width + $track_space}]
-    }
-}
-set channel_top [expr {$y + 6.0}]
-if {$channel_top > $row_base(top)} {
-    error "channel needs [expr {$channel_top - $row_base(bottom)}] um, row_base(top) leaves too little"
-}
-
-# stubs on metal4 from each pad to its track
-foreach entry $stubs {
-    lassign $entry row net x y stub
-    set ty $track($row,$net)
-    set half [expr {$stub / 2.0}]
-    rect metal4 [expr {$x - $half}] $y [expr {$x + $half}] $ty
-    set width [track_width $net]
-    rect via3 [expr {$x - $half}] [expr {$ty - $width / 2.0}] [expr {$x + $half}] [expr {$ty + $width / 2.0}]
-    lappend span($row,$net) $x
 }
 
 # nets on both rows join through a metal4 riser left of the rows
@@ -569,6 +547,65 @@ foreach row {bottom top} {
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
         if {[info exists rise($net)]} {set x1 [expr {$rise($net) - 0.5}]}
         if {$net in $ports && $row eq [port_row $net]} {set x1 [expr {$port_x - 1.0}]}
+        set reach($row,$net) [list $x1 $x2]
+    }
+}
+
+# nets of one width whose tracks do not overlap share a level, taken from the left
+set y [expr {$row_base(bottom) + 6.0}]
+foreach row {bottom top} {
+    set levels {}
+    foreach net [lsort -command [list apply {{row a b} {
+        global reach
+        expr {[lindex $reach($row,$a) 0] < [lindex $reach($row,$b) 0] ? -1 : 1}
+    }} $row] $nets($row)] {
+        lassign $reach($row,$net) x1 x2
+        set width [track_width $net]
+        set found -1
+        for {set index 0} {$index < [llength $levels]} {incr index} {
+            lassign [lindex $levels $index] level_width level_end
+            if {$level_width == $width && $level_end + 1.5 < $x1} {
+                set found $index
+                break
+            }
+        }
+        if {$found < 0} {
+            lappend levels [list $width $x2]
+            set found [expr {[llength $levels] - 1}]
+        } else {
+            lset levels $found 1 $x2
+        }
+        set level($row,$net) $found
+    }
+    set centres {}
+    foreach entry $levels {
+        set width [lindex $entry 0]
+        lappend centres [expr {$y + $width / 2.0}]
+        set y [expr {$y + $width + $track_space}]
+    }
+    foreach net $nets($row) {
+        set track($row,$net) [lindex $centres $level($row,$net)]
+    }
+}
+set channel_top [expr {$y + 6.0}]
+if {$channel_top > $row_base(top)} {
+    error "channel needs [expr {$channel_top - $row_base(bottom)}] um, row_base(top) leaves too little"
+}
+
+# stubs on metal4 from each pad to its track
+foreach entry $stubs {
+    lassign $entry row net x y stub
+    set ty $track($row,$net)
+    set half [expr {$stub / 2.0}]
+    rect metal4 [expr {$x - $half}] $y [expr {$x + $half}] $ty
+    set width [track_width $net]
+    rect via3 [expr {$x - $half}] [expr {$ty - $width / 2.0}] [expr {$x + $half}] [expr {$ty + $width / 2.0}]
+}
+
+# tracks, and the risers between the rows
+foreach row {bottom top} {
+    foreach net $nets($row) {
+        lassign $reach($row,$net) x1 x2
         set width [track_width $net]
         set ty $track($row,$net)
         rect metal3 $x1 [expr {$ty - $width / 2.0}] $x2 [expr {$ty + $width / 2.0}]
