@@ -62,8 +62,9 @@ layout:
 	$(PYTHON_EXE) layout/fixup.py build/layout/core_magic.gds build/layout/core.gds
 
 # capacitance only, with the fingers of each device merged into one instance
+# An empty merged makes signoff extract write Magic's netlist instead of reading the one merged before.
 pex: layout
-	signoff extract signoff/core.toml core
+	signoff extract signoff/core.toml core -D merged=
 	$(PYTHON_EXE) layout/merge_fingers.py build/extracted/core.spice build/extracted/core_merged.spice netlist/core.spice
 
 plot: layout

@@ -291,12 +291,46 @@ proc res {row name generator w l end1 end2 bulk} {
     advance $row [expr {max($x2, $xg + 0.3) + 0.7}]
 }
 
-# mim capacitor, top plate first, both plates brought out on the side of the channel
-proc cap {row name w l top bottom} {
+# the nearest x to a preferred one where a metal4 pad clears every stub of the row and every x taken
+proc free_x {row preferred taken} {
+    global stubs
+    for {set step 0} {$step < 2000} {incr step} {
+        set offset [expr {($step + 1) / 2 * 0.1}]
+        set x [expr {$step % 2 ? $preferred + $offset : $preferred - $offset}]
+        set clear 1
+        foreach entry $stubs {
+            lassign $entry stub_row net sx sy width
+            if {$stub_row eq $row && abs($x - $sx) < $width / 2.0 + 1.0} {
+                set clear 0
+                break
+            }
+        }
+        foreach other $taken {
+            if {abs($x - $other) < 3.0} {set clear 0}
+        }
+        if {$clear} {return [snap $x]}
+    }
+    error "no free x for a capacitor tab near $preferred"
+}
+
+# mim capacitor, top plate first, both plates brought out on the side of the channel; given an x,
+# it is laid over the devices already placed there, with its tabs between their stubs
+proc cap {row name w l top bottom {at {}}} {
+    global row_x
+    if {$at ne {}} {
+        set cursor $row_x($row)
+        set row_x($row) [expr {$at - 2.0}]
+    }
     lassign [place $row $name cap_cmim w $w l $l wmax 200 lmax 200] x1 y1 x2 y2
     set centre [expr {($x1 + $x2) / 2.0}]
-    set xt [expr {$centre - 3.0}]
-    set xb [expr {$centre + 3.0}]
+    if {$at eq {}} {
+        set xt [expr {$centre - 3.0}]
+        set xb [expr {$centre + 3.0}]
+    } else {
+        set row_x($row) $cursor
+        set xt [free_x $row [expr {$centre - 3.0}] {}]
+        set xb [free_x $row [expr {$centre + 3.0}] [list $xt]]
+    }
     if {$row eq "top"} {
         set edge $y1
         set out -1
@@ -321,7 +355,18 @@ proc cap {row name w l top bottom} {
 
     stub $row $top $xt $yt
     stub $row $bottom $xb $yb
-    advance $row [expr {$x2 + 0.7}]
+    if {$at eq {}} {advance $row [expr {$x2 + 0.7}]}
+    return $x2
+}
+
+# capacitors laid side by side over a stretch of a row that already holds devices
+proc cap_over {row x list} {
+    global size
+    foreach {name top bottom} $list {
+        lassign $size($name) w l
+        set x [expr {[cap $row $name $w $l $top $bottom $x] + 2.7}]
+    }
+    return $x
 }
 
 set dummies 0
@@ -342,7 +387,7 @@ load core
 box 0um 0um 0um 0um
 
 # the channel between the rows takes one track a net, so its height follows the net count
-set row_base(top) 63.0
+set row_base(top) 62.0
 set row_base(bottom) 0.0
 
 # bottom row: each rf device in halves with its replica fingers between them, along the bottom edge
@@ -362,7 +407,7 @@ rf_pair xdrv.xcs xm1 sg13_lv_nmos drv_mid drv_in vss drv_drain drv_gate vss
 rf_pair xdrv.xcg xm5 sg13_hv_nmos drv_out cg_drv drv_mid iout_drv cg_bias drv_drain
 rf_pair xpa.xcs xm2 sg13_lv_nmos pa_mid pa_in vss pa_drain pa_gate vss
 rf_pair xpa.xcg xm9 sg13_hv_nmos pa_out cg_pa pa_mid iout_pa cg_bias pa_drain
-cap bottom xpa.xcmid {*}$size(xpa.xcmid) pa_mid vss
+set rf_end $row_x(bottom)
 
 # bottom row: cascode feedback networks, replica isolation and the replica loops
 foreach {name generator a b} {
@@ -376,20 +421,6 @@ foreach {name generator a b} {
     lassign $size($name) w l
     res bottom $name $generator $w $l $a $b vss
 }
-foreach {name top bottom} {
-    xcs_drv cg_drv damp_drv
-    xcs_pa1 cg_pa damp_pa
-    xcs_pa2 cg_pa damp_pa
-    xc5 drv_gate vss
-    xc6 pa_gate vss
-    xc1a iout_drv vss
-    xc1b iout_drv vss
-    xc2a iout_pa vss
-    xc2b iout_pa vss
-} {
-    lassign $size($name) w l
-    cap bottom $name $w $l $top $bottom
-}
 foreach {name generator drain gate source} {
     xm7  sg13_hv_nmos drv_supply iout_drv drv_gate
     xm12 sg13_hv_nmos vdd        cg_bias  drv_supply
@@ -402,19 +433,17 @@ foreach {name generator drain gate source} {
     mos bottom $name $generator $w $l $nf $drain $gate $source vss
 }
 
-# top row: reference filter capacitors, away from the rf stages
-foreach {name top bottom} {
-    xc4a vdd pfilter
-    xc4b vdd pfilter
-    xc4c vdd pfilter
-    xc4d vdd pfilter
-    xc1 vdd pgate
-    xc2 vdd pcascode
-    xc3 ngate vss
-} {
-    lassign $size($name) w l
-    cap top $name $w $l $top $bottom
+# bottom row: capacitors over the resistors and followers, clear of the rf devices
+cap_over bottom $rf_end {
+    xpa.xcmid pa_mid vss
+    xcs_drv cg_drv damp_drv
+    xcs_pa1 cg_pa damp_pa
+    xcs_pa2 cg_pa damp_pa
+    xc5 drv_gate vss
+    xc6 pa_gate vss
 }
+
+# top row: reference resistors, away from the rf stages
 foreach {name generator a b} {
     xr rppd rsrc vss
     xr2 rhigh pdiode pcascode
@@ -503,13 +532,23 @@ foreach {name generator a b} {
     lassign $size($name) w l
     res top $name $generator $w $l $a $b vss
 }
-foreach {name top bottom} {
+
+# top row: every other capacitor, laid over the reference and the cg_bias generator
+cap_over top 2.0 {
+    xc4a vdd pfilter
+    xc4b vdd pfilter
+    xc4c vdd pfilter
+    xc4d vdd pfilter
+    xc1 vdd pgate
+    xc2 vdd pcascode
+    xc3 ngate vss
     xmirror.xc3 iout_cg vss
     xmirror.xc4a cg_bias vss
     xmirror.xc4b cg_bias vss
-} {
-    lassign $size($name) w l
-    cap top $name $w $l $top $bottom
+    xc1a iout_drv vss
+    xc1b iout_drv vss
+    xc2a iout_pa vss
+    xc2b iout_pa vss
 }
 
 # routing channel: metal3 tracks, the top row's nets above the bottom row's
