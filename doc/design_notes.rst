@@ -651,3 +651,134 @@ names every net inside a block by its schematic path (xref.rsrc), which ngspice 
 xdut.xcore.xref.rsrc, so every bench probes the same names on the schematic and on the extracted
 core.
 
+Second-cut core layout
+----------------------
+
+layout/core.tcl draws the second-cut netlists: the cg_bias generator and the cascoded replicas of
+bias_mirror, the 1200u reference outputs with the start-up device xs6, the 960u and 1600u
+common-gate devices with xcmid, and the resized feedback networks. The size array at the top of the
+script follows netlist/*.spice. Where two blocks use one instance name, the key carries the block
+(xmirror.xr3, xmirror.xc3, xmirror.xc4a).
+
+Each rf device is drawn in two halves along the bottom edge, with its replica fingers between them
+and a dummy of two replica fingers on either side of the replica:
+
+.. list-table::
+   :header-rows: 1
+
+   * - rf device
+     - replica
+     - dummies
+   * - xdrv.xcs, 120u/0.2u, 24 fingers
+     - xm1, 10u, 2 fingers
+     - 2 x 10u/0.2u, 2 fingers
+   * - xdrv.xcg, 960u/0.45u, 96 fingers
+     - xm5, 120u, 12 fingers
+     - 2 x 20u/0.45u, 2 fingers
+   * - xpa.xcs, 400u/0.13u, 80 fingers
+     - xm2, 20u, 4 fingers
+     - 2 x 10u/0.13u, 2 fingers
+   * - xpa.xcg, 1600u/0.45u, 160 fingers
+     - xm9, 120u, 12 fingers
+     - 2 x 20u/0.45u, 2 fingers
+
+The feedback resistors, the isolation resistors xr1 and xr2 and the replica followers (xm7, xm12,
+xm8, xm10, xm13, xm11) follow the rf devices in the bottom row. The top row holds the reference as
+in the first cut, with xs6 among the start-up devices, and then the cg_bias generator (xm3, xm4,
+xm6, xmirror.xr3, xr4). The pmos mirror keeps its common-centroid order of halves, now with 600u
+halves of xp6 and xp8, between two-finger dummies. The follower xm6 has its own n-well, which its
+ring ties to cg_loop.
+
+A MIM of up to 59 um square is four times as tall as a row of 10 um fingers (12 to 13 um), so the 20
+capacitors placed beside the devices made the core 1484 um long. The devices are wired on metal1 to
+metal4 and a MIM lies on metal5 and TopMetal1, so the capacitors are now laid over devices that are
+already placed. Fourteen cover the reference and the cg_bias generator, and six (xcmid, the three
+feedback capacitors, xc5 and xc6) cover the feedback resistors and the followers. No capacitor
+covers an rf device. Each capacitor's two tabs go to the nearest x at least 1 um from every metal4 stub
+of its row. Tracks of one width that do not overlap now share a level of the channel, which
+shortened the channel from 78 um to 62 um.
+
+.. list-table:: Core area
+   :header-rows: 1
+
+   * - layout
+     - area (um2)
+   * - capacitors beside the devices, one track a net
+     - 296 610
+   * - capacitors beside the devices, shared levels
+     - 274 350
+   * - capacitors over the devices, shared levels (core.area_um2)
+     - 168 420
+
+The merged extraction holds 46 MOS instances (the 41 of the schematic and five groups of shorted
+dummies) from 1005 extracted fingers. Its wiring capacitance is 0.12 pF on drv_in, 0.17 pF on
+drv_out, 0.13 pF on pa_in, 0.30 pF on pa_out, 0.20 pF and 0.35 pF on the middle nodes of the
+driver and the power stage, and 0.21 pF and 0.31 pF on the two common-gate gates. These are about
+twice the first cut's, as the common-gate devices are twice as wide. The largest is 1.12 pF on
+pfilter, whose metal5 plates now lie over the pmos mirror's metal4 stubs, against 20 pF of filter.
+
+.. list-table:: core_idle on the second-cut core
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_cold
+   * - startup_ns, merged extraction (limit 2000 ns)
+     - 485
+     - 1188
+     - 293
+   * - startup_ns, schematic
+     - 494
+     - 1128
+     - 307
+   * - iref_ua, merged extraction
+     - 56.0
+     - 35.9
+     - 47.5
+   * - pq_mw, merged extraction
+     - 19.54
+     - 11.24
+     - 18.39
+   * - bias_lv_stress_v, merged extraction
+     - 0.725
+     - 0.745
+     - 0.682
+   * - pa_mirror_ratio, merged extraction
+     - 99.43
+     - 99.25
+     - 100.03
+
+``signoff run signoff/core.toml`` passes drc, lvs, pex, core_startup at the three corners and the
+layout fault in 57.2 s of user and 2.5 s of system CPU time (34 s elapsed), measured with
+/usr/bin/time.
+
+Probes renamed on the merged extraction
+---------------------------------------
+
+With the merged netlist set as the core's extraction, core_idle stopped in ngspice with
+``vector xdut.xref_rsrc is not available``. The sign-off tool rewrites the probes of a bench that
+instantiates the core directly to the underscored names of Magic's netlist, and merge_fingers.py
+writes the block nets back as xref.rsrc. The bench now places the core one level down, as the
+amplifier's benches do, and probes ``v(xdut.xcore.xref.rsrc)``, which reads the same node on the
+schematic and on the merged extraction.
+
+Merged netlist fed back into the merge
+--------------------------------------
+
+Once signoff/core.toml named core_merged.spice as the core's extraction, ``signoff extract`` copied
+that file to build/extracted/core.spice instead of extracting the layout, and make pex merged the
+previous merged netlist again (46 fingers into 46 devices), so the layout changes never reached it.
+The path is now the variable merged in signoff/core.toml, and make pex passes ``-D merged=``, so that
+signoff extract writes Magic's netlist before the merge.
+
+Layout fault refused as a failed build
+--------------------------------------
+
+The fault that ties the n-well of xm6 to vdd, with ``build = "make pex"`` and ``fails = "lvs"``, was
+refused with ``the fault's build failed, which is no catch (where the build itself must refuse the
+fault, give it as command, with says)``. make pex cannot finish on a layout that does not match,
+because signoff extract runs the match first and reports ``the layout does not match the schematic:
+in the layout, port vdd also has 1 sg13_hv_pmos body``. The fault now runs ``make pex`` as its
+command and expects ``the layout does not match the schematic``. The first-cut fault, replicas drawn
+at the rf finger width, was removed because the replicas are now rf fingers.
