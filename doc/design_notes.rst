@@ -694,8 +694,8 @@ capacitors placed beside the devices made the core 1484 um long. The devices are
 metal4 and a MIM lies on metal5 and TopMetal1, so the capacitors are now laid over devices that are
 already placed. Fourteen cover the reference and the cg_bias generator, and six (xcmid, the three
 feedback capacitors, xc5 and xc6) cover the feedback resistors and the followers. No capacitor
-covers an rf device. Each capacitor's two tabs go to the nearest x at least 1 um from every metal4 stub
-of its row. Tracks of one width that do not overlap now share a level of the channel, which
+covers an rf device. Each capacitor's two tabs go to the nearest x at least 1 um from every metal4
+stub of its row. Tracks of one width that do not overlap now share a level of the channel, which
 shortened the channel from 78 um to 62 um.
 
 .. list-table:: Core area

@@ -386,7 +386,7 @@ proc half {name} {
 load core
 box 0um 0um 0um 0um
 
-# the channel between the rows takes one track a net, so its height follows the net count
+# the channel between the rows holds the tracks, so its height follows the levels they take
 set row_base(top) 62.0
 set row_base(bottom) 0.0
 
