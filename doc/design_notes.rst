@@ -750,8 +750,8 @@ pfilter, whose metal5 plates now lie over the pmos mirror's metal4 stubs, agains
      - 100.03
 
 ``signoff run signoff/core.toml`` passes drc, lvs, pex, core_startup at the three corners and the
-layout fault in 57.2 s of user and 2.5 s of system CPU time (34 s elapsed), measured with
-/usr/bin/time.
+layout fault in 57 to 65 s of user and about 3 s of system CPU time (34 to 39 s elapsed) over
+three runs, measured with /usr/bin/time.
 
 Probes renamed on the merged extraction
 ---------------------------------------
