@@ -15,7 +15,7 @@ save v(vdd) i(vvdd) i(vvdd_drv) i(vvdd_pa) i(vrtwin) v(xdut.xcore.xref.rsrc)
 + v(xdut.xcore.xref.core) v(xdut.xcore.xref.ngate) v(xdut.xcore.xref.nstack) v(xdut.xcore.xref.bias_sink)
 + v(xdut.xcore.xref.start_sink) v(xdut.xcore.iout_cg) v(xdut.xcore.xmirror.cg_source)
 + v(xdut.xcore.xmirror.drv_drain) v(xdut.xcore.xmirror.drv_gate)
-+ v(xdut.xcore.xmirror.pa_drain) v(xdut.xcore.xmirror.pa_gate)
++ v(xdut.xcore.xmirror.pa_drain) v(xdut.xcore.xmirror.pa_gate) v(xdut.xcore.cg_pa) v(xdut.xcore.cg_drv)
 tran 1n 3.5u uic
 
 let vrail = v(vdd)

@@ -452,9 +452,10 @@ P1dB was 8.527 dBm and the small-signal gain 17.440 dB, at 2.5 ps 8.515 dBm and 
 moved by 0.013 dB, less than 0.03 dB, so 5 ps is kept.
 
 
-Drawn core
-----------
+First-cut core layout
+---------------------
 
+The first cut of the core was drawn as follows, and the second cut keeps its plan (see below).
 layout/core.tcl draws the core in Magic from the kit's device generators, and ``make layout`` writes
 build/layout/core.gds. layout/fixup.py then adds the layers that Magic leaves out of the resistors
 (EXTBlock over rppd and rhigh, nSD over rhigh, each 0.18 um past the poly). ``make pex`` extracts
