@@ -161,6 +161,8 @@ def run(args, report):
         report("p1db_dbm", pin + reference["gain_db"] - 1.0)
         report("p1db_in_dbm", pin)
     report("gain_ss_db", reference["gain_db"])
+    if "lv_vds_peak_v" in reference:
+        report("lv_vds_peak_all_v", max(row["lv_vds_peak_v"] for row in steps))
     if found is not None:
         report("pae_pct", 100 * waveform.at([row["pae"] for row in steps], bracket))
         for name in ("lv_vds_peak_v", "hv_vds_peak_v", "drain_min_v", "lv_vds_min_v",

@@ -27,11 +27,15 @@ array set size {
     xp9            {80 0.5 8}
     xp10           {240 1 24}
     xc1            {30 30}
-    xr3            {1 1.9}
+    xr3            {1 0.96}
     xc4a           {57.5 57.5}
     xc4b           {57.5 57.5}
     xc4c           {57.5 57.5}
     xc4d           {57.5 57.5}
+    xc4e           {57.5 57.5}
+    xc4f           {57.5 57.5}
+    xc4g           {57.5 57.5}
+    xc4h           {57.5 57.5}
     xc2            {36 36}
     xc3            {30 30}
     xm3            {16 0.45 2}
@@ -387,7 +391,7 @@ load core
 box 0um 0um 0um 0um
 
 # the channel between the rows holds the tracks, so its height follows the levels they take
-set row_base(top) 62.0
+set row_base(top) 64.0
 set row_base(bottom) 0.0
 
 # bottom row: each rf device in halves with its replica fingers between them, along the bottom edge
@@ -533,14 +537,19 @@ foreach {name generator a b} {
     res top $name $generator $w $l $a $b vss
 }
 
-# top row: every other capacitor, laid over the reference and the cg_bias generator
+# top row: every other capacitor, laid over the reference and the cg_bias generator. The pmos
+# gate filters keep vdd on the bottom plate, which screens the gate nodes from the devices below.
 cap_over top 2.0 {
-    xc4a vdd pfilter
-    xc4b vdd pfilter
-    xc4c vdd pfilter
-    xc4d vdd pfilter
-    xc1 vdd pgate
-    xc2 vdd pcascode
+    xc4a pfilter vdd
+    xc4b pfilter vdd
+    xc4c pfilter vdd
+    xc4d pfilter vdd
+    xc4e pfilter vdd
+    xc4f pfilter vdd
+    xc4g pfilter vdd
+    xc4h pfilter vdd
+    xc1 pgate vdd
+    xc2 pcascode vdd
     xc3 ngate vss
     xmirror.xc3 iout_cg vss
     xmirror.xc4a cg_bias vss
@@ -574,6 +583,10 @@ foreach net $nets(top) {
     }
 }
 set ports {drv_in drv_out pa_in pa_out vdd vss}
+
+# the rails reach the left edge, while each rf port stays over its own devices, so that the input
+# and output tracks of a stage do not run side by side along the channel
+set rails {vdd vss}
 proc port_row {net} {
     global nets
     return [expr {[lsearch $nets(bottom) $net] >= 0 ? "bottom" : "top"}]
@@ -585,19 +598,30 @@ foreach row {bottom top} {
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.5}]
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
         if {[info exists rise($net)]} {set x1 [expr {$rise($net) - 0.5}]}
-        if {$net in $ports && $row eq [port_row $net]} {set x1 [expr {$port_x - 1.0}]}
+        if {$net in $rails && $row eq [port_row $net]} {set x1 [expr {$port_x - 1.0}]}
         set reach($row,$net) [list $x1 $x2]
     }
 }
 
-# nets of one width whose tracks do not overlap share a level, taken from the left
+# nets of one width whose tracks do not overlap share a level, taken from the left. The rf
+# inputs come first, each on a level of its own next to its devices with a wide gap above, so that
+# no bias or output track runs beside them.
+set rf_inputs {pa_in drv_in}
+set input_gap 3.0
 set y [expr {$row_base(bottom) + 6.0}]
 foreach row {bottom top} {
     set levels {}
+    foreach net $rf_inputs {
+        if {[lsearch $nets($row) $net] >= 0} {
+            lappend levels [list [track_width $net] inf]
+            set level($row,$net) [expr {[llength $levels] - 1}]
+        }
+    }
     foreach net [lsort -command [list apply {{row a b} {
         global reach
         expr {[lindex $reach($row,$a) 0] < [lindex $reach($row,$b) 0] ? -1 : 1}
     }} $row] $nets($row)] {
+        if {$net in $rf_inputs} continue
         lassign $reach($row,$net) x1 x2
         set width [track_width $net]
         set found -1
@@ -618,9 +642,9 @@ foreach row {bottom top} {
     }
     set centres {}
     foreach entry $levels {
-        set width [lindex $entry 0]
+        lassign $entry width level_end
         lappend centres [expr {$y + $width / 2.0}]
-        set y [expr {$y + $width + $track_space}]
+        set y [expr {$y + $width + ($level_end eq "inf" ? $input_gap : $track_space)}]
     }
     foreach net $nets($row) {
         set track($row,$net) [lindex $centres $level($row,$net)]
@@ -660,11 +684,13 @@ foreach net [array names rise] {
     rect via3 [expr {$x - 0.4}] [expr {$y2 - $width / 2.0}] [expr {$x + 0.4}] [expr {$y2 + $width / 2.0}]
 }
 
-# port labels on the tracks at the left edge
+# port labels on the tracks
 set index 0
 foreach net $ports {
-    set ty $track([port_row $net],$net)
-    box [snap [expr {$port_x - 0.5}]]um [snap [expr {$ty - 0.2}]]um [snap [expr {$port_x + 0.5}]]um [snap [expr {$ty + 0.2}]]um
+    set row [port_row $net]
+    set ty $track($row,$net)
+    set lx [expr {$net in $rails ? $port_x : [lindex $reach($row,$net) 0] + 0.5}]
+    box [snap [expr {$lx - 0.5}]]um [snap [expr {$ty - 0.2}]]um [snap [expr {$lx + 0.5}]]um [snap [expr {$ty + 0.2}]]um
     label $net c metal3
     port make [incr index]
 }

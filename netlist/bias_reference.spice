@@ -37,13 +37,17 @@ xp9 iout_pa pcascode pa_source vdd sg13_hv_pmos w=80u l=0.5u ng=8  $ cascode for
 xp10 iout_cg pfilter vdd vdd sg13_hv_pmos w=240u l=1u ng=24         $ 1:1 with xp1, drives the replica drain near 1 V, so it stays saturated at 1.8 V
 
 * gate filters
-xc1 vdd pgate cap_cmim w=30u l=30u                               $ 1.35 pF
-xr3 pgate pfilter vss rhigh w=1u l=1.9u                          $ 3 kohm, no dc current
-xc4a vdd pfilter cap_cmim w=57.5u l=57.5u                        $ 20 pF in all, outweighs the copies' gate-drain cap so vsg holds at 10 MHz
-xc4b vdd pfilter cap_cmim w=57.5u l=57.5u                        $ one quarter, the kit allows 5625 um2 in one mim
-xc4c vdd pfilter cap_cmim w=57.5u l=57.5u                        $ one quarter
-xc4d vdd pfilter cap_cmim w=57.5u l=57.5u                        $ one quarter
-xc2 vdd pcascode cap_cmim w=36u l=36u                            $ 2 pF
+xc1 pgate vdd cap_cmim w=30u l=30u                               $ 1.35 pF, vdd on the bottom plate as a screen
+xr3 pgate pfilter vss rhigh w=1u l=0.96u                         $ 1.5 kohm, no dc current, 60 ns with the filter for start-up
+xc4a pfilter vdd cap_cmim w=57.5u l=57.5u                        $ 40 pF in all, outweighs the gate net's wiring cap to vss so vsg holds at 2 to 10 MHz
+xc4b pfilter vdd cap_cmim w=57.5u l=57.5u                        $ one eighth, the kit allows 5625 um2 in one mim
+xc4c pfilter vdd cap_cmim w=57.5u l=57.5u                        $ one eighth
+xc4d pfilter vdd cap_cmim w=57.5u l=57.5u                        $ one eighth
+xc4e pfilter vdd cap_cmim w=57.5u l=57.5u                        $ one eighth
+xc4f pfilter vdd cap_cmim w=57.5u l=57.5u                        $ one eighth
+xc4g pfilter vdd cap_cmim w=57.5u l=57.5u                        $ one eighth
+xc4h pfilter vdd cap_cmim w=57.5u l=57.5u                        $ one eighth
+xc2 pcascode vdd cap_cmim w=36u l=36u                            $ 2 pF
 xc3 ngate vss cap_cmim w=30u l=30u                               $ 1.35 pF
 
 .ends bias_reference

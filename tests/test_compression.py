@@ -123,6 +123,8 @@ def test_off_centre_p1db(tmp_path):
         100 * (efficiency[step] + fraction * (efficiency[step + 1] - efficiency[step])), rel=2e-3)
     peak = swing[step] + fraction * (swing[step + 1] - swing[step])
     assert value["lv_vds_peak_v"] == pytest.approx(0.6 + peak, abs=3e-3)
+    assert value["lv_vds_peak_all_v"] == pytest.approx(0.6 + np.max(swing), abs=3e-3)
+    assert np.max(swing) > peak + 0.05
     assert value["lv_vds_min_v"] == pytest.approx(0.6 - peak, abs=3e-3)
     assert value["hv_vds_peak_v"] == pytest.approx(1.8 + 2 * peak, abs=6e-3)
     assert value["drain_min_v"] == pytest.approx(0.7 - peak, abs=3e-3)
