@@ -783,3 +783,25 @@ because signoff extract runs the match first and reports ``the layout does not m
 in the layout, port vdd also has 1 sg13_hv_pmos body``. The fault now runs ``make pex`` as its
 command and expects ``the layout does not match the schematic``. The first-cut fault, replicas drawn
 at the rf finger width, was removed because the replicas are now rf fingers.
+
+Supply sensitivity on the extracted core
+----------------------------------------
+
+The first whole run on the extracted second-cut core read 0.31 to 0.45 %/% of supply sensitivity
+at the four corners (0.17 to 0.24 on the schematic), and the power-stage gate moved 10.5 mV per volt
+of ripple at 10 MHz at tt against 2.3 mV on the schematic. Two layout paths were found with a scratch
+.ac deck that prints the ripple on inner nets, and by tying one net at a time to vdd through 200 pF.
+
+- Every port was labelled at the left edge, so pa_in and pa_out ran side by side along the whole
+  channel with 31 fF between them, and pa_out carries the rail's ripple through Lp. The same
+  coupling fed the output back to the input at RF. The rf ports now sit over their own devices, and
+  the two rf inputs take the lowest tracks of the channel, each on a level of its own with a 3 um
+  gap above. pa_in now couples less than 3 fF to pa_out and to every bias net, and the small-signal
+  gain at tt rose from 18.3 to 20.3 dB.
+- The 20 pF filter on the pmos mirror gates (pfilter) had its net on the bottom plate, which lies
+  over the mirror's wiring, with 0.19 pF to vss and 0.1 pF to each output source. The gate filters
+  now keep vdd on the bottom plate as a screen (the terminals of xc1, xc2 and xc4 swapped), and the
+  filter is 40 pF, with its resistor cut from 3 to 1.5 kohm so that start-up at ss_cold stays at
+  1.5 us (core_idle). It read 2.04 us with 40 pF and 3 kohm.
+
+Supply sensitivity on the extracted core is then 0.18 to 0.24 %/% at the four corners.
