@@ -805,3 +805,29 @@ of ripple at 10 MHz at tt against 2.3 mV on the schematic. Two layout paths were
   1.5 us (core_idle). It read 2.04 us with 40 pF and 3 kohm.
 
 Supply sensitivity on the extracted core is then 0.18 to 0.24 %/% at the four corners.
+
+P1dB at the hot crossings
+-------------------------
+
+``make crossings`` on the schematic of the second cut (before the layout fixes above) read P1dB
+below the 8 dBm limit at every crossing at 85 C except tt at 2.2 V: 6.57 dBm at ff, 1.8 V, 6.90 dBm
+at ss with bcs passives, 7.25 dBm at ff, 2.2 V and 7.54 dBm at tt, 1.8 V. The locked corners do not
+hold a hot fast or hot typical point. P1dB falls as the power-stage quiescent current rises, and the
+beta multiplier's current rises with temperature, so the hot crossings run the power stage at its
+highest current. At ff the common-gate source also sits lowest (0.67 V at ff_cold), which brings
+the lv knee closer. Three attempts were made on the schematic, each in a scratch copy.
+
+1. Power-stage quiescent current 17 % lower and driver current 17 % higher (reference outputs xp8
+   1000u and xp6 1400u). P1dB rose to 8.31 dBm at tt, 1.8 V, 85 C, 7.29 dBm at ff, 1.8 V, 85 C and
+   9.0 dBm at ss_hot, but gain at ss_cold fell from 15.6 to 14.8 dB and its 20-sample minimum to
+   14.12 dB. Not kept.
+2. The reference resistor in rsil instead of rppd, whose positive temperature coefficient makes the
+   current fall with temperature (43, 53 and 47 uA at ss_hot, tt and ss_cold after rescaling). P1dB
+   at ss_hot rose to 8.78 dBm, but gain at ss_hot fell to 13.5 dB, P1dB at ff, 1.8 V, 85 C stayed
+   at 6.67 dBm, and the lv peak at ss_cold reached 1.36 V. Not kept.
+3. The reference current 25 % higher (see gain at ss_cold above) took P1dB at ss_hot from 8.53 to
+   8.02 dBm, which confirmed the direction but is the opposite of a fix.
+
+A fix needs the common-gate source level and the power-stage current to move with temperature and
+process in opposite ways to today's, which is a change to the bias plan. The hot crossings stay
+listed in signoff/pending with their extracted figures (doc/crossings.rst).
