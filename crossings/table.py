@@ -19,7 +19,8 @@ FIGURES = [
     ("idle", "bias_lv_stress_v", "bias lv stress (V)"),
 ]
 LINE = re.compile(r"^(\w+) (\S+)[^:]*: (.*)$")
-ROW = re.compile(r"^row (\w+), (met|missed) on the ([\w ]+?): ")
+ROW = re.compile(r"^row (\w+), (met|missed)(?: on the ([\w ]+?))?: ")
+NETLISTS = {"Schematic of": "schematic", "Configured netlists": "extracted core"}
 
 
 def read_log(path, bench):
@@ -35,10 +36,10 @@ def read_log(path, bench):
                 name, _, value = pair.partition("=")
                 values[name] = value
         match = ROW.match(line)
-        if match:
-            netlists.add(match.group(3))
-            if match.group(2) == "missed":
-                missed.append(match.group(1))
+        if match and match.group(2) == "missed":
+            missed.append(match.group(1))
+        netlists.update(name for text, name in NETLISTS.items()
+                        if line.startswith("Not a sign-off. " + text))
     if not values:
         status = re.search(r"^exit (\d+)$", text, re.MULTILINE)
         return None, f"no figures (exit {status.group(1) if status else 'unknown'})"
