@@ -120,7 +120,8 @@ are what failed. No limit was eased.
      - With 0.1 to 0.2 nH between the amplifier's vss and the port ground, mu fell to 0.52 at tt.
      - high
      - Smaller output bleed resistor (500 ohm) and retuned feedback damping. 0.2 nH is not
-       tolerated yet; the largest return that keeps mu above 1 is stated per corner in the README.
+       tolerated yet. On the extracted core mu stays above 1 up to 40 pH at every corner, which the
+       README states, and the case is listed in signoff/pending.
      - sparams at every corner prints mu_min_gnd100p and mu_min_gnd200p beside the locked mu_min.
    * - R13
      - mu_min sat at 0.1 GHz, set by the output bleed, and hid the in-band margin.
@@ -133,8 +134,8 @@ are what failed. No limit was eased.
        not return as negative feedback.
      - medium
      - Damping resistors cut to under half the shunt arm's reactance at 3f0 (3.5 and 1.2 ohm).
-     - sparams prints the gate-to-drain ratio and phase at f0, 2f0 and 3f0 (63 and 23 degrees at
-       3f0 at tt).
+     - sparams prints the gate-to-drain ratio and phase at f0, 2f0 and 3f0 (60 and 20 degrees at
+       3f0 at tt on the schematic).
    * - R15
      - The lv drain-source voltage reached 1.28 V at ss_cold on the overdrive step, and slow and
        cold at 2.2 V was not run.

@@ -45,6 +45,7 @@ Limits are the specification's, and every row is met.
 | gain | sparams.gain_db (dB) | at least 14 | extracted | 20.31 | 20.26 | 17.08 | 19.68 |
 | | | | schematic | 18.67 | 18.75 | 15.57 | 17.90 |
 | gain_mismatch | sparams.gain_db, worst of 20 (dB) | at least 14 | extracted | 19.18 | | | |
+| | | | schematic | 18.20 | | | |
 | stability | sparams.mu_min | above 1 | extracted | 1.226 | 1.207 | 1.208 | 1.249 |
 | | | | schematic | 1.226 | 1.207 | 1.208 | 1.249 |
 | p1db_typical, p1db | compression.p1db_dbm (dBm) | at least 8 | extracted | 9.36 | 8.33 | 10.59 | 9.88 |
@@ -56,14 +57,18 @@ Limits are the specification's, and every row is met.
 | hv_vds_peak | compression.hv_vds_peak_v (V) | at most 3.3 | extracted | 1.93 | 1.62 | 1.89 | 2.22 |
 | | | | schematic | 1.93 | 1.62 | 1.89 | 2.21 |
 | bias_settling | compression.settle_ns (ns) | at most 60 | extracted | 5.5 | 5.3 | 5.8 | 5.7 |
+| | | | schematic | 5.6 | 5.3 | 5.7 | 5.7 |
 | supply_sensitivity | supply.iq_sensitivity (%/%) | at most 0.3 | extracted | 0.184 | 0.179 | 0.234 | 0.231 |
 | | | | schematic | 0.196 | 0.180 | 0.262 | 0.232 |
 | quiescent_power | idle.pq_mw (mW) | at most 40 | extracted | 19.5 | | | |
+| | | | schematic | 19.5 | | | |
 | quiescent_power_mismatch | idle.pq_mw, worst of 20 (mW) | at most 40 | extracted | 21.0 | | | |
+| | | | schematic | 21.4 | | | |
 | startup | idle.startup_ns (ns) | at most 2000 | extracted | 898 | 1257 | 1498 | 610 |
 | | | | schematic | 893 | 1249 | 1434 | 606 |
 | reference_started | idle.iref_ua (uA) | at least 10 | extracted | 56.0 | 63.6 | 35.9 | 47.5 |
 | cg_stress_relief (stretch) | stress.vdg_ratio | at most 0.999 | extracted | 0.951 | 0.956 | 0.910 | 0.944 |
+| | | | schematic | 0.936 | 0.933 | 0.905 | 0.933 |
 | core_startup (core alone) | core_idle.startup_ns (ns) | at most 2000 | extracted | 897 | | 1500 | 608 |
 | imd3, model_p1db_agreement, imd3_at_p1db (stretch) | model bench | | | not built | | | |
 
@@ -141,12 +146,12 @@ on the extracted core, one sample, from separate `signoff sim` runs with /usr/bi
 
 | bench | CPU at tt |
 | --- | --- |
-| sparams | BENCHSP |
-| compression | BENCHCOMP |
-| supply | BENCHSUP |
-| idle | BENCHIDLE |
-| stress | BENCHSTRESS |
-| core_idle (signoff/core.toml) | BENCHCORE |
+| sparams | 10 s |
+| compression | 149 s |
+| supply | 8 s |
+| idle | 10 s |
+| stress | 178 s |
+| core_idle (signoff/core.toml) | 10 s |
 
 ## Measurement
 
