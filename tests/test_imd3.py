@@ -11,6 +11,10 @@ def envelope_grid(stop=2.1e-6):
     return time_grid(stop, seed=4, shortest=1e-9, longest=4e-9)
 
 
+def write_envelope(path, time, envelope):
+    return write_raw(path, {"time": time, "out_i": envelope.real, "out_q": envelope.imag})
+
+
 def two_tone(time, products=(0.0, 0.0), tones=(1.0, 1.0)):
     theta = 2 * np.pi * HALF_SPACING * time
     return (tones[0] * np.exp(-1j * theta) + tones[1] * np.exp(1j * theta)
@@ -53,8 +57,7 @@ def test_cli_prints_the_named_figure(tmp_path):
 def test_record_shorter_than_one_period_fails(tmp_path):
     time = np.linspace(0, 300e-9, 301)
     envelope = two_tone(time)
-    path = write_raw(tmp_path / "env.raw",
-                     {"time": time, "out_i": envelope.real, "out_q": envelope.imag})
+    path = write_envelope(tmp_path / "env.raw", time, envelope)
     result = run_measure("imd3", path, "--tstop", "300n")
     assert result.returncode != 0
     assert result.stdout == ""
@@ -82,8 +85,7 @@ def test_settling_interval_is_left_out():
 def test_cli_default_settling_gives_the_steady_answer(tmp_path):
     time = envelope_grid(stop=2.0e-6)
     envelope = settling_record(time)
-    path = write_raw(tmp_path / "env.raw",
-                     {"time": time, "out_i": envelope.real, "out_q": envelope.imag})
+    path = write_envelope(tmp_path / "env.raw", time, envelope)
     result = run_measure("imd3", path, "--tstop", "2u")
     assert result.returncode == 0, result.stderr
     assert figures(result) == {"imd3_dbc": pytest.approx(-30, abs=0.05)}
@@ -94,8 +96,7 @@ def test_cli_record_still_settling_fails(tmp_path):
     time = envelope_grid(stop=2.0e-6)
     growth = 10 ** (time / 400e-9 / 20)
     envelope = two_tone(time) + 0.03 * growth * np.exp(3j * 2 * np.pi * HALF_SPACING * time)
-    path = write_raw(tmp_path / "env.raw",
-                     {"time": time, "out_i": envelope.real, "out_q": envelope.imag})
+    path = write_envelope(tmp_path / "env.raw", time, envelope)
     result = run_measure("imd3", path, "--tstop", "2u")
     assert result.returncode != 0
     assert result.stdout == ""

@@ -75,22 +75,22 @@ def test_cli_garbled_touchstone_fails(tmp_path):
     assert "garbled.s2p" in result.stderr
 
 
-def test_cli_sweep_cut_at_a_line_boundary_fails(tmp_path):
-    # a sweep file that ends cleanly after the 0.87 GHz line reads as a valid Touchstone file
+def refused_sweep(tmp_path, frequencies, sets):
     point = write_s2p(tmp_path / "point.s2p", [1.95e9], [STABLE])
-    kept = SWEEP <= 0.871e9
-    assert SWEEP[kept][-1] == pytest.approx(0.8710e9, rel=1e-3)
-    sweep = write_s2p(tmp_path / "sweep.s2p", SWEEP[kept], sweep_sets({3: POZAR})[:kept.sum()])
+    sweep = write_s2p(tmp_path / "sweep.s2p", frequencies, sets)
     result = run_measure("sparams", point, sweep)
     assert result.returncode != 0
     assert result.stdout == ""
-    assert "sweep spans" in result.stderr
+    return result.stderr
+
+
+def test_cli_sweep_cut_at_a_line_boundary_fails(tmp_path):
+    # a sweep file that ends cleanly after the 0.87 GHz line reads as a valid Touchstone file
+    kept = SWEEP <= 0.871e9
+    assert SWEEP[kept][-1] == pytest.approx(0.8710e9, rel=1e-3)
+    assert "sweep spans" in refused_sweep(tmp_path, SWEEP[kept],
+                                          sweep_sets({3: POZAR})[:kept.sum()])
 
 
 def test_cli_thinned_sweep_fails(tmp_path):
-    point = write_s2p(tmp_path / "point.s2p", [1.95e9], [STABLE])
-    sweep = write_s2p(tmp_path / "sweep.s2p", SWEEP[::2], sweep_sets({})[::2])
-    result = run_measure("sparams", point, sweep)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert "points a decade" in result.stderr
+    assert "points a decade" in refused_sweep(tmp_path, SWEEP[::2], sweep_sets({})[::2])
