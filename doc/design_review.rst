@@ -77,8 +77,7 @@ part that is not built yet; signoff/pending lists each of them with its reason.
      - medium
      - Stress uses the reference level and three steps per copy, idle stops at 3.5 us, 110
        CPU-minute budget.
-     - a whole signoff run on the schematic, with CPU per bench in the README. Quoting it again on
-       the extracted core is *pending* with the layout.
+     - a whole .ci/run on the extracted core (27.6 CPU-minutes), with CPU per bench in the README.
 
 Review of the first cut
 -----------------------

@@ -140,8 +140,8 @@ ends SIGNOFF OPEN.
 ## Run time
 
 A whole `.ci/run` in a fresh clone with an empty HOME (pytest, the layout and its extraction,
-`signoff run` on both configurations with their planted faults) took RUNWALL of wall time and
-RUNCPU CPU-minutes on an 8-core machine, against the budget of 110 CPU-minutes. CPU per bench at tt
+`signoff run` on both configurations with their planted faults) took 5 min 58 s of wall time and
+27.6 CPU-minutes (1633 s user and 22 s system, measured with `time`) on an 8-core machine, against the budget of 110 CPU-minutes. CPU per bench at tt
 on the extracted core, one sample, from separate `signoff sim` runs with /usr/bin/time:
 
 | bench | CPU at tt |
