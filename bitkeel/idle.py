@@ -65,9 +65,10 @@ def run(args, report):
     report("startup_ns", max(0.0, settled - rail_up) * 1e9)
 
     # overshoot of the stage currents and settling of the common-gate gates
+    idrv = np.real(plot.vector("idrv")) if plot.has("idrv") else None
     report("iq_pa_peak_ma", np.max(ipa) * 1e3)
-    if plot.has("idrv"):
-        report("iq_drv_peak_ma", np.max(np.real(plot.vector("idrv"))) * 1e3)
+    if idrv is not None:
+        report("iq_drv_peak_ma", np.max(idrv) * 1e3)
     for name in ("cg_pa", "cg_drv"):
         if plot.has(name):
             gate = np.real(plot.vector(name))
@@ -84,7 +85,6 @@ def run(args, report):
     # stage currents over the reference current
     iref = waveform.mean(time, np.real(plot.vector("iref")), start, stop)
     report("pa_mirror_ratio", final / iref)
-    if plot.has("idrv"):
-        idrv = waveform.mean(time, np.real(plot.vector("idrv")), start, stop)
-        report("drv_mirror_ratio", idrv / iref)
+    if idrv is not None:
+        report("drv_mirror_ratio", waveform.mean(time, idrv, start, stop) / iref)
     return 0

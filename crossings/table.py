@@ -19,7 +19,7 @@ FIGURES = [
     ("idle", "bias_lv_stress_v", "bias lv stress (V)"),
 ]
 LINE = re.compile(r"^(\w+) (\S+)[^:]*: (.*)$")
-ROW = re.compile(r"^row (\w+), (met|missed)(?: on the ([\w ]+?))?: ")
+ROW = re.compile(r"^row (\w+), (met|missed)(?: on the [\w ]+?)?: ")
 NETLISTS = {"Schematic of": "schematic", "Configured netlists": "extracted core"}
 
 
@@ -38,8 +38,8 @@ def read_log(path, bench):
         match = ROW.match(line)
         if match and match.group(2) == "missed":
             missed.append(match.group(1))
-        netlists.update(name for text, name in NETLISTS.items()
-                        if line.startswith("Not a sign-off. " + text))
+        netlists.update(name for prefix, name in NETLISTS.items()
+                        if line.startswith("Not a sign-off. " + prefix))
     if not values:
         status = re.search(r"^exit (\d+)$", text, re.MULTILINE)
         return None, f"no figures (exit {status.group(1) if status else 'unknown'})"

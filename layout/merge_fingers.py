@@ -10,7 +10,6 @@ them by the schematic's path (v(xdut.xcore.xref.rsrc)) on either netlist.
 """
 import re
 import sys
-from collections import OrderedDict
 
 MOS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 SUMMED = ("w", "ad", "as", "pd", "ps")
@@ -30,7 +29,7 @@ def rename(net, blocks):
 
 
 def merge(lines, blocks):
-    devices = OrderedDict()
+    devices = {}
     out = []
     for line in lines:
         words = line.split()
@@ -87,9 +86,11 @@ def main(source, target, schematic):
     merged = merge(lines, {block.lower() for block in blocks})
     with open(target, "w") as handle:
         handle.write("\n".join(merged) + "\n")
-    before = sum(1 for line in lines if line.split()[5:6] and line.split()[5] in MOS)
-    after = sum(1 for line in merged if line.split()[5:6] and line.split()[5] in MOS)
-    print(f"merge_fingers: {before} MOS fingers into {after} devices")
+    print(f"merge_fingers: {mos_count(lines)} MOS fingers into {mos_count(merged)} devices")
+
+
+def mos_count(lines):
+    return sum(1 for line in lines if line.split()[5:6] and line.split()[5] in MOS)
 
 
 if __name__ == "__main__":
