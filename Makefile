@@ -6,7 +6,7 @@ CONFIG := signoff/bitkeel.toml
 CORNERS := tt ss_hot ss_cold ff_cold
 SIM := signoff sim $(CONFIG)
 
-.PHONY: tt corners supply crossings layout pex plot model test venv
+.PHONY: tt corners supply crossings layout pex plot osdi model test venv
 
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
@@ -70,12 +70,22 @@ pex: layout
 plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/core.gds doc/core_layout.png
 
-# the envelope model is not built yet; signoff/pending lists it
-model:
-	@echo "make $@: not built yet, see signoff/pending" >&2
-	@exit 1
+osdi: build/model/bitkeel_pa.osdi
 
-test: venv pex
+build/model/bitkeel_pa.osdi: model/bitkeel_pa.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# the model bench at tt on the extracted core, leaving its two-tone record in run/
+MODEL_RUN := build/signoff/bitkeel.sim.model/spec/model/tt
+
+model: venv pex osdi
+	$(SIM) model --corner tt
+	mkdir -p run
+	cp $(MODEL_RUN)/twotone.raw $(MODEL_RUN)/twotone_p1db.raw $(MODEL_RUN)/model_sweep.csv $(MODEL_RUN)/levels.csv run/
+	$(PYTHON) -m bitkeel.measure imd3 run/twotone.raw
+
+test: venv pex osdi
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/core.toml
 	signoff run $(CONFIG)
