@@ -6,7 +6,7 @@ CONFIG := signoff/bitkeel.toml
 CORNERS := tt ss_hot ss_cold ff_cold
 SIM := signoff sim $(CONFIG)
 
-.PHONY: tt corners supply crossings layout pex plot model test venv
+.PHONY: tt corners supply crossings layout pex plot model twotone-transistor test venv
 
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
@@ -74,6 +74,24 @@ plot: layout
 model:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
+
+# the extracted amplifier's own two-tone transient at tt, at the per-tone level of the model bench
+MODEL_LOG := build/signoff/bitkeel.sim.model/spec/model/tt/command.log
+TWOTONE_DIR := build/signoff/twotone.sim.twotone
+NUMBER := ^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$$
+
+twotone-transistor: venv pex
+	@test -f $(MODEL_LOG) || { echo "make $@: $(MODEL_LOG) is missing, so the model bench has not run at tt (signoff sim $(CONFIG) model --corner tt)" >&2; exit 1; }
+	@level=$$(awk '$$1 == "tone_pavs_dbm" && $$2 == "=" && $$3 ~ /$(NUMBER)/ {value = $$3} END {print value}' $(MODEL_LOG)); \
+	test -n "$$level" || { echo "make $@: $(MODEL_LOG) holds no line tone_pavs_dbm = NUMBER" >&2; exit 1; }; \
+	rm -rf $(TWOTONE_DIR); \
+	signoff sim bench/twotone.toml twotone --corner tt --at tone_dbm=$$level || exit 1; \
+	raw=$$(ls $(TWOTONE_DIR)/spec/twotone/tt*/twotone_transistor.raw 2>/dev/null); \
+	test "$$(echo "$$raw" | wc -w)" -eq 1 || { echo "make $@: expected one twotone_transistor.raw under $(TWOTONE_DIR), found '$$raw'" >&2; exit 1; }; \
+	mkdir -p run && cp $$raw run/twotone_transistor.raw; \
+	echo "bitkeel two-tone at tt (extracted core), $$level dBm per tone:"; \
+	$(PYTHON) -m bitkeel.measure imd3 run/twotone_transistor.raw --carrier 1.95G --vector vout \
+	  --tstop 1.201u --figure imd3_transistor_dbc
 
 test: venv pex
 	$(PYTHON) -m pytest -q tests

@@ -5,7 +5,34 @@ from bitkeel import MeasureError
 from bitkeel.raw import load_transient
 
 SAMPLES_PER_PERIOD = 256
+SAMPLES_PER_CARRIER = 64
 AGREEMENT_DB = 0.2
+
+
+def demodulate(time, values, carrier):
+    """Complex envelope a + j b of a passband record a sin(2 pi fc t) + b cos(2 pi fc t).
+
+    Each envelope sample is the mean of the mixed record over exactly one carrier period of a
+    uniform grid, so the terms at twice the carrier and at the carrier harmonics cancel.
+    """
+    unique = np.concatenate((np.diff(time) > 0, [True]))
+    time, values = time[unique], np.real(values[unique])
+    step = 1.0 / (carrier * SAMPLES_PER_CARRIER)
+    points = int(np.floor((time[-1] - time[0]) / step * (1 + 1e-12))) + 1
+    if points < 2 * SAMPLES_PER_CARRIER:
+        raise MeasureError(f"record spans {(time[-1] - time[0]) * 1e9:.4g} ns, "
+                           f"shorter than two carrier periods")
+    grid = time[0] + np.arange(points) * step
+    samples = CubicSpline(time, values)(grid)
+
+    # mixing and the one-period mean
+    angle = 2 * np.pi * carrier * grid
+    mixed = 2 * samples * (np.sin(angle) + 1j * np.cos(angle))
+    running = np.concatenate(([0.0], np.cumsum(mixed)))
+    envelope = (running[SAMPLES_PER_CARRIER:]
+                - running[:-SAMPLES_PER_CARRIER]) / SAMPLES_PER_CARRIER
+    centre = grid[:len(envelope)] + 0.5 * (SAMPLES_PER_CARRIER - 1) * step
+    return centre, envelope
 
 
 def spectrum_lines(time, envelope, spacing, settle=0.0, periods=None):
@@ -66,8 +93,21 @@ def check_steady(time, envelope, spacing, settle=0.0):
 
 
 def run(args, report):
-    plot, time = load_transient(args.raw, [args.i, args.q], args.tstop)
-    envelope = np.real(plot.vector(args.i)) + 1j * np.real(plot.vector(args.q))
+    if args.carrier is None:
+        if args.vector is not None:
+            raise MeasureError("--vector needs --carrier")
+        i, q = args.i or "out_i", args.q or "out_q"
+        plot, time = load_transient(args.raw, [i, q], args.tstop)
+        envelope = np.real(plot.vector(i)) + 1j * np.real(plot.vector(q))
+    else:
+        if args.vector is None:
+            raise MeasureError("--carrier needs --vector, the passband record to demodulate")
+        if args.i is not None or args.q is not None:
+            raise MeasureError("--carrier takes one passband --vector, not --i and --q")
+        if args.carrier <= 0:
+            raise MeasureError("--carrier must be positive")
+        plot, time = load_transient(args.raw, [args.vector], args.tstop)
+        time, envelope = demodulate(time, plot.vector(args.vector), args.carrier)
     try:
         check_steady(time, envelope, args.spacing, args.settle)
         value = imd3_dbc(time, envelope, args.spacing, args.settle)

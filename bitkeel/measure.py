@@ -61,8 +61,11 @@ def parser():
 
     imd3 = commands.add_parser("imd3", help="two-tone IMD3 of a complex envelope")
     imd3.add_argument("raw")
-    imd3.add_argument("--i", default="out_i", help="in-phase vector (default out_i)")
-    imd3.add_argument("--q", default="out_q", help="quadrature vector (default out_q)")
+    imd3.add_argument("--i", help="in-phase vector (default out_i)")
+    imd3.add_argument("--q", help="quadrature vector (default out_q)")
+    imd3.add_argument("--carrier", type=parse_si,
+                      help="carrier frequency of a passband record, demodulated before measuring")
+    imd3.add_argument("--vector", help="passband vector, with --carrier (e.g. vout)")
     imd3.add_argument("--spacing", type=parse_si, default=5e6, help="tone spacing in Hz")
     imd3.add_argument("--tstop", type=parse_si, help="requested stop time")
     imd3.add_argument("--figure", default="imd3_dbc", help="figure name (default imd3_dbc)")

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from bitkeel.imd3 import imd3_dbc
+from bitkeel.imd3 import demodulate, imd3_dbc
 from test_raw import figures, run_measure, time_grid, write_raw
 
 HALF_SPACING = 2.5e6
@@ -101,3 +101,63 @@ def test_cli_record_still_settling_fails(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "not settled" in result.stderr
+
+
+# passband records
+
+CARRIER = 1.95e9
+
+
+def passband_grid(stop=1.201e-6):
+    return time_grid(stop, seed=7, shortest=2e-12, longest=5e-12)
+
+
+def write_passband(path, time, values, name="vout"):
+    return write_raw(path, {"time": time, name: values, "irail": np.full_like(time, 0.02)})
+
+
+def test_demodulate_follows_the_envelope_convention():
+    time = passband_grid(stop=50e-9)
+    carrier = 2 * np.pi * CARRIER * time
+    values = 0.3 * np.sin(carrier) - 0.7 * np.cos(carrier) + 0.2 * np.sin(2 * carrier)
+    centre, envelope = demodulate(time, values, CARRIER)
+    assert centre[0] > 0 and centre[-1] < time[-1]
+    assert np.allclose(envelope, 0.3 - 0.7j, rtol=0, atol=1e-6)
+
+
+def test_passband_cubic_nonlinearity_matches_closed_form(tmp_path):
+    # y = k1 x + k2 x^2 + k3 x^3 on x = 2 A cos(theta) sin(wc t) puts k1 A + 9/4 k3 A^3 in each
+    # tone and 3/4 k3 A^3 in each third-order product, and k2 only at DC and twice the carrier
+    time = passband_grid()
+    linear, square, cubic, amplitude = 1.0, 0.3, -0.05, 1.0
+    theta = 2 * np.pi * HALF_SPACING * time
+    x = amplitude * 2 * np.cos(theta) * np.sin(2 * np.pi * CARRIER * time)
+    y = linear * x + square * x**2 + cubic * x**3
+    expected = 20 * np.log10(abs(0.75 * cubic * amplitude**3)
+                             / abs(linear * amplitude + 2.25 * cubic * amplitude**3))
+    assert expected == pytest.approx(-27.483, abs=0.01)
+
+    envelope_time, envelope = demodulate(time, y, CARRIER)
+    assert envelope_time[-1] > time[-1] - 1e-9
+    assert imd3_dbc(envelope_time, envelope, 5e6, settle=400e-9) == pytest.approx(expected,
+                                                                                 abs=0.1)
+
+    path = write_passband(tmp_path / "twotone.raw", time, y)
+    result = run_measure("imd3", path, "--carrier", "1.95G", "--vector", "vout",
+                         "--tstop", "1.201u", "--figure", "imd3_transistor_dbc")
+    assert result.returncode == 0, result.stderr
+    assert figures(result) == {"imd3_transistor_dbc": pytest.approx(expected, abs=0.1)}
+
+
+@pytest.mark.parametrize("options", [("--carrier", "1.95G"),
+                                     ("--vector", "vout"),
+                                     ("--carrier", "1.95G", "--vector", "vmissing"),
+                                     ("--carrier", "1.95G", "--vector", "vout", "--i", "vout")])
+def test_passband_option_errors_fail(tmp_path, options):
+    time = passband_grid(stop=20e-9)
+    path = write_passband(tmp_path / "twotone.raw", time,
+                          np.sin(2 * np.pi * CARRIER * time))
+    result = run_measure("imd3", path, *options)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "error" in result.stderr
