@@ -831,3 +831,33 @@ the lv knee closer. Three attempts were made on the schematic, each in a scratch
 A fix needs the common-gate source level and the power-stage current to move with temperature and
 process in opposite ways to today's, which is a change to the bias plan. The hot crossings stay
 listed in signoff/pending with their extracted figures (doc/crossings.rst).
+
+Two-tone IMD3 of the extracted amplifier
+----------------------------------------
+
+The extracted amplifier's own two-tone transient (bench/twotone.sp, ``make twotone-transistor``)
+reads, at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - level per tone
+     - total output
+     - IMD3
+     - rail power
+   * - -17 dBm
+     - 6.40 dBm
+     - -25.09 dBc
+     - 31.2 mW
+   * - -14 dBm
+     - 8.16 dBm
+     - -19.18 dBc
+     - 36.1 mW
+
+At -17 dBm per tone the total output lies 3 dB below the extracted P1dB (9.36 dBm), and the
+transistors meet the -25 dBc of the model row with 0.09 dB to spare. A maximum step of 2.5 ps reads
+-25.19 dBc there, so the 5 ps step of the bench errs 0.1 dB towards failing. Near P1dB (-14 dBm per
+tone) the transistors miss the -25 dBc of the stretch row by 5.8 dB. The lower product is the
+larger one at both levels, by 0.2 to 0.5 dB. The first envelope period after the tones start reads
+1.0 to 1.6 dB worse than the later ones while the bias settles, and the second and third periods agree
+within 0.01 dB, so 400 ns of settling is enough at both levels.
