@@ -857,7 +857,7 @@ reads, at tt:
 At -17 dBm per tone the total output lies 3 dB below the extracted P1dB (9.36 dBm), and the
 transistors meet the -25 dBc of the model row with 0.09 dB to spare. A maximum step of 2.5 ps reads
 -25.19 dBc there, so the 5 ps step of the bench errs 0.1 dB towards failing. Near P1dB (-14 dBm per
-tone) the transistors miss the -25 dBc of the stretch row by 5.8 dB. The lower product is the
-larger one at both levels, by 0.2 to 0.5 dB. The first envelope period after the tones start reads
-1.0 to 1.6 dB worse than the later ones while the bias settles, and the second and third periods agree
+tone) the transistors miss the -25 dBc of the stretch row by 5.8 dB. The lower product is the larger
+one at both levels, by 0.2 to 0.5 dB. The first envelope period after the tones start reads 1.0 to
+1.6 dB worse than the later ones while the bias settles, and the second and third periods agree
 within 0.01 dB, so 400 ns of settling is enough at both levels.
