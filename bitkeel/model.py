@@ -28,6 +28,10 @@ FAILED = re.compile(r"timestep too small|aborted|simulation\(s\) aborted|error",
                     re.IGNORECASE)
 
 
+class Unreachable(MeasureError):
+    """A two-tone level above what the model's held output can deliver."""
+
+
 class Bench:
     def __init__(self, root, folder, header, netlist):
         self.root = root
@@ -143,6 +147,10 @@ class Bench:
             raw, total = self.twotone(name, amplitude)
             history.append((np.log(amplitude), total))
         if abs(total - target_dbm) > LEVEL_TOLERANCE_DB:
+            ceiling = max(value for _, value in history)
+            if ceiling < target_dbm - LEVEL_TOLERANCE_DB and history[-1][1] - history[-2][1] < 0.01:
+                raise Unreachable(f"{name}: the two tones reach at most {ceiling:.4g} dBm of total "
+                                  f"output, {target_dbm:.4g} dBm wanted")
             raise MeasureError(f"{name}: total output {total:.4g} dBm after "
                                f"{LEVEL_ITERATIONS + 1} runs, {target_dbm:.4g} dBm wanted")
         return raw, amplitude, total
@@ -209,16 +217,25 @@ def run(bench):
     bench.report("model_p1db_dbm", p1db)
     bench.report("p1db_error_db", p1db - transistor_p1db)
 
-    # two tones, total output 3 dB below P1dB and at P1dB
-    for name, backoff, figure in (("twotone", 3.0, "imd3_dbc"),
-                                  ("twotone_p1db", 0.0, "imd3_p1db_dbc")):
-        target = p1db - backoff
-        guess = float(fit.dbm_amplitude(target - 3.0 - gain_ss))
-        raw, amplitude, total = bench.level(name, target, guess)
-        suffix = "" if backoff else "_p1db"
-        bench.report(f"tone_pavs{suffix}_dbm", fit.envelope_dbm(amplitude))
-        bench.report(f"twotone_pout{suffix}_dbm", total)
-        bench.measure_imd3(raw, figure)
+    # two tones, total output 3 dB below P1dB
+    twotone(bench, "twotone", p1db - 3.0, gain_ss, "")
+    bench.measure_imd3(bench.path("twotone.raw"), "imd3_dbc")
+
+    # and at P1dB, which a stage with strong gain expansion may not reach with two tones,
+    # because its P1dB then lies close to the saturated output that the envelope peaks meet
+    try:
+        twotone(bench, "twotone_p1db", p1db, gain_ss, "_p1db")
+    except Unreachable as error:
+        print(f"bitkeel.model: imd3_p1db_dbc not measured: {error}", file=sys.stderr)
+        return
+    bench.measure_imd3(bench.path("twotone_p1db.raw"), "imd3_p1db_dbc")
+
+
+def twotone(bench, name, target, gain_ss, suffix):
+    guess = float(fit.dbm_amplitude(target - 3.0 - gain_ss))
+    raw, amplitude, total = bench.level(name, target, guess)
+    bench.report(f"tone_pavs{suffix}_dbm", fit.envelope_dbm(amplitude))
+    bench.report(f"twotone_pout{suffix}_dbm", total)
 
 
 def main():

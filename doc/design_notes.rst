@@ -861,3 +861,23 @@ tone) the transistors miss the -25 dBc of the stretch row by 5.8 dB. The lower p
 one at both levels, by 0.2 to 0.5 dB. The first envelope period after the tones start reads 1.0 to
 1.6 dB worse than the later ones while the bias settles, and the second and third periods agree
 within 0.01 dB, so 400 ns of settling is enough at both levels.
+
+Envelope fit over the whole coarse range
+----------------------------------------
+
+The first fit took one polynomial in the input amplitude squared through the reference level and
+all ten coarse levels (-25 to 0 dBm). Between the three top levels, where the gain falls by 6 dB
+while the power rises by 4.4 dB, every degree from 3 to 8 rang. Against the fine-pass P1dB of the
+extracted core from the last whole signoff run, the model's P1dB was off by -1.6 to +0.26 dB at tt
+and by up to 1.7 dB at ff_cold, and at ss_cold no degree kept the output rising. The gain of a
+limiting stage falls like one over the input amplitude, which no low-order polynomial in the
+amplitude squared follows over 25 dB.
+
+The fit now stops at the first coarse level 4.5 dB or more above the coarse P1dB, which still covers
+the envelope peaks of the two-tone test at P1dB (3 dB above the input P1dB), and the model holds its
+output flat beyond. The levels are interpolated monotonically in dB against dBm on a 0.1 dB grid,
+and the polynomial (degree 4 to 10, the one closest to that curve) is fitted to the grid, so that it
+follows the curve between the sparse top levels. Where a polynomial's output peaks below the top,
+the model's top moves down to that peak. On the same records the model's P1dB then lies within 0.11
+dB of the fine pass at tt, ss_hot and ff_cold and within 0.05 dB at ss_cold, with the grid followed
+to 0.05 dB and 0.6 degrees except at ss_cold (0.21 dB and 4 degrees).

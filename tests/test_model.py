@@ -92,3 +92,11 @@ def test_bench_outside_signoff_exits_2(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert model.main() == 2
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_level_above_the_held_output_is_unreachable(bench):
+    # the output is held at 10 * 0.7 * sqrt(x_top) beyond the top, about -7.1 dBm, so two
+    # tones can never deliver -5 dBm in total
+    cubic_card(bench, 10.0, -0.3, float(fit.dbm_amplitude(-25.0) ** 2))
+    with pytest.raises(model.Unreachable, match="reach at most"):
+        bench.level("twotone", -5.0, float(fit.dbm_amplitude(-40.0)))
