@@ -6,7 +6,7 @@ CONFIG := signoff/bitkeel.toml
 CORNERS := tt ss_hot ss_cold ff_cold
 SIM := signoff sim $(CONFIG)
 
-.PHONY: tt corners supply crossings layout pex plot model test venv
+.PHONY: tt corners supply crossings layout pex plot plots model test venv
 
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
@@ -16,7 +16,7 @@ venv: $(VENV)/.installed
 $(VENV)/.installed: pyproject.toml
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --upgrade pip
-	$(PYTHON) -m pip install --quiet numpy scipy scikit-rf pytest
+	$(PYTHON) -m pip install --quiet numpy scipy scikit-rf matplotlib pytest
 	touch $@
 
 # sparams and compression at typical on the extracted core, then gain, P1dB and PAE
@@ -69,6 +69,39 @@ pex: layout
 
 plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/core.gds doc/core_layout.png
+
+# datasheet plots on the extracted core
+# Each signoff sim of a bench empties that bench's folder, so every run is copied out before
+# the next. The copies keep the folder's last four levels, from which doc/plots.py names the run.
+# The two-tone records and the model sweep are read from the model bench's own run folder.
+PLOTS := build/plots
+MODEL_RUN := build/signoff/bitkeel.sim.model/spec/model/tt
+TWOTONE_MODEL ?= $(MODEL_RUN)/twotone.raw
+TWOTONE_TRANSISTOR ?= $(MODEL_RUN)/twotone_transistor.raw
+MODEL_SWEEP ?= $(MODEL_RUN)/model_sweep.csv
+COMPRESSION_COPY := $(PLOTS)/bitkeel.sim.compression/spec/compression
+SPARAMS_COPY := $(PLOTS)/bitkeel.sim.sparams/spec/sparams
+
+plots: venv pex
+	rm -rf $(PLOTS)
+	@for corner in tt ss_hot; do \
+	  $(SIM) compression --corner $$corner; \
+	  mkdir -p $(COMPRESSION_COPY)/$$corner; \
+	  cp build/signoff/bitkeel.sim.compression/spec/compression/$$corner/levels.csv \
+	    build/signoff/bitkeel.sim.compression/spec/compression/$$corner/cells.spice \
+	    $(COMPRESSION_COPY)/$$corner/ || exit 1; \
+	done
+	$(SIM) sparams --corner tt --samples 0
+	mkdir -p $(SPARAMS_COPY)/tt
+	cp build/signoff/bitkeel.sim.sparams/spec/sparams/tt/sweep.s2p \
+	  build/signoff/bitkeel.sim.sparams/spec/sparams/tt/cells.spice $(SPARAMS_COPY)/tt/
+	$(PYTHON) doc/plots.py compression doc/compression.png \
+	  $(COMPRESSION_COPY)/tt/levels.csv $(COMPRESSION_COPY)/ss_hot/levels.csv
+	$(PYTHON) doc/plots.py ampm doc/ampm.png \
+	  $(COMPRESSION_COPY)/tt/levels.csv $(COMPRESSION_COPY)/ss_hot/levels.csv \
+	  $(if $(wildcard $(MODEL_SWEEP)),--model-sweep $(MODEL_SWEEP))
+	$(PYTHON) doc/plots.py sparams doc/sparams.png $(SPARAMS_COPY)/tt/sweep.s2p
+	$(PYTHON) doc/plots.py twotone doc/twotone.png $(TWOTONE_MODEL) $(TWOTONE_TRANSISTOR)
 
 # the envelope model is not built yet; signoff/pending lists it
 model:
