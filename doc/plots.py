@@ -222,12 +222,17 @@ def spectrum(path, time, envelope, settle):
 
 def draw_passes(axes, table, names, label):
     colour = COLOURS.get(label)
-    fine = table["pass"] == "fine"
     coarse = table["pass"] == "coarse"
-    order = np.argsort(table["pavs_dbm"][fine])
+    fine = np.flatnonzero(table["pass"] == "fine")
+    fine = fine[np.argsort(table["pavs_dbm"][fine])]
+
+    # the fine pass opens with its reference level far below the steps, so it stands apart
+    reference, steps = fine[0], fine[1:]
     for axis, name in zip(axes, names):
-        axis.plot(table["pavs_dbm"][fine][order], table[name][fine][order], "o-",
-                  color=colour, markersize=4, label=f"{label} fine")
+        axis.plot(table["pavs_dbm"][steps], table[name][steps], "o-", color=colour,
+                  markersize=4, label=f"{label} fine")
+        axis.plot(table["pavs_dbm"][reference], table[name][reference], "o", color=colour,
+                  markersize=4)
         axis.plot(table["pavs_dbm"][coarse], table[name][coarse], "s", color=colour,
                   markerfacecolor="none", markersize=5, label=f"{label} coarse")
 
