@@ -421,7 +421,8 @@ specification (section Rows), and a stretch row gates nothing.
      - 0.905
      - 0.933
 
-Every bound row is met. The rows bound at tt alone have no other corners. The model's P1dB is
+Every bound row that has a value is met. The model's rows are not yet measured and stand in
+signoff/pending. The rows bound at tt alone have no other corners. The model's P1dB is
 compared with the extracted transistors at tt and ss_hot only. Run E holds the core alone at its
 own corners (tt, ss_cold and ff_cold).
 
@@ -551,8 +552,8 @@ Supply sensitivity
 The supply bench applies the same AC ripple to vdd, vdd_drv and vdd_pa and sweeps it from 1 Hz to
 10 MHz. The figure is the largest relative change of the power-stage quiescent current per relative
 change of the rail, which is the magnitude of the AC current in vdd_pa over Iq, times vdd over
-the magnitude of the ripple. At tt the power-stage gate moves by 2.9 mV
-per volt of ripple at 10 MHz (run A).
+the magnitude of the ripple. At tt the power-stage gate moves by 2.9 mV per volt of ripple at
+10 MHz (run A).
 
 Common-gate stress relief
 -------------------------
@@ -583,16 +584,19 @@ The following are outside the figures above. The open items also stand in signof
   2.2 V, 85 C, and 7.48 dBm at typical, 1.8 V, 85 C. The crossings and their commands are listed
   in doc/crossings.rst.
 - The peak sg13_lv drain-source voltage passes 1.3 V at slow, 2.2 V, -40 C on the extracted core
-  (1.317 V at P1dB and 1.363 V on the last overdrive step).
+  (1.317 V at P1dB and 1.363 V on the last overdrive step). The last overdrive step also reaches
+  1.341 V at slow, 1.8 V, -40 C with low-resistance passives and 1.304 V at typical, 2.2 V,
+  -40 C.
 - The cg_bias loop loses its headroom at slow, 1.8 V, 85 C with low-resistance passives
   (schematic), so cg_bias follows the rail there. Supply sensitivity at that crossing is
   0.27 %/%.
 - A ground return above 40 pH, including the 0.2 nH that the design aims at, is not supported
   (see Ground return).
-- The wiring inductance of the low-impedance feedback arms is in no testbench, because the
-  extraction holds capacitance only. Resistance and inductance of the core's wiring are not
-  extracted at all.
-- Noise is not simulated, neither the output noise in a receive band nor a noise figure.
+- The extraction holds capacitance only, so the core's wiring resistance and inductance are in
+  no testbench. This matters most in the low-impedance feedback arms (10 pF and 1.2 ohm on the
+  power stage).
+- Noise is not simulated. There is no figure for the output noise in a receive band or for the
+  noise figure.
 - Harmonic output power is not measured. The sparams testbench prints only the common-gate
   gate-to-drain ratio and phase at 2f0 and 3f0.
 - Load mismatch and ruggedness into a load other than 50 ohm are not run.

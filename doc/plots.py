@@ -82,29 +82,29 @@ def netlist_of(path):
 
 def provenance(path, netlist=None):
     run = run_of(path) or f"the records in {shown_path(Path(path).parent)}"
-    netlist = netlist or netlist_of(path)
-    return f"{run}, {netlist}" if netlist else run
+    return run, netlist or netlist_of(path)
+
+
+def listed(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
 def merge(sources):
-    """Join sources, folding runs that differ only in their corner into one."""
+    """Join (run, netlist) pairs, folding runs that differ only in their corner into one."""
+    netlists = {}
+    for run, netlist in sources:
+        names = netlists.setdefault(run, [])
+        if netlist and netlist not in names:
+            names.append(netlist)
     groups = {}
-    for text in sources:
-        head, corner, tail = text.partition(" --corner ")
-        if not corner:
-            groups.setdefault((text, None), [])
-            continue
-        name, _, rest = tail.partition(",")
-        groups.setdefault((head, rest), []).append(name)
+    for run, names in netlists.items():
+        head, flag, corner = run.partition(" --corner ")
+        groups.setdefault((head, tuple(names), bool(flag)), []).append(corner)
     parts = []
-    for (head, rest), corners in groups.items():
-        if rest is None:
-            parts.append(head)
-        else:
-            unique = list(dict.fromkeys(corners))
-            listed = " and ".join(unique) if len(unique) < 3 else ", ".join(unique)
-            parts.append(f"{head} --corner {listed}{',' + rest if rest else ''}")
-    return "; ".join(dict.fromkeys(parts))
+    for (head, names, has_corner), corners in groups.items():
+        text = f"{head} --corner {listed(corners)}" if has_corner else head
+        parts.append(f"{text}, {listed(names)}" if names else text)
+    return "; ".join(parts)
 
 
 def stamp(figure, sources):
