@@ -106,7 +106,8 @@ twotone-transistor: venv pex
 # datasheet plots on the extracted core
 # Each signoff sim of a bench empties that bench's folder, so every run is copied out before
 # the next. The copies keep the folder's last four levels, from which doc/plots.py names the run.
-# The two-tone records and the model sweep are those that make model and make twotone-transistor leave in run/.
+# The two-tone records and the model sweep are the ones that make model and make
+# twotone-transistor leave in run/, so those two run first.
 PLOTS := build/plots
 TWOTONE_MODEL ?= run/twotone.raw
 TWOTONE_TRANSISTOR ?= run/twotone_transistor.raw
@@ -131,7 +132,7 @@ plots: venv pex
 	  $(COMPRESSION_COPY)/tt/levels.csv $(COMPRESSION_COPY)/ss_hot/levels.csv
 	$(PYTHON) doc/plots.py ampm doc/ampm.png \
 	  $(COMPRESSION_COPY)/tt/levels.csv $(COMPRESSION_COPY)/ss_hot/levels.csv \
-	  $(if $(wildcard $(MODEL_SWEEP)),--model-sweep $(MODEL_SWEEP))
+	  --model-sweep $(MODEL_SWEEP)
 	$(PYTHON) doc/plots.py sparams doc/sparams.png $(SPARAMS_COPY)/tt/sweep.s2p
 	$(PYTHON) doc/plots.py twotone doc/twotone.png $(TWOTONE_MODEL) $(TWOTONE_TRANSISTOR)
 

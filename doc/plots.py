@@ -80,7 +80,19 @@ def netlist_of(path):
     return "extracted core" if "extracted" in head else "schematic"
 
 
+# records that make model and make twotone-transistor copy into run/
+COPIED = {
+    "twotone.raw": ("make model, signoff sim signoff/bitkeel.toml model --corner tt", "model"),
+    "model_sweep.csv": ("make model, signoff sim signoff/bitkeel.toml model --corner tt", "model"),
+    "twotone_transistor.raw": ("make twotone-transistor, signoff sim bench/twotone.toml "
+                               "twotone --corner tt", "extracted core"),
+}
+
+
 def provenance(path, netlist=None):
+    if Path(path).resolve().parent == ROOT / "run" and Path(path).name in COPIED:
+        run, copied_netlist = COPIED[Path(path).name]
+        return run, netlist or copied_netlist
     run = run_of(path) or f"the records in {shown_path(Path(path).parent)}"
     return run, netlist or netlist_of(path)
 
@@ -260,18 +272,15 @@ def compression(args):
 def ampm(args):
     curves = [(label, read_levels(path), path) for label, path in args.levels]
     stamp_sources = [provenance(path) for _, _, path in curves]
-    model = None
-    if args.model_sweep:
-        model = read_model_sweep(args.model_sweep)
-        stamp_sources.append(provenance(args.model_sweep, "model"))
+    model = read_model_sweep(args.model_sweep)
+    stamp_sources.append(provenance(args.model_sweep, "model"))
 
     figure, axes = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True)
     for label, table, _ in curves:
         draw_passes(axes, table, ("gain_db", "phase_rel"), label)
-    if model is not None:
-        for axis, name in zip(axes, ("gain_db", "phase_rel")):
-            axis.plot(model["pavs_dbm"], model[name], "-", color="black", linewidth=1.2,
-                      label=f"{args.model_corner} model")
+    for axis, name in zip(axes, ("gain_db", "phase_rel")):
+        axis.plot(model["pavs_dbm"], model[name], "-", color="black", linewidth=1.2,
+                  label=f"{args.model_corner} model")
     axes[0].set_ylabel("AM-AM, gain (dB)")
     axes[1].set_ylabel("AM-PM, phase change (deg)")
     axes[1].set_xlabel("available input power (dBm)")
@@ -348,7 +357,8 @@ def parser():
     command = commands.add_parser("ampm", help="AM-AM and AM-PM, with the model if given")
     command.add_argument("output", type=Path)
     command.add_argument("levels", nargs="+", type=labelled, help=levels_help)
-    command.add_argument("--model-sweep", type=Path, help="model_sweep.csv of the model bench")
+    command.add_argument("--model-sweep", type=Path, required=True,
+                         help="model_sweep.csv of the model bench")
     command.add_argument("--model-corner", default="tt")
     command.set_defaults(run=ampm)
 
