@@ -103,7 +103,9 @@ class Bench:
 
     def sweep(self, card):
         """The model's CW amplitude sweep as (pavs_dbm, complex gain)."""
-        stop = float(fit.dbm_amplitude(card.top_dbm + 3.0))
+        # beyond the top the held output loses 1 dB of gain per dB, so 20 dB above it the gain
+        # is below the reference even after strong expansion
+        stop = float(fit.dbm_amplitude(card.top_dbm + 20.0))
         start = float(fit.dbm_amplitude(REFERENCE_DBM - 1.0))
         lines = [".include fit.inc", f".param amplitude_start={start:.6g}",
                  f".param amplitude_stop={stop:.6g}"]
