@@ -67,8 +67,12 @@ class Bench:
             handle.write("\n".join([title] + header_lines + body) + "\n")
         return name
 
-    def ngspice(self, deck, limit):
+    def ngspice(self, deck, limit, records=()):
+        """Run a deck, after removing the records it writes, so none can be left from before."""
         log = os.path.splitext(deck)[0] + ".log"
+        for name in records + (log,):
+            if os.path.exists(self.path(name)):
+                os.remove(self.path(name))
         try:
             result = subprocess.run(["ngspice", "-b", "-o", log, deck], cwd=self.folder,
                                     stdin=subprocess.DEVNULL, capture_output=True,
@@ -80,6 +84,7 @@ class Bench:
                 text = handle.read()
         except FileNotFoundError:
             raise MeasureError(f"{deck}: ngspice wrote no log") from None
+        text += result.stdout + result.stderr
         failed = [line for line in text.splitlines() if FAILED.search(line)]
         if result.returncode != 0 or failed:
             detail = failed[0].strip() if failed else f"exit status {result.returncode}"
@@ -89,7 +94,8 @@ class Bench:
     def transistors(self):
         """The compression sweep of the amplifier, coarse and fine passes."""
         includes = [f".include {self.header}", f".include {self.netlist}"]
-        self.ngspice(self.deck(SWEEP_DECK, "sweep.sp", includes), TRANSISTOR_LIMIT_S)
+        self.ngspice(self.deck(SWEEP_DECK, "sweep.sp", includes), TRANSISTOR_LIMIT_S,
+                     ("coarse.raw", "compression.raw"))
         plot, time = load_transient(self.path("compression.raw"), compression.REQUIRED,
                                     FINE_TSTOP)
         fine = compression.measure_levels(plot, time, label="compression.raw: ")
@@ -109,7 +115,8 @@ class Bench:
         start = float(fit.dbm_amplitude(REFERENCE_DBM - 1.0))
         lines = [".include fit.inc", f".param amplitude_start={start:.6g}",
                  f".param amplitude_stop={stop:.6g}"]
-        self.ngspice(self.deck(CW_DECK, "model_sweep.sp", lines), MODEL_LIMIT_S)
+        self.ngspice(self.deck(CW_DECK, "model_sweep.sp", lines), MODEL_LIMIT_S,
+                     ("model_sweep.raw",))
         plot = find_plot(read_raw(self.path("model_sweep.raw")), ["out_i", "out_q"],
                          "model_sweep.raw")
         amplitude = np.real(plot.vector("in_i"))
@@ -120,7 +127,8 @@ class Bench:
 
     def twotone(self, name, tone_amplitude):
         lines = [".include fit.inc", f".param tone={tone_amplitude:.9g}"]
-        self.ngspice(self.deck(TWOTONE_DECK, name + ".sp", lines), MODEL_LIMIT_S)
+        self.ngspice(self.deck(TWOTONE_DECK, name + ".sp", lines), MODEL_LIMIT_S,
+                     ("twotone_run.raw",))
         raw = self.path(name + ".raw")
         if not os.path.isfile(self.path("twotone_run.raw")):
             raise MeasureError(f"{name}.sp wrote no twotone_run.raw")

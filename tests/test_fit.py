@@ -100,3 +100,18 @@ def test_model_card_names_every_coefficient():
     names = [line.split("=")[0][2:] for line in text.splitlines()[1:]]
     expected = ["x_top"] + [f"{symbol}{k}" for symbol in "ap" for k in range(fit.MAX_DEGREE + 1)]
     assert names == expected
+
+
+def test_phase_across_180_degrees_is_unwrapped():
+    # a small-signal phase of 178 degrees and 6 degrees of AM-PM wrap to -176 in the records
+    x_top = float(fit.dbm_amplitude(0.0) ** 2)
+    law = lambda amplitude: np.radians(178.0 + 6.0 * amplitude**2 / x_top)
+    rows = levels(np.concatenate(([-25.0], COARSE)), soft_limiter, phase=law)
+    for row in rows:
+        row["phase_deg"] = (row["phase_deg"] + 180.0) % 360.0 - 180.0
+    assert min(row["phase_deg"] for row in rows) < 0 < max(row["phase_deg"] for row in rows)
+    card = fit.fit_levels(rows, fit.fit_top(rows[1:]))
+    assert card.deviation_deg < 0.2
+    amplitude = fit.dbm_amplitude(np.array([-25.0, -10.0]))
+    change = np.degrees(np.diff(np.unwrap(np.angle(card.response(amplitude)))))[0]
+    assert change == pytest.approx(6.0 * (amplitude[1] ** 2 - amplitude[0] ** 2) / x_top, abs=0.2)

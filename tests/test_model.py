@@ -100,3 +100,13 @@ def test_level_above_the_held_output_is_unreachable(bench):
     cubic_card(bench, 10.0, -0.3, float(fit.dbm_amplitude(-25.0) ** 2))
     with pytest.raises(model.Unreachable, match="reach at most"):
         bench.level("twotone", -5.0, float(fit.dbm_amplitude(-40.0)))
+
+
+def test_record_left_from_an_earlier_run_is_removed(bench):
+    # a run that writes nothing must not leave the previous run's record to be measured
+    with open(bench.path("twotone_run.raw"), "w") as handle:
+        handle.write("stale")
+    with open(bench.path("silent.sp"), "w") as handle:
+        handle.write("silent deck\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n")
+    bench.ngspice("silent.sp", 60, ("twotone_run.raw",))
+    assert not os.path.exists(bench.path("twotone_run.raw"))
