@@ -76,31 +76,34 @@ build/model/bitkeel_pa.osdi: model/bitkeel_pa.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-# the model bench at tt on the extracted core, leaving its two-tone record in run/
-MODEL_RUN := build/signoff/bitkeel.sim.model/spec/model/tt
+# the model bench on the extracted core at CORNER (tt unless given), leaving its records in run/
+# (run/CORNER/ at the other corners)
+CORNER ?= tt
+RUN_DIR := run$(if $(filter-out tt,$(CORNER)),/$(CORNER))
+MODEL_RUN := build/signoff/bitkeel.sim.model/spec/model/$(CORNER)
 
 model: venv pex osdi
-	$(SIM) model --corner tt
-	mkdir -p run
-	cp $(MODEL_RUN)/twotone.raw $(MODEL_RUN)/twotone_p1db.raw $(MODEL_RUN)/model_sweep.csv $(MODEL_RUN)/levels.csv run/
-	$(PYTHON) -m bitkeel.measure imd3 run/twotone.raw
+	$(SIM) model --corner $(CORNER)
+	mkdir -p $(RUN_DIR)
+	cp $(MODEL_RUN)/twotone.raw $(MODEL_RUN)/model_sweep.csv $(MODEL_RUN)/levels.csv $(MODEL_RUN)/command.log $(RUN_DIR)/
+	$(PYTHON) -m bitkeel.measure imd3 $(RUN_DIR)/twotone.raw
 
-# the extracted amplifier's own two-tone transient at tt, at the per-tone level of the model bench
-MODEL_LOG := $(MODEL_RUN)/command.log
+# the extracted amplifier's own two-tone transient at CORNER, at the per-tone level of make model
+MODEL_LOG := $(RUN_DIR)/command.log
 TWOTONE_DIR := build/signoff/twotone.sim.twotone
 NUMBER := ^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$$
 
 twotone-transistor: venv pex
-	@test -f $(MODEL_LOG) || { echo "make $@: $(MODEL_LOG) is missing, so the model bench has not run at tt (signoff sim $(CONFIG) model --corner tt)" >&2; exit 1; }
+	@test -f $(MODEL_LOG) || { echo "make $@: $(MODEL_LOG) is missing, so make model CORNER=$(CORNER) has not run" >&2; exit 1; }
 	@level=$$(awk '$$1 == "tone_pavs_dbm" && $$2 == "=" && $$3 ~ /$(NUMBER)/ {value = $$3} END {print value}' $(MODEL_LOG)); \
 	test -n "$$level" || { echo "make $@: $(MODEL_LOG) holds no line tone_pavs_dbm = NUMBER" >&2; exit 1; }; \
 	rm -rf $(TWOTONE_DIR); \
-	signoff sim bench/twotone.toml twotone --corner tt --at tone_dbm=$$level || exit 1; \
-	raw=$$(ls $(TWOTONE_DIR)/spec/twotone/tt*/twotone_transistor.raw 2>/dev/null); \
+	signoff sim bench/twotone.toml twotone --corner $(CORNER) --at tone_dbm=$$level || exit 1; \
+	raw=$$(ls $(TWOTONE_DIR)/spec/twotone/$(CORNER)*/twotone_transistor.raw 2>/dev/null); \
 	test "$$(echo "$$raw" | wc -w)" -eq 1 || { echo "make $@: expected one twotone_transistor.raw under $(TWOTONE_DIR), found '$$raw'" >&2; exit 1; }; \
-	mkdir -p run && cp $$raw run/twotone_transistor.raw; \
-	echo "bitkeel two-tone at tt (extracted core), $$level dBm per tone:"; \
-	$(PYTHON) -m bitkeel.measure imd3 run/twotone_transistor.raw --carrier 1.95G --vector vout \
+	mkdir -p $(RUN_DIR) && cp $$raw $(RUN_DIR)/twotone_transistor.raw; \
+	echo "bitkeel two-tone at $(CORNER) (extracted core), $$level dBm per tone:"; \
+	$(PYTHON) -m bitkeel.measure imd3 $(RUN_DIR)/twotone_transistor.raw --carrier 1.95G --vector vout \
 	  --tstop 1.201u --figure imd3_transistor_dbc
 
 # datasheet plots on the extracted core
