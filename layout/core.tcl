@@ -4,7 +4,8 @@ array set size {
     xp1c           {16 0.5 2}
     xn4            {40 0.45 4}
     xn2            {16 1 4}
-    xr             {1 9.2}
+    xr             {1 4.6}
+    xrsil          {0.5 87.5}
     xp2            {240 1 24}
     xp2c           {16 0.5 2}
     xn1            {4 1 1}
@@ -74,8 +75,8 @@ array set size {
     xdrv.xcs       {120 0.2 24}
     xdrv.xcg       {960 0.45 96}
     xpa.xcs        {400 0.13 80}
-    xpa.xcg        {1600 0.45 160}
-    xpa.xcmid      {25.8 25.8}
+    xpa.xcg        {1200 0.45 120}
+    xpa.xcmid      {18.2 18.2}
 }
 
 # pitches in um
@@ -449,7 +450,8 @@ cap_over bottom $rf_end {
 
 # top row: reference resistors, away from the rf stages
 foreach {name generator a b} {
-    xr rppd rsrc vss
+    xr rppd rsrc rsplit
+    xrsil rsil rsplit vss
     xr2 rhigh pdiode pcascode
     xr3 rhigh pgate pfilter
 } {

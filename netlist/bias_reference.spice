@@ -5,7 +5,8 @@ xp1 pgate_source pgate vdd vdd sg13_hv_pmos w=240u l=1u ng=24    $ 0.2 uA/um kee
 xp1c pgate pcascode pgate_source vdd sg13_hv_pmos w=16u l=0.5u ng=2  $ narrow cascode, small drain cap
 xn4 pgate ncascode core vss sg13_hv_nmos w=40u l=0.45u ng=4      $ holds xn2 drain low while off
 xn2 core ngate rsrc vss sg13_lv_nmos w=16u l=1u ng=4             $ four units, k = 4
-xr rsrc vss vss rppd w=1u l=9.2u                                $ 2.45 kohm sets 56 uA, 10 % above the first cut for gain at ss_cold
+xr rsrc rsplit vss rppd w=1u l=4.6u                              $ 1.2 kohm, half of the 2.45 kohm that sets 56 uA
+xrsil rsplit vss vss rsil w=0.5u l=87.5u                         $ the other half in rsil, whose +3100 ppm/K holds the current up when cold
 xp2 ngate_source pgate vdd vdd sg13_hv_pmos w=240u l=1u ng=24     $ 1:1 with xp1
 xp2c ngate pcascode ngate_source vdd sg13_hv_pmos w=16u l=0.5u ng=2  $ matches xp1c
 xn1 ngate ngate vss vss sg13_lv_nmos w=4u l=1u ng=1              $ unit device, long for matching and ro

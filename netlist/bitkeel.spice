@@ -16,7 +16,7 @@ xrmid inter vss vss rppd w=2u l=13.57u      $ 1.8 kohm sets the driver gain and 
 xc2 inter pa_in cap_cmim w=35.8u l=35.8u    $ 1.92 pF
 
 * output match to a 52 ohm load line
-xlp vdd_pa pa_out coil l=5.3n               $ resonates the drain of the 1600u cg device and the output network
+xlp vdd_pa pa_out coil l=5.3n               $ resonates the drain of the 1200u cg device and the output network
 xcs pa_out rf_out cap_cmim w=57.7u l=57.7u  $ 5 pF series arm, small to keep rail ripple current out of the load
 xcp rf_out vss cap_cmim w=12.8u l=12.8u     $ 0.25 pF shunt arm, with xcs lifts 50 ohm to the load line
 xrbleed rf_out vss vss rppd w=1u l=1.65u    $ 500 ohm keeps mu above 1 at low frequency and with 0.1 nH of ground return
