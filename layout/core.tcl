@@ -264,9 +264,9 @@ proc mos {row name generator w l nf drain gate source bulk} {
     advance $row [expr {$x2 + 1.0}]
 }
 
-proc res {row name generator w l end1 end2 bulk} {
+proc res {row name generator w l end1 end2 bulk {options {}}} {
     global slot
-    lassign [place $row $name $generator w $w l $l bar 0] x1 y1 x2 y2
+    lassign [eval [list place $row $name $generator w $w l $l bar 0] $options] x1 y1 x2 y2
     set middle [expr {($y1 + $y2) / 2.0}]
     set centre [expr {($x1 + $x2) / 2.0}]
     lassign [extent metal2 $x1 $middle $x2 $y2] ax1 ay1 ax2 ay2
@@ -451,13 +451,17 @@ cap_over bottom $rf_end {
 # top row: reference resistors, away from the rf stages
 foreach {name generator a b} {
     xr rppd rsrc rsplit
-    xrsil rsil rsplit vss
     xr2 rhigh pdiode pcascode
     xr3 rhigh pgate pfilter
 } {
     lassign $size($name) w l
     res top $name $generator $w $l $a $b vss
 }
+
+# The generator's rsil guard ring lies 0.2 um from the cell's own EXTBlock, short of the 0.31 um
+# that EXTB.c asks, so xrsil is drawn without a ring. Its low end is vss and takes the bulk tab.
+lassign $size(xrsil) w l
+res top xrsil rsil $w $l rsplit vss vss {guard 0}
 
 # top row: pmos mirror, common centroid in halves between dummies
 set mirror {
