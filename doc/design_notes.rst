@@ -831,3 +831,232 @@ the lv knee closer. Three attempts were made on the schematic, each in a scratch
 A fix needs the common-gate source level and the power-stage current to move with temperature and
 process in opposite ways to today's, which is a change to the bias plan. The hot crossings stay
 listed in signoff/pending with their extracted figures (doc/crossings.rst).
+
+IMD3 at ss_cold and ff_cold
+---------------------------
+
+The model bench read two-tone IMD3 of -25.07 dBc at tt, -25.5 at ss_hot, -22.9 at ss_cold and
+-24.7 at ff_cold on the extracted core, against the specification's -25 dBc and the -30 dBc that the
+design aims at. On the schematic (``signoff sim signoff/bitkeel.toml model --corner C --schematic``)
+it was -22.0 dBc at ss_cold and -25.1 at ff_cold. Two causes were separated by setting the fitted
+AM-PM to zero in the same fit, which left -29.9 dBc at tt, -24.7 at ss_cold and -28.1 at ff_cold on
+the extracted core.
+
+- At ss_cold the reference falls to 35.9 uA (56 uA at tt), because the beta multiplier's current
+  goes as 1 / (mobility R squared) and the rppd resistor barely moves with temperature
+  (+170 ppm/K). The power
+  stage then sits deeper in class AB, and the gain rises by 2.2 dB before it compresses.
+- Everywhere the output phase advances by about 11 degrees from -25 to -11 dBm of input, with the
+  gain still flat.
+
+Where the phase moves
+~~~~~~~~~~~~~~~~~~~~~
+
+A scratch deck (under build/, not a bench) drove the schematic at tt with a 1.95 GHz sine through
+50 ohm for 60 ns and took the fundamental's phase at every rf node at -25 and -11 dBm of available
+power. The table gives how much each stage's phase advances between the two levels.
+
+.. list-table:: Phase advance from -25 to -11 dBm, tt, schematic (degrees)
+   :header-rows: 1
+
+   * - from, to
+     - before
+     - xcmid removed
+     - 1200u cg, 0.5 pF xcmid
+   * - drv_in, driver middle node
+     - 3.8
+     - 4.3
+     - 3.9
+   * - driver middle node, drv_out
+     - 2.0
+     - 2.6
+     - 2.3
+   * - drv_out, pa_in
+     - -0.6
+     - 0.5
+     - 0.1
+   * - pa_in, power-stage middle node
+     - 3.7
+     - 0.7
+     - 1.3
+   * - power-stage middle node, pa_out
+     - 2.5
+     - 0.1
+     - 1.2
+   * - whole amplifier
+     - 11.0
+     - 7.8
+     - 8.4
+
+The interstage contributes nothing. The power stage's share comes almost entirely from xcmid, the
+1 pF capacitor on its middle node. The common-gate device runs in weak inversion, so its gm follows
+the class-AB current, which rises with the drive. The pole that gm makes with the middle node's
+capacitance moves up, and the phase lag it causes at 1.95 GHz shrinks. The driver's share does not
+move with a larger driver arm (5 pF), with 1.5 times the driver current or with a 1.2 kohm interstage
+resistor, and a 480u driver common-gate device only detunes the drain.
+
+Attempts
+~~~~~~~~
+
+Every figure below is from the model bench on the schematic, except where extracted is named. At
+ss_cold the bench stopped on the stretch two-tone (see the next section), so its imd3_dbc there was
+computed from the bench's own levels.csv with the fit of bitkeel.fit and the same two-tone rule, a
+method that reproduced -25.04 dBc against the bench's -25.07 at tt.
+
+1. xcmid removed, with the 1600u common-gate device. IMD3 at tt read -27.7 dBc (-25.1 extracted
+   before), with P1dB unchanged at 9.33 dBm. With the reference change of attempt 2 it read -27.7 (tt), -27.5 (ss_hot), -27.6 (ss_cold) and
+   -27.9 dBc (ff_cold), but the compression bench put the lv crest at 1.361 V at ss_cold against
+   1.3 V, and P1dB at ss_hot fell to 8.28 dBm. Not kept. A 0.5 pF xcmid with the 1600u device read
+   1.324 V at ss_cold.
+2. Half of the reference resistor in rsil. rsil moves by +3100 ppm/K, so the current now falls less
+   in the cold and rises less in the heat. The supply current moved from 6.24 to 7.14 mA at ss_cold
+   and from 11.0 to 9.21 mA at ss_hot. IMD3 was -25.6 (tt), -25.0 (ss_hot) and -25.7 dBc
+   (ss_cold), P1dB at ss_hot rose from 8.36 to 8.63 dBm and the lv crest at ss_cold was 1.289 V.
+   Kept, but not enough alone.
+3. The power stage's common-gate device cut from 1600u to 1200u, with xcmid at 0.5 pF and the
+   reference of attempt 2. Less channel charge from the drain reaches the middle node, so the crest
+   stays low with a smaller capacitor, and less capacitance hangs on the node. Kept.
+
+The kept design reads as follows.
+
+.. list-table:: IMD3 and P1dB of the kept design (model bench)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - imd3_dbc, extracted (limit -25 dBc)
+     - -27.36
+     - -26.77
+     - -27.70
+     - -28.29
+   * - imd3_dbc, schematic
+     - -27.37
+     - -27.06
+     - -26.6
+     - -28.06
+   * - imd3_dbc before, extracted
+     - -25.07
+     - -25.5
+     - -22.9
+     - -24.7
+   * - imd3_p1db_dbc, extracted (stretch, -25 dBc)
+     - -14.64
+     - -15.40
+     - -10.64
+     - -16.21
+   * - transistor_p1db_dbm, extracted
+     - 9.55
+     - 8.56
+     - 10.53
+     - 10.22
+   * - p1db_error_db, extracted
+     - -0.07
+     - -0.06
+     - -0.06
+     - -0.07
+
+The extracted figures come from ``signoff sim signoff/bitkeel.toml model --corner C`` after
+``make pex``. The schematic figure at ss_cold is computed from levels.csv, as above. IMD3 now meets
+the specification with 1.8 dB to spare at the worst corner (ss_hot), but misses the -30 dBc that
+the design aims at everywhere. With the fitted AM-PM set to zero the first cut read only -29.9 dBc
+at tt, so the gain's own curve (its expansion before compression, which also holds P1dB up) limits
+IMD3 near -30 dBc even without AM-PM. The stretch figure at P1dB (about -15 dBc) is far from
+-25 dBc for the same reason.
+
+The change costs nothing on the transistor rows. P1dB at ss_hot rose from 8.36 to 8.57 dBm on the
+schematic, because the power stage draws less current there, and gain at ss_cold rose from 15.6 to
+19.1 dB. The reference resistor's twin in bench/reference_twin.inc follows the same split, so that
+iref_ua still reads the current. The rsil is drawn without a guard ring (see layout/core.tcl),
+because the generator's ring lies 0.2 um from the cell's own EXTBlock, short of the 0.31 um of
+EXTB.c. ``signoff run signoff/core.toml`` passes drc, lvs, pex, core_startup and the layout fault.
+
+.. list-table:: Transistor rows of the kept design, schematic
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - gain_db
+     - 19.87
+     - 17.95
+     - 19.09
+     - 21.55
+   * - mu_min
+     - 1.226
+     - 1.207
+     - 1.208
+     - 1.249
+   * - p1db_dbm
+     - 9.64
+     - 8.57
+     - 10.71
+     - 10.42
+   * - pae_pct
+     - 22.0
+     - 20.6
+     - 29.3
+     - 22.6
+   * - lv_vds_peak_v
+     - 1.133
+     - 1.115
+     - 1.260
+     - 1.144
+   * - hv_vds_peak_v
+     - 1.87
+     - 1.62
+     - 1.75
+     - 2.12
+   * - settle_ns
+     - 5.6
+     - 5.6
+     - 5.9
+     - 5.6
+   * - iq_sensitivity (%/%)
+     - 0.184
+     - 0.179
+     - 0.234
+     - 0.187
+   * - startup_ns
+     - 897
+     - 1286
+     - 1389
+     - 584
+   * - iref_ua
+     - 55.5
+     - 53.2
+     - 41.2
+     - 57.6
+   * - pq_mw
+     - 19.2
+     - 16.4
+     - 12.8
+     - 22.1
+
+The 20 mismatch samples at tt give a lowest gain of 19.16 dB (``sparams --samples 20``). On the
+extracted core the compression bench reads P1dB 8.56 dBm, PAE 21.2 % and an lv peak of 1.111 V at
+ss_hot, and P1dB 10.53 dBm, PAE 29.5 % and an lv peak of 1.238 V at ss_cold. Extracted gain is
+21.7 dB at tt and 19.6 dB at ss_hot, with mu_min at least 1.154 (ff_cold).
+
+Two figures that no row binds moved the wrong way, because the narrower common-gate device changes
+the output tuning. The ground-return sweep reads mu_min_gnd100p 0.935 at tt on the schematic
+against 0.990 before (0.676 extracted), and S22 at tt is -3.5 dB on the schematic against -4.7 dB.
+The lv peak over all overdrive steps at ss_cold (lv_vds_peak_all_v) is 1.332 V on the schematic
+and 1.301 V extracted.
+
+Model bench stopped by the stretch two-tone at ss_cold
+------------------------------------------------------
+
+On the schematic at ss_cold the model bench exits with ``twotone_p1db: total output 10.17 dBm after
+9 runs, 10.68 dBm wanted`` before the change and ``10.6 dBm after 9 runs, 10.67 dBm wanted`` after
+it, so no figure is printed, imd3_dbc at 3 dB back-off included. The fit stops at the first coarse
+level 4.5 dB above the coarse P1dB and holds the model flat beyond it. At ss_cold P1dB lies about
+0.3 dB below the model's output at that top (10.92 dBm at -2.2 dBm of input on the kept schematic),
+and two tones whose total output equals P1dB need a peak envelope 3 dB higher, which a flat model
+cannot give. On the extracted core the bench completes at every corner, since its higher gain puts
+P1dB further below the top. The bench is left as it is, but the margin is small, so a change that
+sharpens compression at ss_cold can stop the whole bench at that corner.
