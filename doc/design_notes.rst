@@ -1048,6 +1048,10 @@ against 0.990 before (0.676 extracted), and S22 at tt is -3.5 dB on the schemati
 The lv peak over all overdrive steps at ss_cold (lv_vds_peak_all_v) is 1.332 V on the schematic
 and 1.301 V extracted.
 
+The smaller power-stage current in the heat also lifts P1dB at the hot crossings a little, but not
+to 8 dBm. On the extracted core the compression bench reads 6.76 dBm at ff, 1.8 V, 85 C (6.47
+before) and 7.76 dBm at tt, 1.8 V, 85 C (7.48 before), so those crossings stay listed.
+
 Model bench stopped by the stretch two-tone at ss_cold
 ------------------------------------------------------
 
