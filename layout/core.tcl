@@ -4,7 +4,8 @@ array set size {
     xp1c           {16 0.5 2}
     xn4            {40 0.45 4}
     xn2            {16 1 4}
-    xr             {1 9.2}
+    xr             {1 4.6}
+    xrsil          {0.5 87.5}
     xp2            {240 1 24}
     xp2c           {16 0.5 2}
     xn1            {4 1 1}
@@ -74,8 +75,8 @@ array set size {
     xdrv.xcs       {120 0.2 24}
     xdrv.xcg       {960 0.45 96}
     xpa.xcs        {400 0.13 80}
-    xpa.xcg        {1600 0.45 160}
-    xpa.xcmid      {25.8 25.8}
+    xpa.xcg        {1200 0.45 120}
+    xpa.xcmid      {18.2 18.2}
 }
 
 # pitches in um
@@ -263,9 +264,9 @@ proc mos {row name generator w l nf drain gate source bulk} {
     advance $row [expr {$x2 + 1.0}]
 }
 
-proc res {row name generator w l end1 end2 bulk} {
+proc res {row name generator w l end1 end2 bulk {options {}}} {
     global slot
-    lassign [place $row $name $generator w $w l $l bar 0] x1 y1 x2 y2
+    lassign [eval [list place $row $name $generator w $w l $l bar 0] $options] x1 y1 x2 y2
     set middle [expr {($y1 + $y2) / 2.0}]
     set centre [expr {($x1 + $x2) / 2.0}]
     lassign [extent metal2 $x1 $middle $x2 $y2] ax1 ay1 ax2 ay2
@@ -449,13 +450,18 @@ cap_over bottom $rf_end {
 
 # top row: reference resistors, away from the rf stages
 foreach {name generator a b} {
-    xr rppd rsrc vss
+    xr rppd rsrc rsplit
     xr2 rhigh pdiode pcascode
     xr3 rhigh pgate pfilter
 } {
     lassign $size($name) w l
     res top $name $generator $w $l $a $b vss
 }
+
+# The generator's rsil guard ring lies 0.2 um from the cell's own EXTBlock, short of the 0.31 um
+# that EXTB.c asks, so xrsil is drawn without a ring. Its low end is vss and takes the bulk tab.
+lassign $size(xrsil) w l
+res top xrsil rsil $w $l rsplit vss vss {guard 0}
 
 # top row: pmos mirror, common centroid in halves between dummies
 set mirror {
