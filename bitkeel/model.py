@@ -157,8 +157,11 @@ class Bench:
             raw, total = self.twotone(name, amplitude)
             history.append((np.log(amplitude), total))
         if abs(total - target_dbm) > LEVEL_TOLERANCE_DB:
-            ceiling = max(value for _, value in history)
-            if ceiling < target_dbm - LEVEL_TOLERANCE_DB and history[-1][1] - history[-2][1] < 0.01:
+            # tones 20 dB above the largest tried hold the output near its flat top nearly all
+            # the time, which gives the most total output the model can deliver
+            _, ceiling = self.twotone(name, 10 * np.exp(max(x for x, _ in history)))
+            ceiling = max([ceiling] + [value for _, value in history])
+            if ceiling < target_dbm - LEVEL_TOLERANCE_DB:
                 raise Unreachable(f"{name}: the two tones reach at most {ceiling:.4g} dBm of total "
                                   f"output, {target_dbm:.4g} dBm wanted")
             raise MeasureError(f"{name}: total output {total:.4g} dBm after "

@@ -1111,6 +1111,8 @@ it, so no figure is printed, imd3_dbc at 3 dB back-off included. The fit stops a
 level 4.5 dB above the coarse P1dB and holds the model flat beyond it. At ss_cold P1dB lies about
 0.3 dB below the model's output at that top (10.92 dBm at -2.2 dBm of input on the kept schematic),
 and two tones whose total output equals P1dB need a peak envelope 3 dB higher, which a flat model
-cannot give. On the extracted core the bench completes at every corner, since its higher gain puts
-P1dB further below the top. The bench is left as it is, but the margin is small, so a change that
-sharpens compression at ss_cold can stop the whole bench at that corner.
+cannot give. The model bench now reads such a case as a stretch level out of reach. When the
+secant steps do not converge, one more run with tones 20 dB above the largest tried gives the most
+total output the held model can deliver, and if that lies below the target the bench prints the
+reason, leaves imd3_p1db_dbc unprinted (so the stretch row reads not measured) and still prints
+every other figure. A level within reach that the steps still miss stops the bench as before.
