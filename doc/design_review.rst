@@ -119,8 +119,9 @@ are what failed. No limit was eased.
      - With 0.1 to 0.2 nH between the amplifier's vss and the port ground, mu fell to 0.52 at tt.
      - high
      - Smaller output bleed resistor (500 ohm) and retuned feedback damping. 0.2 nH is not
-       tolerated yet. On the extracted core mu stays above 1 up to 40 pH at every corner, which the
-       README states, and the case is listed in signoff/pending.
+       tolerated yet. On the extracted core mu stays above 1 up to 20 pH at every corner (40 pH
+       before the power stage was changed for IMD3), which the README states, and the case is
+       listed in signoff/pending.
      - sparams at every corner prints mu_min_gnd100p and mu_min_gnd200p beside the locked mu_min.
    * - R13
      - mu_min sat at 0.1 GHz, set by the output bleed, and hid the in-band margin.
@@ -193,10 +194,10 @@ small decks of its own on the kit's models. The findings and what was done with 
        higher reference current of low-resistance passives (22 to 49 %) or a 3-sigma offset of
        xm4 opens the loop, so cg_bias follows the rail.
      - medium
-     - None yet. On the amplifier the loop keeps 98 mV at ss_cold, 34 mV at ss_cold with bcs
-       passives and 64 mV at ss_hot, and opens at ss, 1.8 V, 85 C with bcs passives. The case is
-       listed in signoff/pending. A lower stack would cost P1dB at ss_hot, which has 0.36 dB of
-       margin.
+     - None yet. On the amplifier the loop keeps 73 mV at ss_cold and 109 mV at ss_hot, and opens
+       at ss, 1.8 V with bcs passives at 85 C and at -40 C (98, 64 and 34 mV before the reference
+       took its rsil half). The case is listed in signoff/pending. A lower stack would cost P1dB
+       at ss_hot, which has 0.56 dB of margin.
      - bias_headroom (crossings/crossings.toml, schematic) prints loop_headroom_v and
        follower_ua at every corner and passive crossing; supply at the crossings in
        doc/crossings.rst.
@@ -227,3 +228,88 @@ small decks of its own on the kit's models. The findings and what was done with 
      - None yet. Magic extracts no inductance, and no bench can place a coil in series inside the
        arm without changing the product. Listed in signoff/pending.
      - none yet; listed as arm_inductance in signoff/pending.
+
+Review of the envelope model
+----------------------------
+
+The model, its fit, the model bench and its planted fault were reviewed before the model rows were
+judged, by a reviewer who had no part in them and read only the specification and a description of
+the model as planned. The reviewer worked each failing case with a small numpy model of a class-AB
+stage of its own, so the sizes below are those of that toy, not of the amplifier.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - M1
+     - A bias that follows the 5 MHz envelope with a lag of tens of ns makes the two products
+       unequal. In the toy the circuit read -24.9 dBc on its worse side while the memoryless model
+       fitted to it read -29.4 dBc on both.
+     - high
+     - The extracted amplifier's own two-tone transient runs at the model's level at tt and
+       ss_hot, and its IMD3 stands beside the model's in the datasheet with the difference.
+     - ``make twotone-transistor`` and ``make twotone-transistor CORNER=ss_hot`` (outside CI),
+       figures in the datasheet, section Linearity.
+   * - M2
+     - A 30 ns coarse level read 10 to 30 ns after its step misses part of a slow bias change, and
+       the toy put p1db_error_db at +0.63 dB with a 20 ns bias time constant.
+     - high
+     - None needed on this circuit. The supply current settles in 5.5 to 6 ns (settle_ns), and the
+       coarse and fine gains agree within 0.05 dB at the same input at tt (19.84 and 19.89 dB at
+       -11.1 dBm). The coarse phase reads up to 2 degrees low, which the fit takes in.
+     - model at tt and ss_hot (row model_p1db_agreement, -0.07 and -0.06 dB); compression
+       prints settle_ns at every corner.
+   * - M3
+     - A small-signal phase near 180 degrees wraps within the levels and would be fitted as a
+       358 degree swing, giving a false IMD3.
+     - medium
+     - The phases are unwrapped before the grid is interpolated.
+     - tests/test_fit.py (phase across 180 degrees).
+   * - M4
+     - The two-tone level follows the model's P1dB, which is checked against the transistors only
+       at tt and ss_hot, and IMD3 moves by 2 to 6 dB per dB of level near there.
+     - medium
+     - The level stays on the model's P1dB as planned, and p1db_error_db is printed at every
+       corner. A search that misses its level within 0.01 dB fails the bench.
+     - model at every corner (p1db_error_db printed); tests/test_model.py (level search).
+   * - M5
+     - The coarse pass ends at 0 dBm, so a corner or fault with its input P1dB near 0 dBm leaves
+       the fit no room above P1dB, and a stretch level above the held output stops the bench.
+     - medium
+     - The input P1dB lies between -11 and -5.5 dBm at every corner, and the fit stops 4.5 dB
+       above it. A stretch level out of reach now leaves imd3_p1db_dbc unprinted with its reason,
+       while every other figure is printed. The coarse pass is not extended.
+     - tests/test_model.py (level above the held output); model on the planted fault at every
+       corner.
+   * - M6
+     - A replica slip that rescales the gain may leave IMD3 against the circuit's own P1dB unmoved,
+       so the fault would be caught by the gain row, not by the model.
+     - medium
+     - The faulted copy was run on the model bench before the fault was listed (-20.7 dBc at tt).
+       In the whole run of the final design it reads -21.6 to -22.9 dBc at the four corners, so
+       the imd3 row fails.
+     - ``signoff run signoff/bitkeel.toml`` (fault power_replica_eight_fingers, fails spec:imd3).
+   * - M7
+     - PCHIP over the 2.2 dB coarse steps and linear interpolation over the 1 dB fine steps bias
+       p1db_error_db by up to +0.04 dB.
+     - low
+     - None. The bias is a tenth of the limit.
+     - model at tt and ss_hot.
+   * - M8
+     - The abort check could miss ngspice's messages on its own streams, and a run that writes
+       nothing could leave the previous record to be measured.
+     - low
+     - The check reads the log and both streams without regard to case, and every record is
+       removed before the run that writes it.
+     - tests/test_model.py (failed run, aborted step in the log, stale record).
+   * - M9
+     - IMD3 is referred to the mean tone, so unequal tones move it by up to 0.35 dB in the toy.
+     - low
+     - None. The worse product is taken, and the definition is stated in the datasheet. A
+       memoryless model gives equal tones.
+     - tests/test_imd3.py (worse side picked with unequal tones).

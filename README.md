@@ -23,8 +23,8 @@ feedback and part of the drain swing moves off the common-gate device.
                        [bias_reference]
 ```
 
-The core (netlist/core.spice) is the drawn cell. It holds the beta-multiplier reference, the
-cg_bias generator, the cascoded replicas that set both stage currents, both feedback networks and
+The core (netlist/core.spice) is the drawn cell. It holds the beta-multiplier reference (its
+resistor an rppd half in series with an rsil half), the cg_bias generator, the cascoded replicas that set both stage currents, both feedback networks and
 both cascode pairs. cg_bias comes from a replica of the common-gate source level closed through a
 pmos follower, so its current source never sits at the rail. Each replica is made of fingers of its
 RF device (four for the power stage, two for the driver) under an hv cascode gated by cg_bias, so it
@@ -40,69 +40,78 @@ instance per device. The schematic figures are from `signoff sim signoff/bitkeel
 --corner CORNER --schematic` on the same netlists. Mismatch figures are 20 fixed-seed samples at tt.
 Limits are the specification's, and every row is met.
 
-| row | figure | limit | netlist | tt | ss_hot | ss_cold | ff_cold |
+| row | figure | limit | source | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| gain | sparams.gain_db (dB) | at least 14 | extracted | 20.31 | 20.26 | 17.08 | 19.68 |
-| | | | schematic | 18.67 | 18.75 | 15.57 | 17.90 |
-| gain_mismatch | sparams.gain_db, worst of 20 (dB) | at least 14 | extracted | 19.18 | | | |
-| | | | schematic | 18.20 | | | |
-| stability | sparams.mu_min | above 1 | extracted | 1.226 | 1.207 | 1.208 | 1.249 |
+| gain | sparams.gain_db (dB) | at least 14 | extracted | 21.73 | 19.63 | 20.92 | 23.63 |
+| | | | schematic | 19.87 | 17.95 | 19.09 | 21.55 |
+| gain_mismatch | sparams.gain_db, worst of 20 (dB) | at least 14 | extracted | 19.86 | | | |
+| | | | schematic | 19.16 | | | |
+| stability | sparams.mu_min | above 1 | extracted | 1.216 | 1.207 | 1.208 | 1.154 |
 | | | | schematic | 1.226 | 1.207 | 1.208 | 1.249 |
-| p1db_typical, p1db | compression.p1db_dbm (dBm) | at least 8 | extracted | 9.36 | 8.33 | 10.59 | 9.88 |
-| | | | schematic | 9.38 | 8.36 | 10.60 | 9.91 |
-| pae | compression.pae_pct (%) | at least 12 | extracted | 20.5 | 18.4 | 27.2 | 21.1 |
-| | | | schematic | 20.0 | 18.2 | 26.5 | 20.5 |
-| lv_vds_peak | compression.lv_vds_peak_v (V) | at most 1.3 | extracted | 1.17 | 1.19 | 1.26 | 1.15 |
-| | | | schematic | 1.19 | 1.19 | 1.28 | 1.16 |
-| hv_vds_peak | compression.hv_vds_peak_v (V) | at most 3.3 | extracted | 1.93 | 1.62 | 1.89 | 2.22 |
-| | | | schematic | 1.93 | 1.62 | 1.89 | 2.21 |
-| bias_settling | compression.settle_ns (ns) | at most 60 | extracted | 5.5 | 5.3 | 5.8 | 5.7 |
-| | | | schematic | 5.6 | 5.3 | 5.7 | 5.7 |
-| supply_sensitivity | supply.iq_sensitivity (%/%) | at most 0.3 | extracted | 0.184 | 0.179 | 0.234 | 0.231 |
-| | | | schematic | 0.196 | 0.180 | 0.262 | 0.232 |
-| quiescent_power | idle.pq_mw (mW) | at most 40 | extracted | 19.5 | | | |
-| | | | schematic | 19.5 | | | |
-| quiescent_power_mismatch | idle.pq_mw, worst of 20 (mW) | at most 40 | extracted | 21.0 | | | |
-| | | | schematic | 21.4 | | | |
-| startup | idle.startup_ns (ns) | at most 2000 | extracted | 898 | 1257 | 1498 | 610 |
-| | | | schematic | 893 | 1249 | 1434 | 606 |
-| reference_started | idle.iref_ua (uA) | at least 10 | extracted | 56.0 | 63.6 | 35.9 | 47.5 |
-| cg_stress_relief (stretch) | stress.vdg_ratio | at most 0.999 | extracted | 0.951 | 0.956 | 0.910 | 0.944 |
-| | | | schematic | 0.936 | 0.933 | 0.905 | 0.933 |
-| core_startup (core alone) | core_idle.startup_ns (ns) | at most 2000 | extracted | 897 | | 1500 | 608 |
-| imd3, model_p1db_agreement, imd3_at_p1db (stretch) | model bench | | | not built | | | |
+| p1db_typical, p1db | compression.p1db_dbm (dBm) | at least 8 | extracted | 9.55 | 8.56 | 10.53 | 10.22 |
+| | | | schematic | 9.64 | 8.57 | 10.71 | 10.42 |
+| pae | compression.pae_pct (%) | at least 12 | extracted | 22.4 | 21.2 | 29.5 | 22.7 |
+| | | | schematic | 22.0 | 20.6 | 29.3 | 22.6 |
+| lv_vds_peak | compression.lv_vds_peak_v (V) | at most 1.3 | extracted | 1.12 | 1.11 | 1.24 | 1.12 |
+| | | | schematic | 1.13 | 1.11 | 1.26 | 1.14 |
+| hv_vds_peak | compression.hv_vds_peak_v (V) | at most 3.3 | extracted | 1.86 | 1.61 | 1.74 | 2.10 |
+| | | | schematic | 1.87 | 1.62 | 1.75 | 2.12 |
+| bias_settling | compression.settle_ns (ns) | at most 60 | extracted | 5.6 | 5.6 | 6.0 | 5.5 |
+| | | | schematic | 5.6 | 5.6 | 5.9 | 5.6 |
+| supply_sensitivity | supply.iq_sensitivity (%/%) | at most 0.3 | extracted | 0.165 | 0.161 | 0.211 | 0.195 |
+| | | | schematic | 0.184 | 0.179 | 0.234 | 0.187 |
+| quiescent_power | idle.pq_mw (mW) | at most 40 | extracted | 19.2 | | | |
+| | | | schematic | 19.2 | | | |
+| quiescent_power_mismatch | idle.pq_mw, worst of 20 (mW) | at most 40 | extracted | 20.9 | | | |
+| | | | schematic | 20.4 | | | |
+| startup | idle.startup_ns (ns) | at most 2000 | extracted | 902 | 1284 | 1477 | 600 |
+| | | | schematic | 897 | 1286 | 1389 | 584 |
+| reference_started | idle.iref_ua (uA) | at least 10 | extracted | 55.5 | 53.2 | 41.2 | 57.6 |
+| imd3 | model.imd3_dbc (dBc) | at most -25 | model on extracted | -27.36 | -26.77 | -27.70 | -28.29 |
+| | | | model on schematic | -27.38 | -27.06 | -26.70 | -28.06 |
+| model_p1db_agreement | model.p1db_error_db (dB) | -0.5 to 0.5 | model on extracted | -0.070 | -0.055 | | |
+| imd3_at_p1db (stretch) | model.imd3_p1db_dbc (dBc) | at most -25 | model on extracted | -14.64 | -15.40 | -10.64 | -16.21 |
+| cg_stress_relief (stretch) | stress.vdg_ratio | at most 0.999 | extracted | 0.935 | 0.906 | 0.925 | 0.940 |
+| | | | schematic | 0.920 | 0.892 | 0.918 | 0.923 |
+| core_startup (core alone) | core_idle.startup_ns (ns) | at most 2000 | extracted | 901 | | 1477 | 598 |
 
 Rows bound at tt alone have no other corners, and core_startup runs at the core's own corners (tt,
 ss_cold and ff_cold) in `signoff run signoff/core.toml`, which ends SIGNOFF PASS with zero DRC
-errors and an LVS match. The model rows are not measured, because the envelope model is not built
-yet, and they stand in signoff/pending. The stretch row imd3_at_p1db gates nothing.
+errors and an LVS match. The model's P1dB is compared with the transistors at tt and ss_hot, as the
+specification asks. The model rows on the schematic are from `signoff sim signoff/bitkeel.toml
+model --corner CORNER --schematic`. At ss_cold on the schematic the two tones cannot reach P1dB of
+total output through the model's held output, so imd3_at_p1db is not measured there. The stretch
+rows gate nothing.
 
-Other figures at tt on the extracted core: S11 -12.4 dB and S22 -2.8 dB at 1.95 GHz, in-band
-(1.7 to 2.2 GHz) mu of at least 1.27, common-gate gate-to-drain ratio 0.12 (driver) and 0.10 (power
-stage) at the carrier, power-stage gate ripple 2.9 mV per volt of rail at 10 MHz, lowest lv
-drain-source voltage 0.10 V at P1dB, and mirror ratios 99.4 and 59.8 against 100 and 60. The core
-covers 188 533 um2 (about 1015 um by 186 um). doc/core_layout.png is drawn from the GDS by
-layout/plot.py.
+Other figures at tt on the extracted core: S11 -12.3 dB and S22 -2.0 dB at 1.95 GHz, in-band
+(1.7 to 2.2 GHz) mu of at least 1.216, common-gate gate-to-drain ratio 0.11 (driver) and 0.08
+(power stage) at the carrier, power-stage gate ripple 3.1 mV per volt of rail at 10 MHz, lowest lv
+drain-source voltage 0.11 V at P1dB, and mirror ratios 98.1 and 59.8 against 100 and 60. The core
+covers 214 669 um2 (about 1015 um by 212 um). doc/core_layout.png is drawn from the GDS by
+layout/plot.py. doc/datasheet.rst gives every figure with its corner, source and run, and the
+plots.
 
 ### Ground return
 
 Every shunt element of the matching returns through vss, so the sparams bench repeats its sweep
 with a coil between the amplifier's vss and the ground of the ports and supplies. On the extracted
-core, mu stays above 1 with 40 pH at every corner (1.03 at tt, 1.06 at ss_hot, 1.20 at ss_cold,
-1.04 at ff_cold) and falls below 1 at 60 pH except at ss_cold, which holds to 80 pH. These figures
-are from a scratch scan with the sparams deck at 20 pH steps. The bench itself prints mu with 0.1 nH
-(0.72 at tt, 0.93 at ss_cold) and 0.2 nH (0.30 at tt). The return to the ports' ground must
-therefore stay under 40 pH, which is short of the 0.2 nH that the design aims at and is listed in
-signoff/pending.
+core, mu stays above 1 with 20 pH at every corner (1.10 at tt, 1.18 at ss_hot, 1.12 at ss_cold,
+1.02 at ff_cold). With 40 pH it reads 0.995 at tt, 1.09 at ss_hot, 1.02 at ss_cold and 0.90 at
+ff_cold. These figures are from `signoff sim signoff/bitkeel.toml sparams --corner CORNER --at
+lreturn=20p` (and 40p, 60p), run once outside CI. The bench itself prints mu with 0.1 nH (0.68 at
+tt, 0.53 at ff_cold) and 0.2 nH (0.27 at tt). The return to the ports' ground must therefore stay
+under 20 pH, which is short of the 0.2 nH that the design aims at and is listed in
+signoff/pending. The narrower power-stage common-gate device that brought IMD3 within its limit
+raised the extracted gain by about 1.4 dB and cut this tolerance from 40 pH (see the design notes).
 
 ### Crossings
 
 `make crossings` runs sparams, compression, supply and idle once at the crossings of the
 specification's ranges that the locked corners leave out, outside CI, and writes doc/crossings.rst.
 On the extracted core P1dB misses 8 dBm at the hot crossings (fast at 1.8 and 2.2 V, typical at
-1.8 V, slow with low-resistance passives), and the lv drain-source voltage passes 1.3 V at slow and
-cold at 2.2 V. These cases are listed in signoff/pending with their figures, and the design notes
-record three attempts at the hot P1dB.
+1.8 V, slow with low-resistance passives), and the lv drain-source voltage passes 1.3 V on the last
+overdrive step, 3 dB above P1dB, at slow and cold at 2.2 V (1.37 V). These cases are listed in
+signoff/pending with their figures, and the design notes record three attempts at the hot P1dB.
 
 ## Ports
 
@@ -110,9 +119,9 @@ record three attempts at the hot P1dB.
 | --- | --- |
 | rf_in | RF input, 50 ohm source |
 | rf_out | RF output, 50 ohm load |
-| vdd | bias rail, reference, cg_bias generator and replicas (0.8 mA at tt) |
-| vdd_drv | driver drain rail through Ld (3.4 mA at tt) |
-| vdd_pa | power-stage drain rail through Lp (5.6 mA quiescent at tt) |
+| vdd | bias rail, reference, cg_bias generator and replicas (0.84 mA at tt) |
+| vdd_drv | driver drain rail through Ld (3.3 mA at tt) |
+| vdd_pa | power-stage drain rail through Lp (5.4 mA quiescent at tt) |
 | vss | ground and substrate |
 
 All three supply pins join the one 2.0 V rail in use. They are separate so that each branch can be
@@ -128,9 +137,14 @@ Two commands set up a fresh machine and run the work:
 `make layout` draws the core into build/layout/core.gds, `make pex` extracts it into
 build/extracted/core_merged.spice, and `make plot` redraws doc/core_layout.png. `make supply` runs
 the supply bench at tt, `make corners` runs sparams and compression on the schematic at every
-corner, and `make crossings` runs the crossings. `make model` is not built yet and exits with an
-error. CI runs `.ci/run`, which makes the virtual environment (numpy, scipy, scikit-rf, pytest) in
-the clone, prints signoff/pending and runs `make test`.
+corner, and `make crossings` runs the crossings. `make osdi` compiles the envelope model with
+OpenVAF into build/model/bitkeel_pa.osdi. `make model` runs the model bench at tt on the extracted
+core and leaves its records in run/, so that `python -m bitkeel.measure imd3 run/twotone.raw`
+prints IMD3 in dBc. `make twotone-transistor` then runs the extracted amplifier's own two-tone
+transient at the model's level (about 3 minutes of CPU), and `make plots` redraws the datasheet's
+plots from fresh runs. Both take CORNER=ss_hot (or another corner), and write to run/CORNER/ there.
+CI runs `.ci/run`, which makes the virtual environment (numpy, scipy, scikit-rf, matplotlib,
+pytest) in the clone, prints signoff/pending and runs `make test`.
 
 The project needs the `signoff` tool on the PATH, besides ngspice, Magic, netgen, KLayout with its
 Python module, and the IHP SG13G2 kit under $PDK_ROOT. The last line of `signoff run` is the
@@ -153,17 +167,39 @@ on the extracted core, one sample, from separate `signoff sim` runs with /usr/bi
 | stress | 178 s |
 | core_idle (signoff/core.toml) | 10 s |
 
+## Envelope model
+
+model/bitkeel_pa.va is a complex-envelope AM-AM and AM-PM model with ports in_i, in_q, out_i and
+out_q. With x the squared input envelope and u = min(x, x_top) / x_top, the output is the input
+times a(u) exp(j p(u)), where a and p are polynomials of degree up to 10. Beyond x_top the output
+amplitude and phase are held at their values there. The model has no delay, timer or event.
+
+The model bench (`python3 -m bitkeel.model`, a command bench of signoff/bitkeel.toml) runs the
+compression deck on the corner's core, fits the polynomials to the reference level and the coarse
+levels only, and runs the model's CW sweep for its P1dB. p1db_error_db compares that P1dB with the
+transistors' fine pass, which the fit never sees. The fit stops at the first coarse level 4.5 dB
+above the coarse P1dB, follows a monotonic interpolation of the levels on a 0.1 dB grid, and keeps
+the degree closest to it whose output never falls (bitkeel/fit.py). The bench then sets two tones
+at -2.5 and +2.5 MHz so that their total output lies 3 dB below the model's P1dB (and at P1dB) and
+prints imd3_dbc and imd3_p1db_dbc through `python -m bitkeel.measure imd3`. It exits non-zero when
+an ngspice run fails, aborts or ends short. The extracted amplifier's own two-tone transient at tt
+reads IMD3 -27.23 dBc against the model's -27.36 dBc at the same input level, and
+-26.52 against -26.77 dBc at ss_hot (`make twotone-transistor`, outside CI).
+
 ## Measurement
 
 `python -m bitkeel.measure` has the subcommands sparams, compression, imd3, supply, idle and
 stress. Each prints figures as `name = number`, and only after every input is read. It exits
 non-zero on a missing, garbled or truncated record, on a record that ends short of its stop time,
 on an incomplete window, on a sweep that does not span 0.1 to 10 GHz at 50 points a decade, and on a
-two-tone record whose last two envelope periods disagree.
+two-tone record whose last two envelope periods disagree. imd3 takes a complex envelope (out_i and
+out_q by default), or a passband vector demodulated at the carrier (`--carrier 1.95G --vector
+vout`).
 
 ## Documents
 
-doc/design_review.rst holds the reviews of the architecture, of the first cut and of the second
-cut, with the test that covers each finding. doc/design_notes.rst records each design failure met,
-with its cause and fix, and each attempt at a case that still misses. doc/crossings.rst holds the
-crossings.
+doc/datasheet.rst is the datasheet, with every figure, its source and its run, and the plots drawn
+by doc/plots.py. doc/design_review.rst holds the reviews of the architecture, of the first cut, of
+the second cut and of the envelope model, with the test that covers each finding.
+doc/design_notes.rst records each design failure met, with its cause and fix, and each attempt at a
+case that still misses. doc/crossings.rst holds the crossings.
