@@ -632,6 +632,9 @@ The following are outside the figures above. The open items also stand in signof
   0.23 and 0.27 %/%.
 - A ground return above 20 pH, including the 0.2 nH that the design aims at, is not supported
   (see Ground return).
+- Two-tone IMD3 (model) misses -25 dBc at fast, 2.2 V, -40 C with high-resistance passives
+  (-24.75 dBc) and reads -25.05 dBc at slow, 2.2 V, -40 C. Every other crossing reads -27.1 to
+  -30.3 dBc.
 - The envelope model has no memory, so it gives equal lower and upper products. The transistors'
   own two-tone transient is run at tt and ss_hot only (run G), and the model is not checked
   against it at ss_cold and ff_cold.

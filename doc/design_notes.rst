@@ -1143,3 +1143,14 @@ coefficient holds the current up in the cold. A reference of rppd alone gives 35
 misses IMD3 there (-22.9 dBc). The split, with the narrower power-stage common-gate device, was
 reviewed as a change to the plan only after it had been drawn and extracted, not before the design
 work as a change to the plan should be. The findings are in doc/design_review.rst.
+
+IMD3 at the crossings
+---------------------
+
+The model bench was run once on the extracted core at every crossing of doc/crossings.rst
+(``signoff sim CONFIG model --corner CORNER [--at ...]``). IMD3 reads -24.75 dBc at ff, 2.2 V,
+-40 C with wcs passives, where the reference current is lowest (39.4 uA), and -25.05 dBc at ss,
+2.2 V, -40 C. Every other crossing reads -27.1 to -30.3 dBc, and p1db_error_db stays within 0.11 dB.
+The cold crossings with high-resistance passives run the power stage at its lowest current, so its
+gain expands most before it compresses. The miss is listed as crossing_imd3 in signoff/pending and
+is not mended.

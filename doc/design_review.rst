@@ -313,3 +313,77 @@ stage of its own, so the sizes below are those of that toy, not of the amplifier
      - None. The worse product is taken, and the definition is stated in the datasheet. A
        memoryless model gives equal tones.
      - tests/test_imd3.py (worse side picked with unequal tones).
+
+Review of the changed bias and power stage
+------------------------------------------
+
+The split reference resistor (rppd in series with rsil) and the narrower power-stage common-gate
+device with its smaller middle-node capacitor were reviewed by a reviewer who had no part in them
+and read only the specification and a description of the change. The review came after the change
+had been drawn and extracted, not before. The reviewer's currents come from a stand-in beta
+multiplier on the kit's models, so they are ratios, and its crest figure is a hand extrapolation.
+Each finding was then set against the runs of the design itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - B1
+     - The cg_bias loop keeps about 0 mV of headroom at slow, 1.8 V with low-resistance passives,
+       at 85 C and -40 C, where the reference current is highest, so cg_bias follows the rail
+       there.
+     - high
+     - None yet. Supply sensitivity at those crossings is 0.23 and 0.27 %/% on the extracted core,
+       under the 0.3 limit, and P1dB there is 7.36 and 9.55 dBm. Listed in signoff/pending.
+     - bias_headroom and make crossings (doc/crossings.rst); cg_loop_headroom in
+       signoff/pending.
+   * - B2
+     - The replica outputs' pmos cascodes xp7 and xp9 sit 0.014 to 0.027 V short of saturation at
+       ss_cold and up to 0.07 V at the low-resistance slow crossings, which can raise the supply
+       sensitivity steeply.
+     - high
+     - None yet. The supply row is met at ss_cold (0.211 %/% extracted, 0.234 schematic) and at
+       those crossings (0.23 and 0.27). Listed with cg_loop_headroom in signoff/pending.
+     - supply at every corner (row supply_sensitivity) and at the crossings.
+   * - B3
+     - mu tolerates only 20 pH of ground return, far below a real ground path, and the extraction
+       holds no inductance.
+     - high
+     - None yet. The tolerance is stated in the README and the datasheet and listed as
+       ground_return in signoff/pending.
+     - sparams prints mu_min_gnd100p and mu_min_gnd200p at every corner; the 20 pH scan is
+       recorded in the design notes.
+   * - B4
+     - The lv crest at slow, 2.2 V, -40 C is not a corner, and its extrapolation reads about
+       1.45 V.
+     - medium
+     - Run at the crossing. It reads 1.295 V at P1dB and 1.370 V on the last overdrive step, 3 dB
+       above P1dB. The overdrive figure is listed as crossing_lv_stress.
+     - make crossings (ss_cold_2v2 in doc/crossings.rst).
+   * - B5
+     - The lowest reference current falls at fast devices with high-resistance passives at
+       -40 C, outside the corners, where IMD3 could be near its limit.
+     - medium
+     - Run at the crossing. The reference reads 39.4 uA there, start-up 1311 ns, and no row of
+       the crossing benches is missed. The model bench there reads IMD3 -24.75 dBc, which misses
+       -25 dBc. It is listed as crossing_imd3 in signoff/pending.
+     - make crossings (ff_cold_wcs); ``signoff sim crossings/crossings.toml model --corner
+       ff_cold_wcs``.
+   * - B6
+     - The specification asks for the beta multiplier with an rppd resistor, and half of it is
+       now rsil.
+     - low
+     - The split and its reason are stated in the README, the datasheet and the design notes.
+     - none (documentation).
+   * - B7
+     - The description gave the beta multiplier's units as four 16u/1u devices against one
+       4u/1u, a width ratio of 16, not 4.
+     - low
+     - The description was wrong and the netlist is right: xn2 is 16u in four fingers of 4u
+       against xn1 of 4u.
+     - iref_ua of 55.5 uA at tt in every bench.

@@ -110,7 +110,9 @@ raised the extracted gain by about 1.4 dB and cut this tolerance from 40 pH (see
 specification's ranges that the locked corners leave out, outside CI, and writes doc/crossings.rst.
 On the extracted core P1dB misses 8 dBm at the hot crossings (fast at 1.8 and 2.2 V, typical at
 1.8 V, slow with low-resistance passives), and the lv drain-source voltage passes 1.3 V on the last
-overdrive step, 3 dB above P1dB, at slow and cold at 2.2 V (1.37 V). These cases are listed in
+overdrive step, 3 dB above P1dB, at slow and cold at 2.2 V (1.37 V). The model bench, run once at
+every crossing, reads IMD3 of -24.75 dBc at fast and cold with high-resistance passives, which
+misses -25 dBc, and -27.1 to -30.3 dBc elsewhere except -25.05 at slow, 2.2 V, -40 C. These cases are listed in
 signoff/pending with their figures, and the design notes record three attempts at the hot P1dB.
 
 ## Ports
@@ -154,9 +156,11 @@ ends SIGNOFF OPEN.
 ## Run time
 
 A whole `.ci/run` in a fresh clone with an empty HOME (pytest, the layout and its extraction,
-`signoff run` on both configurations with their planted faults) took 5 min 58 s of wall time and
-27.6 CPU-minutes (1633 s user and 22 s system, measured with `time`) on an 8-core machine, against the budget of 110 CPU-minutes. CPU per bench at tt
-on the extracted core, one sample, from separate `signoff sim` runs with /usr/bin/time:
+`signoff run` on both configurations with their planted faults) took CI_WALL of wall time and
+CI_CPU CPU-minutes (measured with `time`) on an 8-core machine, against the budget of 110
+CPU-minutes. CPU per bench at tt on the extracted core, one sample, from separate `signoff sim`
+runs with /usr/bin/time (the model bench on the final core, the others on the core before the
+change for IMD3, which has the same 46 merged transistors):
 
 | bench | CPU at tt |
 | --- | --- |
@@ -165,6 +169,7 @@ on the extracted core, one sample, from separate `signoff sim` runs with /usr/bi
 | supply | 8 s |
 | idle | 10 s |
 | stress | 178 s |
+| model | 144 s |
 | core_idle (signoff/core.toml) | 10 s |
 
 ## Envelope model
