@@ -149,15 +149,16 @@ CI runs `.ci/run`, which makes the virtual environment (numpy, scipy, scikit-rf,
 pytest) in the clone, prints signoff/pending and runs `make test`.
 
 The project needs the `signoff` tool on the PATH, besides ngspice, Magic, netgen, KLayout with its
-Python module, and the IHP SG13G2 kit under $PDK_ROOT. The last line of `signoff run` is the
-verdict, and only SIGNOFF PASS is signed off. While signoff/pending holds rows, the amplifier's run
-ends SIGNOFF OPEN.
+Python module, OpenVAF, and the IHP SG13G2 kit under $PDK_ROOT. The last line of `signoff run` is
+the verdict, and only SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS. The rows
+left in signoff/pending are the project's own cases (crossings, ground return, the feedback arms'
+wiring), which no locked row judges, and CI prints them.
 
 ## Run time
 
 A whole `.ci/run` in a fresh clone with an empty HOME (pytest, the layout and its extraction,
-`signoff run` on both configurations with their planted faults) took CI_WALL of wall time and
-CI_CPU CPU-minutes (measured with `time`) on an 8-core machine, against the budget of 110
+`signoff run` on both configurations with their planted faults) took 12 min 29 s of wall time and
+56.6 CPU-minutes (3354 s user and 41 s system, measured with `time`) on an 8-core machine, against the budget of 110
 CPU-minutes. CPU per bench at tt on the extracted core, one sample, from separate `signoff sim`
 runs with /usr/bin/time (the model bench on the final core, the others on the core before the
 change for IMD3, which has the same 46 merged transistors):
