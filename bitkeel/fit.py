@@ -3,7 +3,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from bitkeel import MeasureError, waveform
+from bitkeel import MeasureError, compression
 
 LOAD_OHM = 50.0
 MAX_DEGREE = 10
@@ -75,11 +75,8 @@ def fit_top(coarse):
 
 def p1db_input(rows, reference=None):
     """Input power of the first 1 dB compression against reference (default the first row)."""
-    reference = rows[0] if reference is None else reference
-    pin = np.array([row["pavs_dbm"] for row in rows])
-    compression = reference["gain_db"] - np.array([row["gain_db"] for row in rows])
-    bracket = waveform.crossing(pin, compression)
-    return None if bracket is None else float(waveform.at(pin, bracket))
+    found = compression.p1db(rows, rows[0] if reference is None else reference)
+    return None if found is None else float(found[1])
 
 
 def fit_levels(rows, top_dbm):

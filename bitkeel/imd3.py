@@ -35,11 +35,11 @@ def demodulate(time, values, carrier):
     return centre, envelope
 
 
-def spectrum_lines(time, envelope, spacing, settle=0.0, periods=None):
-    """Complex amplitudes of the tones and third-order products over whole envelope periods.
+def spectrum(time, envelope, spacing, settle=0.0, periods=None):
+    """FFT bins of the envelope over whole envelope periods, with the period count and step.
 
     The periods are counted back from the end of the record and never reach into the first
-    settle seconds. periods=None takes as many as fit.
+    settle seconds. periods=None takes as many as fit. Bin k * count lies at k * spacing / 2.
     """
     period = 2.0 / spacing
     start = time[0] + settle
@@ -57,10 +57,20 @@ def spectrum_lines(time, envelope, spacing, settle=0.0, periods=None):
     unique = np.concatenate((np.diff(time) > 0, [True]))
     time, envelope = time[unique], envelope[unique]
     points = count * SAMPLES_PER_PERIOD
-    grid = time[-1] - count * period + np.arange(points) * (count * period / points)
+    step = count * period / points
+    grid = time[-1] - count * period + np.arange(points) * step
     samples = (CubicSpline(time, envelope.real)(grid)
                + 1j * CubicSpline(time, envelope.imag)(grid))
-    bins = np.fft.fft(samples) / points
+    return np.fft.fft(samples) / points, count, step
+
+
+def spectrum_lines(time, envelope, spacing, settle=0.0, periods=None):
+    """Complex amplitudes of the tones and third-order products over whole envelope periods."""
+    bins, count, _ = spectrum(time, envelope, spacing, settle, periods)
+    return lines_at(bins, count)
+
+
+def lines_at(bins, count):
     return {"lower_tone": bins[-count], "upper_tone": bins[count],
             "lower_im3": bins[-3 * count], "upper_im3": bins[3 * count]}
 

@@ -24,8 +24,7 @@ TRANSISTOR_LIMIT_S = 1800
 MODEL_LIMIT_S = 120
 
 # lines of an ngspice log that void a run even when it exits with 0
-FAILED = re.compile(r"timestep too small|aborted|simulation\(s\) aborted|error",
-                    re.IGNORECASE)
+FAILED = re.compile(r"timestep too small|aborted|error", re.IGNORECASE)
 
 
 class Unreachable(MeasureError):

@@ -11,7 +11,6 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import matplotlib.ticker
 import numpy as np
-from scipy.interpolate import CubicSpline
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -204,27 +203,16 @@ def envelope_record(path, passband):
 def spectrum(path, time, envelope, settle):
     """Every line over the whole envelope periods after settle, relative to the tones.
 
-    The resampling is the one of bitkeel.imd3.spectrum_lines, so the tone and product
-    bins agree with what the imd3 measurement reads.
+    The bins are those of bitkeel.imd3, so the tone and product lines are the ones that the
+    imd3 measurement reads.
     """
     try:
-        lines = imd3.spectrum_lines(time, envelope, SPACING_HZ, settle)
-        worst, tone_db = imd3.lines_dbc(lines)
+        bins, count, step = imd3.spectrum(time, envelope, SPACING_HZ, settle)
+        worst, tone_db = imd3.lines_dbc(imd3.lines_at(bins, count))
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from None
-    period = 2.0 / SPACING_HZ
-    count = int(np.floor((time[-1] - time[0] - settle) / period * (1 + 1e-9)))
-    unique = np.concatenate((np.diff(time) > 0, [True]))
-    time, envelope = time[unique], envelope[unique]
-    points = count * imd3.SAMPLES_PER_PERIOD
-    grid = time[-1] - count * period + np.arange(points) * (count * period / points)
-    samples = (CubicSpline(time, envelope.real)(grid)
-               + 1j * CubicSpline(time, envelope.imag)(grid))
-    bins = np.fft.fftshift(np.fft.fft(samples) / points)
-    frequency = np.fft.fftshift(np.fft.fftfreq(points, grid[1] - grid[0]))
-    if not np.isclose(abs(bins[np.argmin(abs(frequency - SPACING_HZ / 2))]),
-                      abs(lines["upper_tone"]), rtol=1e-9):
-        raise MeasureError(f"{path}: the spectrum's upper tone disagrees with spectrum_lines")
+    bins = np.fft.fftshift(bins)
+    frequency = np.fft.fftshift(np.fft.fftfreq(len(bins), step))
     with np.errstate(divide="ignore"):
         level = 10 * np.log10(abs(bins) ** 2) - tone_db
     inside = abs(frequency) <= OFFSET_HZ * (1 + 1e-9)
