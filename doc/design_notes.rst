@@ -1154,3 +1154,18 @@ The model bench was run once on the extracted core at every crossing of doc/cros
 The cold crossings with high-resistance passives run the power stage at its lowest current, so its
 gain expands most before it compresses. The miss is listed as crossing_imd3 in signoff/pending and
 is not mended.
+
+Two-tone records one period short, and deck parameters overridden
+-----------------------------------------------------------------
+
+The first model two-tone deck ran to 1.2 us, and ``python -m bitkeel.measure imd3`` refused its
+record ("record spans 799.6 ns, so after 400 ns of settling it holds no whole envelope period").
+The steadiness check compares the last two 400 ns periods, so after 400 ns of settling the record
+must hold a little more than two periods. The model deck now runs to 1.3 us. The transistors' deck
+(bench/twotone.sp) runs to 1.201 us, because demodulating over one carrier period shortens its
+envelope by 0.51 ns.
+
+The model decks first carried default values of their parameters (the tone amplitude and the
+sweep's end points). The bench puts its own ``.param`` lines after the title, and the deck's later
+defaults overrode them, so every two-tone run used the same tone and the level search could not
+move. The decks now hold no defaults, and the bench supplies every parameter.
