@@ -157,8 +157,8 @@ wiring), which no locked row judges, and CI prints them.
 ## Run time
 
 A whole `.ci/run` in a fresh clone with an empty HOME (pytest, the layout and its extraction,
-`signoff run` on both configurations with their planted faults) took 12 min 29 s of wall time and
-56.6 CPU-minutes (3354 s user and 41 s system, measured with `time`) on an 8-core machine, against the budget of 110
+`signoff run` on both configurations with their planted faults) took 13 min 1 s of wall time and
+60.6 CPU-minutes (3590 s user and 43 s system, measured with `time`) on an 8-core machine, against the budget of 110
 CPU-minutes. CPU per bench at tt on the extracted core, one sample, from separate `signoff sim`
 runs with /usr/bin/time (the model bench on the final core, the others on the core before the
 change for IMD3, which has the same 46 merged transistors):
