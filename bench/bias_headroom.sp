@@ -1,7 +1,7 @@
 bitkeel bias headroom by device probes
 .include netlist/bitkeel.spice
 
-xdut rf_in rf_out vdd vdd_drv vdd_pa 0 bitkeel
+xdut rf_in rf_out vdd vdd_drv vdd_pa 0 0 0 bitkeel
 vvdd vdd 0 dc {vdd}
 vvdd_drv vdd_drv 0 dc {vdd}
 vvdd_pa vdd_pa 0 dc {vdd}

@@ -5,7 +5,7 @@ core start-up with coil drain loads after a 1 us rail ramp
 * the core sits one level down, as in the amplifier's benches, so that its block nets keep their
 * schematic paths (xdut.xcore.xref.rsrc) on the schematic and on the merged extraction
 .subckt core_level drv_in drv_out pa_in pa_out vdd vss
-xcore drv_in drv_out pa_in pa_out vdd vss core
+xcore drv_in drv_out pa_in pa_out vdd vss vss vss core
 .ends core_level
 
 xdut drv_in drv_out pa_in pa_out vdd 0 core_level

@@ -1,7 +1,7 @@
 bitkeel start-up and quiescent power after a 1 us rail ramp
 .include netlist/bitkeel.spice
 
-xdut rf_in rf_out vdd vdd_drv vdd_pa 0 bitkeel
+xdut rf_in rf_out vdd vdd_drv vdd_pa 0 0 0 bitkeel
 vvdd vdd 0 pwl(0 0 1u {vdd})
 vvdd_drv vdd_drv 0 pwl(0 0 1u {vdd})
 vvdd_pa vdd_pa 0 pwl(0 0 1u {vdd})

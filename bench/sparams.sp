@@ -1,15 +1,21 @@
 bitkeel s-parameters at 1.95 GHz and from 0.1 to 10 GHz
 .include netlist/bitkeel.spice
 .csparam Rbase=50
-.param lreturn=0
+.param lpin=1f lcommon=1f
 
-xdut rf_in rf_out vdd vdd_drv vdd_pa return bitkeel
+xdut rf_in rf_out vdd vdd_drv vdd_pa vss vss_drv vss_pa bitkeel
 vvdd vdd 0 {vdd}
 vvdd_drv vdd_drv 0 {vdd}
 vvdd_pa vdd_pa 0 {vdd}
 
-* ground return, a short here and a lossless coil in the later sweeps
-lreturn return 0 {lreturn}
+* bond wires on the three ground pins, neighbours coupled at 100 um pitch, then the package's
+* common return to the ports' ground; a femtohenry stands for a short, since K needs inductors
+lvss_drv vss_drv common {lpin}
+lvss vss common {lpin}
+lvss_pa vss_pa common {lpin}
+kdrv lvss_drv lvss 0.35
+kpa lvss lvss_pa 0.35
+lcommon common 0 {lcommon}
 
 * 50 ohm ports
 vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
@@ -65,14 +71,15 @@ let phase = k_pa_deg[2]
 echo "cg_ratio_pa_3f0 = $&ratio"
 echo "cg_ratio_pa_3f0_deg = $&phase"
 
-* the sweep again over 0.1 and 0.2 nH of ground return
-alterparam lreturn=0.1n
+* the sweep again on 0.2 and 0.3 nH of bond wire a pin with 50 pH in common
+alterparam lpin=0.2n
+alterparam lcommon=50p
 reset
 sp dec 50 0.1G 10G
-wrs2p sweep_gnd100p.s2p
-alterparam lreturn=0.2n
+wrs2p sweep_bond200p.s2p
+alterparam lpin=0.3n
 reset
 sp dec 50 0.1G 10G
-wrs2p sweep_gnd200p.s2p
+wrs2p sweep_bond300p.s2p
 .endc
 .end

@@ -9,14 +9,14 @@ bgen_a gen_a 0 v = ((1 - mode)*coarse_envelope(time) + mode*fine_envelope(time, 
 rsource_a gen_a rf_in_a 50
 rload_a rf_out_a 0 50
 blevel_a level_a 0 v = (1 - mode)*coarse_level(coarse_index(time)) + mode*fine_level(fine_index(time, 3), pc_a, 3)
-xa rf_in_a rf_out_a vdd vdd vdd 0 bitkeel
+xa rf_in_a rf_out_a vdd vdd vdd 0 0 0 bitkeel
 
 * copy with its cg gates held at ac ground, four 133 pF cmim each, far above the 30 pF feedback arm
 bgen_b gen_b 0 v = ((1 - mode)*coarse_envelope(time) + mode*fine_envelope(time, pc_b, 3))*sin(2*pi*fc*time)
 rsource_b gen_b rf_in_b 50
 rload_b rf_out_b 0 50
 blevel_b level_b 0 v = (1 - mode)*coarse_level(coarse_index(time)) + mode*fine_level(fine_index(time, 3), pc_b, 3)
-xb rf_in_b rf_out_b vdd vdd vdd 0 bitkeel
+xb rf_in_b rf_out_b vdd vdd vdd 0 0 0 bitkeel
 xground_drv1 xb.xcore.cg_drv 0 cap_cmim w=300u l=300u
 xground_drv2 xb.xcore.cg_drv 0 cap_cmim w=300u l=300u
 xground_drv3 xb.xcore.cg_drv 0 cap_cmim w=300u l=300u

@@ -1,7 +1,7 @@
 bitkeel rail ripple to power-stage quiescent current
 .include netlist/bitkeel.spice
 
-xdut rf_in rf_out vdd vdd_drv vdd_pa 0 bitkeel
+xdut rf_in rf_out vdd vdd_drv vdd_pa 0 0 0 bitkeel
 vvdd vdd 0 dc {vdd} ac 1
 vvdd_drv vdd_drv 0 dc {vdd} ac 1
 vvdd_pa vdd_pa 0 dc {vdd} ac 1

@@ -11,7 +11,7 @@ bgen gen 0 v = amplitude(tone_dbm)*ramp(time/rise)*2*cos(2*pi*half_spacing*time)
 rsource gen rf_in 50
 rload rf_out 0 50
 
-xdut rf_in rf_out vdd vdd_drv vdd_pa 0 bitkeel
+xdut rf_in rf_out vdd vdd_drv vdd_pa 0 0 0 bitkeel
 vvdd vdd 0 {vdd}
 vvdd_drv vdd_drv 0 {vdd}
 vvdd_pa vdd_pa 0 {vdd}

@@ -1,25 +1,25 @@
 .subckt bias_reference vdd vss iout_drv iout_pa iout_cg
 
 * beta multiplier
-xp1 pgate_source pgate vdd vdd sg13_hv_pmos w=240u l=1u ng=24    $ 0.2 uA/um keeps xp10 saturated at 0.15 V
-xp1c pgate pcascode pgate_source vdd sg13_hv_pmos w=16u l=0.5u ng=2  $ narrow cascode, small drain cap
-xn4 pgate ncascode core vss sg13_hv_nmos w=40u l=0.45u ng=4      $ holds xn2 drain low while off
-xn2 core ngate rsrc vss sg13_lv_nmos w=16u l=1u ng=4             $ four units, k = 4
+xp1 pgate_source pgate vdd vdd sg13_hv_pmos w=10u l=1u ng=1 m=24    $ 0.2 uA/um keeps xp10 saturated at 0.15 V
+xp1c pgate pcascode pgate_source vdd sg13_hv_pmos w=8u l=0.5u ng=1 m=2  $ narrow cascode, small drain cap
+xn4 pgate ncascode core vss sg13_hv_nmos w=10u l=0.45u ng=1 m=4      $ holds xn2 drain low while off
+xn2 core ngate rsrc vss sg13_lv_nmos w=4u l=1u ng=1 m=4             $ four units, k = 4
 xr rsrc rsplit vss rppd w=1u l=4.6u                              $ 1.2 kohm, half of the 2.45 kohm that sets 56 uA
 xrsil rsplit vss vss rsil w=0.5u l=87.5u                         $ the other half in rsil, whose +3100 ppm/K holds the current up when cold
-xp2 ngate_source pgate vdd vdd sg13_hv_pmos w=240u l=1u ng=24     $ 1:1 with xp1
-xp2c ngate pcascode ngate_source vdd sg13_hv_pmos w=16u l=0.5u ng=2  $ matches xp1c
+xp2 ngate_source pgate vdd vdd sg13_hv_pmos w=10u l=1u ng=1 m=24     $ 1:1 with xp1
+xp2c ngate pcascode ngate_source vdd sg13_hv_pmos w=8u l=0.5u ng=1 m=2  $ matches xp1c
 xn1 ngate ngate vss vss sg13_lv_nmos w=4u l=1u ng=1              $ unit device, long for matching and ro
 
 * nmos cascode bias
-xp4 ncascode pgate vdd vdd sg13_hv_pmos w=120u l=1u ng=12         $ 25 uA, its 0.4 V at ss_cold needs no accuracy
-xn3 ncascode ncascode nstack vss sg13_hv_nmos w=20u l=0.45u ng=2 $ density of xn4
+xp4 ncascode pgate vdd vdd sg13_hv_pmos w=10u l=1u ng=1 m=12         $ 25 uA, its 0.4 V at ss_cold needs no accuracy
+xn3 ncascode ncascode nstack vss sg13_hv_nmos w=10u l=0.45u ng=1 m=2 $ density of xn4
 xn7 nstack nstack vss vss sg13_lv_nmos w=2u l=1u ng=1            $ half unit, puts core at the ngate level
 
 * pmos cascode bias
 xp3 pdiode pdiode vdd vdd sg13_hv_pmos w=8u l=0.5u ng=1          $ density of the cascodes at 25 uA
 xr2 pdiode pcascode vss rhigh w=1u l=10u                         $ 15 kohm, leaves 0.2 V across the copies
-xn5 pcascode ncascode bias_sink vss sg13_hv_nmos w=20u l=0.45u ng=2  $ density of xn4
+xn5 pcascode ncascode bias_sink vss sg13_hv_nmos w=10u l=0.45u ng=1 m=2  $ density of xn4
 xn6 bias_sink ngate vss vss sg13_lv_nmos w=2u l=1u ng=1          $ half unit, 25 uA
 
 * start-up
@@ -31,11 +31,11 @@ xs5 pcascode start vss vss sg13_hv_nmos w=2u l=1u ng=1           $ opens the cas
 xs6 pfilter start vss vss sg13_hv_nmos w=4u l=1u ng=1            $ pulls the 20 pF output filter down with pgate, so it cannot hold the core back
 
 * outputs
-xp6 drv_source pfilter vdd vdd sg13_hv_pmos w=1200u l=1u ng=120       $ 5:1 with xp1, 280 uA for the two-finger driver replica
-xp7 iout_drv pcascode drv_source vdd sg13_hv_pmos w=80u l=0.5u ng=10  $ cascode for supply rejection, density of xp1c
-xp8 pa_source pfilter vdd vdd sg13_hv_pmos w=1200u l=1u ng=120        $ 5:1 with xp1, 280 uA for the four-finger power replica
-xp9 iout_pa pcascode pa_source vdd sg13_hv_pmos w=80u l=0.5u ng=8  $ cascode for supply rejection, density of xp1c
-xp10 iout_cg pfilter vdd vdd sg13_hv_pmos w=240u l=1u ng=24         $ 1:1 with xp1, drives the replica drain near 1 V, so it stays saturated at 1.8 V
+xp6 drv_source pfilter vdd vdd sg13_hv_pmos w=10u l=1u ng=1 m=120       $ 5:1 with xp1, 280 uA for the two-finger driver replica
+xp7 iout_drv pcascode drv_source vdd sg13_hv_pmos w=8u l=0.5u ng=1 m=10  $ cascode for supply rejection, density of xp1c
+xp8 pa_source pfilter vdd vdd sg13_hv_pmos w=10u l=1u ng=1 m=120        $ 5:1 with xp1, 280 uA for the four-finger power replica
+xp9 iout_pa pcascode pa_source vdd sg13_hv_pmos w=10u l=0.5u ng=1 m=8  $ cascode for supply rejection, density of xp1c
+xp10 iout_cg pfilter vdd vdd sg13_hv_pmos w=10u l=1u ng=1 m=24         $ 1:1 with xp1, drives the replica drain near 1 V, so it stays saturated at 1.8 V
 
 * gate filters
 xc1 pgate vdd cap_cmim w=30u l=30u                               $ 1.35 pF, vdd on the bottom plate as a screen
