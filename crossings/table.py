@@ -7,7 +7,7 @@ from pathlib import Path
 FIGURES = [
     ("sparams", "gain_db", "gain (dB)"),
     ("sparams", "mu_min", "mu"),
-    ("sparams", "mu_min_gnd200p", "mu, 0.2 nH return"),
+    ("sparams", "mu_min_bond200p", "mu, 0.2 nH a ground pin"),
     ("compression", "p1db_dbm", "P1dB (dBm)"),
     ("compression", "pae_pct", "PAE (%)"),
     ("compression", "lv_vds_peak_v", "lv VDS at P1dB (V)"),
