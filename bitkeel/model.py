@@ -19,7 +19,7 @@ TWOTONE_TSTOP = 1.3e-6
 HALF_SPACING_HZ = 2.5e6
 REFERENCE_DBM = -25.0
 LEVEL_TOLERANCE_DB = 0.01
-LEVEL_ITERATIONS = 8
+LEVEL_ITERATIONS = 12
 TRANSISTOR_LIMIT_S = 1800
 MODEL_LIMIT_S = 120
 
@@ -139,22 +139,37 @@ class Bench:
         return raw, float(fit.envelope_dbm(np.sqrt(tones)))
 
     def level(self, name, target_dbm, guess_amplitude):
-        """Tone amplitude whose two tones give target_dbm of total output, by secant steps."""
+        """Tone amplitude whose two tones give target_dbm of total output.
+
+        Secant steps on the log of the amplitude, and false position inside the tightest bracket
+        once runs lie on both sides of the target, because near the held output's ceiling the
+        output flattens and a secant step alone can overshoot back and forth.
+        """
         amplitude = guess_amplitude
         raw, total = self.twotone(name, amplitude)
         history = [(np.log(amplitude), total)]
         for _ in range(LEVEL_ITERATIONS):
             if abs(total - target_dbm) <= LEVEL_TOLERANCE_DB:
                 return raw, amplitude, total
-            if len(history) < 2:
-                slope = 20 / np.log(10)
+            below = [point for point in history if point[1] < target_dbm]
+            above = [point for point in history if point[1] > target_dbm]
+            if below and above:
+                (x0, y0) = max(below, key=lambda point: point[0])
+                (x1, y1) = min((point for point in above if point[0] > x0), default=(None, None),
+                               key=lambda point: point[0])
+            else:
+                x1 = None
+            if x1 is not None:
+                x = x0 + (target_dbm - y0) * (x1 - x0) / (y1 - y0)
+            elif len(history) < 2:
+                x = history[-1][0] + (target_dbm - total) / (20 / np.log(10))
             else:
                 (x0, y0), (x1, y1) = history[-2:]
                 slope = (y1 - y0) / (x1 - x0) if x1 != x0 else 20 / np.log(10)
-                slope = max(slope, 0.5)
-            amplitude = float(np.exp(history[-1][0] + (target_dbm - total) / slope))
+                x = history[-1][0] + (target_dbm - total) / max(slope, 0.5)
+            amplitude = float(np.exp(x))
             raw, total = self.twotone(name, amplitude)
-            history.append((np.log(amplitude), total))
+            history.append((x, total))
         if abs(total - target_dbm) > LEVEL_TOLERANCE_DB:
             # tones 20 dB above the largest tried hold the output near its flat top nearly all
             # the time, which gives the most total output the model can deliver

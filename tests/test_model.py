@@ -110,3 +110,19 @@ def test_record_left_from_an_earlier_run_is_removed(bench):
         handle.write("silent deck\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n")
     bench.ngspice("silent.sp", 60, ("twotone_run.raw",))
     assert not os.path.exists(bench.path("twotone_run.raw"))
+
+
+def test_level_search_just_under_the_ceiling(bench, monkeypatch):
+    # total output that flattens toward 13.2 dBm: a secant step from the linear region overshoots
+    # far past the knee, and the search must still close in on 13.1 dBm within its run count
+    def total(name, amplitude):
+        linear = 10 ** (float(fit.envelope_dbm(10.0 * amplitude)) / 10)
+        ceiling = 10 ** (13.2 / 10)
+        return "none.raw", float(10 * np.log10(linear * ceiling / (linear + ceiling)))
+
+    runs = []
+    monkeypatch.setattr(bench, "twotone", lambda name, amplitude: runs.append(amplitude)
+                        or total(name, amplitude))
+    raw, amplitude, value = bench.level("twotone", 13.1, float(fit.dbm_amplitude(-20.0)))
+    assert value == pytest.approx(13.1, abs=model.LEVEL_TOLERANCE_DB)
+    assert len(runs) <= model.LEVEL_ITERATIONS + 1
