@@ -19,7 +19,8 @@ TWOTONE_TSTOP = 1.3e-6
 HALF_SPACING_HZ = 2.5e6
 REFERENCE_DBM = -25.0
 LEVEL_TOLERANCE_DB = 0.01
-LEVEL_ITERATIONS = 12
+LEVEL_RUNS = 16
+SECANT_RUNS = 6
 TRANSISTOR_LIMIT_S = 1800
 MODEL_LIMIT_S = 120
 
@@ -141,46 +142,47 @@ class Bench:
     def level(self, name, target_dbm, guess_amplitude):
         """Tone amplitude whose two tones give target_dbm of total output.
 
-        Secant steps on the log of the amplitude, and false position inside the tightest bracket
-        once runs lie on both sides of the target, because near the held output's ceiling the
-        output flattens and a secant step alone can overshoot back and forth.
+        Secant steps on the log of the amplitude until runs lie on both sides of the target, then
+        false position kept a tenth of the bracket inside its ends, so the bracket shrinks on every
+        run even where the output flattens toward the held output's ceiling.
         """
-        amplitude = guess_amplitude
-        raw, total = self.twotone(name, amplitude)
-        history = [(np.log(amplitude), total)]
-        for _ in range(LEVEL_ITERATIONS):
-            if abs(total - target_dbm) <= LEVEL_TOLERANCE_DB:
-                return raw, amplitude, total
-            below = [point for point in history if point[1] < target_dbm]
-            above = [point for point in history if point[1] > target_dbm]
-            if below and above:
-                (x0, y0) = max(below, key=lambda point: point[0])
-                (x1, y1) = min((point for point in above if point[0] > x0), default=(None, None),
-                               key=lambda point: point[0])
+        runs = []
+
+        def attempt(x):
+            raw, total = self.twotone(name, float(np.exp(x)))
+            runs.append((x, total))
+            return raw, float(np.exp(x)), total
+
+        result = attempt(np.log(guess_amplitude))
+        while abs(result[2] - target_dbm) > LEVEL_TOLERANCE_DB:
+            if len(runs) >= LEVEL_RUNS:
+                raise MeasureError(f"{name}: total output {result[2]:.4g} dBm after "
+                                   f"{len(runs)} runs, {target_dbm:.4g} dBm wanted")
+            below = [run for run in runs if run[1] < target_dbm]
+            above = [run for run in runs if run[1] > target_dbm]
+            low = max(below) if below else None
+            high = min((run for run in above if low is None or run[0] > low[0]), default=None)
+            if low and high:
+                (x0, y0), (x1, y1) = low, high
+                margin = 0.1 * (x1 - x0)
+                x = min(max(x0 + (target_dbm - y0) * (x1 - x0) / (y1 - y0), x0 + margin),
+                        x1 - margin)
+            elif not above and len(runs) >= SECANT_RUNS:
+                # tones 20 dB above the largest tried hold the output near its flat top nearly all
+                # the time, which gives the most total output the model can deliver
+                result = attempt(max(x for x, _ in runs) + np.log(10))
+                if result[2] < target_dbm - LEVEL_TOLERANCE_DB:
+                    raise Unreachable(f"{name}: the two tones reach at most {result[2]:.4g} dBm "
+                                      f"of total output, {target_dbm:.4g} dBm wanted")
+                continue
+            elif len(runs) < 2:
+                x = runs[-1][0] + (target_dbm - result[2]) / (20 / np.log(10))
             else:
-                x1 = None
-            if x1 is not None:
-                x = x0 + (target_dbm - y0) * (x1 - x0) / (y1 - y0)
-            elif len(history) < 2:
-                x = history[-1][0] + (target_dbm - total) / (20 / np.log(10))
-            else:
-                (x0, y0), (x1, y1) = history[-2:]
+                (x0, y0), (x1, y1) = runs[-2:]
                 slope = (y1 - y0) / (x1 - x0) if x1 != x0 else 20 / np.log(10)
-                x = history[-1][0] + (target_dbm - total) / max(slope, 0.5)
-            amplitude = float(np.exp(x))
-            raw, total = self.twotone(name, amplitude)
-            history.append((x, total))
-        if abs(total - target_dbm) > LEVEL_TOLERANCE_DB:
-            # tones 20 dB above the largest tried hold the output near its flat top nearly all
-            # the time, which gives the most total output the model can deliver
-            _, ceiling = self.twotone(name, 10 * np.exp(max(x for x, _ in history)))
-            ceiling = max([ceiling] + [value for _, value in history])
-            if ceiling < target_dbm - LEVEL_TOLERANCE_DB:
-                raise Unreachable(f"{name}: the two tones reach at most {ceiling:.4g} dBm of total "
-                                  f"output, {target_dbm:.4g} dBm wanted")
-            raise MeasureError(f"{name}: total output {total:.4g} dBm after "
-                               f"{LEVEL_ITERATIONS + 1} runs, {target_dbm:.4g} dBm wanted")
-        return raw, amplitude, total
+                x = runs[-1][0] + (target_dbm - result[2]) / max(slope, 0.5)
+            result = attempt(x)
+        return result
 
     def measure_imd3(self, raw, figure):
         result = subprocess.run(

@@ -112,17 +112,30 @@ def test_record_left_from_an_earlier_run_is_removed(bench):
     assert not os.path.exists(bench.path("twotone_run.raw"))
 
 
-def test_level_search_just_under_the_ceiling(bench, monkeypatch):
-    # total output that flattens toward 13.2 dBm: a secant step from the linear region overshoots
-    # far past the knee, and the search must still close in on 13.1 dBm within its run count
+def flattening(ceiling_dbm):
+    """Total output that rises with the tones and flattens toward ceiling_dbm."""
     def total(name, amplitude):
         linear = 10 ** (float(fit.envelope_dbm(10.0 * amplitude)) / 10)
-        ceiling = 10 ** (13.2 / 10)
+        ceiling = 10 ** (ceiling_dbm / 10)
         return "none.raw", float(10 * np.log10(linear * ceiling / (linear + ceiling)))
+    return total
 
+
+@pytest.mark.parametrize("ceiling_dbm", [13.2, 13.105])
+def test_level_search_just_under_the_ceiling(bench, monkeypatch, ceiling_dbm):
+    # a secant step from the linear region overshoots far past the knee; with a ceiling of
+    # 13.105 dBm the target of 13.1 dBm needs tones about 25 dB past the knee
     runs = []
+    total = flattening(ceiling_dbm)
     monkeypatch.setattr(bench, "twotone", lambda name, amplitude: runs.append(amplitude)
                         or total(name, amplitude))
     raw, amplitude, value = bench.level("twotone", 13.1, float(fit.dbm_amplitude(-20.0)))
     assert value == pytest.approx(13.1, abs=model.LEVEL_TOLERANCE_DB)
-    assert len(runs) <= model.LEVEL_ITERATIONS + 1
+    assert len(runs) <= model.LEVEL_RUNS
+
+
+def test_level_over_a_flat_ceiling_is_unreachable(bench, monkeypatch):
+    total = flattening(13.0)
+    monkeypatch.setattr(bench, "twotone", total)
+    with pytest.raises(model.Unreachable, match="reach at most"):
+        bench.level("twotone", 13.1, float(fit.dbm_amplitude(-20.0)))
