@@ -86,6 +86,12 @@ def parser():
     stress = commands.add_parser("stress", help="common-gate drain-gate stress at P1dB")
     stress.add_argument("raw")
     stress.add_argument("--tstop", required=True, type=parse_si)
+
+    wiring = commands.add_parser("wiring", help="wiring resistance of the stages and the arms")
+    wiring.add_argument("netlist", help="flat rc extraction of the core")
+    wiring.add_argument("--schematic", default="netlist/core.spice",
+                        help="schematic of the core (default netlist/core.spice)")
+    wiring.add_argument("--pdk-root", help="kit root holding ihp-sg13g2 (default $PDK_ROOT)")
     return top
 
 
@@ -101,6 +107,8 @@ def main(argv=None):
         from bitkeel import supply as module
     elif args.command == "idle":
         from bitkeel import idle as module
+    elif args.command == "wiring":
+        from bitkeel import wiring as module
     else:
         from bitkeel import stress as module
 

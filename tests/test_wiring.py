@@ -1,0 +1,185 @@
+import os
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from test_raw import ROOT, figures, run_measure
+from bitkeel import MeasureError
+from bitkeel.wiring import main as insert_main, resistance, rppd_ohm
+
+CASES = ROOT / "tests" / "cases"
+RC = CASES / "wiring" / "rc.spice"
+SCHEMATIC = CASES / "wiring" / "core.spice"
+KIT = CASES / "kit"
+
+
+def measure(netlist):
+    return run_measure("wiring", netlist, "--schematic", SCHEMATIC, "--pdk-root", KIT)
+
+
+def edited(tmp_path, old, new):
+    text = RC.read_text()
+    assert old in text
+    path = tmp_path / "rc.spice"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_series_and_parallel():
+    resistors = [("a", "b", 1.0), ("b", "c", 2.0), ("b", "c", 2.0), ("c", "d", 0.5)]
+    nodes = {"a", "b", "c", "d"}
+    assert resistance("series", resistors, nodes, {"a"}, {"d"}) == pytest.approx(2.5, rel=1e-9)
+    assert resistance("group", resistors, nodes, {"a", "c"}, {"d"}) == pytest.approx(0.5)
+    assert resistance("short", resistors, nodes, {"a"}, {"d"}, [("b", "c")]) == \
+        pytest.approx(1.5)
+
+
+def test_ladder():
+    sections = 12
+    resistors, nodes = [], {"ground"}
+    for k in range(sections):
+        resistors += [(f"n{k}", f"n{k + 1}", 1.0), (f"n{k + 1}", "ground", 1.0)]
+        nodes |= {f"n{k}", f"n{k + 1}"}
+    expected = 1.0
+    for _ in range(sections - 1):
+        expected = 1.0 + 1.0 / (1.0 + 1.0 / expected)
+    value = resistance("ladder", resistors, nodes, {"n0"}, {"ground"})
+    assert value == pytest.approx(expected, rel=1e-9)
+    assert value == pytest.approx((1 + np.sqrt(5)) / 2, rel=1e-4)
+
+
+def test_open_and_shorted_groups_fail():
+    resistors = [("a", "b", 1.0), ("c", "d", 1.0)]
+    nodes = {"a", "b", "c", "d"}
+    with pytest.raises(MeasureError, match="no resistive path"):
+        resistance("open", resistors, nodes, {"a"}, {"d"})
+    with pytest.raises(MeasureError, match="one node"):
+        resistance("same", resistors, nodes, {"a"}, {"b"}, [("a", "b")])
+    with pytest.raises(MeasureError, match="empty"):
+        resistance("empty", resistors, nodes, set(), {"b"})
+
+
+def test_paths_of_a_small_core():
+    result = measure(RC)
+    assert result.returncode == 0, result.stderr
+    value = figures(result)
+    expected = {
+        "pa_source_ohm": 0.2,
+        "pa_mid_ohm": 1.4,
+        "pa_drain_ohm": 0.2,
+        "pa_arm_wiring_ohm": 2.15,
+        "pa_arm_gate_ohm": 1.5,
+        "pa_damper_ohm": 1.2,
+        "pa_arm_ohm": 3.35,
+        "drv_source_ohm": 0.7,
+        "drv_mid_ohm": 0.9,
+        "drv_drain_ohm": 0.4,
+        "drv_arm_wiring_ohm": 3.5,
+        "drv_arm_gate_ohm": 3.0,
+        "drv_damper_ohm": 4.4,
+        "drv_arm_ohm": 7.9,
+    }
+    for name, ohm in expected.items():
+        assert value[name] == pytest.approx(ohm, rel=1e-5), name
+
+
+def test_kit_rppd_card():
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT must name the kit"
+    # ngspice at res_typ reads 1.19042 and 3.46574 ohm on these two dampers
+    assert rppd_ohm(168e-6, 0.5e-6, root) == pytest.approx(1.19042, rel=1e-4)
+    assert rppd_ohm(57.7e-6, 0.5e-6, root) == pytest.approx(3.46574, rel=1e-4)
+
+
+def test_missing_terminal_group_fails(tmp_path):
+    text = RC.read_text()
+    lines = [line for line in text.splitlines() if not line.startswith(("X3 ", "X4 "))]
+    path = tmp_path / "rc.spice"
+    path.write_text("\n".join(lines) + "\n")
+    result = measure(path)
+    assert result.returncode != 0
+    assert "xpa.xcg" in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_missing_finger_fails(tmp_path):
+    path = edited(tmp_path, "X2 vss_pa__t2 pa_in__t2 xpa_mid__t1 vss__t2 sg13_lv_nmos",
+                  "X2 vss_pa__t2 pa_in__t2 xpa_mid__t1 vss__t2 sg13_hv_nmos")
+    result = measure(path)
+    assert result.returncode != 0
+    assert "1 fingers of xpa.xcs" in result.stderr
+
+
+def test_garbled_line_fails(tmp_path):
+    result = measure(edited(tmp_path, "Rs4 vss_pa__n1 vss_pa 0.1", "Rs4 vss_pa__n1 vss_pa"))
+    assert result.returncode != 0
+    assert "cannot read the resistor" in result.stderr
+    result = measure(edited(tmp_path, "Rs4 vss_pa__n1 vss_pa 0.1", "Rs4 vss_pa__n1 vss_pa 0.1x"))
+    assert result.returncode != 0
+    result = measure(edited(tmp_path, "C1 cg_pa__n1 vss 2e-15", "L1 cg_pa__n1 vss 2e-15"))
+    assert result.returncode != 0
+    assert "cannot read" in result.stderr
+
+
+def test_open_path_fails(tmp_path):
+    result = measure(edited(tmp_path, "Rs4 vss_pa__n1 vss_pa 0.1", "Rs4 vss_pa__n9 vss_pa 0.1"))
+    assert result.returncode != 0
+    assert "pa_source_ohm: no resistive path" in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_capacitance_only_netlist_fails(tmp_path):
+    path = tmp_path / "c.spice"
+    path.write_text("".join(line + "\n" for line in RC.read_text().splitlines()
+                            if not line.startswith("R")))
+    result = measure(path)
+    assert result.returncode != 0
+    assert "no rc extraction" in result.stderr
+
+
+def insert(tmp_path, *inductance):
+    target = tmp_path / "wired.spice"
+    status = insert_main([str(CASES / "wiring" / "merged.spice"), str(RC), str(target),
+                          "--schematic", str(SCHEMATIC), "--pdk-root", str(KIT),
+                          *(f"--arm-inductance={pair}" for pair in inductance)])
+    return status, target
+
+
+def elements(path):
+    return {line.split()[0]: line.split()[1:] for line in path.read_text().splitlines()
+            if line and line[0] in "XRLrl"}
+
+
+def test_insertion_moves_terminals_onto_the_wiring(tmp_path):
+    status, target = insert(tmp_path, "pa=0", "drv=0")
+    assert status == 0
+    wired = elements(target)
+    assert wired["X1"][:4] == ["xpa.cs_drain", "pa_in", "xpa.cs_source", "vss"]
+    assert wired["X3"][:4] == ["xpa.cg_drain", "cg_pa", "xpa.mid", "vss"]
+    assert wired["X7"][:3] == ["xfeedback.damp_pa", "xfeedback.xrd_pa_return", "vss"]
+    assert wired["X8"][:4] == ["xdrv.cs_drain", "drv_in", "xdrv.cs_source", "vss"]
+    assert wired["X12"][:4] == ["vss"] * 4
+    assert wired["rwiring_pa_source"] == ["xpa.cs_source", "vss_pa", "0.2"]
+    assert wired["rwiring_pa_mid"] == ["xpa.cs_drain", "xpa.mid", "1.4"]
+    assert wired["rwiring_pa_drain"] == ["xpa.cg_drain", "pa_out", "0.2"]
+    assert wired["rwiring_pa_arm"] == ["xfeedback.xrd_pa_return", "xpa.cs_source", "2.15"]
+    assert wired["rwiring_drv_arm"] == ["xfeedback.xrd_drv_return", "xdrv.cs_source", "3.5"]
+    assert not any(name.startswith("l") for name in wired)
+    assert target.read_text().rstrip().endswith(".ends core")
+
+
+def test_insertion_with_arm_inductance(tmp_path):
+    status, target = insert(tmp_path, "pa=50p", "drv=0.1n")
+    assert status == 0
+    wired = elements(target)
+    assert wired["rwiring_pa_arm"] == ["xfeedback.xrd_pa_return", "xfeedback.xrd_pa_wiring",
+                                       "2.15"]
+    assert wired["lwiring_pa_arm"] == ["xfeedback.xrd_pa_wiring", "xpa.cs_source", "5e-11"]
+    assert wired["lwiring_drv_arm"] == ["xfeedback.xrd_drv_wiring", "xdrv.cs_source", "1e-10"]
+
+
+def test_insertion_needs_both_inductances(tmp_path):
+    with pytest.raises(SystemExit) as exit_:
+        insert(tmp_path, "pa=0")
+    assert exit_.value.code != 0
