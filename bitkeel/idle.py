@@ -82,9 +82,11 @@ def run(args, report):
         spare = np.real(plot.vector("cg_source_spare"))
         report("cg_source_spare_v", waveform.mean(time, spare, start, stop))
 
-    # stage currents over the reference current
+    # stage currents, and each over the reference current
     iref = waveform.mean(time, np.real(plot.vector("iref")), start, stop)
+    report("iq_pa_ma", final * 1e3)
     report("pa_mirror_ratio", final / iref)
     if idrv is not None:
+        report("iq_drv_ma", waveform.mean(time, idrv, start, stop) * 1e3)
         report("drv_mirror_ratio", waveform.mean(time, idrv, start, stop) / iref)
     return 0

@@ -67,6 +67,8 @@ def test_idle_started(tmp_path):
     assert value["cg_drv_settle_ns"] == pytest.approx(50 + 100 * np.log(50), abs=2)
     assert value["pq_mw"] == pytest.approx(2.0 * (4e-3 + 250e-6) * 1e3, rel=1e-4)
     assert value["cg_source_spare_v"] == pytest.approx(0.4)
+    assert value["iq_pa_ma"] == pytest.approx(4.0, rel=1e-5)
+    assert value["iq_drv_ma"] == pytest.approx(2.5, rel=1e-6)
     assert value["pa_mirror_ratio"] == pytest.approx(80.0, rel=1e-5)
     assert value["drv_mirror_ratio"] == pytest.approx(50.0, rel=1e-6)
 
