@@ -61,11 +61,27 @@ layout:
 	@test -s build/layout/core_magic.gds || { tail -20 build/layout/magic.log >&2; exit 1; }
 	$(PYTHON_EXE) layout/fixup.py build/layout/core_magic.gds build/layout/core.gds
 
-# capacitance only, with the fingers of each device merged into one instance
-# An empty merged makes signoff extract write Magic's netlist instead of reading the one merged before.
+# an rc extraction for the wiring and its rows, then capacitance only with the fingers of each
+# device merged into one instance, and the drawn wiring's resistance put in series on the merged core
+# An empty rc or merged makes signoff extract write Magic's netlist instead of reading the one
+# made before. Both extractions write build/extracted/core.spice, so the rc one is moved first.
+# The arms' wiring inductance is the bound from the drawn geometry. Zero leaves it out, and any
+# other value is written as an inductor, which the sign-off's match of the merged netlist refuses.
+# The insertion runs on python3 from the PATH, so that a planted fault's copy finds the venv's.
+EXTRACTED := build/extracted
+ARM_INDUCTANCE_PA ?= 0
+ARM_INDUCTANCE_DRV ?= 0
+
 pex: layout
+	rm -f $(EXTRACTED)/core.spice $(EXTRACTED)/core_rc_magic.spice
+	signoff extract signoff/wiring.toml core -D rc=
+	mv $(EXTRACTED)/core.spice $(EXTRACTED)/core_rc_magic.spice
 	signoff extract signoff/core.toml core -D merged=
-	$(PYTHON_EXE) layout/merge_fingers.py build/extracted/core.spice build/extracted/core_merged.spice netlist/core.spice
+	$(PYTHON_EXE) layout/merge_fingers.py $(EXTRACTED)/core_rc_magic.spice $(EXTRACTED)/core_rc.spice netlist/core.spice --fingers
+	$(PYTHON_EXE) layout/merge_fingers.py $(EXTRACTED)/core.spice $(EXTRACTED)/core_fingers.spice netlist/core.spice --fingers
+	$(PYTHON_EXE) layout/merge_fingers.py $(EXTRACTED)/core.spice $(EXTRACTED)/core_merged_unwired.spice netlist/core.spice
+	python3 -m bitkeel.wiring $(EXTRACTED)/core_merged_unwired.spice $(EXTRACTED)/core_rc.spice \
+	  $(EXTRACTED)/core_merged.spice --arm-inductance pa=$(ARM_INDUCTANCE_PA) --arm-inductance drv=$(ARM_INDUCTANCE_DRV)
 
 plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/core.gds doc/core_layout.png
@@ -143,3 +159,4 @@ test: venv pex osdi
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/core.toml
 	signoff run $(CONFIG)
+	signoff run signoff/wiring.toml
