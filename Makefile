@@ -61,12 +61,11 @@ layout:
 	@test -s build/layout/core_magic.gds || { tail -20 build/layout/magic.log >&2; exit 1; }
 	$(PYTHON_EXE) layout/fixup.py build/layout/core_magic.gds build/layout/core.gds
 
-# an rc extraction for the wiring and its rows, then capacitance only with the fingers of each
-# device merged into one instance, and the drawn wiring's resistance put in series on the merged core
+# rc extraction, then capacitance only with merged fingers and the drawn wiring in series
 # An empty rc or merged makes signoff extract write Magic's netlist instead of reading the one
 # made before. Both extractions write build/extracted/core.spice, so the rc one is moved first.
-# The arms' wiring inductance is the bound from the drawn geometry. Zero leaves it out, and any
-# other value is written as an inductor, which the sign-off's match of the merged netlist refuses.
+# The arm inductances are the bounds from the drawn geometry. Zero leaves the inductor out, and
+# any other value is written as one, which the sign-off's match of the merged netlist refuses.
 # The insertion runs on python3 from the PATH, so that a planted fault's copy finds the venv's.
 EXTRACTED := build/extracted
 ARM_INDUCTANCE_PA ?= 0

@@ -498,10 +498,10 @@ def insert(merged_path, rc_path, schematic_path, target, inductance, pdk_root):
             raise MeasureError(f"negative arm inductance {inductance[stage]:g} H for {stage}")
 
     out = []
-    for number_, line in enumerate(lines, 1):
-        if number_ in moves:
+    for line_number, line in enumerate(lines, 1):
+        if line_number in moves:
             words = line.split()
-            for position, node in moves[number_].items():
+            for position, node in moves[line_number].items():
                 words[position] = node
             line = " ".join(words)
         if line.strip().lower().startswith(".ends"):

@@ -117,6 +117,9 @@ def test_garbled_line_fails(tmp_path):
     assert "cannot read the resistor" in result.stderr
     result = measure(edited(tmp_path, "Rs4 vss_pa__n1 vss_pa 0.1", "Rs4 vss_pa__n1 vss_pa 0.1x"))
     assert result.returncode != 0
+    result = measure(edited(tmp_path, "Rs4 vss_pa__n1 vss_pa 0.1", "Rs4 vss_pa__n1 vss_pa 0"))
+    assert result.returncode != 0
+    assert "resistor of 0 ohm" in result.stderr
     result = measure(edited(tmp_path, "C1 cg_pa__n1 vss 2e-15", "L1 cg_pa__n1 vss 2e-15"))
     assert result.returncode != 0
     assert "cannot read" in result.stderr
