@@ -33,7 +33,7 @@ xs6 pfilter start vss vss sg13_hv_nmos w=4u l=1u ng=1            $ pulls the 20 
 * outputs
 xp6 drv_source pfilter vdd vdd sg13_hv_pmos w=10u l=1u ng=1 m=120       $ 5:1 with xp1, 280 uA for the two-finger driver replica
 xp7 iout_drv pcascode drv_source vdd sg13_hv_pmos w=8u l=0.5u ng=1 m=10  $ cascode for supply rejection, density of xp1c
-xp8 pa_source pfilter vdd vdd sg13_hv_pmos w=10u l=1u ng=1 m=120        $ 5:1 with xp1, 280 uA for the four-finger power replica
+xp8 pa_source pfilter vdd vdd sg13_hv_pmos w=10u l=1u ng=1 m=144        $ 6:1 with xp1, 336 uA for the four-finger power replica, 6.5 mA in the stage for IMD3
 xp9 iout_pa pcascode pa_source vdd sg13_hv_pmos w=10u l=0.5u ng=1 m=8  $ cascode for supply rejection, density of xp1c
 xp10 iout_cg pfilter vdd vdd sg13_hv_pmos w=10u l=1u ng=1 m=24         $ 1:1 with xp1, drives the replica drain near 1 V, so it stays saturated at 1.8 V
 
