@@ -64,12 +64,13 @@ layout:
 # rc extraction, then capacitance only with merged fingers and the drawn wiring in series
 # An empty rc or merged makes signoff extract write Magic's netlist instead of reading the one
 # made before. Both extractions write build/extracted/core.spice, so the rc one is moved first.
-# The arm inductances are the bounds from the drawn geometry. Zero leaves the inductor out, and
-# any other value is written as one, which the sign-off's match of the merged netlist refuses.
+# The arm inductances are the bounds from the drawn geometry (doc/design_notes.rst). The sign-off's
+# match takes no inductor in an extraction, so they go only into a renamed copy of the amplifier,
+# which bench/sparams_arm.sp simulates.
 # The insertion runs on python3 from the PATH, so that a planted fault's copy finds the venv's.
 EXTRACTED := build/extracted
-ARM_INDUCTANCE_PA ?= 0
-ARM_INDUCTANCE_DRV ?= 0
+ARM_INDUCTANCE_PA ?= 6p
+ARM_INDUCTANCE_DRV ?= 20p
 
 pex: layout
 	rm -f $(EXTRACTED)/core.spice $(EXTRACTED)/core_rc_magic.spice
@@ -80,7 +81,8 @@ pex: layout
 	$(PYTHON_EXE) layout/merge_fingers.py $(EXTRACTED)/core.spice $(EXTRACTED)/core_fingers.spice netlist/core.spice --fingers
 	$(PYTHON_EXE) layout/merge_fingers.py $(EXTRACTED)/core.spice $(EXTRACTED)/core_merged_unwired.spice netlist/core.spice
 	python3 -m bitkeel.wiring $(EXTRACTED)/core_merged_unwired.spice $(EXTRACTED)/core_rc.spice \
-	  $(EXTRACTED)/core_merged.spice --arm-inductance pa=$(ARM_INDUCTANCE_PA) --arm-inductance drv=$(ARM_INDUCTANCE_DRV)
+	  $(EXTRACTED)/core_merged.spice --arm-inductance pa=$(ARM_INDUCTANCE_PA) --arm-inductance drv=$(ARM_INDUCTANCE_DRV) \
+	  --inductive $(EXTRACTED)/bitkeel_arm_inductance.spice
 
 plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/core.gds doc/core_layout.png

@@ -434,13 +434,16 @@ def run(args, report):
     return 0
 
 
-def insert(merged_path, rc_path, schematic_path, target, inductance, pdk_root):
+def insert(merged_path, rc_path, schematic_path, target, inductance, pdk_root,
+           inductive=None, amplifier=None):
     """The merged core with each stage's and each arm's drawn wiring in series.
 
     Every stage's cs source, cs drain and cg drain move to nodes of their own, each joined to
     its old node by the path's resistance. The damper's return end moves too, and reaches the
-    stage's own cs source node through the arm's wiring resistance and inductance, because the
-    arm's figure is measured to those source terminals.
+    stage's own cs source node through the arm's wiring resistance, because the arm's figure is
+    measured to those source terminals. The sign-off's match takes no inductor in an extraction,
+    so the arms' wiring inductance goes only into a copy named core_arm_inductance (inductive),
+    with the amplifier around it as bitkeel_arm_inductance, for a bench of its own.
     """
     extraction = Extraction(rc_path)
     schematic = Schematic(schematic_path, extraction.name)
@@ -468,6 +471,7 @@ def insert(merged_path, rc_path, schematic_path, target, inductance, pdk_root):
             moves.setdefault(device.line, {})[positions[0] + 1] = node
 
     added = []
+    coils = []
     for stage, block in STAGES.items():
         cs, cg = schematic.device(f"{block}.xcs"), schematic.device(f"{block}.xcg")
         source, mid, drain = cs.nets[2], cs.nets[0], cg.nets[0]
@@ -486,16 +490,14 @@ def insert(merged_path, rc_path, schematic_path, target, inductance, pdk_root):
             f"rwiring_{stage}_drain {cg_drain} {drain} {figures[f'{stage}_drain_ohm']:.6g}",
         ]
 
-        # A zero inductance is left out as the short it is, because the sign-off's match
-        # takes no inductor in an extraction.
         arm_ohm = f"{figures[f'{stage}_arm_wiring_ohm']:.6g}"
-        if inductance[stage] > 0:
-            added += [f"rwiring_{stage}_arm {damper_return} {arm_node} {arm_ohm}",
-                      f"lwiring_{stage}_arm {arm_node} {cs_source} {inductance[stage]:.6g}"]
-        elif inductance[stage] == 0:
-            added.append(f"rwiring_{stage}_arm {damper_return} {cs_source} {arm_ohm}")
-        else:
-            raise MeasureError(f"negative arm inductance {inductance[stage]:g} H for {stage}")
+        if inductance[stage] <= 0:
+            raise MeasureError(f"arm inductance {inductance[stage]:g} H for {stage}, "
+                               "a drawn arm has some")
+        added.append(f"rwiring_{stage}_arm {damper_return} {cs_source} {arm_ohm}")
+        coils.append((f"rwiring_{stage}_arm {damper_return} {cs_source} {arm_ohm}",
+                      [f"rwiring_{stage}_arm {damper_return} {arm_node} {arm_ohm}",
+                       f"lwiring_{stage}_arm {arm_node} {cs_source} {inductance[stage]:.6g}"]))
 
     out = []
     for line_number, line in enumerate(lines, 1):
@@ -512,7 +514,49 @@ def insert(merged_path, rc_path, schematic_path, target, inductance, pdk_root):
         raise MeasureError(f"{merged_path}: no .ends line")
     with open(target, "w") as handle:
         handle.write("\n".join(out) + "\n")
+    if inductive:
+        write_inductive(out, coils, merged.extraction.name, amplifier, inductive)
     return figures
+
+
+def write_inductive(core_lines, coils, core_name, amplifier, target):
+    """The wired core with each arm's inductance, and the amplifier around it, under new names."""
+    lines = []
+    for line in core_lines:
+        words = line.split()
+        if words[:2] == [".subckt", core_name]:
+            line = " ".join([".subckt", "core_arm_inductance", *words[2:]])
+        elif words[:2] == [".ends", core_name]:
+            line = ".ends core_arm_inductance"
+        for resistor, replacement in coils:
+            if line == resistor:
+                line = "\n".join(replacement)
+        lines.append(line)
+    try:
+        with open(amplifier) as handle:
+            top = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{amplifier}: {error.strerror}") from None
+    renamed = []
+    for line in top:
+        words = line.split("$", 1)[0].split()
+        if words and words[0].lower() == ".include":
+            continue
+        if words[:2] == [".subckt", "bitkeel"]:
+            line = " ".join([".subckt", "bitkeel_arm_inductance", *words[2:]])
+        elif words[:2] == [".ends", "bitkeel"]:
+            line = ".ends bitkeel_arm_inductance"
+        elif words and words[-1] == core_name and words[0].lower().startswith("x"):
+            line = " ".join(words[:-1] + ["core_arm_inductance"])
+        renamed.append(line)
+    if not any(line.startswith(".subckt bitkeel_arm_inductance") for line in renamed):
+        raise MeasureError(f"{amplifier}: no .subckt bitkeel line")
+    if not any(line.endswith(" core_arm_inductance") for line in renamed):
+        raise MeasureError(f"{amplifier}: no instance of {core_name}")
+    with open(target, "w") as handle:
+        handle.write("* generated by python -m bitkeel.wiring from the merged core and "
+                     f"{amplifier}\n")
+        handle.write("\n".join(lines + renamed) + "\n")
 
 
 def inductance_pair(text):
@@ -533,6 +577,9 @@ def main(argv=None):
                         required=True, metavar="STAGE=HENRY",
                         help="wiring inductance of the stage's feedback arm (pa and drv)")
     parser.add_argument("--pdk-root", help="kit root holding ihp-sg13g2 (default $PDK_ROOT)")
+    parser.add_argument("--inductive", metavar="FILE",
+                        help="write the core and amplifier with the arms' inductance here")
+    parser.add_argument("--amplifier", default="netlist/bitkeel.spice")
     args = parser.parse_args(argv)
     inductance = dict(args.arm_inductance)
     missing = sorted(set(STAGES) - set(inductance))
@@ -543,7 +590,7 @@ def main(argv=None):
         if not pdk_root:
             raise MeasureError("PDK_ROOT is not set and no --pdk-root is given")
         figures = insert(args.merged, args.rc, args.schematic, args.target, inductance,
-                         pdk_root)
+                         pdk_root, args.inductive, args.amplifier)
     except MeasureError as error:
         print(f"bitkeel.wiring: error: {error}", file=sys.stderr)
         return 2

@@ -145,6 +145,8 @@ def insert(tmp_path, *inductance):
     target = tmp_path / "wired.spice"
     status = insert_main([str(CASES / "wiring" / "merged.spice"), str(RC), str(target),
                           "--schematic", str(SCHEMATIC), "--pdk-root", str(KIT),
+                          "--inductive", str(tmp_path / "inductive.spice"),
+                          "--amplifier", str(CASES / "wiring" / "amplifier.spice"),
                           *(f"--arm-inductance={pair}" for pair in inductance)])
     return status, target
 
@@ -155,7 +157,7 @@ def elements(path):
 
 
 def test_insertion_moves_terminals_onto_the_wiring(tmp_path):
-    status, target = insert(tmp_path, "pa=0", "drv=0")
+    status, target = insert(tmp_path, "pa=6p", "drv=20p")
     assert status == 0
     wired = elements(target)
     assert wired["X1"][:4] == ["xpa.cs_drain", "pa_in", "xpa.cs_source", "vss"]
@@ -175,11 +177,23 @@ def test_insertion_moves_terminals_onto_the_wiring(tmp_path):
 def test_insertion_with_arm_inductance(tmp_path):
     status, target = insert(tmp_path, "pa=50p", "drv=0.1n")
     assert status == 0
-    wired = elements(target)
+    inductive = tmp_path / "inductive.spice"
+    wired = elements(inductive)
     assert wired["rwiring_pa_arm"] == ["xfeedback.xrd_pa_return", "xfeedback.xrd_pa_wiring",
                                        "2.15"]
     assert wired["lwiring_pa_arm"] == ["xfeedback.xrd_pa_wiring", "xpa.cs_source", "5e-11"]
     assert wired["lwiring_drv_arm"] == ["xfeedback.xrd_drv_wiring", "xdrv.cs_source", "1e-10"]
+    text = inductive.read_text()
+    assert ".subckt core_arm_inductance drv_in" in text
+    assert ".subckt bitkeel_arm_inductance rf_in" in text
+    assert "xcore drv_in drv_out pa_in pa_out vss vss_drv vss_pa core_arm_inductance" in text
+    assert ".include" not in text
+    assert not any(name.startswith("l") for name in elements(target))
+
+
+def test_insertion_refuses_an_arm_without_inductance(tmp_path):
+    status, _ = insert(tmp_path, "pa=0", "drv=20p")
+    assert status != 0
 
 
 def test_insertion_needs_both_inductances(tmp_path):
