@@ -174,21 +174,18 @@ proc groups {x1 x2} {
     return $centres
 }
 
-proc mos {row name generator w l nf drain gate source bulk} {
-    global slot stub_width
+proc mos {row name generator w l nf drain gate source bulk args} {
+    global slot stub_width geometry
+    array set option {local {} sides {left right} vias {}}
+    array set option $args
+    set wide $stub_width
+    set pitch $slot
 
-    # rf devices carry their drain current on wide stubs
-    if {[regexp {^(xdrv|xpa)\.} $name]} {
-        set wide 1.5
-        set pitch 2.0
-    } else {
-        set wide $stub_width
-        set pitch $slot
-    }
-
-    # one finger: source left, drain right, full vias; more: source vias low, drain vias high
+    # one finger: source left, drain right, full vias; more: source vias low, drain vias high,
+    # unless the caller turns them round
     set finger [expr {$w / $nf}]
     set vias [expr {$nf == 1 ? {100 100} : {-30 +30}}]
+    if {$option(vias) ne {}} {set vias $option(vias)}
     lassign [place $row $name $generator w $finger l $l nf $nf guard 1 conn_gates 1 \
         topc 1 botc 1 gtc 0 gbc 0 full_metal 0 viasrc [lindex $vias 0] viadrn [lindex $vias 1] \
         viagate 0] x1 y1 x2 y2
@@ -197,9 +194,12 @@ proc mos {row name generator w l nf drain gate source bulk} {
     if {$nf == 1} {
         lassign [extent metal2 $x1 $y1 $centre $y2] sx1 sy1 sx2 sy2
         lassign [extent metal2 $centre $y1 $x2 $y2] dx1 dy1 dx2 dy2
-    } else {
+    } elseif {[lindex $vias 0] < 0} {
         lassign [extent metal2 $x1 $y1 $x2 $middle] sx1 sy1 sx2 sy2
         lassign [extent metal2 $x1 $middle $x2 $y2] dx1 dy1 dx2 dy2
+    } else {
+        lassign [extent metal2 $x1 $middle $x2 $y2] sx1 sy1 sx2 sy2
+        lassign [extent metal2 $x1 $y1 $x2 $middle] dx1 dy1 dx2 dy2
     }
     set inner1 [expr {min($centre - 0.3, $x1 + 0.7)}]
     set inner2 [expr {max($centre + 0.3, $x2 - 0.7)}]
@@ -229,8 +229,14 @@ proc mos {row name generator w l nf drain gate source bulk} {
         rect metal2 [expr {min($dx1, $left)}] $dy1 [expr {max($dx2, $right)}] $dy2
     }
 
-    # bulk on both sides of the ring
-    foreach side {left right} {
+    lassign [extent metal1 $inner1 [expr {$middle - 0.3}] $inner2 [expr {$middle + 0.3}]] strip1 - strip2 -
+    set geometry($name) [list box [list $x1 $y1 $x2 $y2] gate_bottom $gate_bottom gate_top $gate_top \
+        strips [list $strip1 $strip2] \
+        source [list [expr {min($sx1, $left)}] $sy1 [expr {max($sx2, $right)}] $sy2] \
+        drain [list [expr {min($dx1, $left)}] $dy1 [expr {max($dx2, $right)}] $dy2]]
+
+    # bulk on the sides of the ring
+    foreach side $option(sides) {
         if {$side eq "left"} {
             set xb [expr {$x1 - 0.5}]
             set edge [expr {$ring_left + 0.1}]
@@ -254,12 +260,15 @@ proc mos {row name generator w l nf drain gate source bulk} {
 
         set ys [expr {($sy1 + $sy2) / 2.0}]
         set yd [expr {($dy1 + $dy2) / 2.0}]
-        stack $xs $ys metal2 $wide [expr {max(0.5, $sy2 - $sy1)}]
-        stack $xd $yd metal2 $wide [expr {max(0.5, $dy2 - $dy1)}]
-
-        stub $row $source $xs $ys $wide
+        if {"source" ni $option(local)} {
+            stack $xs $ys metal2 $wide [expr {max(0.5, $sy2 - $sy1)}]
+            stub $row $source $xs $ys $wide
+        }
+        if {"drain" ni $option(local)} {
+            stack $xd $yd metal2 $wide [expr {max(0.5, $dy2 - $dy1)}]
+            stub $row $drain $xd $yd $wide
+        }
         stub $row $gate $centre $yg
-        stub $row $drain $xd $yd $wide
     }
     advance $row [expr {$x2 + 1.0}]
 }
@@ -395,31 +404,200 @@ box 0um 0um 0um 0um
 set row_base(top) 64.0
 set row_base(bottom) 0.0
 
-# bottom row: each rf device in halves with its replica fingers between them, along the bottom edge
-proc rf_pair {name replica generator drain gate source rdrain rgate rsource} {
-    global size
-    lassign [half $name] w l nf
-    lassign $size($replica) rw rl rnf
-    set finger [expr {$rw / $rnf}]
-    mos bottom $name.a $generator $w $l $nf $drain $gate $source vss
-    dummy bottom $generator [expr {2 * $finger}] $rl 2 vss
-    mos bottom $replica $generator $rw $rl $rnf $rdrain $rgate $rsource vss
-    dummy bottom $generator [expr {2 * $finger}] $rl 2 vss
-    mos bottom $name.b $generator $w $l $nf $drain $gate $source vss
+# metals and the cuts between them over one rectangle
+set metals {metal1 metal2 metal3 metal4 metal5 metal6 metal7}
+set cuts {via1 via2 via3 via4 via5 via6}
+
+proc plate {from to x1 y1 x2 y2} {
+    global metals
+    for {set index [lsearch $metals $from]} {$index <= [lsearch $metals $to]} {incr index} {
+        rect [lindex $metals $index] $x1 $y1 $x2 $y2
+    }
 }
 
-rf_pair xdrv.xcs xm1 sg13_lv_nmos drv_mid drv_in vss drv_drain drv_gate vss
-rf_pair xdrv.xcg xm5 sg13_hv_nmos drv_out cg_drv drv_mid iout_drv cg_bias drv_drain
-rf_pair xpa.xcs xm2 sg13_lv_nmos pa_mid pa_in vss pa_drain pa_gate vss
-rf_pair xpa.xcg xm9 sg13_hv_nmos pa_out cg_pa pa_mid iout_pa cg_bias pa_drain
+# TopVia1 is drawn inside TopMetal1 by its enclosure, which Magic leaves out.
+proc vias {from to x1 y1 x2 y2} {
+    global metals cuts
+    plate $from $to $x1 $y1 $x2 $y2
+    for {set index [lsearch $metals $from]} {$index < [lsearch $metals $to]} {incr index} {
+        set inset [lindex {0 0 0 0 0.45 0} $index]
+        rect [lindex $cuts $index] [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
+            [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    }
+}
+
+# a generator cell with its lower left corner at a point
+proc put {name generator x y args} {
+    global cells
+    box 0um 0um 0um 0um
+    eval [list magic::gencell sg13g2::$generator $name] $args
+    select cell $name
+    move to [snap $x]um [snap $y]um
+    select cell $name
+    set placed [box values]
+    select clear
+    lappend cells $name
+    return $placed
+}
+
+set local_ports {}
+
+# One cascode stage: the replica of the common-source device, the common-source device beside its
+# common-gate device, then the cascode replica. The two devices face each other with the middle
+# node's straps, which join on every metal up to TopMetal2. Below the common-gate device lie its
+# gate band, the damping resistor and the feedback mim capacitors, each against the next, so the
+# arm's loop stays a few um long. The stage's own ground is a TopMetal2 plane over the arm, fed
+# from the common-source sources and brought down to its port at the bottom edge.
+proc stage {cs cg replica_cs replica_cg nets arm} {
+    global size geometry local_ports
+    lassign $nets in out gate mid source damp
+    lassign $arm mims damper midcap
+
+    # replicas and the pair
+    lassign $replica_cs name drain rgate rsource
+    lassign $size($name) w l nf
+    dummy bottom sg13_lv_nmos [expr {2 * $w / $nf}] $l 2 vss
+    mos bottom $name sg13_lv_nmos $w $l $nf $drain $rgate $rsource vss
+    dummy bottom sg13_lv_nmos [expr {2 * $w / $nf}] $l 2 vss
+    lassign $size($cs) w l nf
+    mos bottom $cs sg13_lv_nmos $w $l $nf $mid $in $source vss local {source drain} sides left \
+        vias {-40 +40}
+    lassign $size($cg) w l nf
+    mos bottom $cg sg13_hv_nmos $w $l $nf $out $gate $mid vss local {source drain} sides right \
+        vias {+40 -40}
+    lassign $replica_cg name drain rgate rsource
+    lassign $size($name) w l nf
+    dummy bottom sg13_hv_nmos [expr {2 * $w / $nf}] $l 2 vss
+    mos bottom $name sg13_hv_nmos $w $l $nf $drain $rgate $rsource vss
+    dummy bottom sg13_hv_nmos [expr {2 * $w / $nf}] $l 2 vss
+
+    array set a $geometry($cs)
+    array set b $geometry($cg)
+    lassign $a(box) ax1 ay1 ax2 ay2
+    lassign $b(box) bx1 by1 bx2 by2
+    lassign $a(drain) dx1 dy1 dx2 dy2
+    lassign $a(source) ux1 uy1 ux2 uy2
+    lassign $b(source) sx1 sy1 sx2 sy2
+    lassign $b(drain) ox1 oy1 ox2 oy2
+    lassign $b(strips) gl gr
+    set gb $b(gate_bottom)
+
+    # middle node: the facing straps and the bridge between them
+    set low [expr {max($dy1, $sy1)}]
+    set high [expr {min($dy2, $sy2)}]
+    foreach {x1 y1 x2 y2} [list $dx1 $dy1 $dx2 $dy2 $sx1 $sy1 $sx2 $sy2 $dx2 $low $sx1 $high] {
+        vias metal2 metal6 $x1 $y1 $x2 $y2
+    }
+    rect metal6 $dx1 [expr {$ay1 + 0.3}] $dx2 $dy2
+    vias metal6 metal7 [expr {$sx1 + 0.3}] [expr {$sy1 + 0.3}] [expr {$sx2 - 0.3}] $sy2
+    vias metal6 metal7 [expr {$dx1 + 0.3}] [expr {$ay1 + 0.3}] [expr {$dx2 - 0.3}] $dy2
+    rect metal7 [expr {$dx1 + 0.3}] $low [expr {$sx2 - 0.3}] $sy2
+
+    # drain up to TopMetal2, out to the right past the cascode replica and down to the port
+    global row_x gap
+    set drain_top [expr {$oy2 - 0.2}]
+    vias metal2 metal7 $ox1 $oy1 $ox2 $drain_top
+    set out_x [expr {$row_x(bottom) + 2.0}]
+    set row_x(bottom) [expr {$out_x + 20.0 + $gap}]
+
+    # gate band: the bottom gate strap widened over the ring, then every metal to TopMetal1
+    rect metal1 $gl [expr {$gb - 3.0}] $gr [expr {$gb + 0.16}]
+    vias metal1 metal5 $gl [expr {$gb - 2.8}] $gr [expr {$gb - 0.8}]
+    rect metal5 $gl [expr {$gb - 5.0}] $gr [expr {$gb - 0.8}]
+    vias metal5 metal6 $gl [expr {$gb - 5.0}] $gr [expr {$gb - 3.2}]
+    set gate_top [expr {$gb - 1.3}]
+
+    # damping resistor, its upper end on the stage's ground and its lower end on the mims
+    set resistor [lindex $damper 0]
+    lassign $size($resistor) rw rl
+    set yd [expr {$gb - 10.4}]
+    set xd [expr {$gr - $rw}]
+    put $resistor rppd $xd $yd w $rw l $rl bar 0 guard 0
+    rect metal2 $xd [expr {$yd + 0.985}] [expr {$xd + $rw}] [expr {$yd + 2.2}]
+    rect metal2 $xd [expr {$yd - 0.8}] [expr {$xd + $rw}] [expr {$yd + 0.375}]
+    vias metal2 metal4 $xd [expr {$yd + 1.1}] [expr {$xd + $rw}] [expr {$yd + 2.2}]
+    vias metal2 metal5 $xd [expr {$yd - 0.8}] [expr {$xd + $rw}] [expr {$yd + 0.3}]
+
+    # mims below, their bottom plates joined up to the resistor's lower end
+    set ym [expr {$yd - 2.0}]
+    set bottom_edge [expr {$ym - 61.5}]
+    set widths 0
+    foreach name $mims {set widths [expr {$widths + [lindex $size($name) 0] + 1.2 + 2.0}]}
+    set x [expr {($gl + $gr) / 2.0 - ($widths - 2.0) / 2.0}]
+    set plates {}
+    foreach name $mims {
+        lassign $size($name) w l
+        set side [expr {$w + 1.2}]
+        put $name cap_cmim $x [expr {$ym - $side}] w $w l $l wmax 200 lmax 200
+        lappend plates [list $x [expr {$ym - $side}] [expr {$x + $side}] $ym]
+        set x [expr {$x + $side + 2.0}]
+    }
+    set mx1 [lindex $plates 0 0]
+    set mx2 [lindex $plates end 2]
+    rect metal5 [expr {min($mx1, $xd)}] [expr {$ym - 0.1}] [expr {max($mx2, $xd + $rw)}] [expr {$yd + 0.3}]
+
+    # gate's TopMetal1 over the resistor onto the mims' top plates, with holes for the ground
+    # islands that rise from the resistor's upper end
+    set tx1 [expr {min($gl, $mx1 + 0.8)}]
+    set tx2 [expr {max($gr, $mx2 - 0.8)}]
+    rect metal6 $tx1 [expr {$ym + 0.2}] $tx2 $gate_top
+    foreach plate $plates {
+        lassign $plate px1 py1 px2 py2
+        rect metal6 [expr {$px1 + 0.8}] [expr {$py2 - 2.5}] [expr {$px2 - 0.8}] [expr {$ym + 0.2}]
+    }
+    set count [expr {max(2, int($rw / 12.0))}]
+    for {set index 0} {$index < $count} {incr index} {
+        set xc [expr {$xd + ($index + 0.5) * $rw / $count}]
+        box [snap [expr {$xc - 3.0}]]um [snap [expr {$yd - 0.6}]]um [snap [expr {$xc + 3.0}]]um [snap [expr {$yd + 5.4}]]um
+        erase metal6
+        vias metal4 metal7 [expr {$xc - 1.3}] [expr {$yd + 1.1}] [expr {$xc + 1.3}] [expr {$yd + 3.7}]
+    }
+
+    # ground: common-source sources down out of the cell, up to a TopMetal2 plane over the arm,
+    # and a strip down to the port
+    set plane_left [expr {min($ux1, $xd)}]
+    set plane_right $tx2
+    vias metal2 metal5 $ux1 $uy1 $ux2 $uy2
+    plate metal3 metal5 $ux1 [expr {$ay1 - 4.3}] $ux2 $uy2
+    vias metal5 metal7 [expr {$ux1 + 0.5}] [expr {$ay1 - 4.3}] [expr {$ux2 - 0.5}] [expr {$ay1 - 2.0}]
+    rect metal7 $ux2 [expr {$yd + 0.6}] $plane_right [expr {$oy1 - 2.0}]
+
+    # middle-node cap left of the resistor, under the port strip
+    if {$midcap ne {}} {
+        lassign $size($midcap) w l
+        set side [expr {$w + 1.2}]
+        set cx [expr {$xd - 2.6 - $side}]
+        set plane_left [expr {min($plane_left, $cx - 5.0)}]
+        put $midcap cap_cmim $cx [expr {$ym - $side}] w $w l $l wmax 200 lmax 200
+        rect metal6 [expr {$cx + 0.8}] [expr {$ym - 2.5}] [expr {$cx + 8.0}] [expr {$ay1 + 2.5}]
+        rect metal6 [expr {$cx + 0.8}] [expr {$ay1 + 0.3}] [expr {$dx1 + 1.0}] [expr {$ay1 + 2.5}]
+        rect metal5 [expr {$cx - 4.5}] [expr {$ym - $side}] [expr {$cx + 0.2}] [expr {$ym - 0.2 * $side}]
+        vias metal5 metal7 [expr {$cx - 4.5}] [expr {$ym - $side}] [expr {$cx - 1.0}] [expr {$ym - 0.2 * $side}]
+    }
+    rect metal7 $plane_left [expr {$yd + 0.6}] $ux2 [expr {$ay1 - 2.0}]
+    set port_x2 [expr {$plane_left + 28.0}]
+    rect metal7 $plane_left $bottom_edge $port_x2 [expr {$yd + 1.0}]
+    lappend local_ports [list $source metal7 [expr {$plane_left + 14.0}] [expr {$bottom_edge + 1.0}]]
+
+    rect metal7 $ox1 $oy1 [expr {$out_x + 20.0}] $drain_top
+    rect metal7 $out_x $bottom_edge [expr {$out_x + 20.0}] $drain_top
+    lappend local_ports [list $out metal7 [expr {$out_x + 10.0}] [expr {$bottom_edge + 1.0}]]
+}
+
+stage xdrv.xcs xdrv.xcg {xm1 drv_drain drv_gate vss} {xm5 iout_drv cg_bias drv_drain} \
+    {drv_in drv_out cg_drv drv_mid vss_drv damp_drv} {xcs_drv xrd_drv {}}
+
+# The power stage's resistor and middle-node cap reach left of its first device, past the
+# driver's output strip unless the row leaves room for them.
+set row_x(bottom) [expr {$row_x(bottom) + 30.0}]
+stage xpa.xcs xpa.xcg {xm2 pa_drain pa_gate vss} {xm9 iout_pa cg_bias pa_drain} \
+    {pa_in pa_out cg_pa pa_mid vss_pa damp_pa} {{xcs_pa1 xcs_pa2} xrd_pa xpa.xcmid}
 set rf_end $row_x(bottom)
 
-# bottom row: cascode feedback networks, replica isolation and the replica loops
+# bottom row: cascode gate feeds, replica isolation and the replica loops
 foreach {name generator a b} {
     xrs_drv rppd cg_bias cg_drv
-    xrd_drv rppd damp_drv vss
     xrs_pa rppd cg_bias cg_pa
-    xrd_pa rppd damp_pa vss
     xr1 rhigh drv_gate drv_in
     xmirror.xr2 rhigh pa_gate pa_in
 } {
@@ -440,10 +618,6 @@ foreach {name generator drain gate source} {
 
 # bottom row: capacitors over the resistors and followers, clear of the rf devices
 cap_over bottom $rf_end {
-    xpa.xcmid pa_mid vss
-    xcs_drv cg_drv damp_drv
-    xcs_pa1 cg_pa damp_pa
-    xcs_pa2 cg_pa damp_pa
     xc5 drv_gate vss
     xc6 pa_gate vss
 }
@@ -576,7 +750,6 @@ foreach entry $stubs {
 }
 proc track_width {net} {
     if {$net in {vss vdd}} {return 3.0}
-    if {$net in {drv_out pa_out drv_mid pa_mid}} {return 2.0}
     return 0.5
 }
 
@@ -588,7 +761,7 @@ foreach net $nets(top) {
         set rise($net) $riser
     }
 }
-set ports {drv_in drv_out pa_in pa_out vdd vss}
+set ports {drv_in pa_in vdd vss}
 
 # the rails reach the left edge, while each rf port stays over its own devices, so that the input
 # and output tracks of a stage do not run side by side along the channel
@@ -690,7 +863,7 @@ foreach net [array names rise] {
     rect via3 [expr {$x - 0.4}] [expr {$y2 - $width / 2.0}] [expr {$x + 0.4}] [expr {$y2 + $width / 2.0}]
 }
 
-# port labels on the tracks
+# port labels on the tracks, and the stages' outputs and grounds at the bottom edge
 set index 0
 foreach net $ports {
     set row [port_row $net]
@@ -698,6 +871,12 @@ foreach net $ports {
     set lx [expr {$net in $rails ? $port_x : [lindex $reach($row,$net) 0] + 0.5}]
     box [snap [expr {$lx - 0.5}]]um [snap [expr {$ty - 0.2}]]um [snap [expr {$lx + 0.5}]]um [snap [expr {$ty + 0.2}]]um
     label $net c metal3
+    port make [incr index]
+}
+foreach entry $local_ports {
+    lassign $entry net layer x y
+    box [snap [expr {$x - 0.5}]]um [snap [expr {$y - 0.5}]]um [snap [expr {$x + 0.5}]]um [snap [expr {$y + 0.5}]]um
+    label $net c $layer
     port make [incr index]
 }
 
