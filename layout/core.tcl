@@ -415,12 +415,13 @@ proc plate {from to x1 y1 x2 y2} {
     }
 }
 
-# TopVia1 is drawn inside TopMetal1 by its enclosure, which Magic leaves out.
+# Magic leaves out the endcap enclosures of the lower vias and TopMetal1's enclosure of TopVia1,
+# so those cuts are drawn that far inside their metals.
 proc vias {from to x1 y1 x2 y2} {
     global metals cuts
     plate $from $to $x1 $y1 $x2 $y2
     for {set index [lsearch $metals $from]} {$index < [lsearch $metals $to]} {incr index} {
-        set inset [lindex {0 0 0 0 0.45 0} $index]
+        set inset [lindex {0.06 0.06 0.06 0.06 0.45 0} $index]
         rect [lindex $cuts $index] [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
             [expr {$x2 - $inset}] [expr {$y2 - $inset}]
     }
@@ -507,19 +508,26 @@ proc stage {cs cg replica_cs replica_cg nets arm} {
     vias metal5 metal6 $gl [expr {$gb - 5.0}] $gr [expr {$gb - 3.2}]
     set gate_top [expr {$gb - 1.3}]
 
-    # damping resistor, its upper end on the stage's ground and its lower end on the mims
+    # damping resistor, its upper end on the stage's ground and its lower end on the mims. It is
+    # drawn as parallel segments about 12 um wide, because Magic gives each resistor one terminal
+    # node, and a single bar would send the whole current along its heads to that node.
     set resistor [lindex $damper 0]
-    lassign $size($resistor) rw rl
+    lassign $size($resistor) width rl
+    set segments [expr {max(1, round($width / 12.0))}]
+    set segment [snap [expr {$width / $segments}]]
+    set rw [expr {$segments * ($segment + 1.0) - 1.0}]
     set yd [expr {$gb - 10.4}]
     set xd [expr {$gr - $rw}]
-    put $resistor rppd $xd $yd w $rw l $rl bar 0 guard 0
+    for {set index 0} {$index < $segments} {incr index} {
+        put $resistor.$index rppd [expr {$xd + $index * ($segment + 1.0)}] $yd w $segment l $rl bar 0 guard 0
+    }
     rect metal2 $xd [expr {$yd + 0.985}] [expr {$xd + $rw}] [expr {$yd + 2.2}]
     rect metal2 $xd [expr {$yd - 0.8}] [expr {$xd + $rw}] [expr {$yd + 0.375}]
     vias metal2 metal4 $xd [expr {$yd + 1.1}] [expr {$xd + $rw}] [expr {$yd + 2.2}]
     vias metal2 metal5 $xd [expr {$yd - 0.8}] [expr {$xd + $rw}] [expr {$yd + 0.3}]
 
     # mims below, their bottom plates joined up to the resistor's lower end
-    set ym [expr {$yd - 2.0}]
+    set ym [expr {$yd - 2.6}]
     set bottom_edge [expr {$ym - 61.5}]
     set widths 0
     foreach name $mims {set widths [expr {$widths + [lindex $size($name) 0] + 1.2 + 2.0}]}
@@ -559,8 +567,10 @@ proc stage {cs cg replica_cs replica_cg nets arm} {
     set plane_right $tx2
     vias metal2 metal5 $ux1 $uy1 $ux2 $uy2
     plate metal3 metal5 $ux1 [expr {$ay1 - 4.3}] $ux2 $uy2
-    vias metal5 metal7 [expr {$ux1 + 0.5}] [expr {$ay1 - 4.3}] [expr {$ux2 - 0.5}] [expr {$ay1 - 2.0}]
-    rect metal7 $ux2 [expr {$yd + 0.6}] $plane_right [expr {$oy1 - 2.0}]
+    vias metal5 metal7 [expr {$ux1 + 0.5}] [expr {$ay1 - 4.3}] [expr {min($ux2 - 0.5, $tx1 - 1.7)}] [expr {$ay1 - 2.0}]
+    # TopMetal2 lines wider than 2.5 um that run side by side for over 50 um keep 5 um apart
+    # (TM2.bR), so under the common-gate device the plane stops that far below the drain strip.
+    rect metal7 $ux2 [expr {$yd + 0.6}] $plane_right [expr {$oy1 - 5.0}]
 
     # middle-node cap left of the resistor, under the port strip
     if {$midcap ne {}} {
@@ -589,7 +599,7 @@ stage xdrv.xcs xdrv.xcg {xm1 drv_drain drv_gate vss} {xm5 iout_drv cg_bias drv_d
 
 # The power stage's resistor and middle-node cap reach left of its first device, past the
 # driver's output strip unless the row leaves room for them.
-set row_x(bottom) [expr {$row_x(bottom) + 30.0}]
+set row_x(bottom) [expr {$row_x(bottom) + 45.0}]
 stage xpa.xcs xpa.xcg {xm2 pa_drain pa_gate vss} {xm9 iout_pa cg_bias pa_drain} \
     {pa_in pa_out cg_pa pa_mid vss_pa damp_pa} {{xcs_pa1 xcs_pa2} xrd_pa xpa.xcmid}
 set rf_end $row_x(bottom)
