@@ -587,7 +587,7 @@ proc stage {cs cg replica_cs replica_cg nets arm} {
     rect metal7 $plane_left [expr {$yd + 0.6}] $ux2 [expr {$ay1 - 2.0}]
     set port_x2 [expr {$plane_left + 28.0}]
     rect metal7 $plane_left $bottom_edge $port_x2 [expr {$yd + 1.0}]
-    lappend local_ports [list $source metal7 [expr {$plane_left + 14.0}] [expr {$bottom_edge + 1.0}]]
+    lappend local_ports [list $source metal7 [expr {($plane_left + $port_x2) / 2.0}] [expr {$bottom_edge + 1.0}]]
 
     rect metal7 $ox1 $oy1 [expr {$out_x + 20.0}] $drain_top
     rect metal7 $out_x $bottom_edge [expr {$out_x + 20.0}] $drain_top
