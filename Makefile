@@ -6,7 +6,7 @@ CONFIG := signoff/bitkeel.toml
 CORNERS := tt ss_hot ss_cold ff_cold
 SIM := signoff sim $(CONFIG)
 
-.PHONY: tt corners supply crossings layout pex pex-rc plot plots osdi model twotone-transistor test venv
+.PHONY: tt corners supply crossings layout pex plot plots osdi model twotone-transistor test venv
 
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
@@ -83,18 +83,6 @@ pex: layout
 	python3 -m bitkeel.wiring $(EXTRACTED)/core_merged_unwired.spice $(EXTRACTED)/core_rc.spice \
 	  $(EXTRACTED)/core_merged.spice --arm-inductance pa=$(ARM_INDUCTANCE_PA) --arm-inductance drv=$(ARM_INDUCTANCE_DRV) \
 	  --inductive $(EXTRACTED)/bitkeel_arm_inductance.spice
-
-# resistance and capacitance of the drawn wiring, for the rf path budgets
-# Its configuration is written into build/, so that CI, which runs every configuration in
-# signoff/, does not sign it off a second time.
-RC_CONFIG := build/extracted/core_rc.toml
-
-pex-rc: layout
-	mkdir -p build/extracted/rc
-	printf '%s\n' 'include = "signoff/core.limits.toml"' '[[cell]]' 'name = "core"' \
-	  'schematic = "netlist/core.spice"' 'layout = "build/layout/core.gds"' 'parasitics = "rc"' > $(RC_CONFIG)
-	signoff extract $(RC_CONFIG) core --out build/signoff/core_rc --to build/extracted/rc
-	cp build/extracted/rc/core.spice build/extracted/core_rc.spice
 
 plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/core.gds doc/core_layout.png

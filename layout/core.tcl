@@ -24,7 +24,7 @@ array set size {
     xs6            {4 1 1}
     xp6            {1200 1 120}
     xp7            {80 0.5 10}
-    xp8            {1200 1 120}
+    xp8            {1440 1 144}
     xp9            {80 0.5 8}
     xp10           {240 1 24}
     xc1            {30 30}
@@ -76,7 +76,6 @@ array set size {
     xdrv.xcg       {960 0.45 96}
     xpa.xcs        {400 0.13 80}
     xpa.xcg        {1200 0.45 120}
-    xpa.xcmid      {18.2 18.2}
 }
 
 # pitches in um
@@ -597,11 +596,11 @@ proc stage {cs cg replica_cs replica_cg nets arm} {
 stage xdrv.xcs xdrv.xcg {xm1 drv_drain drv_gate vss} {xm5 iout_drv cg_bias drv_drain} \
     {drv_in drv_out cg_drv drv_mid vss_drv damp_drv} {xcs_drv xrd_drv {}}
 
-# The power stage's resistor and middle-node cap reach left of its first device, past the
-# driver's output strip unless the row leaves room for them.
+# The power stage's resistor reaches left of its first device, past the driver's output strip
+# unless the row leaves room for it.
 set row_x(bottom) [expr {$row_x(bottom) + 45.0}]
 stage xpa.xcs xpa.xcg {xm2 pa_drain pa_gate vss} {xm9 iout_pa cg_bias pa_drain} \
-    {pa_in pa_out cg_pa pa_mid vss_pa damp_pa} {{xcs_pa1 xcs_pa2} xrd_pa xpa.xcmid}
+    {pa_in pa_out cg_pa pa_mid vss_pa damp_pa} {{xcs_pa1 xcs_pa2} xrd_pa {}}
 set rf_end $row_x(bottom)
 
 # bottom row: cascode gate feeds, replica isolation and the replica loops
