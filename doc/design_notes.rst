@@ -1169,3 +1169,89 @@ The model decks first carried default values of their parameters (the tone ampli
 sweep's end points). The bench puts its own ``.param`` lines after the title, and the deck's later
 defaults overrode them, so every two-tone run used the same tone and the level search could not
 move. The decks now hold no defaults, and the bench supplies every parameter.
+
+Gain lost on the drawn fingers
+------------------------------
+
+Written as one finger with m equal to the finger count, the four RF devices lost 5.3 dB of gain on
+the schematic at tt (19.87 to 14.53 dB), 2.0 dB in the power stage's common-source device, 1.6 dB in
+its common-gate device, 0.5 and 1.9 dB in the driver's. With ng=1 and the areas left at zero, the
+kit's card gives every finger both of its diffusions whole (z1 of 0.34 um a side), where the drawn
+fingers share theirs with their neighbours. The RF devices therefore carry the drawn finger's areas
+and perimeters (as=ad=0.97p and ps=pd=5.5u for a 5 um lv finger, 1.93p and 10.6u for a 10 um hv
+finger, read from Magic's extraction), which gave back 3.0 dB (17.52 dB). The rest is the outer
+fringe that the card now applies to every finger. It moved the gain peak to 1.82 GHz, and the
+driver coil Ld went from 12 to 10 nH to put it back at 1.95 GHz (18.77 dB).
+
+mu near 10 GHz on the drawn fingers
+-----------------------------------
+
+mu_min then read 1.07 to 1.09 at 10 GHz on the schematic at every corner. S12 is about -89 dB
+there, so mu is close to 1 / abs(S22), and abs(S22) was 0.93, because the output network is almost
+lossless near 10 GHz. A 41 ohm rppd in series with the 0.25 pF shunt capacitor loads the output
+there and costs 0.15 dB of gain at 1.95 GHz. mu_min rose to 1.207 to 1.249, now set at 0.1 GHz by
+the bleed resistor.
+
+IMD3 on the drawn fingers
+-------------------------
+
+The drawn fingers raised P1dB on the schematic to 13.47 dBm at tt and 12.13 dBm at ss_hot (9.64 and
+8.57 dBm before) and PAE to 32 to 39 %, but model IMD3 missed -25 dBc at tt (-23.91 dBc) and
+ff_cold (-23.92 dBc). The power stage's gain rose by 1.7 dB (18.9 to 20.5 dB) before it
+compressed. The trials below ran the model bench on the schematic (``signoff sim
+signoff/bitkeel.toml model --corner CORNER --schematic``), figures in dBc at tt and ff_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - tt
+     - ff_cold
+   * - none
+     - -23.91
+     - -23.92
+   * - power stage at 6.5 mA (xp8 with 144 fingers)
+     - -26.02
+     - -26.02
+   * - power stage at 4.5 mA (xp8 with 100 fingers)
+     - -24.03
+     - -23.19
+   * - middle-node capacitor 0.07 pF instead of 0.5 pF
+     - -24.86
+     - -25.12
+   * - middle-node capacitor 1 pF
+     - -23.60
+     - -23.15
+   * - 6.5 mA and 0.07 pF
+     - -26.43
+     - -26.30
+   * - 7.6 mA and 0.07 pF
+     - -26.45
+     - -26.35
+   * - 6.5 mA, 0.07 pF, driver at 4 mA
+     - -25.95
+     - -26.02
+   * - 6.5 mA, 0.07 pF, 1.2 kohm interstage resistor
+     - -26.43
+     - -26.46
+   * - 6.5 mA, 0.07 pF, power arm 7 pF
+     - -25.62
+     - -25.38
+   * - 6.5 mA, 0.07 pF, power arm 14 pF
+     - -26.95
+     - -25.99
+
+The power stage now idles at 6.5 mA and has no middle-node capacitor (-26.47, -27.02, -27.83 and
+-26.32 dBc at tt, ss_hot, ss_cold and ff_cold on the schematic). The lv drain crest stays at 1.04 V
+or below at P1dB without it. Quiescent power rises from 19.2 to 21.5 mW at tt.
+
+Stretch two-tone search at the held output's ceiling
+----------------------------------------------------
+
+With the power stage at 6.5 mA on the schematic at tt, the model bench stopped with "total output
+13.06 dBm after 9 runs, 13.1 dBm wanted". The two tones' total output flattens toward about 13.1
+dBm, and the secant steps crept toward it without a run above the target. The search now takes
+false position inside the tightest bracket, held a tenth of the bracket inside its ends, and after
+six runs with none above the target tries tones 20 dB above the largest. That run either lies within
+0.01 dB of the target, brackets it, or shows it out of reach. The same record now gives 13.093 dBm
+after seven runs.
