@@ -82,6 +82,7 @@ alterparam mode=1
 alterparam pc=$pcv
 reset
 save v(rf_out) v(level) v(vdd) i(vvdd) i(vvdd_drv) i(vvdd_pa) v(xdut.drv_out) v(xdut.pa_out) v(xdut.xcore.xdrv.mid) v(xdut.xcore.xpa.mid) v(xdut.xcore.cg_pa)
++ v(xdut.drv_in) v(xdut.pa_in)
 tran 5p 600n 0 5p
 let vout = v(rf_out)
 let pavs = v(level)
@@ -94,6 +95,12 @@ let hv_vds_pa = v(xdut.pa_out) - v(xdut.xcore.xpa.mid)
 let drain_drv = v(xdut.drv_out)
 let drain_pa = v(xdut.pa_out)
 let hv_vgs_pa = v(xdut.xcore.cg_pa) - v(xdut.xcore.xpa.mid)
-write compression.raw vout pavs irail prail lv_vds_drv lv_vds_pa hv_vds_drv hv_vds_pa drain_drv drain_pa hv_vgs_pa
+
+* rf lv gates against the ground pins, which the sources sit on or above
+let lv_vgs_drv = v(xdut.drv_in)
+let lv_vgs_pa = v(xdut.pa_in)
+let lv_vgd_drv = v(xdut.drv_in) - v(xdut.xcore.xdrv.mid)
+let lv_vgd_pa = v(xdut.pa_in) - v(xdut.xcore.xpa.mid)
+write compression.raw vout pavs irail prail lv_vds_drv lv_vds_pa hv_vds_drv hv_vds_pa drain_drv drain_pa hv_vgs_pa lv_vgs_drv lv_vgs_pa lv_vgd_drv lv_vgd_pa
 .endc
 .end

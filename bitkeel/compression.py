@@ -29,7 +29,7 @@ def measure_levels(plot, time, frequency=waveform.CARRIER_HZ, label=""):
     vout = np.real(plot.vector("vout"))
     prail = np.real(plot.vector("prail"))
     groups = {prefix: [np.real(v) for v in plot.prefixed(prefix).values()]
-              for prefix in ("lv_vds_", "hv_vds_", "drain_")}
+              for prefix in ("lv_vds_", "hv_vds_", "drain_", "lv_vgs_", "lv_vgd_")}
     # the record starts at the operating point, before the stimulus rises
     vgs = np.real(plot.vector("hv_vgs_pa")) if plot.has("hv_vgs_pa") else None
     rows = []
@@ -56,6 +56,13 @@ def measure_levels(plot, time, frequency=waveform.CARRIER_HZ, label=""):
         if groups["hv_vds_"]:
             row["hv_vds_peak_v"] = max(waveform.extreme(time, v, start, stop, np.max)
                                        for v in groups["hv_vds_"])
+        # the rating holds either way round, so gate to drain is taken as a magnitude
+        if groups["lv_vgs_"]:
+            row["lv_vgs_peak_v"] = max(waveform.extreme(time, v, start, stop, np.max)
+                                       for v in groups["lv_vgs_"])
+        if groups["lv_vgd_"]:
+            row["lv_vgd_peak_v"] = max(waveform.extreme(time, np.abs(v), start, stop, np.max)
+                                       for v in groups["lv_vgd_"])
         if groups["drain_"]:
             row["drain_min_v"] = min(waveform.extreme(time, v, start, stop, np.min)
                                      for v in groups["drain_"])
@@ -161,12 +168,13 @@ def run(args, report):
         report("p1db_dbm", pin + reference["gain_db"] - 1.0)
         report("p1db_in_dbm", pin)
     report("gain_ss_db", reference["gain_db"])
-    if "lv_vds_peak_v" in reference:
-        report("lv_vds_peak_all_v", max(row["lv_vds_peak_v"] for row in steps))
+    for name in ("lv_vds_peak", "lv_vgs_peak", "lv_vgd_peak"):
+        if f"{name}_v" in reference:
+            report(f"{name}_all_v", max(row[f"{name}_v"] for row in steps))
     if found is not None:
         report("pae_pct", 100 * waveform.at([row["pae"] for row in steps], bracket))
         for name in ("lv_vds_peak_v", "hv_vds_peak_v", "drain_min_v", "lv_vds_min_v",
-                     "hv_vgs_rise_v"):
+                     "hv_vgs_rise_v", "lv_vgs_peak_v", "lv_vgd_peak_v"):
             if name in reference:
                 report(name, waveform.at([row[name] for row in steps], bracket))
             else:

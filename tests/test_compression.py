@@ -46,6 +46,9 @@ def record(bounds, pavs, compression, pdc_w, irail_steps=(), seed=1):
         "drain_cs": 0.7 + swing[level] * np.sin(theta),
         # starts at its 0.9 V operating point, rises with the current peaks
         "hv_vgs_pa": 0.9 + 0.4 * swing[level] * (1 + np.sin(theta)) * (time > 1e-9),
+        "lv_vgs_pa": 0.55 + 1.5 * swing[level] * np.sin(theta),
+        # gate to drain swings below zero further than above it, so its magnitude peaks there
+        "lv_vgd_pa": -0.1 - 2 * swing[level] * np.sin(theta),
     }
     irail = np.asarray(pdc_w)[level] / 2.0
     for index, (tau, step) in enumerate(irail_steps, start=1):
@@ -129,6 +132,10 @@ def test_off_centre_p1db(tmp_path):
     assert value["hv_vds_peak_v"] == pytest.approx(1.8 + 2 * peak, abs=6e-3)
     assert value["drain_min_v"] == pytest.approx(0.7 - peak, abs=3e-3)
     assert value["hv_vgs_rise_v"] == pytest.approx(0.8 * peak, abs=3e-3)
+    assert value["lv_vgs_peak_v"] == pytest.approx(0.55 + 1.5 * peak, abs=4e-3)
+    assert value["lv_vgs_peak_all_v"] == pytest.approx(0.55 + 1.5 * np.max(swing), abs=4e-3)
+    assert value["lv_vgd_peak_v"] == pytest.approx(0.1 + 2 * peak, abs=6e-3)
+    assert value["lv_vgd_peak_all_v"] == pytest.approx(0.1 + 2 * np.max(swing), abs=6e-3)
 
     _, _, coarse_p1db = expected_p1db(coarse_pavs, coarse_compression)
     assert value["coarse_p1db_in_dbm"] == pytest.approx(coarse_p1db, abs=0.01)
