@@ -399,6 +399,10 @@ def paths(wiring, pdk_root, report):
 
         report(f"{stage}_source_ohm",
                wiring.resistance(f"{stage}_source_ohm", sources, wiring.port(source_net)))
+        gate_net = schematic.device(cs).nets[1]
+        report(f"{stage}_gate_ohm",
+               wiring.resistance(f"{stage}_gate_ohm", wiring.terminals(cs, "g"),
+                                 wiring.port(gate_net)))
         report(f"{stage}_mid_ohm",
                wiring.resistance(f"{stage}_mid_ohm", wiring.terminals(cs, "d"),
                                  wiring.terminals(cg, "s")))
@@ -438,8 +442,8 @@ def insert(merged_path, rc_path, schematic_path, target, inductance, pdk_root,
            inductive=None, amplifier=None):
     """The merged core with each stage's and each arm's drawn wiring in series.
 
-    Every stage's cs source, cs drain and cg drain move to nodes of their own, each joined to
-    its old node by the path's resistance. The damper's return end moves too, and reaches the
+    Every stage's cs source, cs drain, cs gate and cg drain move to nodes of their own, each
+    joined to its old node by the path's resistance. The damper's return end moves too, and reaches the
     stage's own cs source node through the arm's wiring resistance, because the arm's figure is
     measured to those source terminals. The sign-off's match takes no inductor in an extraction,
     so the arms' wiring inductance goes only into a copy named core_arm_inductance (inductive),
@@ -458,11 +462,11 @@ def insert(merged_path, rc_path, schematic_path, target, inductance, pdk_root,
         lines = handle.read().splitlines()
     moves = {}
 
-    def move(path, net, node):
+    def move(path, net, node, gate=False):
         for device in merged.parts([path]):
             positions = [i for i, name in enumerate(device.nets) if merged.base[name] == net]
             if device.model in MOS:
-                positions = [i for i in positions if i in (0, 2)]
+                positions = [i for i in positions if i in ((1,) if gate else (0, 2))]
             else:
                 positions = [i for i in positions if i < 2]
             if len(positions) != 1:
@@ -474,20 +478,22 @@ def insert(merged_path, rc_path, schematic_path, target, inductance, pdk_root,
     coils = []
     for stage, block in STAGES.items():
         cs, cg = schematic.device(f"{block}.xcs"), schematic.device(f"{block}.xcg")
-        source, mid, drain = cs.nets[2], cs.nets[0], cg.nets[0]
+        source, mid, drain, gate = cs.nets[2], cs.nets[0], cg.nets[0], cs.nets[1]
         mims, damper, return_net = arm(schematic, cg.nets[1])
-        cs_source, cs_drain, cg_drain = (f"{block}.cs_source", f"{block}.cs_drain",
-                                         f"{block}.cg_drain")
+        cs_source, cs_drain, cg_drain, cs_gate = (f"{block}.cs_source", f"{block}.cs_drain",
+                                                  f"{block}.cg_drain", f"{block}.cs_gate")
         damper_return = f"{damper.name}_return"
         arm_node = f"{damper.name}_wiring"
         move(cs.name, source, cs_source)
         move(cs.name, mid, cs_drain)
         move(cg.name, drain, cg_drain)
+        move(cs.name, gate, cs_gate, gate=True)
         move(damper.name, return_net, damper_return)
         added += [
             f"rwiring_{stage}_source {cs_source} {source} {figures[f'{stage}_source_ohm']:.6g}",
             f"rwiring_{stage}_mid {cs_drain} {mid} {figures[f'{stage}_mid_ohm']:.6g}",
             f"rwiring_{stage}_drain {cg_drain} {drain} {figures[f'{stage}_drain_ohm']:.6g}",
+            f"rwiring_{stage}_gate {cs_gate} {gate} {figures[f'{stage}_gate_ohm']:.6g}",
         ]
 
         arm_ohm = f"{figures[f'{stage}_arm_wiring_ohm']:.6g}"

@@ -37,6 +37,10 @@ Ro1 drv_out__t1 drv_out 0.8
 Ro2 drv_out__t1 drv_out 0.8
 Rq1 cg_drv__t1 cg_drv__t2 3
 Rb1 vss__t1 vss 0.01
+Ri1 pa_in__t1 pa_in__n1 1
+Ri2 pa_in__t2 pa_in__n1 1
+Ri3 pa_in__n1 pa_in 0.5
+Ri4 drv_in__t1 drv_in 2
 Rfloat0 net_1_2 0 1e15
 C0 pa_out__t1 vss__t3 1e-15
 C1 cg_pa__n1 vss 2e-15
