@@ -414,15 +414,34 @@ proc plate {from to x1 y1 x2 y2} {
     }
 }
 
+# pieces of at most 5 um a side along one span, 1.1 um apart
+proc pieces {low high} {
+    set count [expr {max(1, int(ceil(($high - $low + 1.1) / 6.1)))}]
+    set length [expr {($high - $low - ($count - 1) * 1.1) / $count}]
+    set spans {}
+    for {set index 0} {$index < $count} {incr index} {
+        set start [expr {$low + $index * ($length + 1.1)}]
+        lappend spans [list $start [expr {$start + $length}]]
+    }
+    return $spans
+}
+
 # Magic leaves out the endcap enclosures of the lower vias and TopMetal1's enclosure of TopVia1,
-# so those cuts are drawn that far inside their metals.
+# so those cuts are drawn that far inside their metals. Long arrays are drawn as separate pieces,
+# because Magic's resistance extraction joins each connected via area at a single node.
 proc vias {from to x1 y1 x2 y2} {
     global metals cuts
     plate $from $to $x1 $y1 $x2 $y2
-    for {set index [lsearch $metals $from]} {$index < [lsearch $metals $to]} {incr index} {
-        set inset [lindex {0.06 0.06 0.06 0.06 0.45 0} $index]
-        rect [lindex $cuts $index] [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
-            [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    foreach xs [pieces $x1 $x2] {
+        lassign $xs px1 px2
+        foreach ys [pieces $y1 $y2] {
+            lassign $ys py1 py2
+            for {set index [lsearch $metals $from]} {$index < [lsearch $metals $to]} {incr index} {
+                set inset [lindex {0.06 0.06 0.06 0.06 0.45 0} $index]
+                rect [lindex $cuts $index] [expr {$px1 + $inset}] [expr {$py1 + $inset}] \
+                    [expr {$px2 - $inset}] [expr {$py2 - $inset}]
+            }
+        }
     }
 }
 
@@ -492,6 +511,10 @@ proc stage {cs cg replica_cs replica_cg nets arm} {
     vias metal6 metal7 [expr {$sx1 + 0.3}] [expr {$sy1 + 0.3}] [expr {$sx2 - 0.3}] $sy2
     vias metal6 metal7 [expr {$dx1 + 0.3}] [expr {$ay1 + 0.3}] [expr {$dx2 - 0.3}] $dy2
     rect metal7 [expr {$dx1 + 0.3}] $low [expr {$sx2 - 0.3}] $sy2
+
+    # The bridge continues over the channel on TopMetal1, which no track uses. TopMetal2 stays
+    # narrow there, so it keeps clear of TM2.bR beside the drain strip.
+    rect metal6 [expr {$dx1 + 0.3}] [expr {$dy2 - 1.0}] [expr {$sx2 - 0.3}] 8.0
 
     # drain up to TopMetal2, out to the right past the cascode replica and down to the port
     global row_x gap
@@ -565,8 +588,14 @@ proc stage {cs cg replica_cs replica_cg nets arm} {
     set plane_left [expr {min($ux1, $xd)}]
     set plane_right $tx2
     vias metal2 metal5 $ux1 $uy1 $ux2 $uy2
-    plate metal3 metal5 $ux1 [expr {$ay1 - 4.3}] $ux2 $uy2
-    vias metal5 metal7 [expr {$ux1 + 0.5}] [expr {$ay1 - 4.3}] [expr {min($ux2 - 0.5, $tx1 - 1.7)}] [expr {$ay1 - 2.0}]
+    plate metal3 metal5 $ux1 [expr {$yd + 1.1}] $ux2 $uy2
+    vias metal5 metal7 [expr {$ux1 + 0.5}] [expr {$yd + 1.1}] [expr {min($ux2 - 0.5, $tx1 - 1.7)}] [expr {$ay1 - 2.0}]
+
+    # The resistor's ground end also runs left on Metal3 to Metal5 under the gate band into the
+    # sources' drop, so the arm's current returns to its own sources below TopMetal1.
+    plate metal3 metal4 [expr {min($ux1, $xd)}] [expr {$yd + 1.1}] [expr {$xd + $rw}] [expr {$gb - 3.3}]
+    rect metal5 [expr {min($ux1, $xd)}] [expr {$yd + 1.1}] [expr {$xd + $rw}] [expr {$gb - 5.3}]
+    vias metal4 metal5 $xd [expr {$yd + 4.0}] [expr {$xd + $rw}] [expr {$gb - 5.3}]
     # TopMetal2 lines wider than 2.5 um that run side by side for over 50 um keep 5 um apart
     # (TM2.bR), so under the common-gate device the plane stops that far below the drain strip.
     rect metal7 $ux2 [expr {$yd + 0.6}] $plane_right [expr {$oy1 - 5.0}]
@@ -589,7 +618,10 @@ proc stage {cs cg replica_cs replica_cg nets arm} {
     lappend local_ports [list $source metal7 [expr {($plane_left + $port_x2) / 2.0}] [expr {$bottom_edge + 1.0}]]
 
     rect metal7 $ox1 $oy1 [expr {$out_x + 20.0}] $drain_top
-    rect metal7 $out_x $bottom_edge [expr {$out_x + 20.0}] $drain_top
+    rect metal7 [expr {$ox2 + 3.0}] $oy1 [expr {$out_x + 20.0}] 12.0
+    # TopMetal2 wider than 30 um would need slits (Slt.c.TM2)
+    set strip_x1 [expr {max($out_x - 9.5, $tx2 + 5.5)}]
+    rect metal7 $strip_x1 $bottom_edge [expr {$out_x + 20.0}] $drain_top
     lappend local_ports [list $out metal7 [expr {$out_x + 10.0}] [expr {$bottom_edge + 1.0}]]
 }
 
