@@ -21,6 +21,7 @@ tran 1n 3.5u uic
 let vrail = v(vdd)
 let ipa = -i(vvdd_pa)
 let idrv = -i(vvdd_drv)
+let ibias = -i(vvdd)
 let iref = v(xdut.xcore.xref.rsrc) * abs(i(vrtwin))
 let prail = -v(vdd) * (i(vvdd) + i(vvdd_drv) + i(vvdd_pa))
 let cg_pa = v(xdut.xcore.cg_pa)
@@ -48,6 +49,6 @@ let bias_lv_m1_gd = v(xdut.xcore.xmirror.drv_gate) - v(xdut.xcore.xmirror.drv_dr
 let bias_lv_m2_ds = v(xdut.xcore.xmirror.pa_drain)
 let bias_lv_m2_gs = v(xdut.xcore.xmirror.pa_gate)
 let bias_lv_m2_gd = v(xdut.xcore.xmirror.pa_gate) - v(xdut.xcore.xmirror.pa_drain)
-write idle.raw vrail ipa idrv iref prail cg_pa cg_drv cg_source_spare bias_lv_n2_ds bias_lv_n2_gs bias_lv_n2_gd bias_lv_n1 bias_lv_n7 bias_lv_n6_ds bias_lv_n6_gd bias_lv_s4_ds bias_lv_s4_gd bias_lv_m4 bias_lv_m1_ds bias_lv_m1_gs bias_lv_m1_gd bias_lv_m2_ds bias_lv_m2_gs bias_lv_m2_gd
+write idle.raw vrail ipa idrv ibias iref prail cg_pa cg_drv cg_source_spare bias_lv_n2_ds bias_lv_n2_gs bias_lv_n2_gd bias_lv_n1 bias_lv_n7 bias_lv_n6_ds bias_lv_n6_gd bias_lv_s4_ds bias_lv_s4_gd bias_lv_m4 bias_lv_m1_ds bias_lv_m1_gs bias_lv_m1_gd bias_lv_m2_ds bias_lv_m2_gs bias_lv_m2_gd
 .endc
 .end

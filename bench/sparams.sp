@@ -8,13 +8,15 @@ vvdd vdd 0 {vdd}
 vvdd_drv vdd_drv 0 {vdd}
 vvdd_pa vdd_pa 0 {vdd}
 
-* bond wires on the three ground pins, neighbours coupled at 100 um pitch, then the package's
-* common return to the ports' ground; a femtohenry stands for a short, since K needs inductors
+* bond wires on the three ground pins, vss between the stage grounds at 100 um pitch (k of 0.35
+* between neighbours, 0.21 across 200 um), then the package's common return to the ports'
+* ground; a femtohenry stands for a short, since K needs inductors
 lvss_drv vss_drv common {lpin}
 lvss vss common {lpin}
 lvss_pa vss_pa common {lpin}
 kdrv lvss_drv lvss 0.35
 kpa lvss lvss_pa 0.35
+kstages lvss_drv lvss_pa 0.21
 lcommon common 0 {lcommon}
 
 * 50 ohm ports

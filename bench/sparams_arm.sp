@@ -15,6 +15,7 @@ lvss vss common {lpin}
 lvss_pa vss_pa common {lpin}
 kdrv lvss_drv lvss 0.35
 kpa lvss lvss_pa 0.35
+kstages lvss_drv lvss_pa 0.21
 lcommon common 0 {lcommon}
 
 vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50

@@ -89,4 +89,6 @@ def run(args, report):
     if idrv is not None:
         report("iq_drv_ma", waveform.mean(time, idrv, start, stop) * 1e3)
         report("drv_mirror_ratio", waveform.mean(time, idrv, start, stop) / iref)
+    if plot.has("ibias"):
+        report("iq_bias_ma", waveform.mean(time, np.real(plot.vector("ibias")), start, stop) * 1e3)
     return 0

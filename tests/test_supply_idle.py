@@ -37,6 +37,7 @@ def idle_record(iref):
         "vrail": vrail,
         "ipa": ipa,
         "idrv": idrv,
+        "ibias": 0.9e-3 * vrail / 2,
         "iref": reference,
         "prail": vrail * (ipa + 5 * reference),
         "cg_pa": 1.6 * (1 - np.exp(-on / 150e-9)),
@@ -71,6 +72,7 @@ def test_idle_started(tmp_path):
     assert value["iq_drv_ma"] == pytest.approx(2.5, rel=1e-6)
     assert value["pa_mirror_ratio"] == pytest.approx(80.0, rel=1e-5)
     assert value["drv_mirror_ratio"] == pytest.approx(50.0, rel=1e-6)
+    assert value["iq_bias_ma"] == pytest.approx(0.9, rel=1e-6)
 
 
 def test_idle_reference_not_started(tmp_path):
