@@ -387,3 +387,107 @@ Each finding was then set against the runs of the design itself.
      - The description was wrong and the netlist is right: xn2 is 16u in four fingers of 4u
        against xn1 of 4u.
      - iref_ua of 55.5 uA at tt in every bench.
+
+Review of the drawn and extracted amplifier
+-------------------------------------------
+
+The extracted amplifier was reviewed from its netlists, the drawn track geometry and a whole
+clean-clone run, with short simulations on copies of the extracted netlist at tt. A second check
+compared the merged extracted netlist with Magic's own finger-by-finger netlist, and a third
+recomputed every figure of the extracted run with separate code, which agreed within 0.002 dB.
+The findings below are what failed. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R20
+     - RF devices written as one instance with ng fingers get the kit's gate resistance, bulk
+       resistance and outer fringe once, so the schematic and the merged netlist differ from the
+       drawn fingers by 0.8 dB of gain, 0.18 of mu and about 4 dB of P1dB.
+     - high
+     - Every multi-finger device is written one finger wide with ng=1 and m fingers, in the
+       netlists and in layout/merge_fingers.py. The RF devices carry the drawn finger's shared
+       diffusion areas. The design was re-centred on this form (see the design notes).
+     - tests/test_merge_exact.py runs sparams and idle at tt on Magic's finger-by-finger netlist
+       and on the merged one (0.01 dB, 0.005 of mu, 0.1 % of each stage current); every row at
+       every corner in signoff/bitkeel.toml.
+   * - R21
+     - The drawn feedback arms carried about 136 ohm (power) and 200 ohm (driver) of track and
+       via resistance, which a capacitance-only extraction cannot see.
+     - high
+     - Each arm's MIM and damper placed against its gate strap, the gate band lifted on via
+       arrays to thick metal, the damper returned to its own stage's sources.
+     - bitkeel.wiring on the rc extraction (rows pa_arm and drv_arm_wiring in
+       signoff/wiring.toml); the gate-to-drain ratios at f0, 2f0 and 3f0 on the rc netlist at
+       every corner (cg_ratio rows).
+   * - R22
+     - The power stage's source path was about 6 ohm of 3 um metal3 (mid node about 6, drain
+       about 2) against a 52 ohm load line.
+     - high
+     - Sources, middle node and drain on wide thick metal with via arrays, the common-source
+       device abutted to its common-gate device.
+     - rows pa_source, pa_mid, pa_drain (and the driver's) in signoff/wiring.toml; the merged
+       netlist that every row of signoff/bitkeel.toml simulates carries each path's extracted
+       resistance in series.
+   * - R23
+     - The power-stage current in the shared vss return drives the driver's source, a
+       two-stage positive-feedback loop, so mu fell below 1 between 20 and 40 pH of return.
+     - high
+     - Separate ground pins vss_drv and vss_pa, with vss for the bias and the substrate.
+     - sparams at every corner with coupled bond wires on each pin and a common coil (rows
+       stability_bond in signoff/bitkeel.toml and stability_arm_bond in signoff/wiring.toml).
+
+Review of the changed plan
+--------------------------
+
+The changed plan (separate ground pins, devices as drawn, wiring budgets) was reviewed before the
+design work by a reviewer who had no part in it and read only the specification, the plan and
+R20 to R26.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R27
+     - Uncoupled coils on each ground pin to an ideal ground never close the shared return that
+       R23 found.
+     - high
+     - Neighbouring pin coils coupled (k of 0.35, and 0.21 between the two stage grounds across
+       200 um), and a common coil of 50 pH to the ports' ground.
+     - bench/sparams.sp (sweeps bond200p and bond300p) at every corner; rows stability_bond and
+       stability_bond_stretch in signoff/bitkeel.toml.
+   * - R28
+     - Resistance checked only through sparams lets a later layout edit bring back R22's 6 ohm
+       with CI green.
+     - high
+     - Path resistances and arm ratios as rows on the rc extraction, and every row of the
+       amplifier on a merged netlist that carries the drawn wiring's resistance.
+     - signoff/wiring.toml, with the planted faults tests/faults/pa_source_track_thin.patch
+       (row pa_source) and tests/faults/pa_arm_track_thin.patch (row pa_arm).
+   * - R29
+     - The stage and feedback blocks had one ground port each, so a split ground either shorted
+       through the substrate or returned the arms through pins.
+     - high
+     - driver_stage and power_stage have a source port apart from their bulk, cg_feedback has a
+       return port for each arm, the interstage returns to vss_drv.
+     - LVS of signoff/core.toml, where vss_drv and vss_pa are nets of their own that tap no
+       substrate (a tap on either would merge it with vss and fail the match).
+   * - R30
+     - One wiring budget of 0.5 ohm and 20 pH for both arms breaks the 10 pF, 1.2 ohm power
+       arm.
+     - medium
+     - The power arm's total held at 1.2 ohm within 0.15, the damper drawn as 1.2 ohm less the
+       wiring, and its wiring inductance bounded from the drawn geometry.
+     - row pa_arm in signoff/wiring.toml; bench/sparams_arm.sp with each arm's inductance in
+       series (rows gain_arm, stability_arm, stability_arm_bond).
