@@ -1255,3 +1255,66 @@ false position inside the tightest bracket, held a tenth of the bracket inside i
 six runs with none above the target tries tones 20 dB above the largest. That run either lies within
 0.01 dB of the target, brackets it, or shows it out of reach. The same record now gives 13.093 dBm
 after seven runs.
+
+RF wiring of the first redrawn core
+-----------------------------------
+
+The first redraw of the RF half (separate grounds, each arm under its common-gate device, thick
+metal on every stage path) read on its rc extraction (``python3 -m bitkeel.measure wiring
+build/extracted/core_rc.spice``) 0.383 ohm from the power stage's sources to vss_pa, 0.318 ohm
+across its middle node, 0.452 ohm from its drain to pa_out, 2.51 ohm of power-arm wiring and
+3.08 ohm of driver-arm wiring, against 0.3, 0.3, 0.3, 1.2 in total and 0.5 ohm. Most of each arm's
+figure sat in a few links of 1 to 13 ohm into one node at the middle of each strap. Magic's
+resistance extraction joins each connected via area into a single node at its centre, so a long
+via strip fed its whole current through one point. Every via array is now drawn as pieces of at
+most 5 um a side, 1.1 um apart, and the damper's ground end also runs on Metal3 to Metal5 under
+the gate band into the common-source sources. That brought the power stage's paths to 0.220,
+0.279 and 0.225 ohm and the power arm's wiring to 0.673 ohm.
+
+Gain of the rc netlist against the wired merged netlist
+-------------------------------------------------------
+
+On the second redraw, sparams at ss_hot read 17.04 dB of gain on the merged netlist with each
+stage path's resistance in series and 14.13 dB on the whole rc netlist. Setting every resistor of
+one net family of the rc netlist to a micro-ohm gave back 1.24 dB for pa_in, 0.98 dB for vss,
+0.21 dB for vss_drv, 0.16 dB for vss_pa, 0.13 dB for drv_in and under 0.05 dB for every other RF
+net. The gate feeds from pa_in and drv_in to their common-source gates read 14.2 and 39.3 ohm, so
+they are now measured (pa_gate_ohm, drv_gate_ohm) and put in series in the merged netlist too. vss
+carries every substrate tap, the RF devices' guard rings among them, so its resistance moves their
+bulk with the signal.
+
+Gain against mu on coupled bond wires
+-------------------------------------
+
+On the extracted core the drawn fingers and the thick-metal paths raised the gain to 22.5 dB at
+tt, and mu with 0.2 nH of coupled bond wire on each ground pin and 50 pH in common fell to 0.969 at
+2.09 GHz (0.893 with 0.3 nH). The separate grounds break the loop of R23, but the common coil and
+the mutual inductance still couple the two stages' returns. The interstage resistor sets the
+driver's gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - interstage resistor
+     - gain at tt (dB)
+     - mu, 0.2 nH a pin
+     - mu, 0.3 nH a pin
+   * - 1.8 kohm
+     - 22.54
+     - 0.969
+     - 0.893
+   * - 1.2 kohm
+     - 21.75
+     - 1.008
+     - 0.928
+   * - 0.8 kohm
+     - 20.71
+     - 1.050
+     - 0.975
+   * - 0.56 kohm
+     - 19.38
+     - 1.101
+     - 1.034
+
+The figures are from ``signoff sim signoff/bitkeel.toml sparams --corner tt`` on the extracted
+core of the first redraw. The interstage resistor is now 560 ohm.
