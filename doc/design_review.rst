@@ -491,3 +491,61 @@ R20 to R26.
        wiring, and its wiring inductance bounded from the drawn geometry.
      - row pa_arm in signoff/wiring.toml; bench/sparams_arm.sp with each arm's inductance in
        series (rows gain_arm, stability_arm, stability_arm_bond).
+
+Review of the re-centred design
+-------------------------------
+
+The re-centring on the drawn fingers (the four RF devices with their drawn areas, the power stage
+at 6.5 mA with no middle-node capacitor, Ld of 10 nH, 41 ohm in series with the output shunt
+capacitor) and the separate grounds on coupled bond wires were reviewed before the layout was
+closed by a reviewer who had no part in them and read only the specification, the plan and a
+description of the change. The reviewer built the power stage and its bias from the plan's sizes
+on the kit's models, so its figures come from that stand-in, not from the design's netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - C1
+     - With its gate driven from 10 ohm, the power stage's lv device reaches 1.50 to 1.55 V
+       gate-source and 1.42 to 1.47 V gate-drain at the change's P1dB levels, past the plan's
+       1.3 V rule for every lv device.
+     - high
+     - Measured on the amplifier, whose interstage limits the gate swing: at P1dB the RF lv
+       devices reach at most 1.16 V gate-source and 1.04 V gate-drain on the extracted core at
+       every corner, and over the steps to 3 dB past P1dB 1.39 V gate-source and 1.30 V
+       gate-drain at ss_cold. The overdrive case is listed as lv_gate_overdrive in
+       signoff/pending. A wider common-source device was not tried.
+     - compression prints lv_vgs_peak_v, lv_vgd_peak_v and their _all_v over every step.
+   * - C2
+     - A cg_bias stack at the power stage's density leaves 0.135 V across its pmos source at
+       ss_cold.
+     - medium
+     - None needed as built: the cg_bias stack runs from its own 56 uA branch, which the power
+       stage's current does not move, and idle reads 0.40 to 0.77 V of spare across it (0.52 V
+       at ss_cold).
+     - idle (cg_source_spare_v) at every corner.
+   * - C3
+     - Two halves of the differential version at 6.5 and 3.3 mA draw about 41 mW at tt, past
+       40 mW before mismatch.
+     - medium
+     - None yet. The differential version is not built; its stage currents are set with it.
+     - quiescent power of the differential configuration over mismatch, when it is built.
+   * - C4
+     - The bond-wire model left the two stage grounds uncoupled, where wires 200 um apart give
+       k of about 0.21.
+     - medium
+     - The two stage grounds' coils are coupled with k of 0.21 in both sparams decks.
+     - bench/sparams.sp and bench/sparams_arm.sp (rows stability_bond, stability_arm_bond).
+   * - C5
+     - The bias branch draws about 0.95 mA against the plan's budget of 0.5 mA, and the plan
+       still lists 5 mA for the power stage.
+     - low
+     - The budget is not a limit of the specification, and quiescent power stays far inside
+       40 mW. The datasheet gives the measured branch currents.
+     - idle prints iq_bias_ma, iq_pa_ma and iq_drv_ma.
