@@ -497,9 +497,10 @@ Review of the re-centred design
 
 The re-centring on the drawn fingers (the four RF devices with their drawn areas, the power stage
 at 6.5 mA with no middle-node capacitor, Ld of 10 nH, 41 ohm in series with the output shunt
-capacitor) and the separate grounds on coupled bond wires were reviewed before the layout was
-closed by a reviewer who had no part in them and read only the specification, the plan and a
-description of the change. The reviewer built the power stage and its bias from the plan's sizes
+capacitor) and the separate grounds on coupled bond wires were reviewed by a reviewer who had no
+part in them and read only the specification, the plan and a description of the change. The
+review came after the change had been simulated on the schematic and while the layout was being
+redrawn, not before the change as a change to the plan should be. The reviewer built the power stage and its bias from the plan's sizes
 on the kit's models, so its figures come from that stand-in, not from the design's netlists.
 
 .. list-table::
