@@ -63,9 +63,15 @@ def fit_top(coarse):
 
     Deep compression makes a polynomial in |in|^2 ring between the sparse top levels, so the
     fit stops a little above where the two-tone peaks reach, and the model is flat beyond.
+    A stage near class B expands first, and its gain can fall back through the coarse range
+    without dropping 1 dB below the first level's. Once it has fallen 1 dB from its peak, the
+    coarse range holds its compression, and the fit runs to the highest coarse level.
     """
     found = p1db_input(coarse)
     if found is None:
+        gains = np.array([row["gain_db"] for row in coarse])
+        if gains[-1] <= np.max(gains) - 1.0:
+            return float(coarse[-1]["pavs_dbm"])
         raise MeasureError("the coarse levels do not reach 1 dB of compression, so the "
                            "fitted range has no top")
     levels = np.array([row["pavs_dbm"] for row in coarse])

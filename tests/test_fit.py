@@ -66,6 +66,16 @@ def test_top_is_the_first_coarse_level_well_above_p1db():
     assert top in COARSE
 
 
+def test_top_of_an_expanding_stage_is_the_highest_level():
+    # gain rises 4 dB and falls back to 0.5 dB under its first level's by the top
+    x_top = float(fit.dbm_amplitude(0.0) ** 2)
+    law = lambda amplitude: 10 * 10 ** ((4 * np.sin(np.pi * amplitude**2 / x_top)
+                                         - 0.5 * amplitude**2 / x_top) / 20)
+    rows = levels(COARSE, law)
+    assert fit.p1db_input(rows) is None
+    assert fit.fit_top(rows) == pytest.approx(COARSE[-1])
+
+
 def test_top_without_compression_fails():
     rows = levels(COARSE, lambda amplitude: np.full_like(amplitude, 10.0))
     with pytest.raises(MeasureError, match="do not reach 1 dB"):
