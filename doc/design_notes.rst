@@ -1318,3 +1318,18 @@ driver's gain.
 
 The figures are from ``signoff sim signoff/bitkeel.toml sparams --corner tt`` on the extracted
 core of the first redraw. The interstage resistor is now 560 ohm.
+
+Planted replica fault and the fitted range
+------------------------------------------
+
+With the eight-finger power replica of tests/faults/power_replica_eight_fingers.patch, the power
+stage idles at about half its current, and on the re-centred design its gain rose 4 dB (13.6 to
+17.7 dB) and fell back only to 0.57 dB under the -20 dBm level's by 0 dBm. The coarse levels
+therefore held no 1 dB compression point, the fit refused to choose a top ("the coarse levels do
+not reach 1 dB of compression"), and the model bench ended in an error, which does not count as a
+caught fault. The fit now runs to the highest coarse level when the gain has fallen 1 dB from its
+peak within the coarse levels, because the coarse range then holds the stage's compression. A
+gain that never falls still has no top and fails. With the fault the model then reads IMD3
+-24.92 dBc at tt and -24.54 dBc at ff_cold (``signoff sim signoff/bitkeel.toml model --corner
+CORNER`` on a copy with the patch applied and ``make pex osdi`` run there), so the fault is caught,
+by a narrow margin.
