@@ -71,7 +71,7 @@ array set size {
     xrs_pa         {1 19}
     xcs_pa1        {58 58}
     xcs_pa2        {58 58}
-    xrd_pa         {168 0.5}
+    xrd_pa         {312 0.5}
     xdrv.xcs       {120 0.2 24}
     xdrv.xcg       {960 0.45 96}
     xpa.xcs        {400 0.13 80}
@@ -533,10 +533,10 @@ proc stage {cs cg replica_cs replica_cg nets arm} {
     # damping resistor, its upper end on the stage's ground and its lower end on the mims. It is
     # drawn as parallel segments about 12 um wide, because Magic gives each resistor one terminal
     # node, and a single bar would send the whole current along its heads to that node.
-    set resistor [lindex $damper 0]
+    lassign $damper resistor rows
     lassign $size($resistor) width rl
-    set segments [expr {max(1, round($width / 12.0))}]
-    set segment [snap [expr {$width / $segments}]]
+    set segments [expr {max(1, round($width / $rows / 12.0))}]
+    set segment [snap [expr {$width / $rows / $segments}]]
     set rw [expr {$segments * ($segment + 1.0) - 1.0}]
     set yd [expr {$gb - 10.4}]
     set xd [expr {$gr - $rw}]
@@ -546,10 +546,26 @@ proc stage {cs cg replica_cs replica_cg nets arm} {
     rect metal2 $xd [expr {$yd + 0.985}] [expr {$xd + $rw}] [expr {$yd + 2.2}]
     rect metal2 $xd [expr {$yd - 0.8}] [expr {$xd + $rw}] [expr {$yd + 0.375}]
     vias metal2 metal4 $xd [expr {$yd + 1.1}] [expr {$xd + $rw}] [expr {$yd + 2.2}]
-    vias metal2 metal5 $xd [expr {$yd - 0.8}] [expr {$xd + $rw}] [expr {$yd + 0.3}]
+
+    # A second row below shares the first row's lower strap and has its ground end at the bottom,
+    # lifted on islands to the TopMetal2 plane through holes in the Metal5 sheet and TopMetal1.
+    set yb [expr {$yd - 3.0}]
+    if {$rows > 1} {
+        for {set index 0} {$index < $segments} {incr index} {
+            put $resistor.[expr {$segments + $index}] rppd [expr {$xd + $index * ($segment + 1.0)}] $yb \
+                w $segment l $rl bar 0 guard 0
+        }
+        rect metal2 $xd [expr {$yb + 0.985}] [expr {$xd + $rw}] [expr {$yd + 0.375}]
+        vias metal2 metal5 $xd [expr {$yb + 1.1}] [expr {$xd + $rw}] [expr {$yd + 0.3}]
+        rect metal2 $xd [expr {$yb - 2.6}] [expr {$xd + $rw}] [expr {$yb + 0.375}]
+        vias metal2 metal4 $xd [expr {$yb - 2.6}] [expr {$xd + $rw}] [expr {$yb + 0.3}]
+        set ym [expr {$yb - 6.0}]
+    } else {
+        vias metal2 metal5 $xd [expr {$yd - 0.8}] [expr {$xd + $rw}] [expr {$yd + 0.3}]
+        set ym [expr {$yd - 2.6}]
+    }
 
     # mims below, their bottom plates joined up to the resistor's lower end
-    set ym [expr {$yd - 2.6}]
     set bottom_edge [expr {$ym - 61.5}]
     set widths 0
     foreach name $mims {set widths [expr {$widths + [lindex $size($name) 0] + 1.2 + 2.0}]}
@@ -566,8 +582,9 @@ proc stage {cs cg replica_cs replica_cg nets arm} {
     set mx2 [lindex $plates end 2]
     rect metal5 [expr {min($mx1, $xd)}] [expr {$ym - 0.1}] [expr {max($mx2, $xd + $rw)}] [expr {$yd + 0.3}]
 
-    # gate's TopMetal1 over the resistor onto the mims' top plates, with holes for the ground
-    # islands that rise from the resistor's upper end
+    # Gate's TopMetal1 over the resistor onto the mims' top plates, with holes for the ground
+    # islands that rise from the resistor's ground ends. The upper row takes no island over the
+    # sources' drop, whose TopMetal1 would sit closer than TM1.b allows.
     set tx1 [expr {min($gl, $mx1 + 0.8)}]
     set tx2 [expr {max($gr, $mx2 - 0.8)}]
     rect metal6 $tx1 [expr {$ym + 0.2}] $tx2 $gate_top
@@ -575,13 +592,22 @@ proc stage {cs cg replica_cs replica_cg nets arm} {
         lassign $plate px1 py1 px2 py2
         rect metal6 [expr {$px1 + 0.8}] [expr {$py2 - 2.5}] [expr {$px2 - 0.8}] [expr {$ym + 0.2}]
     }
+    set hole_bottom [expr {$rows > 1 ? $yb - 4.0 : $yd - 0.6}]
     set count [expr {max(2, int($rw / 12.0))}]
     for {set index 0} {$index < $count} {incr index} {
         set xc [expr {$xd + ($index + 0.5) * $rw / $count}]
-        box [snap [expr {$xc - 3.0}]]um [snap [expr {$yd - 0.6}]]um [snap [expr {$xc + 3.0}]]um [snap [expr {$yd + 5.4}]]um
+        box [snap [expr {$xc - 3.0}]]um [snap $hole_bottom]um [snap [expr {$xc + 3.0}]]um [snap [expr {$yd + 5.4}]]um
         erase metal6
-        vias metal4 metal7 [expr {$xc - 1.3}] [expr {$yd + 1.1}] [expr {$xc + 1.3}] [expr {$yd + 3.7}]
+        if {$rows > 1} {
+            box [snap [expr {$xc - 2.0}]]um [snap [expr {$yb - 3.0}]]um [snap [expr {$xc + 2.0}]]um [snap [expr {$yb + 1.0}]]um
+            erase metal5
+            vias metal4 metal7 [expr {$xc - 1.3}] [expr {$yb - 2.3}] [expr {$xc + 1.3}] [expr {$yb + 0.3}]
+        }
+        if {$xc < $ux1 - 3.0 || $xc > min($ux2 - 0.5, $tx1 - 1.7) + 3.0} {
+            vias metal4 metal7 [expr {$xc - 1.3}] [expr {$yd + 1.1}] [expr {$xc + 1.3}] [expr {$yd + 3.7}]
+        }
     }
+    if {$rows > 1} {rect metal7 $xd [expr {$yb - 2.8}] $tx2 [expr {$yd + 0.6}]}
 
     # ground: common-source sources down out of the cell, up to a TopMetal2 plane over the arm,
     # and a strip down to the port
@@ -626,13 +652,13 @@ proc stage {cs cg replica_cs replica_cg nets arm} {
 }
 
 stage xdrv.xcs xdrv.xcg {xm1 drv_drain drv_gate vss} {xm5 iout_drv cg_bias drv_drain} \
-    {drv_in drv_out cg_drv drv_mid vss_drv damp_drv} {xcs_drv xrd_drv {}}
+    {drv_in drv_out cg_drv drv_mid vss_drv damp_drv} {xcs_drv {xrd_drv 1} {}}
 
 # The power stage's resistor reaches left of its first device, past the driver's output strip
 # unless the row leaves room for it.
 set row_x(bottom) [expr {$row_x(bottom) + 45.0}]
 stage xpa.xcs xpa.xcg {xm2 pa_drain pa_gate vss} {xm9 iout_pa cg_bias pa_drain} \
-    {pa_in pa_out cg_pa pa_mid vss_pa damp_pa} {{xcs_pa1 xcs_pa2} xrd_pa {}}
+    {pa_in pa_out cg_pa pa_mid vss_pa damp_pa} {{xcs_pa1 xcs_pa2} {xrd_pa 2} {}}
 set rf_end $row_x(bottom)
 
 # bottom row: cascode gate feeds, replica isolation and the replica loops

@@ -9,5 +9,5 @@ xrd_drv damp_drv return_drv vss rppd w=57.7u l=0.5u  $ 3.5 ohm, a third of the a
 xrs_pa cg_bias cg_pa vss rppd w=1u l=19u        $ 5 kohm
 xcs_pa1 cg_pa damp_pa cap_cmim w=58u l=58u      $ 10 pF in two sets k near 0.1, the most that cg_bias charges within the start-up budget at ss_cold
 xcs_pa2 cg_pa damp_pa cap_cmim w=58u l=58u      $ second half, one mim may cover at most 5625 um2
-xrd_pa damp_pa return_pa vss rppd w=168u l=0.5u $ 1.2 ohm, under half the arm's reactance at 3f0
+xrd_pa damp_pa return_pa vss rppd w=312u l=0.5u $ 0.64 ohm in two rows, so that with the drawn wiring the arm keeps its 1.2 ohm under half its reactance at 3f0
 .ends cg_feedback
