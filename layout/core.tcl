@@ -460,6 +460,7 @@ proc put {name generator x y args} {
 }
 
 set local_ports {}
+set gate_feeds {}
 
 # One cascode stage: the replica of the common-source device, the common-source device beside its
 # common-gate device, then the cascode replica. The two devices face each other with the middle
@@ -493,6 +494,14 @@ proc stage {cs cg replica_cs replica_cg nets arm} {
     array set a $geometry($cs)
     array set b $geometry($cg)
     lassign $a(box) ax1 ay1 ax2 ay2
+
+    # The common-source gate strap is widened over the ring and lifted to Metal3 along its whole
+    # length, and the channel's tracks later carry that Metal3 up to the input track.
+    global gate_feeds
+    lassign [extent metal1 [expr {$ax1 + 0.7}] [expr {$a(gate_top) - 0.05}] [expr {$ax2 - 0.7}] $a(gate_top)] fx1 - fx2 -
+    rect metal1 $fx1 [expr {$a(gate_top) - 0.1}] $fx2 [expr {$ay2 + 1.6}]
+    vias metal1 metal3 $fx1 [expr {$ay2 + 0.2}] $fx2 [expr {$ay2 + 1.6}]
+    lappend gate_feeds [list $in $fx1 $fx2 [expr {$ay2 + 0.2}]]
     lassign $b(box) bx1 by1 bx2 by2
     lassign $a(drain) dx1 dy1 dx2 dy2
     lassign $a(source) ux1 uy1 ux2 uy2
@@ -899,6 +908,12 @@ foreach row {bottom top} {
 set channel_top [expr {$y + 6.0}]
 if {$channel_top > $row_base(top)} {
     error "channel needs [expr {$channel_top - $row_base(bottom)}] um, row_base(top) leaves too little"
+}
+
+# the common-source gate feeds on Metal3 up to their input tracks
+foreach entry $gate_feeds {
+    lassign $entry net x1 x2 y1
+    rect metal3 $x1 $y1 $x2 [expr {$track(bottom,$net) + [track_width $net] / 2.0}]
 }
 
 # stubs on metal4 from each pad to its track
