@@ -175,7 +175,7 @@ proc groups {x1 x2} {
 
 proc mos {row name generator w l nf drain gate source bulk args} {
     global slot stub_width geometry
-    array set option {local {} sides {left right} vias {}}
+    array set option {local {} sides {left right} vias {} tie narrow}
     array set option $args
     set wide $stub_width
     set pitch $slot
@@ -243,9 +243,18 @@ proc mos {row name generator w l nf drain gate source bulk args} {
             set xb [expr {$x2 + 0.5}]
             set edge [expr {$ring_right - 0.1}]
         }
-        rect metal1 [expr {$xb - 0.25}] [expr {$middle - 0.25}] $edge [expr {$middle + 0.25}]
-        stack $xb $middle metal1
-        stub $row $bulk $xb $middle
+        if {$option(tie) eq "wide"} {
+            # the ring side tied along its length, for the rf devices whose bulk must not move
+            set outer [expr {$side eq "left" ? $x1 - 1.9 : $x2 + 1.9}]
+            set inner [expr {$side eq "left" ? $x1 - 0.2 : $x2 + 0.2}]
+            rect metal1 $outer [expr {$y1 + 0.5}] $edge [expr {$y2 - 0.5}]
+            vias metal1 metal4 $outer [expr {$y1 + 0.5}] $inner [expr {$y2 - 0.5}]
+            stub $row $bulk [expr {($outer + $inner) / 2.0}] $middle 1.7
+        } else {
+            rect metal1 [expr {$xb - 0.25}] [expr {$middle - 0.25}] $edge [expr {$middle + 0.25}]
+            stack $xb $middle metal1
+            stub $row $bulk $xb $middle
+        }
     }
 
     foreach centre $centres {
@@ -481,10 +490,10 @@ proc stage {cs cg replica_cs replica_cg nets arm} {
     dummy bottom sg13_lv_nmos [expr {2 * $w / $nf}] $l 2 vss
     lassign $size($cs) w l nf
     mos bottom $cs sg13_lv_nmos $w $l $nf $mid $in $source vss local {source drain} sides left \
-        vias {-40 +40}
+        vias {-40 +40} tie wide
     lassign $size($cg) w l nf
     mos bottom $cg sg13_hv_nmos $w $l $nf $out $gate $mid vss local {source drain} sides right \
-        vias {+40 -40}
+        vias {+40 -40} tie wide
     lassign $replica_cg name drain rgate rsource
     lassign $size($name) w l nf
     dummy bottom sg13_hv_nmos [expr {2 * $w / $nf}] $l 2 vss
@@ -943,6 +952,49 @@ foreach net [array names rise] {
     rect metal4 [expr {$x - 0.4}] [expr {$y1 - $width / 2.0}] [expr {$x + 0.4}] [expr {$y2 + $width / 2.0}]
     rect via3 [expr {$x - 0.4}] [expr {$y1 - $width / 2.0}] [expr {$x + 0.4}] [expr {$y1 + $width / 2.0}]
     rect via3 [expr {$x - 0.4}] [expr {$y2 - $width / 2.0}] [expr {$x + 0.4}] [expr {$y2 + $width / 2.0}]
+}
+
+# A Metal5 band over the channel carries vss from its port to the far end of the rf stages, so
+# that the rf devices' bulk sits on a low resistance to the port. It ties to every vss stub that
+# passes under it and to both vss tracks wherever their Metal4 is free.
+lassign [dict get $geometry(xpa.xcg) box] - - band_x2 -
+set band_x1 [expr {$port_x - 1.0}]
+set band_x2 [expr {$band_x2 + 2.2}]
+set band_y1 [expr {$track(bottom,vss) - 5.6}]
+# Metal5 wider than 30 um would need slits (Slt.c.M5)
+set band_y2 [expr {min($row_base(top) - 8.0, $band_y1 + 29.0)}]
+if {$band_y2 < $track(top,vss) + 2.0} {error "the vss band does not reach the top vss track"}
+rect metal5 $band_x1 $band_y1 $band_x2 $band_y2
+foreach entry $stubs {
+    lassign $entry row net x y width
+    if {$net ne "vss"} continue
+    set low [expr {max(min($y, $track($row,vss)), $band_y1) + 0.3}]
+    set high [expr {min(max($y, $track($row,vss)), $band_y2) - 0.3}]
+    if {$high - $low > 0.5} {
+        rect via4 [expr {$x - $width / 2.0}] $low [expr {$x + $width / 2.0}] $high
+    }
+}
+foreach row {bottom top} {
+    set ty $track($row,vss)
+    set last -inf
+    for {set x [expr {$band_x1 + 1.5}]} {$x < $band_x2 - 1.5} {set x [expr {$x + 0.5}]} {
+        if {$x - $last < 4.0} continue
+        set clear 1
+        foreach entry $stubs {
+            lassign $entry stub_row net sx sy width
+            if {$stub_row eq $row && abs($x - $sx) < $width / 2.0 + 1.0} {
+                set clear 0
+                break
+            }
+        }
+        foreach net [array names rise] {
+            if {abs($x - $rise($net)) < 1.4} {set clear 0}
+        }
+        if {!$clear} continue
+        rect via3 [expr {$x - 0.5}] [expr {$ty - 1.2}] [expr {$x + 0.5}] [expr {$ty + 1.2}]
+        rect via4 [expr {$x - 0.5}] [expr {$ty - 1.2}] [expr {$x + 0.5}] [expr {$ty + 1.2}]
+        set last $x
+    }
 }
 
 # port labels on the tracks, and the stages' outputs and grounds at the bottom edge
