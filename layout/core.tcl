@@ -550,14 +550,15 @@ proc stage {cs cg replica_cs replica_cg nets arm} {
 
     # damping resistor, its upper end on the stage's ground and its lower end on the mims. It is
     # drawn as parallel segments about 12 um wide, because Magic gives each resistor one terminal
-    # node, and a single bar would send the whole current along its heads to that node.
+    # node, and a single bar would send the whole current along its heads to that node. The row
+    # starts under the common-source sources' drop at the latest, so its ground end meets them.
     lassign $damper resistor rows
     lassign $size($resistor) width rl
     set segments [expr {max(1, round($width / $rows / 12.0))}]
     set segment [snap [expr {$width / $rows / $segments}]]
     set rw [expr {$segments * ($segment + 1.0) - 1.0}]
     set yd [expr {$gb - 10.4}]
-    set xd [expr {$gr - $rw}]
+    set xd [expr {min($gr - $rw, $ux1)}]
     for {set index 0} {$index < $segments} {incr index} {
         put $resistor.$index rppd [expr {$xd + $index * ($segment + 1.0)}] $yd w $segment l $rl bar 0 guard 0
     }
