@@ -71,7 +71,7 @@ array set size {
     xrs_pa         {1 19}
     xcs_pa1        {58 58}
     xcs_pa2        {58 58}
-    xrd_pa         {168 0.5}
+    xrd_pa         {312 0.5}
     xdrv.xcs       {120 0.2 24}
     xdrv.xcg       {960 0.45 96}
     xpa.xcs        {400 0.13 80}
@@ -175,7 +175,7 @@ proc groups {x1 x2} {
 
 proc mos {row name generator w l nf drain gate source bulk args} {
     global slot stub_width geometry
-    array set option {local {} sides {left right} vias {}}
+    array set option {local {} sides {left right} vias {} tie narrow}
     array set option $args
     set wide $stub_width
     set pitch $slot
@@ -243,9 +243,18 @@ proc mos {row name generator w l nf drain gate source bulk args} {
             set xb [expr {$x2 + 0.5}]
             set edge [expr {$ring_right - 0.1}]
         }
-        rect metal1 [expr {$xb - 0.25}] [expr {$middle - 0.25}] $edge [expr {$middle + 0.25}]
-        stack $xb $middle metal1
-        stub $row $bulk $xb $middle
+        if {$option(tie) eq "wide"} {
+            # the ring side tied along its length, for the rf devices whose bulk must not move
+            set outer [expr {$side eq "left" ? $x1 - 1.9 : $x2 + 1.9}]
+            set inner [expr {$side eq "left" ? $x1 - 0.2 : $x2 + 0.2}]
+            rect metal1 $outer [expr {$y1 + 0.5}] $edge [expr {$y2 - 0.5}]
+            vias metal1 metal4 $outer [expr {$y1 + 0.5}] $inner [expr {$y2 - 0.5}]
+            stub $row $bulk [expr {($outer + $inner) / 2.0}] $middle 1.7
+        } else {
+            rect metal1 [expr {$xb - 0.25}] [expr {$middle - 0.25}] $edge [expr {$middle + 0.25}]
+            stack $xb $middle metal1
+            stub $row $bulk $xb $middle
+        }
     }
 
     foreach centre $centres {
@@ -460,6 +469,7 @@ proc put {name generator x y args} {
 }
 
 set local_ports {}
+set gate_feeds {}
 
 # One cascode stage: the replica of the common-source device, the common-source device beside its
 # common-gate device, then the cascode replica. The two devices face each other with the middle
@@ -480,10 +490,10 @@ proc stage {cs cg replica_cs replica_cg nets arm} {
     dummy bottom sg13_lv_nmos [expr {2 * $w / $nf}] $l 2 vss
     lassign $size($cs) w l nf
     mos bottom $cs sg13_lv_nmos $w $l $nf $mid $in $source vss local {source drain} sides left \
-        vias {-40 +40}
+        vias {-40 +40} tie wide
     lassign $size($cg) w l nf
     mos bottom $cg sg13_hv_nmos $w $l $nf $out $gate $mid vss local {source drain} sides right \
-        vias {+40 -40}
+        vias {+40 -40} tie wide
     lassign $replica_cg name drain rgate rsource
     lassign $size($name) w l nf
     dummy bottom sg13_hv_nmos [expr {2 * $w / $nf}] $l 2 vss
@@ -493,6 +503,14 @@ proc stage {cs cg replica_cs replica_cg nets arm} {
     array set a $geometry($cs)
     array set b $geometry($cg)
     lassign $a(box) ax1 ay1 ax2 ay2
+
+    # The common-source gate strap is widened over the ring and lifted to Metal3 along its whole
+    # length, and the channel's tracks later carry that Metal3 up to the input track.
+    global gate_feeds
+    lassign [extent metal1 [expr {$ax1 + 0.7}] [expr {$a(gate_top) - 0.05}] [expr {$ax2 - 0.7}] $a(gate_top)] fx1 - fx2 -
+    rect metal1 $fx1 [expr {$a(gate_top) - 0.1}] $fx2 [expr {$ay2 + 1.6}]
+    vias metal1 metal3 $fx1 [expr {$ay2 + 0.2}] $fx2 [expr {$ay2 + 1.6}]
+    lappend gate_feeds [list $in $fx1 $fx2 [expr {$ay2 + 0.2}]]
     lassign $b(box) bx1 by1 bx2 by2
     lassign $a(drain) dx1 dy1 dx2 dy2
     lassign $a(source) ux1 uy1 ux2 uy2
@@ -532,24 +550,41 @@ proc stage {cs cg replica_cs replica_cg nets arm} {
 
     # damping resistor, its upper end on the stage's ground and its lower end on the mims. It is
     # drawn as parallel segments about 12 um wide, because Magic gives each resistor one terminal
-    # node, and a single bar would send the whole current along its heads to that node.
-    set resistor [lindex $damper 0]
+    # node, and a single bar would send the whole current along its heads to that node. The row
+    # starts under the common-source sources' drop at the latest, so its ground end meets them.
+    lassign $damper resistor rows
     lassign $size($resistor) width rl
-    set segments [expr {max(1, round($width / 12.0))}]
-    set segment [snap [expr {$width / $segments}]]
+    set segments [expr {max(1, round($width / $rows / 12.0))}]
+    set segment [snap [expr {$width / $rows / $segments}]]
     set rw [expr {$segments * ($segment + 1.0) - 1.0}]
     set yd [expr {$gb - 10.4}]
-    set xd [expr {$gr - $rw}]
+    set xd [expr {min($gr - $rw, $ux1)}]
     for {set index 0} {$index < $segments} {incr index} {
         put $resistor.$index rppd [expr {$xd + $index * ($segment + 1.0)}] $yd w $segment l $rl bar 0 guard 0
     }
     rect metal2 $xd [expr {$yd + 0.985}] [expr {$xd + $rw}] [expr {$yd + 2.2}]
     rect metal2 $xd [expr {$yd - 0.8}] [expr {$xd + $rw}] [expr {$yd + 0.375}]
     vias metal2 metal4 $xd [expr {$yd + 1.1}] [expr {$xd + $rw}] [expr {$yd + 2.2}]
-    vias metal2 metal5 $xd [expr {$yd - 0.8}] [expr {$xd + $rw}] [expr {$yd + 0.3}]
+
+    # A second row below shares the first row's lower strap and has its ground end at the bottom,
+    # lifted on islands to the TopMetal2 plane through holes in the Metal5 sheet and TopMetal1.
+    set yb [expr {$yd - 3.0}]
+    if {$rows > 1} {
+        for {set index 0} {$index < $segments} {incr index} {
+            put $resistor.[expr {$segments + $index}] rppd [expr {$xd + $index * ($segment + 1.0)}] $yb \
+                w $segment l $rl bar 0 guard 0
+        }
+        rect metal2 $xd [expr {$yb + 0.985}] [expr {$xd + $rw}] [expr {$yd + 0.375}]
+        vias metal2 metal5 $xd [expr {$yb + 1.1}] [expr {$xd + $rw}] [expr {$yd + 0.3}]
+        rect metal2 $xd [expr {$yb - 2.6}] [expr {$xd + $rw}] [expr {$yb + 0.375}]
+        vias metal2 metal4 $xd [expr {$yb - 2.6}] [expr {$xd + $rw}] [expr {$yb + 0.3}]
+        set ym [expr {$yb - 6.0}]
+    } else {
+        vias metal2 metal5 $xd [expr {$yd - 0.8}] [expr {$xd + $rw}] [expr {$yd + 0.3}]
+        set ym [expr {$yd - 2.6}]
+    }
 
     # mims below, their bottom plates joined up to the resistor's lower end
-    set ym [expr {$yd - 2.6}]
     set bottom_edge [expr {$ym - 61.5}]
     set widths 0
     foreach name $mims {set widths [expr {$widths + [lindex $size($name) 0] + 1.2 + 2.0}]}
@@ -566,8 +601,9 @@ proc stage {cs cg replica_cs replica_cg nets arm} {
     set mx2 [lindex $plates end 2]
     rect metal5 [expr {min($mx1, $xd)}] [expr {$ym - 0.1}] [expr {max($mx2, $xd + $rw)}] [expr {$yd + 0.3}]
 
-    # gate's TopMetal1 over the resistor onto the mims' top plates, with holes for the ground
-    # islands that rise from the resistor's upper end
+    # Gate's TopMetal1 over the resistor onto the mims' top plates, with holes for the ground
+    # islands that rise from the resistor's ground ends. The upper row takes no island over the
+    # sources' drop, whose TopMetal1 would sit closer than TM1.b allows.
     set tx1 [expr {min($gl, $mx1 + 0.8)}]
     set tx2 [expr {max($gr, $mx2 - 0.8)}]
     rect metal6 $tx1 [expr {$ym + 0.2}] $tx2 $gate_top
@@ -575,13 +611,22 @@ proc stage {cs cg replica_cs replica_cg nets arm} {
         lassign $plate px1 py1 px2 py2
         rect metal6 [expr {$px1 + 0.8}] [expr {$py2 - 2.5}] [expr {$px2 - 0.8}] [expr {$ym + 0.2}]
     }
+    set hole_bottom [expr {$rows > 1 ? $yb - 4.0 : $yd - 0.6}]
     set count [expr {max(2, int($rw / 12.0))}]
     for {set index 0} {$index < $count} {incr index} {
         set xc [expr {$xd + ($index + 0.5) * $rw / $count}]
-        box [snap [expr {$xc - 3.0}]]um [snap [expr {$yd - 0.6}]]um [snap [expr {$xc + 3.0}]]um [snap [expr {$yd + 5.4}]]um
+        box [snap [expr {$xc - 3.0}]]um [snap $hole_bottom]um [snap [expr {$xc + 3.0}]]um [snap [expr {$yd + 5.4}]]um
         erase metal6
-        vias metal4 metal7 [expr {$xc - 1.3}] [expr {$yd + 1.1}] [expr {$xc + 1.3}] [expr {$yd + 3.7}]
+        if {$rows > 1} {
+            box [snap [expr {$xc - 2.0}]]um [snap [expr {$yb - 3.0}]]um [snap [expr {$xc + 2.0}]]um [snap [expr {$yb + 1.0}]]um
+            erase metal5
+            vias metal4 metal7 [expr {$xc - 1.3}] [expr {$yb - 2.3}] [expr {$xc + 1.3}] [expr {$yb + 0.3}]
+        }
+        if {$xc < $ux1 - 3.0 || $xc > min($ux2 - 0.5, $tx1 - 1.7) + 3.0} {
+            vias metal4 metal7 [expr {$xc - 1.3}] [expr {$yd + 1.1}] [expr {$xc + 1.3}] [expr {$yd + 3.7}]
+        }
     }
+    if {$rows > 1} {rect metal7 $xd [expr {$yb - 2.8}] $tx2 [expr {$yd + 0.6}]}
 
     # ground: common-source sources down out of the cell, up to a TopMetal2 plane over the arm,
     # and a strip down to the port
@@ -626,13 +671,13 @@ proc stage {cs cg replica_cs replica_cg nets arm} {
 }
 
 stage xdrv.xcs xdrv.xcg {xm1 drv_drain drv_gate vss} {xm5 iout_drv cg_bias drv_drain} \
-    {drv_in drv_out cg_drv drv_mid vss_drv damp_drv} {xcs_drv xrd_drv {}}
+    {drv_in drv_out cg_drv drv_mid vss_drv damp_drv} {xcs_drv {xrd_drv 1} {}}
 
 # The power stage's resistor reaches left of its first device, past the driver's output strip
 # unless the row leaves room for it.
 set row_x(bottom) [expr {$row_x(bottom) + 45.0}]
 stage xpa.xcs xpa.xcg {xm2 pa_drain pa_gate vss} {xm9 iout_pa cg_bias pa_drain} \
-    {pa_in pa_out cg_pa pa_mid vss_pa damp_pa} {{xcs_pa1 xcs_pa2} xrd_pa {}}
+    {pa_in pa_out cg_pa pa_mid vss_pa damp_pa} {{xcs_pa1 xcs_pa2} {xrd_pa 2} {}}
 set rf_end $row_x(bottom)
 
 # bottom row: cascode gate feeds, replica isolation and the replica loops
@@ -875,6 +920,12 @@ if {$channel_top > $row_base(top)} {
     error "channel needs [expr {$channel_top - $row_base(bottom)}] um, row_base(top) leaves too little"
 }
 
+# the common-source gate feeds on Metal3 up to their input tracks
+foreach entry $gate_feeds {
+    lassign $entry net x1 x2 y1
+    rect metal3 $x1 $y1 $x2 [expr {$track(bottom,$net) + [track_width $net] / 2.0}]
+}
+
 # stubs on metal4 from each pad to its track
 foreach entry $stubs {
     lassign $entry row net x y stub
@@ -902,6 +953,49 @@ foreach net [array names rise] {
     rect metal4 [expr {$x - 0.4}] [expr {$y1 - $width / 2.0}] [expr {$x + 0.4}] [expr {$y2 + $width / 2.0}]
     rect via3 [expr {$x - 0.4}] [expr {$y1 - $width / 2.0}] [expr {$x + 0.4}] [expr {$y1 + $width / 2.0}]
     rect via3 [expr {$x - 0.4}] [expr {$y2 - $width / 2.0}] [expr {$x + 0.4}] [expr {$y2 + $width / 2.0}]
+}
+
+# A Metal5 band over the channel carries vss from its port to the far end of the rf stages, so
+# that the rf devices' bulk sits on a low resistance to the port. It ties to every vss stub that
+# passes under it and to both vss tracks wherever their Metal4 is free.
+lassign [dict get $geometry(xpa.xcg) box] - - band_x2 -
+set band_x1 [expr {$port_x - 1.0}]
+set band_x2 [expr {$band_x2 + 2.2}]
+set band_y1 [expr {$track(bottom,vss) - 5.6}]
+# Metal5 wider than 30 um would need slits (Slt.c.M5)
+set band_y2 [expr {min($row_base(top) - 8.0, $band_y1 + 29.0)}]
+if {$band_y2 < $track(top,vss) + 2.0} {error "the vss band does not reach the top vss track"}
+rect metal5 $band_x1 $band_y1 $band_x2 $band_y2
+foreach entry $stubs {
+    lassign $entry row net x y width
+    if {$net ne "vss"} continue
+    set low [expr {max(min($y, $track($row,vss)), $band_y1) + 0.3}]
+    set high [expr {min(max($y, $track($row,vss)), $band_y2) - 0.3}]
+    if {$high - $low > 0.5} {
+        rect via4 [expr {$x - $width / 2.0}] $low [expr {$x + $width / 2.0}] $high
+    }
+}
+foreach row {bottom top} {
+    set ty $track($row,vss)
+    set last -inf
+    for {set x [expr {$band_x1 + 1.5}]} {$x < $band_x2 - 1.5} {set x [expr {$x + 0.5}]} {
+        if {$x - $last < 4.0} continue
+        set clear 1
+        foreach entry $stubs {
+            lassign $entry stub_row net sx sy width
+            if {$stub_row eq $row && abs($x - $sx) < $width / 2.0 + 1.0} {
+                set clear 0
+                break
+            }
+        }
+        foreach net [array names rise] {
+            if {abs($x - $rise($net)) < 1.4} {set clear 0}
+        }
+        if {!$clear} continue
+        rect via3 [expr {$x - 0.5}] [expr {$ty - 1.2}] [expr {$x + 0.5}] [expr {$ty + 1.2}]
+        rect via4 [expr {$x - 0.5}] [expr {$ty - 1.2}] [expr {$x + 0.5}] [expr {$ty + 1.2}]
+        set last $x
+    }
 }
 
 # port labels on the tracks, and the stages' outputs and grounds at the bottom edge
