@@ -69,8 +69,8 @@ layout:
 # which bench/sparams_arm.sp simulates.
 # The insertion runs on python3 from the PATH, so that a planted fault's copy finds the venv's.
 EXTRACTED := build/extracted
-ARM_INDUCTANCE_PA ?= 6p
-ARM_INDUCTANCE_DRV ?= 20p
+ARM_INDUCTANCE_PA ?= 32p
+ARM_INDUCTANCE_DRV ?= 33p
 
 pex: layout
 	rm -f $(EXTRACTED)/core.spice $(EXTRACTED)/core_rc_magic.spice

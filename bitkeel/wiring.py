@@ -228,14 +228,14 @@ class Wiring:
         return found
 
     def terminals(self, path, role):
-        """Nodes of the drain, gate or source terminals of one schematic MOS device."""
+        """Nodes of the drain, gate, source or bulk terminals of one schematic MOS device."""
         drawn = self.schematic.device(path)
-        position = {"d": 0, "g": 1, "s": 2}[role]
+        position = {"d": 0, "g": 1, "s": 2, "b": 3}[role]
         net = drawn.nets[position]
         nodes = set()
         for device in self.parts([path]):
-            if role == "g":
-                nodes.add(device.nets[1])
+            if role in ("g", "b"):
+                nodes.add(device.nets[position])
                 continue
             sides = [node for node in (device.nets[0], device.nets[2]) if self.base[node] == net]
             if len(sides) != 1:
@@ -403,6 +403,11 @@ def paths(wiring, pdk_root, report):
         report(f"{stage}_gate_ohm",
                wiring.resistance(f"{stage}_gate_ohm", wiring.terminals(cs, "g"),
                                  wiring.port(gate_net)))
+        bulk_net = schematic.device(cs).nets[3]
+        report(f"{stage}_bulk_ohm",
+               wiring.resistance(f"{stage}_bulk_ohm",
+                                 wiring.terminals(cs, "b") | wiring.terminals(cg, "b"),
+                                 wiring.port(bulk_net)))
         report(f"{stage}_mid_ohm",
                wiring.resistance(f"{stage}_mid_ohm", wiring.terminals(cs, "d"),
                                  wiring.terminals(cg, "s")))
@@ -443,7 +448,8 @@ def insert(merged_path, rc_path, schematic_path, target, inductance, pdk_root,
     """The merged core with each stage's and each arm's drawn wiring in series.
 
     Every stage's cs source, cs drain, cs gate and cg drain move to nodes of their own, each
-    joined to its old node by the path's resistance. The damper's return end moves too, and reaches the
+    joined to its old node by the path's resistance, and so do the bulk terminals of both its
+    devices, whose taps reach vss through the rings. The damper's return end moves too, and reaches the
     stage's own cs source node through the arm's wiring resistance, because the arm's figure is
     measured to those source terminals. The sign-off's match takes no inductor in an extraction,
     so the arms' wiring inductance goes only into a copy named core_arm_inductance (inductive),
@@ -462,11 +468,12 @@ def insert(merged_path, rc_path, schematic_path, target, inductance, pdk_root,
         lines = handle.read().splitlines()
     moves = {}
 
-    def move(path, net, node, gate=False):
+    def move(path, net, node, role="sd"):
         for device in merged.parts([path]):
             positions = [i for i, name in enumerate(device.nets) if merged.base[name] == net]
             if device.model in MOS:
-                positions = [i for i in positions if i in ((1,) if gate else (0, 2))]
+                allowed = {"sd": (0, 2), "g": (1,), "b": (3,)}[role]
+                positions = [i for i in positions if i in allowed]
             else:
                 positions = [i for i in positions if i < 2]
             if len(positions) != 1:
@@ -487,13 +494,17 @@ def insert(merged_path, rc_path, schematic_path, target, inductance, pdk_root,
         move(cs.name, source, cs_source)
         move(cs.name, mid, cs_drain)
         move(cg.name, drain, cg_drain)
-        move(cs.name, gate, cs_gate, gate=True)
+        move(cs.name, gate, cs_gate, role="g")
+        bulk = f"{block}.bulk"
+        move(cs.name, cs.nets[3], bulk, role="b")
+        move(cg.name, cg.nets[3], bulk, role="b")
         move(damper.name, return_net, damper_return)
         added += [
             f"rwiring_{stage}_source {cs_source} {source} {figures[f'{stage}_source_ohm']:.6g}",
             f"rwiring_{stage}_mid {cs_drain} {mid} {figures[f'{stage}_mid_ohm']:.6g}",
             f"rwiring_{stage}_drain {cg_drain} {drain} {figures[f'{stage}_drain_ohm']:.6g}",
             f"rwiring_{stage}_gate {cs_gate} {gate} {figures[f'{stage}_gate_ohm']:.6g}",
+            f"rwiring_{stage}_bulk {bulk} {cs.nets[3]} {figures[f'{stage}_bulk_ohm']:.6g}",
         ]
 
         arm_ohm = f"{figures[f'{stage}_arm_wiring_ohm']:.6g}"

@@ -67,7 +67,7 @@ array set size {
     xc6            {50 50}
     xrs_drv        {1 19}
     xcs_drv        {41 41}
-    xrd_drv        {57.7 0.5}
+    xrd_drv        {96 0.5}
     xrs_pa         {1 19}
     xcs_pa1        {58 58}
     xcs_pa2        {58 58}

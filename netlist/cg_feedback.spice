@@ -3,7 +3,7 @@
 * driver cg gate
 xrs_drv cg_bias cg_drv vss rppd w=1u l=19u      $ 5 kohm, far above the shunt arm at rf, 13 ns with the arm
 xcs_drv cg_drv damp_drv cap_cmim w=41u l=41u    $ 2.5 pF sets k near 0.13 against the 960u cg device
-xrd_drv damp_drv return_drv vss rppd w=57.7u l=0.5u  $ 3.5 ohm, a third of the arm's reactance at 3f0
+xrd_drv damp_drv return_drv vss rppd w=96u l=0.5u    $ 2.1 ohm in eight segments, so that with the drawn wiring the arm keeps its 3.5 ohm, a third of its reactance at 3f0
 
 * power-stage cg gate
 xrs_pa cg_bias cg_pa vss rppd w=1u l=19u        $ 5 kohm

@@ -67,6 +67,7 @@ def test_paths_of_a_small_core():
     expected = {
         "pa_source_ohm": 0.2,
         "pa_gate_ohm": 1.0,
+        "pa_bulk_ohm": 0.075,
         "pa_mid_ohm": 1.4,
         "pa_drain_ohm": 0.2,
         "pa_arm_wiring_ohm": 2.15,
@@ -75,6 +76,7 @@ def test_paths_of_a_small_core():
         "pa_arm_ohm": 3.35,
         "drv_source_ohm": 0.7,
         "drv_gate_ohm": 2.0,
+        "drv_bulk_ohm": 0.15,
         "drv_mid_ohm": 0.9,
         "drv_drain_ohm": 0.4,
         "drv_arm_wiring_ohm": 3.5,
@@ -162,10 +164,11 @@ def test_insertion_moves_terminals_onto_the_wiring(tmp_path):
     status, target = insert(tmp_path, "pa=6p", "drv=20p")
     assert status == 0
     wired = elements(target)
-    assert wired["X1"][:4] == ["xpa.cs_drain", "xpa.cs_gate", "xpa.cs_source", "vss"]
-    assert wired["X3"][:4] == ["xpa.cg_drain", "cg_pa", "xpa.mid", "vss"]
+    assert wired["X1"][:4] == ["xpa.cs_drain", "xpa.cs_gate", "xpa.cs_source", "xpa.bulk"]
+    assert wired["X3"][:4] == ["xpa.cg_drain", "cg_pa", "xpa.mid", "xpa.bulk"]
     assert wired["X7"][:3] == ["xfeedback.damp_pa", "xfeedback.xrd_pa_return", "vss"]
-    assert wired["X8"][:4] == ["xdrv.cs_drain", "xdrv.cs_gate", "xdrv.cs_source", "vss"]
+    assert wired["X8"][:4] == ["xdrv.cs_drain", "xdrv.cs_gate", "xdrv.cs_source", "xdrv.bulk"]
+    assert wired["rwiring_pa_bulk"] == ["xpa.bulk", "vss", "0.075"]
     assert wired["rwiring_pa_gate"] == ["xpa.cs_gate", "pa_in", "1"]
     assert wired["rwiring_drv_gate"] == ["xdrv.cs_gate", "drv_in", "2"]
     assert wired["X12"][:4] == ["vss"] * 4

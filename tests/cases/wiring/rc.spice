@@ -36,7 +36,13 @@ Rn1 xdrv_mid__t1 xdrv_mid__t2 0.9
 Ro1 drv_out__t1 drv_out 0.8
 Ro2 drv_out__t1 drv_out 0.8
 Rq1 cg_drv__t1 cg_drv__t2 3
-Rb1 vss__t1 vss 0.01
+Rb1 vss__t1 vss__n1 0.1
+Rb2 vss__t2 vss__n1 0.1
+Rb3 vss__t3 vss__n1 0.1
+Rb4 vss__t4 vss__n1 0.1
+Rb5 vss__n1 vss 0.05
+Rb6 vss__t6 vss 0.3
+Rb7 vss__t7 vss 0.3
 Ri1 pa_in__t1 pa_in__n1 1
 Ri2 pa_in__t2 pa_in__n1 1
 Ri3 pa_in__n1 pa_in 0.5
