@@ -1333,3 +1333,55 @@ gain that never falls still has no top and fails. With the fault the model then 
 -24.92 dBc at tt and -24.54 dBc at ff_cold (``signoff sim signoff/bitkeel.toml model --corner
 CORNER`` on a copy with the patch applied and ``make pex osdi`` run there), so the fault is caught,
 by a narrow margin.
+
+Feedback arms and gate feeds on the third redraw
+------------------------------------------------
+
+The power arm's damper is drawn in two rows of 13 rppd segments (312u, 0.64 ohm nominal), so that
+with its 0.56 ohm of drawn wiring the arm reads 1.20 ohm. The common-source gate straps are widened
+over the ring, lifted to Metal3 along their length and fed straight from the input tracks, which
+took the gate feeds from 14.2 to 0.35 ohm (pa_in) and from 39.3 to 0.86 ohm (drv_in). The RF
+devices' rings are tied to vss along their sides and a Metal5 band runs from the vss port under
+the power stage, which took the bulk path from 26.0 to 6.7 ohm (power stage) and from 19.3 to
+6.1 ohm (driver). The gain of the whole rc netlist at ss_hot rose from 14.13 to 15.18 dB.
+
+Driver arm wiring, three attempts
+---------------------------------
+
+The driver arm's wiring must stay at or under 0.5 ohm. It read 3.08 ohm on the first redraw, 1.55
+ohm with the via arrays in pieces, 1.49 ohm with the damper moved under its sources' drop, and
+1.23 ohm with the damper in eight 12 um segments. About 1.8 ohm sits at the two ends of each
+segment in the extraction, which look like the resistor's end contacts and which the kit's rppd
+card already counts in its head resistance (rzspec / w), so part of the figure is counted twice.
+With the segments' own ends alone the wiring cannot reach 0.5 ohm below a damper about 200u wide.
+The damper is now drawn as 2.1 ohm (96u), so that the arm's total stays near the 3.5 ohm that sets
+its damping (3.32 ohm), and the wiring row stays in signoff/pending with its figure.
+
+Arm loop inductance, three attempts
+-----------------------------------
+
+Each arm's loop inductance is bounded from the drawn geometry as the sum of its strips' partial
+inductances (thin-strip formula for uniform current, checked against Grover's formula to 0.02 %
+on a 100 um by 1 um strip), with the return picked up along the plane counted at a third of a full
+run. On the first redraw the arm itself was 1.7 pH (power) and 2.8 pH (driver), but its loop closed
+along the plane to common-source sources about 100 um away, about 40 and 24 pH. Tying the damper's
+ground end to the sources under the gate band and a 29 um plane brought the power arm to about
+32 pH and left the driver's at about 33 pH, against budgets of 6 and 20 pH. The sideways run on
+TopMetal2 to the sources dominates. Meeting 6 pH needs the common-source device rearranged (for
+example its halves on both sides of the common-gate device), which was not tried.
+bench/sparams_arm.sp simulates the wired core with 32 pH and 33 pH in series with the arms
+(``make pex`` takes ARM_INDUCTANCE_PA and ARM_INDUCTANCE_DRV): mu reads at least 1.15, and at
+least 1.02 with 0.2 nH of coupled bond wire a pin and 50 pH in common.
+
+Current density of the RF paths
+-------------------------------
+
+The SG13G2 Process Specification (section 2.15, Maximum Current Densities, for 11 years at 105 C)
+gives 1 mA/um for Metal1, 2 mA/um for Metal2 to Metal5, 15 mA/um for TopMetal1 and 16 mA/um for
+TopMetal2, and per cut 0.3 mA a contact, 0.4 mA a Via1 to Via4 cut, 1.4 mA a TopVia1 and 10 mA a
+TopVia2. The power branch carries about 14 mA of DC and 17 mA of fundamental at P1dB, at most
+22 mA RMS, which needs 11 um of Metal2 to Metal5 or 1.5 um of either top metal. The narrowest
+power-branch tracks are the 3.8 um TopMetal2 drain strap (61 mA), the 2 um TopMetal2 middle-node
+bridge (32 mA) and the 28 and 29.5 um port strips. The via arrays hold at least 297 Via1, 442
+Via2 to Via4, 171 TopVia1 and 34 TopVia2 cuts on each of the source, middle and drain paths. Every
+driver track is at least 1.5 um of Metal2 to Metal5 or thick metal, enough for its 3.3 mA.
