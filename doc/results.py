@@ -36,12 +36,19 @@ def limit(row):
     return f"at most {row['max']:g}{unit}"
 
 
-def read_values(paths):
+def read_values(paths, rows):
+    """Value of each row at each corner; over mismatch samples, the worst against its limit."""
+    lower = {row["name"]: "min" in row for row in rows}
     values = {}
     for path in paths:
         with open(path, newline="") as handle:
             for record in csv.DictReader(handle):
-                values[(record["row"], record["where"])] = float(record["value"])
+                corner = record["where"].split(" sample ")[0]
+                key, value = (record["row"], corner), float(record["value"])
+                if key in values and " sample " in record["where"]:
+                    pick = min if lower.get(record["row"], True) else max
+                    value = pick(values[key], value)
+                values[key] = value
     return values
 
 
@@ -60,6 +67,8 @@ def table(rows, sources):
     lines = []
     for row in rows:
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        if row.get("samples"):
+            name += f" (worst of {row['samples']})"
         corners = row.get("corners", CORNERS)
         first = True
         for source, values in sources:
@@ -96,10 +105,11 @@ def main(argv=None):
     parser.add_argument("--schematic", action="append", default=[], metavar="VALUES_CSV")
     parser.add_argument("--format", choices=["md", "rst"], default="md")
     args = parser.parse_args(argv)
-    sources = [("extracted", read_values(args.extracted))]
+    rows = rows_of(args.config)
+    sources = [("extracted", read_values(args.extracted, rows))]
     if args.schematic:
-        sources.append(("schematic", read_values(args.schematic)))
-    lines = table(rows_of(args.config), sources)
+        sources.append(("schematic", read_values(args.schematic, rows)))
+    lines = table(rows, sources)
     if not lines:
         print("doc/results.py: no row has a value", file=sys.stderr)
         return 1
