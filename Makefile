@@ -6,7 +6,11 @@ CONFIG := signoff/bitkeel.toml
 CORNERS := tt ss_hot ss_cold ff_cold
 SIM := signoff sim $(CONFIG)
 
-.PHONY: tt corners supply crossings layout pex plot plots osdi model twotone-transistor test venv
+# The three sign-off runs share no folder, so make test runs them side by side, each one's output
+# printed whole when it ends.
+SIGNOFF_CONFIGS := core bitkeel wiring
+
+.PHONY: tt corners supply crossings layout pex plot plots osdi model twotone-transistor test venv $(SIGNOFF_CONFIGS:%=signoff-%)
 
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
@@ -158,6 +162,7 @@ plots: venv pex
 
 test: venv pex osdi
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/core.toml
-	signoff run $(CONFIG)
-	signoff run signoff/wiring.toml
+	$(MAKE) --no-print-directory --output-sync=target -j3 $(SIGNOFF_CONFIGS:%=signoff-%)
+
+$(SIGNOFF_CONFIGS:%=signoff-%): signoff-%:
+	signoff run signoff/$*.toml
