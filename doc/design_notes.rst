@@ -1385,3 +1385,18 @@ power-branch tracks are the 3.8 um TopMetal2 drain strap (61 mA), the 2 um TopMe
 bridge (32 mA) and the 28 and 29.5 um port strips. The via arrays hold at least 297 Via1, 442
 Via2 to Via4, 171 TopVia1 and 34 TopVia2 cuts on each of the source, middle and drain paths. Every
 driver track is at least 1.5 um of Metal2 to Metal5 or thick metal, enough for its 3.3 mA.
+
+Crossings on the drawn fingers
+------------------------------
+
+The crossings were run again on the extracted core with the drawn fingers and the separate grounds
+(doc/crossings.rst, with the model bench at every crossing as well). P1dB now reads 9.94 dBm or
+more at every crossing (9.94 dBm at slow, 1.8 V, 85 C with low-resistance passives, 10.11 dBm at
+fast, 1.8 V, 85 C), against 6.76 to 7.76 dBm at the hot crossings before, and the lv drain-source
+voltage stays at 1.05 V or below on every step. The drawn fingers and the 6.5 mA power stage gave
+that margin. Supply sensitivity at slow, 1.8 V with low-resistance passives rose from 0.23 and 0.27
+to 0.363 and 0.320 %/% and misses 0.3, because the cg_bias loop is open there (cg_loop_headroom),
+and the larger power-stage current makes its source level follow the rail more. Model IMD3 misses
+-25 dBc at fast, 2.2 V, -40 C with high-resistance passives (-23.65 dBc) and at slow, 2.2 V, -40 C
+(-24.54 dBc), the two crossings where the power stage's gain expands most. These stay listed in
+signoff/pending, and no attempt at them was made here.
