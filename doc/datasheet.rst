@@ -3,9 +3,9 @@ bitkeel datasheet
 
 bitkeel is a two-stage cascode power-amplifier driver for 1.95 GHz with its own bias, delivered as
 IP for IHP SG13G2. It runs from a shared 2.0 V analog rail (1.8 to 2.2 V, -40 to 85 C) and drives
-a 50 ohm load from a 50 ohm source. At typical it has 21.7 dB of gain and 9.6 dBm of
-output-referred 1 dB compression (P1dB) at 22.4 % power-added efficiency, and it draws 19.2 mW
-with no input.
+a 50 ohm load from a 50 ohm source. At typical it has 19.2 dB of gain and 12.6 dBm of
+output-referred 1 dB compression (P1dB) at 33.8 % power-added efficiency, and it draws 21.1 mW
+with no input (extracted core, run A).
 
 Function
 --------
@@ -14,8 +14,8 @@ Each stage stacks an sg13_lv_nmos common-source device under an sg13_hv_nmos com
 The common-gate gates are not bypassed. Each is fed from one bias level (cg_bias) through a
 resistor-capacitor network that holds the gate at about 0.1 of the drain swing at the carrier.
 The signal coupled through Cgd and Cgs therefore returns as negative feedback, and part of the
-drain swing moves off the common-gate device. The driver runs in class A and the power stage in
-class AB.
+drain swing moves off the common-gate device. The driver runs in class A at 3.3 mA and the power
+stage in class AB at 6.4 mA.
 
 ::
 
@@ -25,68 +25,156 @@ class AB.
                                  |                                  |
      rf_in --+--C--+--[driver]---+--C--+--C--------+--[power]-------+--C--+-- rf_out
              |     |     | cg          |           |     | cg             |
-          Lin, R   |  [cg_feedback]  Lx, R         |  [cg_feedback]       C, R
-             |     |                   |           |                      |
-            vss    |                  vss          |                     vss
+          Lin, R   |  [cg_feedback]  Lx, R         |  [cg_feedback]      C+R, R
+             |     |     |             |           |     |                |
+          vss_drv  |  vss_drv       vss_drv        |   vss_pa           vss_pa
                    +-rhigh---[bias_mirror]---rhigh-+
                                    |
-                           [bias_reference]
+                           [bias_reference]  (vss)
 
 The drawn core (netlist/core.spice) contains the beta-multiplier current reference with its
 start-up (its resistor an rppd half in series with an rsil half, so that the current holds up in
 the cold), the cg_bias generator, the cascoded replicas that set both stage currents through rhigh
-isolation, both feedback networks and both cascode pairs. The coils, the cap_cmim matching network,
-the 31 ohm input termination, the 1.8 kohm interstage damping resistor and the 500 ohm output
-bleed resistor are placed outside the core (netlist/bitkeel.spice). The coils are lumped models
-with a Q of 10 at 1.95 GHz. The interstage is a high-pass T whose shunt coil holds the middle node
-at vss below RF, so rail ripple carried by the driver's drain does not reach the power-stage gate.
-Currents are untrimmed.
+isolation, both feedback networks and both cascode pairs. The coils, the cap_cmim matching network
+and the resistors of the matching are placed outside the core (netlist/bitkeel.spice). The coils
+are lumped models with a Q of 10 at 1.95 GHz. The interstage is a high-pass T whose shunt coil
+holds the middle node at its ground below RF, so rail ripple carried by the driver's drain does not
+reach the power-stage gate. Currents are untrimmed.
+
+Every device of the core is drawn as fingers and written as one finger's width with ng=1 and m
+equal to its finger count. The four RF devices carry the drawn finger's areas, whose diffusions
+are shared with the neighbouring fingers.
 
 Pins
 ----
+
+The core's pins are labels in its GDS (build/layout/core.gds), at the positions below in um from
+the core's origin. The core's bounding box runs from (-13.5, -92.3) to (1001.1, 152.4).
 
 .. list-table::
    :header-rows: 1
 
    * - pin
+     - core label
      - type
      - function
      - current at tt, no input
    * - rf_in
+     - drv_in, Metal3 at (34.2, 9.8), through the input capacitor
      - RF input
      - driven from a 50 ohm source
      -
    * - rf_out
+     - pa_out, TopMetal2 at (460.2, -91.3), through the output capacitor
      - RF output
      - drives a 50 ohm load
      -
    * - vdd
+     - vdd, Metal3 at (-12.5, 14.5)
      - supply
      - reference, cg_bias generator and replicas
-     - 0.84 mA
+     - 0.90 mA
    * - vdd_drv
+     - drv_out, TopMetal2 at (177.9, -84.9), through Ld
      - supply
-     - driver drain through Ld
-     - 3.32 mA
+     - driver drain
+     - 3.25 mA
    * - vdd_pa
+     - pa_out, through Lp
      - supply
-     - power-stage drain through Lp
-     - 5.45 mA
+     - power-stage drain
+     - 6.40 mA
    * - vss
+     - vss, Metal3 at (-12.5, 18.1)
      - ground
-     - ground and substrate, and the return of every shunt element of the matching
+     - bias ground and every substrate tap
+     -
+   * - vss_drv
+     - vss_drv, TopMetal2 at (38.9, -84.9)
+     - ground
+     - driver sources and feedback arm, input network, interstage
+     -
+   * - vss_pa
+     - vss_pa, TopMetal2 at (256.2, -91.3)
+     - ground
+     - power-stage sources and feedback arm, output network
      -
 
-The three supply pins must be joined to the one rail in use. They are separate so that each
-branch can be measured and routed apart. The currents are the means over the last 200 ns of
-the idle record of ``signoff run signoff/bitkeel.toml`` at tt on the extracted core (run A), with
-the vdd pin taking what the total leaves.
+The core's pa_in label (Metal3 at (268.9, 6.3)) takes the interstage output. The three supply pins
+must be joined to the one rail in use, and the three ground pins to the package ground. They are
+separate so that each branch can be measured and routed apart, and so that the power stage's
+current does not drive the driver's source through a shared return. vss_drv and vss_pa tap no
+substrate. The currents are the means over the last 100 ns of the idle record at tt on the
+extracted core (run A).
+
+External network
+----------------
+
+Every figure needs the network of netlist/bitkeel.spice around the core. The capacitors and
+resistors are kit parts (cap_cmim, rppd) placed outside the drawn core, and the coils are lumped
+models with a Q of 10 at 1.95 GHz (netlist/coil.spice), off-chip or drawn apart from the core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - element
+     - between
+     - value
+     - part
+   * - xrin
+     - rf_in and vss_drv
+     - 31 ohm
+     - rppd 10u/0.95u
+   * - xlin
+     - rf_in and vss_drv
+     - 11.5 nH
+     - coil
+   * - xcin
+     - rf_in and drv_in
+     - 1.09 pF
+     - cap_cmim 27u by 27u
+   * - xld
+     - vdd_drv and drv_out
+     - 10 nH
+     - coil
+   * - xc1
+     - drv_out and the interstage node
+     - 1.54 pF
+     - cap_cmim 32u by 32u
+   * - xlx
+     - interstage node and vss_drv
+     - 19.7 nH
+     - coil
+   * - xrmid
+     - interstage node and vss_drv
+     - 560 ohm
+     - rppd 2u/4u
+   * - xc2
+     - interstage node and pa_in
+     - 1.92 pF
+     - cap_cmim 35.8u by 35.8u
+   * - xlp
+     - vdd_pa and pa_out
+     - 5.3 nH
+     - coil
+   * - xcs
+     - pa_out and rf_out
+     - 5 pF
+     - cap_cmim 57.7u by 57.7u
+   * - xcp, xrcp
+     - rf_out and vss_pa, in series
+     - 0.25 pF and 41 ohm
+     - cap_cmim 12.8u by 12.8u, rppd 8u/1u
+   * - xrbleed
+     - rf_out and vss_pa
+     - 500 ohm
+     - rppd 1u/1.65u
 
 Operating conditions
 --------------------
 
 The amplifier is specified from 1.8 to 2.2 V and from -40 to 85 C, at 1.95 GHz between 50 ohm
-ports, with the return from vss to the ground of the ports and supplies under 20 pH (see Ground
+ports, with at most 0.2 nH of bond wire on each ground pin and 50 pH in common (see Ground
 return). Every figure below is taken at one of four corners.
 
 .. list-table::
@@ -119,15 +207,16 @@ return). Every figure below is taken at one of four corners.
      - low-resistance end (bcs)
 
 Mismatch is drawn as 20 fixed-seed samples at tt. The crossings of the ranges that these corners
-leave out were run once and are summarised under Not characterised.
+leave out are summarised under Not characterised.
 
 Electrical characteristics
 --------------------------
 
 Each figure names its source and the run that made it. Extracted figures are from the drawn core
-(layout/core.tcl), extracted with capacitance only by ``make pex`` and simulated inside the whole
-amplifier. Model figures are from the Verilog-A envelope model. Limits are those of the bitkeel
-specification (section Rows), and a stretch row gates nothing.
+(layout/core.tcl), extracted with capacitance only by ``make pex``, merged into one instance per
+device and simulated inside the whole amplifier with each stage path's extracted resistance in
+series. Model figures are from the Verilog-A envelope model fitted at each corner. Limits are those
+of the bitkeel specification (section Rows), and a stretch row gates nothing.
 
 .. list-table:: Runs
    :header-rows: 1
@@ -136,318 +225,336 @@ specification (section Rows), and a stretch row gates nothing.
      - command
      - netlist
    * - A
-     - ``signoff run signoff/bitkeel.toml``, the whole run with its faults (model rows on the
-       model fitted at each corner)
-     - extracted core
+     - ``.ci/run`` in a fresh clone of 796785c, which runs ``signoff run`` on
+       signoff/bitkeel.toml, signoff/core.toml and signoff/wiring.toml with their faults
+     - extracted core (signoff/core.toml: the core alone, with coil drain loads;
+       signoff/wiring.toml: its rc extraction)
    * - B
-     - ``signoff sim signoff/bitkeel.toml BENCH --corner CORNER --schematic``, with
-       ``--samples 20`` for the mismatch rows
+     - ``signoff sim signoff/bitkeel.toml BENCH --corner CORNER --schematic`` at the same commit
      - schematic
-   * - E
-     - ``signoff run signoff/core.toml``
-     - extracted core alone, with coil drain loads
    * - G
-     - ``make twotone-transistor`` and ``make twotone-transistor CORNER=ss_hot``
+     - ``make twotone-transistor`` and ``make twotone-transistor CORNER=ss_hot`` after ``make
+       model`` at the same corner
      - extracted core
 
-.. list-table:: Results
+The table is written by doc/results.py from the runs' values.csv files (run A extracted, run B
+schematic). Schematic mismatch rows were not run at this commit.
+
+.. list-table::
    :header-rows: 1
 
-   * - parameter
+   * - row
+     - figure
      - limit
      - source
-     - run
      - tt
      - ss_hot
      - ss_cold
      - ff_cold
-   * - gain, S21 at 1.95 GHz (dB)
-     - at least 14
+   * - gain
+     - sparams.gain_db
+     - at least 14 dB
      - extracted
-     - A
-     - 21.73
-     - 19.63
-     - 20.92
-     - 23.63
-   * -
-     -
+     - 19.22
+     - 18.03
+     - 18.91
+     - 20.17
+   * - 
+     - 
+     - 
      - schematic
-     - B
-     - 19.87
-     - 17.95
-     - 19.09
-     - 21.55
-   * - gain, worst of 20 mismatch samples (dB)
-     - at least 14
+     - 17.77
+     - 16.39
+     - 17.14
+     - 18.87
+   * - gain_mismatch (worst of 20)
+     - sparams.gain_db
+     - at least 14 dB
      - extracted
-     - A
-     - 19.86
-     -
-     -
-     -
-   * -
-     -
+     - 18.39
+     - 
+     - 
+     - 
+   * - stability
+     - sparams.mu_min
+     - at least 1
+     - extracted
+     - 1.188
+     - 1.204
+     - 1.202
+     - 1.174
+   * - 
+     - 
+     - 
      - schematic
-     - B
-     - 19.16
-     -
-     -
-     -
-   * - stability, smallest mu from 0.1 to 10 GHz
-     - above 1
-     - extracted
-     - A
-     - 1.216
+     - 1.223
      - 1.207
      - 1.208
-     - 1.154
-   * -
-     -
-     - schematic
-     - B
-     - 1.226
-     - 1.207
-     - 1.208
-     - 1.249
-   * - output P1dB (dBm)
-     - at least 8
+     - 1.214
+   * - p1db_typical
+     - compression.p1db_dbm
+     - at least 8 dBm
      - extracted
-     - A
-     - 9.55
-     - 8.56
-     - 10.53
-     - 10.22
-   * -
-     -
+     - 12.58
+     - 
+     - 
+     - 
+   * - 
+     - 
+     - 
      - schematic
-     - B
-     - 9.64
-     - 8.57
-     - 10.71
-     - 10.42
-   * - PAE at P1dB (%)
-     - at least 12
+     - 13.00
+     - 
+     - 
+     - 
+   * - p1db
+     - compression.p1db_dbm
+     - at least 8 dBm
      - extracted
-     - A
-     - 22.4
-     - 21.2
-     - 29.5
-     - 22.7
-   * -
-     -
+     - 12.58
+     - 11.25
+     - 12.69
+     - 13.67
+   * - 
+     - 
+     - 
      - schematic
-     - B
-     - 22.0
-     - 20.6
-     - 29.3
-     - 22.6
-   * - peak sg13_lv drain-source voltage at P1dB (V)
-     - at most 1.3
+     - 13.00
+     - 11.65
+     - 13.10
+     - 14.09
+   * - lv_vds_peak
+     - compression.lv_vds_peak_v
+     - at most 1.3 V
      - extracted
-     - A
-     - 1.12
-     - 1.11
-     - 1.24
-     - 1.12
-   * -
-     -
+     - 0.933
+     - 0.95
+     - 0.958
+     - 0.916
+   * - 
+     - 
+     - 
      - schematic
-     - B
-     - 1.13
-     - 1.11
-     - 1.26
-     - 1.14
-   * - peak sg13_hv drain-source voltage at P1dB (V)
-     - at most 3.3
+     - 1.001
+     - 1.003
+     - 1.038
+     - 0.999
+   * - hv_vds_peak
+     - compression.hv_vds_peak_v
+     - at most 3.3 V
      - extracted
-     - A
-     - 1.86
-     - 1.61
-     - 1.74
-     - 2.10
-   * -
-     -
+     - 2.276
+     - 1.886
+     - 2.090
+     - 2.654
+   * - 
+     - 
+     - 
      - schematic
-     - B
-     - 1.87
-     - 1.62
-     - 1.75
-     - 2.12
-   * - bias settling per compression step (ns)
-     - at most 60
+     - 2.326
+     - 1.927
+     - 2.139
+     - 2.708
+   * - pae
+     - compression.pae_pct
+     - at least 12 %
      - extracted
-     - A
-     - 5.6
-     - 5.6
-     - 6.0
-     - 5.5
-   * -
-     -
+     - 33.78
+     - 30.94
+     - 38.56
+     - 35.95
+   * - 
+     - 
+     - 
      - schematic
-     - B
-     - 5.6
-     - 5.6
-     - 5.9
-     - 5.6
-   * - two-tone IMD3, total output 3 dB below P1dB (dBc)
-     - at most -25
-     - model on extracted
-     - A
+     - 33.99
+     - 31.07
+     - 38.16
+     - 36.15
+   * - bias_settling
+     - compression.settle_ns
+     - at most 60 ns
+     - extracted
+     - 5.823
+     - 5.961
+     - 6.220
+     - 5.645
+   * - 
+     - 
+     - 
+     - schematic
+     - 5.979
+     - 5.979
+     - 6.119
+     - 5.932
+   * - supply_sensitivity
+     - supply.iq_sensitivity
+     - at most 0.3 %/%
+     - extracted
+     - 0.159
+     - 0.176
+     - 0.231
+     - 0.205
+   * - 
+     - 
+     - 
+     - schematic
+     - 0.198
+     - 0.193
+     - 0.264
+     - 0.206
+   * - quiescent_power
+     - idle.pq_mw
+     - at most 40 mW
+     - extracted
+     - 21.10
+     - 
+     - 
+     - 
+   * - 
+     - 
+     - 
+     - schematic
+     - 21.46
+     - 
+     - 
+     - 
+   * - quiescent_power_mismatch (worst of 20)
+     - idle.pq_mw
+     - at most 40 mW
+     - extracted
+     - 22.68
+     - 
+     - 
+     - 
+   * - startup
+     - idle.startup_ns
+     - at most 2000 ns
+     - extracted
+     - 911
+     - 1288
+     - 1468
+     - 610
+   * - 
+     - 
+     - 
+     - schematic
+     - 928
+     - 1315
+     - 1418
+     - 608
+   * - reference_started
+     - idle.iref_ua
+     - at least 10 uA
+     - extracted
+     - 55.50
+     - 53.18
+     - 41.18
+     - 57.65
+   * - 
+     - 
+     - 
+     - schematic
+     - 55.50
+     - 53.17
+     - 41.19
+     - 57.65
+   * - imd3
+     - model.imd3_dbc
+     - at most -25 dBc
+     - extracted
+     - -27.19
+     - -27.44
+     - -27.53
      - -27.36
-     - -26.77
-     - -27.70
-     - -28.29
-   * -
-     -
-     - model on schematic
-     - B
-     - -27.38
-     - -27.06
-     - -26.70
-     - -28.06
-   * - two-tone IMD3 at P1dB, stretch (dBc)
-     - at most -25
-     - model on extracted
-     - A
-     - -14.64
-     - -15.40
-     - -10.64
-     - -16.21
-   * -
-     -
-     - model on schematic
-     - B
-     - -14.72
-     - -15.43
-     - not reached
-     - -15.80
-   * - model P1dB less transistor P1dB (dB)
-     - -0.5 to 0.5 at tt and ss_hot
-     - model on extracted
-     - A
-     - -0.070
-     - -0.055
-     - -0.062
-     - -0.073
-   * -
-     -
-     - model on schematic
-     - B
-     - -0.060
-     - -0.058
-     - -0.036
-     - -0.065
-   * - two-tone IMD3 of the transistors at the model's level (dBc)
-     - reported, not bound
-     - extracted
-     - G
-     - -27.23
-     - -26.52
-     -
-     -
-   * - power-stage quiescent current per VDD, DC to 10 MHz (%/%)
-     - at most 0.3
-     - extracted
-     - A
-     - 0.165
-     - 0.161
-     - 0.211
-     - 0.195
-   * -
-     -
+   * - 
+     - 
+     - 
      - schematic
-     - B
-     - 0.184
-     - 0.179
-     - 0.234
-     - 0.187
-   * - quiescent power (mW)
-     - at most 40
+     - -26.15
+     - -26.84
+     - -25.97
+     - -26.07
+   * - model_p1db_agreement
+     - model.p1db_error_db
+     - -0.5 to 0.5 dB
      - extracted
-     - A
-     - 19.2
-     -
-     -
-     -
-   * -
-     -
+     - -0.0362
+     - -0.0233
+     - 
+     - 
+   * - 
+     - 
+     - 
      - schematic
-     - B
-     - 19.2
-     -
-     -
-     -
-   * - quiescent power, worst of 20 mismatch samples (mW)
-     - at most 40
-     - extracted
-     - A
-     - 20.9
-     -
-     -
-     -
-   * -
-     -
+     - -0.0408
+     - -0.0303
+     - 
+     - 
+   * - imd3_at_p1db (stretch)
+     - model.imd3_p1db_dbc
+     - at most -25 dBc
      - schematic
-     - B
-     - 20.4
-     -
-     -
-     -
-   * - start-up after a 1 us rail ramp (ns)
-     - at most 2000
-     - extracted
-     - A
-     - 902
-     - 1284
-     - 1477
-     - 600
-   * -
-     -
-     - schematic
-     - B
-     - 897
-     - 1286
-     - 1389
-     - 584
-   * - start-up of the core alone (ns)
-     - at most 2000
-     - extracted
-     - E
-     - 901
-     -
-     - 1477
-     - 598
-   * - reference current at the end of start-up (uA)
-     - at least 10
-     - extracted
-     - A
-     - 55.5
-     - 53.2
-     - 41.2
-     - 57.6
-   * - common-gate drain-gate peak over a hard AC-ground copy, stretch
+     - 
+     - -9.545
+     - 
+     - 
+   * - cg_stress_relief (stretch)
+     - stress.vdg_ratio
      - at most 0.999
      - extracted
-     - A
-     - 0.935
-     - 0.906
-     - 0.925
-     - 0.940
-   * -
-     -
-     - schematic
-     - B
-     - 0.920
-     - 0.892
-     - 0.918
      - 0.923
-
-
-Every bound row is met. The rows bound at tt alone have no other corners. The model's P1dB is
-bound against the transistors at tt and ss_hot only, and printed at the other corners. Run E holds
-the core alone at its own corners (tt, ss_cold and ff_cold). At ss_cold on the schematic two tones
-cannot deliver P1dB of total output through the model's held output, so the stretch figure there
-is not reached.
+     - 0.914
+     - 0.922
+     - 0.926
+   * - 
+     - 
+     - 
+     - schematic
+     - 0.903
+     - 0.895
+     - 0.905
+     - 0.905
+   * - stability_bond
+     - sparams.mu_min_bond200p
+     - at least 1
+     - extracted
+     - 1.045
+     - 1.070
+     - 1.045
+     - 1.027
+   * - 
+     - 
+     - 
+     - schematic
+     - 1.227
+     - 1.207
+     - 1.208
+     - 1.234
+   * - stability_bond_stretch (stretch)
+     - sparams.mu_min_bond300p
+     - at least 1
+     - extracted
+     - 0.96
+     - 0.984
+     - 0.958
+     - 0.94
+   * - 
+     - 
+     - 
+     - schematic
+     - 1.164
+     - 1.185
+     - 1.160
+     - 1.154
+   * - core_startup
+     - core_idle.startup_ns
+     - at most 2000 ns
+     - extracted
+     - 910
+     - 
+     - 1469
+     - 609
 
 Gain and compression
 --------------------
@@ -462,9 +569,10 @@ vdd_drv and vdd_pa.
 .. image:: compression.png
    :alt: gain, output power and PAE against available input power at tt and ss_hot
 
-The gain rises by 0.17 dB at tt, 0.15 dB at ss_hot, 1.1 dB at ss_cold and 0.04 dB at ff_cold
-above its value at -25 dBm before it compresses. At P1dB the lowest sg13_lv drain-source voltage is
-0.11 V at tt and 0.12 V at ss_hot (run A).
+At P1dB the lowest sg13_lv drain-source voltage is 0.14 V at tt and 0.15 V at ss_hot, and the RF
+lv devices reach at most 1.18 V gate-source and 1.08 V gate-drain at any corner (run A). Over the
+steps up to 3 dB past P1dB they reach 1.41 V gate-source and 1.32 V gate-drain at ss_cold, and
+1.24 to 1.26 V gate-source at the other corners.
 
 .. image:: ampm.png
    :alt: AM-AM and AM-PM against available input power, with the envelope model where it exists
@@ -490,33 +598,34 @@ Input and output match are reported, not bound. The figures below are the single
      - smallest mu
      - smallest mu, 1.7 to 2.2 GHz
    * - tt
-     - -12.3
-     - -2.0
-     - 21.73
-     - 1.216
-     - 1.216
+     - -12.1
+     - -3.4
+     - 19.22
+     - 1.188
+     - 1.456
    * - ss_hot
-     - -13.5
-     - -2.5
-     - 19.63
-     - 1.207
-     - 1.272
+     - -13.3
+     - -3.4
+     - 18.03
+     - 1.204
+     - 1.445
    * - ss_cold
-     - -13.7
-     - -2.2
-     - 20.92
-     - 1.208
-     - 1.220
+     - -13.4
+     - -3.4
+     - 18.91
+     - 1.202
+     - 1.437
    * - ff_cold
-     - -11.3
-     - -1.5
-     - 23.63
-     - 1.154
-     - 1.154
+     - -11.1
+     - -3.5
+     - 20.17
+     - 1.174
+     - 1.478
 
-The smallest mu over the whole sweep lies in the band at tt and ff_cold, and at 0.1 GHz, where
-the output bleed resistor sets it, at ss_hot and ss_cold. S22 stays near -2 dB because the output
-network transforms 50 ohm to the power stage's load line and not to a conjugate match.
+The smallest mu on an ideal ground lies at 10 GHz at every corner. The 41 ohm rppd in series with
+the output shunt capacitor loads the output there, where it would otherwise be almost lossless. S22
+stays near -3.4 dB because the output network transforms 50 ohm to the power stage's load line and
+not to a conjugate match.
 
 .. image:: sparams.png
    :alt: S11, S21, S22 and mu from 0.1 to 10 GHz at tt
@@ -524,31 +633,93 @@ network transforms 50 ohm to the power stage's load line and not to a conjugate 
 Ground return
 ~~~~~~~~~~~~~
 
-Every shunt element of the matching returns through vss. The inductance between vss and the
-ground of the ports and supplies must therefore stay under 20 pH. With 20 pH, mu stays above 1 at
-every corner (1.10 at tt, 1.18 at ss_hot, 1.12 at ss_cold and 1.02 at ff_cold), and with 40 pH it
-falls to 0.995 at tt and 0.90 at ff_cold. These figures are from ``signoff sim
-signoff/bitkeel.toml sparams --corner CORNER --at lreturn=20p`` (and 40p) on the extracted core,
-run once. The bench itself prints mu with 0.1 and 0.2 nH of return (run A).
+The driver with its input network and interstage returns to vss_drv, the power stage with its
+output network to vss_pa, and the bias and every substrate tap to vss. The sparams bench repeats
+its sweep with a bond wire on each ground pin, vss between vss_drv and vss_pa at 100 um pitch (k of
+0.35 between neighbours, 0.21 across 200 um), and a common coil of 50 pH from the joined pins to
+the ground of the ports and supplies (run A).
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - smallest mu, 0.1 nH
-     - smallest mu, 0.2 nH
+     - smallest mu, 0.2 nH a pin
+     - smallest mu, 0.3 nH a pin
+     - smallest mu, 0.2 nH a pin and the arms' wiring inductance
    * - tt
-     - 0.676
-     - 0.270
+     - 1.045
+     - 0.960
+     - 1.041
    * - ss_hot
-     - 0.834
-     - 0.452
+     - 1.070
+     - 0.984
+     - 1.066
    * - ss_cold
-     - 0.748
-     - 0.344
+     - 1.045
+     - 0.958
+     - 1.041
    * - ff_cold
-     - 0.531
-     - 0.077
+     - 1.027
+     - 0.940
+     - 1.022
+
+The return that holds is therefore at most 0.2 nH on each ground pin with 50 pH in common. With
+0.3 nH a pin mu falls below 1 at every corner, near 2.1 to 2.2 GHz.
+
+Drawn wiring
+~~~~~~~~~~~~
+
+The RF wiring is drawn on thick metal with via arrays, and its resistance is read from the core's
+rc extraction (signoff/wiring.toml, run A) by ``python3 -m bitkeel.measure wiring``, from each
+path's device terminals taken together to its far end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - path
+     - resistance (ohm)
+     - budget (ohm)
+   * - power-stage sources to vss_pa
+     - 0.215
+     - at most 0.3
+   * - power-stage middle node
+     - 0.279
+     - at most 0.3
+   * - power-stage drain to pa_out
+     - 0.227
+     - at most 0.3
+   * - power-stage gate feed from pa_in
+     - 0.351
+     -
+   * - power feedback arm, wiring and damper
+     - 1.201 (0.560 of wiring)
+     - 1.05 to 1.35
+   * - driver sources to vss_drv
+     - 0.583
+     - at most 1
+   * - driver middle node
+     - 0.543
+     - at most 1
+   * - driver drain to drv_out
+     - 0.238
+     - at most 1
+   * - driver gate feed from drv_in
+     - 0.864
+     -
+   * - driver feedback arm, wiring
+     - 1.232 (3.32 with the damper)
+     - at most 0.5 of wiring, missed
+   * - RF devices' bulk to vss, power stage and driver
+     - 6.67 and 6.09
+     -
+
+The wiring inductance of each arm's loop, bounded from the drawn geometry, is about 32 pH on the
+power stage and 33 pH on the driver, against budgets of 6 and 20 pH, so the power arm resonates
+near 8.9 GHz. bench/sparams_arm.sp runs the amplifier with those inductances in series with the
+arms: gain 18.06 to 20.19 dB, mu at least 1.152, and 1.022 with 0.2 nH of bond wire a pin. On the
+whole rc netlist (run A, signoff/wiring.toml) the gain is 15.23 to 17.05 dB and mu at least 1.189,
+and the gate-to-drain ratio reads 0.075 to 0.080 (power stage) and 0.115 to 0.127 (driver) at the
+carrier, and at most 0.115 and 0.321 at 3f0, with phases of at most 64 and 83 degrees.
 
 Linearity
 ---------
@@ -563,20 +734,21 @@ The model (model/bitkeel_pa.va) multiplies the input envelope by a(u) exp(j p(u)
 squared input envelope over its value x_top at the top of the fitted range, and a and p are
 polynomials of degree up to 10. Beyond x_top the output amplitude and phase are held. The model
 bench fits a and p at each corner to the reference level (-25 dBm) and the ten 30 ns coarse levels
-of the compression sweep, up to the first coarse level 4.5 dB above the coarse P1dB. The model's
-P1dB from its own CW sweep then lies 0.04 to 0.07 dB below the transistors' fine-pass P1dB at every
-corner (run A), and the fitted gain follows the levels within 0.03 dB except at ss_cold (0.13 dB).
+of the compression sweep, up to the first coarse level 4.5 dB above the coarse P1dB (or, for a
+stage whose gain expands and falls back 1 dB from its peak within the coarse levels without
+reaching 1 dB of compression, up to the highest coarse level). The model's P1dB from its own CW
+sweep then lies within 0.04 dB of the transistors' fine-pass P1dB at tt and ss_hot (run A).
 
 The extracted amplifier's own two-tone transient (run G) checks the model on a figure that it was
-not fitted to. At the model's input level it reads -27.23 dBc at tt against the model's
--27.36 dBc, and -26.52 dBc at ss_hot against -26.77 dBc.
+not fitted to. At the model's input level it reads -26.88 dBc at tt against the model's
+-27.19 dBc, and -27.16 dBc at ss_hot against -27.44 dBc.
 
 .. image:: twotone.png
    :alt: two-tone spectra of the envelope model and of the extracted transistors
 
-At P1dB of total output the model reads -10.6 to -16.2 dBc, so the stretch row is missed by about
-9 dB or more. The gain's own expansion before compression, which also holds P1dB up, sets this
-(doc/design_notes.rst, section IMD3 at ss_cold and ff_cold).
+At P1dB of total output the model reads -11.9 to -12.5 dBc, so the stretch row is missed by about
+13 dB. At ss_cold the two tones cannot reach P1dB of total output through the model's held output,
+so it is not measured there.
 
 Start-up and quiescent power
 ----------------------------
@@ -585,7 +757,9 @@ The idle bench ramps all three supply pins from 0 to the corner's supply in 1 us
 terminated and runs for 3.5 us. Start-up is the time from the rail passing 90 % until the
 power-stage current stays within 5 % of its final value. The bench prints start-up and quiescent
 power only when the reference current at the end of the run is at least 10 uA, so a reference left
-in its zero-current state fails both rows. Quiescent power counts all three supply pins.
+in its zero-current state fails both rows. Quiescent power counts all three supply pins. The
+common-gate gates settle within 2 % later than the power-stage current (cg_pa 1221 ns at tt and
+2171 ns at ss_cold, run A), which the start-up row does not count.
 
 Supply sensitivity
 ------------------
@@ -593,7 +767,7 @@ Supply sensitivity
 The supply bench applies the same AC ripple to vdd, vdd_drv and vdd_pa and sweeps it from 1 Hz to
 10 MHz. The figure is the largest relative change of the power-stage quiescent current per relative
 change of the rail, which is the magnitude of the AC current in vdd_pa over Iq, times vdd over
-the magnitude of the ripple. At tt the power-stage gate moves by 3.1 mV per volt of ripple at
+the magnitude of the ripple. At tt the power-stage gate moves by 3.8 mV per volt of ripple at
 10 MHz (run A).
 
 Common-gate stress relief
@@ -603,14 +777,17 @@ The stress bench runs the amplifier beside a copy whose common-gate gates are ea
 four 133 pF cap_cmim, which makes them hard AC grounds. Both are driven with the same staircase
 around each copy's own P1dB. The figure is the peak common-gate drain-gate voltage of the
 amplifier at P1dB over that of the copy. A ratio below 1 means the feedback network moves part of
-the drain swing off the common-gate device. The gate-to-drain ratio at the carrier is 0.11 on the
-driver and 0.08 on the power stage at tt (run A).
+the drain swing off the common-gate device. The gate-to-drain ratio at the carrier is 0.103 on the
+driver and 0.063 on the power stage at tt (run A).
 
 Core layout
 -----------
 
-The core covers 214 669 um2 (about 1015 um by 212 um). ``signoff run signoff/core.toml`` reports
-zero DRC errors and an LVS match.
+The core covers 248 200 um2 (about 1015 um by 245 um). ``signoff run signoff/core.toml`` reports
+zero DRC errors and an LVS match (run A). The RF stages lie along the bottom edge, each as its
+common-source replica, its common-source device abutted to its common-gate device and its cascode
+replica, with its feedback arm under the common-gate device and its ground and output straps on
+TopMetal2 down to the bottom edge.
 
 .. image:: core_layout.png
    :alt: layout of the drawn core
@@ -620,35 +797,30 @@ Not characterised
 
 The following are outside the figures above. The open items also stand in signoff/pending.
 
-- P1dB misses 8 dBm at the hot crossings on the extracted core: 6.76 dBm at fast, 1.8 V, 85 C,
-  7.48 dBm at fast, 2.2 V, 85 C, 7.36 dBm at slow, 1.8 V, 85 C with low-resistance passives, and
-  7.76 dBm at typical, 1.8 V, 85 C. The crossings and their commands are listed in
-  doc/crossings.rst.
-- The peak sg13_lv drain-source voltage passes 1.3 V on the last overdrive step, 3 dB above P1dB,
-  at slow, 2.2 V, -40 C on the extracted core (1.370 V), at slow, 1.8 V, -40 C with low-resistance
-  passives (1.326 V) and at typical, 2.2 V, -40 C (1.309 V). At P1dB it stays at 1.295 V or below.
-- The cg_bias loop loses its headroom at slow, 1.8 V with low-resistance passives, at 85 C and at
-  -40 C (schematic), so cg_bias follows the rail there. Supply sensitivity at those crossings is
-  0.23 and 0.27 %/%.
-- A ground return above 20 pH, including the 0.2 nH that the design aims at, is not supported
-  (see Ground return).
-- Two-tone IMD3 (model) misses -25 dBc at fast, 2.2 V, -40 C with high-resistance passives
-  (-24.75 dBc) and reads -25.05 dBc at slow, 2.2 V, -40 C. Every other crossing reads -27.1 to
-  -30.3 dBc.
+- At the crossings of the ranges (doc/crossings.rst, extracted core) P1dB reads at least 9.94 dBm
+  and the lv drain-source voltage at most 1.05 V. Supply sensitivity misses 0.3 %/% at slow, 1.8 V
+  with low-resistance passives (0.363 at 85 C, 0.320 at -40 C), where the cg_bias loop has no
+  headroom and cg_bias follows the rail. Model IMD3 misses -25 dBc at fast, 2.2 V, -40 C with
+  high-resistance passives (-23.65 dBc) and at slow, 2.2 V, -40 C (-24.54 dBc), and reads -26.04 to
+  -30.63 dBc at the other crossings.
+- The driver arm's wiring reads 1.23 ohm against its 0.5 ohm budget, and the arms' loop
+  inductance about 32 and 33 pH against 6 and 20 pH (see Drawn wiring).
+- Every row of signoff/bitkeel.toml runs on the merged core with each stage path's resistance in
+  series, which reads about 2.8 dB more gain than the whole rc netlist at ss_hot (18.03 against
+  15.23 dB). The rc netlist is held to the gain and mu rows at every corner. A compression run on
+  it at ss_hot had not ended after 72 CPU-minutes, so no P1dB on the rc netlist is given.
+- On the steps up to 3 dB past P1dB at ss_cold, the RF lv devices reach 1.41 V gate-source and
+  1.32 V gate-drain, past the 1.3 V that the design keeps for every lv device.
 - The envelope model has no memory, so it gives equal lower and upper products. The transistors'
-  own two-tone transient is run at tt and ss_hot only (run G), and the model is not checked
-  against it at ss_cold and ff_cold.
-- The extraction holds capacitance only, so the core's wiring resistance and inductance are in
-  no testbench. This matters most in the low-impedance feedback arms (10 pF and 1.2 ohm on the
-  power stage).
+  own two-tone transient is run at tt and ss_hot only (run G).
 - Noise is not simulated. There is no figure for the output noise in a receive band or for the
   noise figure.
 - Harmonic output power is not measured. The sparams testbench prints only the common-gate
   gate-to-drain ratio and phase at 2f0 and 3f0.
 - Load mismatch and ruggedness into a load other than 50 ohm are not run.
 - The core has no ESD protection, and none is characterised.
-- The coils are lumped models with a Q of 10 and are not drawn. No package or bond wire is
-  modelled.
+- The coils are lumped models with a Q of 10 and are not drawn. The package is modelled only by
+  the coupled bond wires on the ground pins.
 - Mismatch is run at tt alone and only on the sparams and idle testbenches.
 - There is no power-down input and no defined wake-up, and there is no differential version.
 

@@ -2,11 +2,11 @@
 
 bitkeel is a 1.95 GHz two-stage cascode power-amplifier driver with its own bias, built as IP on
 IHP SG13G2. It runs from a shared 2.0 V analog rail (1.8 to 2.2 V, -40 to 85 C) and delivers about
-9 dBm of output-referred 1 dB compression at 20 dB of gain into 50 ohm at typical. Each stage stacks
-an sg13_lv_nmos common-source device under an sg13_hv_nmos common-gate device. The common-gate
-gates are not bypassed. Each is fed from cg_bias through a resistor-capacitor network that holds the
-gate at about 0.1 of the drain swing, so the signal coupled through Cgd and Cgs returns as negative
-feedback and part of the drain swing moves off the common-gate device.
+12.6 dBm of output-referred 1 dB compression at 19.2 dB of gain into 50 ohm at typical.
+Each stage stacks an sg13_lv_nmos common-source device under an sg13_hv_nmos common-gate device.
+The common-gate gates are not bypassed. Each is fed from cg_bias through a resistor-capacitor
+network that holds the gate at about 0.1 of the drain swing, so the signal coupled through Cgd and
+Cgs returns as negative feedback and part of the drain swing moves off the common-gate device.
 
 ```
                           vdd_drv                            vdd_pa
@@ -15,105 +15,170 @@ feedback and part of the drain swing moves off the common-gate device.
                              |                                  |
  rf_in --+--C--+--[driver]---+--C--+--C--------+--[power]-------+--C--+-- rf_out
          |     |     | cg          |           |     | cg             |
-      Lin, R   |  [cg_feedback]  Lx, R         |  [cg_feedback]       C, R
-         |     |                   |           |                      |
-        vss    |                  vss          |                     vss
+      Lin, R   |  [cg_feedback]  Lx, R         |  [cg_feedback]      C+R, R
+         |     |     |             |           |     |                |
+      vss_drv  |  vss_drv       vss_drv        |   vss_pa           vss_pa
                +-rhigh---[bias_mirror]---rhigh-+
                                |
-                       [bias_reference]
+                       [bias_reference]  (vss)
 ```
 
 The core (netlist/core.spice) is the drawn cell. It holds the beta-multiplier reference (its
-resistor an rppd half in series with an rsil half), the cg_bias generator, the cascoded replicas that set both stage currents, both feedback networks and
-both cascode pairs. cg_bias comes from a replica of the common-gate source level closed through a
-pmos follower, so its current source never sits at the rail. Each replica is made of fingers of its
-RF device (four for the power stage, two for the driver) under an hv cascode gated by cg_bias, so it
-runs at the RF device's drain-source voltage. The coils (lumped, Q of 10 at 1.95 GHz), the cap_cmim
-matching network, the input termination, the interstage damping resistor and the output bleed
-resistor are in netlist/bitkeel.spice, outside the core.
+resistor an rppd half in series with an rsil half), the cg_bias generator, the cascoded replicas
+that set both stage currents, both feedback networks and both cascode pairs. cg_bias comes from a
+replica of the common-gate source level closed through a pmos follower, so its current source
+never sits at the rail. Each replica is made of fingers of its RF device (four for the power stage,
+two for the driver) under an hv cascode gated by cg_bias, so it runs at the RF device's
+drain-source voltage. The power stage idles at 6.5 mA and the driver at 3.3 mA. The coils (lumped,
+Q of 10 at 1.95 GHz), the cap_cmim matching network, the input termination, the 560 ohm interstage
+resistor, the output shunt arm (0.25 pF in series with 41 ohm) and the output bleed resistor are in
+netlist/bitkeel.spice, outside the core.
+
+Every device is written as the layout draws it, one finger's width with ng=1 and m equal to its
+finger count, because the kit's cards apply gate resistance, bulk resistance and outer fringe once
+per instance. The four RF devices also carry the drawn finger's areas, whose diffusions are shared
+with the neighbouring fingers. Three ground pins keep the stages' returns apart: vss_drv takes the
+driver, its feedback arm, the input network and the interstage, vss_pa takes the power stage, its
+arm and the output network, and vss takes the bias and every substrate tap. Each feedback arm
+returns on the chip to its own stage's sources.
 
 ## Results
 
-Every extracted figure below is from one whole `signoff run signoff/bitkeel.toml` on the drawn core
-(layout/core.tcl), extracted by `make pex` with capacitance only and its fingers merged into one
-instance per device. The schematic figures are from `signoff sim signoff/bitkeel.toml BENCH
---corner CORNER --schematic` on the same netlists. Mismatch figures are 20 fixed-seed samples at tt.
-Limits are the specification's, and every row is met.
+Every extracted figure below is from one whole `.ci/run` in a fresh clone of commit 796785c
+(`signoff run` on signoff/bitkeel.toml, signoff/core.toml and signoff/wiring.toml). The rows of
+signoff/bitkeel.toml run on the drawn core (layout/core.tcl), extracted by `make pex` with
+capacitance only, merged into one instance per device (one finger's width, m fingers), with each
+stage path's resistance from the rc extraction in series. The schematic figures are from `signoff
+sim signoff/bitkeel.toml BENCH --corner CORNER --schematic` on the same netlists. Mismatch figures
+are the worst of 20 fixed-seed samples at tt. Limits are the specification's, and every locked row
+is met at every corner. The table is written by doc/results.py from the runs' values.csv.
 
 | row | figure | limit | source | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| gain | sparams.gain_db (dB) | at least 14 | extracted | 21.73 | 19.63 | 20.92 | 23.63 |
-| | | | schematic | 19.87 | 17.95 | 19.09 | 21.55 |
-| gain_mismatch | sparams.gain_db, worst of 20 (dB) | at least 14 | extracted | 19.86 | | | |
-| | | | schematic | 19.16 | | | |
-| stability | sparams.mu_min | above 1 | extracted | 1.216 | 1.207 | 1.208 | 1.154 |
-| | | | schematic | 1.226 | 1.207 | 1.208 | 1.249 |
-| p1db_typical, p1db | compression.p1db_dbm (dBm) | at least 8 | extracted | 9.55 | 8.56 | 10.53 | 10.22 |
-| | | | schematic | 9.64 | 8.57 | 10.71 | 10.42 |
-| pae | compression.pae_pct (%) | at least 12 | extracted | 22.4 | 21.2 | 29.5 | 22.7 |
-| | | | schematic | 22.0 | 20.6 | 29.3 | 22.6 |
-| lv_vds_peak | compression.lv_vds_peak_v (V) | at most 1.3 | extracted | 1.12 | 1.11 | 1.24 | 1.12 |
-| | | | schematic | 1.13 | 1.11 | 1.26 | 1.14 |
-| hv_vds_peak | compression.hv_vds_peak_v (V) | at most 3.3 | extracted | 1.86 | 1.61 | 1.74 | 2.10 |
-| | | | schematic | 1.87 | 1.62 | 1.75 | 2.12 |
-| bias_settling | compression.settle_ns (ns) | at most 60 | extracted | 5.6 | 5.6 | 6.0 | 5.5 |
-| | | | schematic | 5.6 | 5.6 | 5.9 | 5.6 |
-| supply_sensitivity | supply.iq_sensitivity (%/%) | at most 0.3 | extracted | 0.165 | 0.161 | 0.211 | 0.195 |
-| | | | schematic | 0.184 | 0.179 | 0.234 | 0.187 |
-| quiescent_power | idle.pq_mw (mW) | at most 40 | extracted | 19.2 | | | |
-| | | | schematic | 19.2 | | | |
-| quiescent_power_mismatch | idle.pq_mw, worst of 20 (mW) | at most 40 | extracted | 20.9 | | | |
-| | | | schematic | 20.4 | | | |
-| startup | idle.startup_ns (ns) | at most 2000 | extracted | 902 | 1284 | 1477 | 600 |
-| | | | schematic | 897 | 1286 | 1389 | 584 |
-| reference_started | idle.iref_ua (uA) | at least 10 | extracted | 55.5 | 53.2 | 41.2 | 57.6 |
-| imd3 | model.imd3_dbc (dBc) | at most -25 | model on extracted | -27.36 | -26.77 | -27.70 | -28.29 |
-| | | | model on schematic | -27.38 | -27.06 | -26.70 | -28.06 |
-| model_p1db_agreement | model.p1db_error_db (dB) | -0.5 to 0.5 | model on extracted | -0.070 | -0.055 | | |
-| imd3_at_p1db (stretch) | model.imd3_p1db_dbc (dBc) | at most -25 | model on extracted | -14.64 | -15.40 | -10.64 | -16.21 |
-| cg_stress_relief (stretch) | stress.vdg_ratio | at most 0.999 | extracted | 0.935 | 0.906 | 0.925 | 0.940 |
-| | | | schematic | 0.920 | 0.892 | 0.918 | 0.923 |
-| core_startup (core alone) | core_idle.startup_ns (ns) | at most 2000 | extracted | 901 | | 1477 | 598 |
+| gain | sparams.gain_db | at least 14 dB | extracted | 19.22 | 18.03 | 18.91 | 20.17 |
+|  |  |  | schematic | 17.77 | 16.39 | 17.14 | 18.87 |
+| gain_mismatch (worst of 20) | sparams.gain_db | at least 14 dB | extracted | 18.39 |  |  |  |
+| stability | sparams.mu_min | at least 1 | extracted | 1.188 | 1.204 | 1.202 | 1.174 |
+|  |  |  | schematic | 1.223 | 1.207 | 1.208 | 1.214 |
+| p1db_typical | compression.p1db_dbm | at least 8 dBm | extracted | 12.58 |  |  |  |
+|  |  |  | schematic | 13.00 |  |  |  |
+| p1db | compression.p1db_dbm | at least 8 dBm | extracted | 12.58 | 11.25 | 12.69 | 13.67 |
+|  |  |  | schematic | 13.00 | 11.65 | 13.10 | 14.09 |
+| lv_vds_peak | compression.lv_vds_peak_v | at most 1.3 V | extracted | 0.933 | 0.95 | 0.958 | 0.916 |
+|  |  |  | schematic | 1.001 | 1.003 | 1.038 | 0.999 |
+| hv_vds_peak | compression.hv_vds_peak_v | at most 3.3 V | extracted | 2.276 | 1.886 | 2.090 | 2.654 |
+|  |  |  | schematic | 2.326 | 1.927 | 2.139 | 2.708 |
+| pae | compression.pae_pct | at least 12 % | extracted | 33.78 | 30.94 | 38.56 | 35.95 |
+|  |  |  | schematic | 33.99 | 31.07 | 38.16 | 36.15 |
+| bias_settling | compression.settle_ns | at most 60 ns | extracted | 5.823 | 5.961 | 6.220 | 5.645 |
+|  |  |  | schematic | 5.979 | 5.979 | 6.119 | 5.932 |
+| supply_sensitivity | supply.iq_sensitivity | at most 0.3 %/% | extracted | 0.159 | 0.176 | 0.231 | 0.205 |
+|  |  |  | schematic | 0.198 | 0.193 | 0.264 | 0.206 |
+| quiescent_power | idle.pq_mw | at most 40 mW | extracted | 21.10 |  |  |  |
+|  |  |  | schematic | 21.46 |  |  |  |
+| quiescent_power_mismatch (worst of 20) | idle.pq_mw | at most 40 mW | extracted | 22.68 |  |  |  |
+| startup | idle.startup_ns | at most 2000 ns | extracted | 911 | 1288 | 1468 | 610 |
+|  |  |  | schematic | 928 | 1315 | 1418 | 608 |
+| reference_started | idle.iref_ua | at least 10 uA | extracted | 55.50 | 53.18 | 41.18 | 57.65 |
+|  |  |  | schematic | 55.50 | 53.17 | 41.19 | 57.65 |
+| imd3 | model.imd3_dbc | at most -25 dBc | extracted | -27.19 | -27.44 | -27.53 | -27.36 |
+|  |  |  | schematic | -26.15 | -26.84 | -25.97 | -26.07 |
+| model_p1db_agreement | model.p1db_error_db | -0.5 to 0.5 dB | extracted | -0.0362 | -0.0233 |  |  |
+|  |  |  | schematic | -0.0408 | -0.0303 |  |  |
+| imd3_at_p1db (stretch) | model.imd3_p1db_dbc | at most -25 dBc | schematic |  | -9.545 |  |  |
+| cg_stress_relief (stretch) | stress.vdg_ratio | at most 0.999 | extracted | 0.923 | 0.914 | 0.922 | 0.926 |
+|  |  |  | schematic | 0.903 | 0.895 | 0.905 | 0.905 |
+| stability_bond | sparams.mu_min_bond200p | at least 1 | extracted | 1.045 | 1.070 | 1.045 | 1.027 |
+|  |  |  | schematic | 1.227 | 1.207 | 1.208 | 1.234 |
+| stability_bond_stretch (stretch) | sparams.mu_min_bond300p | at least 1 | extracted | 0.96 | 0.984 | 0.958 | 0.94 |
+|  |  |  | schematic | 1.164 | 1.185 | 1.160 | 1.154 |
+| core_startup | core_idle.startup_ns | at most 2000 ns | extracted | 910 |  | 1469 | 609 |
 
 Rows bound at tt alone have no other corners, and core_startup runs at the core's own corners (tt,
-ss_cold and ff_cold) in `signoff run signoff/core.toml`, which ends SIGNOFF PASS with zero DRC
-errors and an LVS match. The model's P1dB is compared with the transistors at tt and ss_hot, as the
-specification asks. The model rows on the schematic are from `signoff sim signoff/bitkeel.toml
-model --corner CORNER --schematic`. At ss_cold on the schematic the two tones cannot reach P1dB of
-total output through the model's held output, so imd3_at_p1db is not measured there. The stretch
-rows gate nothing.
+ss_cold and ff_cold) in signoff/core.toml, which ends SIGNOFF PASS with zero DRC errors and an LVS
+match. The model's P1dB is compared with the transistors at tt and ss_hot, as the specification
+asks. The stretch row imd3_at_p1db reads -12.13 dBc at tt, -12.46 at ss_hot and -11.88 at ff_cold
+(extracted), and at ss_cold the two tones cannot reach P1dB of total output through the model's
+held output (12.49 against 12.67 dBm), so it is not measured there. The stretch rows gate nothing.
+stability_bond and stability_bond_stretch are the project's own rows in signoff/bitkeel.toml.
 
-Other figures at tt on the extracted core: S11 -12.3 dB and S22 -2.0 dB at 1.95 GHz, in-band
-(1.7 to 2.2 GHz) mu of at least 1.216, common-gate gate-to-drain ratio 0.11 (driver) and 0.08
-(power stage) at the carrier, power-stage gate ripple 3.1 mV per volt of rail at 10 MHz, lowest lv
-drain-source voltage 0.11 V at P1dB, and mirror ratios 98.1 and 59.8 against 100 and 60. The core
-covers 214 669 um2 (about 1015 um by 212 um). doc/core_layout.png is drawn from the GDS by
-layout/plot.py. doc/datasheet.rst gives every figure with its corner, source and run, and the
-plots.
+Other figures on the extracted core at tt: S11 -12.1 dB and S22 -3.4 dB at 1.95 GHz, in-band
+(1.7 to 2.2 GHz) mu of at least 1.456, common-gate gate-to-drain ratio 0.103 (driver) and 0.063
+(power stage) at the carrier, power-stage gate ripple 3.8 mV per volt of rail at 10 MHz, lowest lv
+drain-source voltage 0.14 V at P1dB, and stage currents 6.40 mA (power stage), 3.25 mA (driver) and
+0.90 mA (bias). The RF lv devices reach at most 1.18 V gate-source and 1.08 V gate-drain at P1dB at
+any corner, and 1.41 V and 1.32 V on the steps up to 3 dB past P1dB at ss_cold (listed as
+lv_gate_overdrive in signoff/pending). The core covers 248 200 um2 (1015 um by 245 um).
+doc/core_layout.png is drawn from the GDS by layout/plot.py. doc/datasheet.rst gives every figure
+with its corner, source and run, and the plots.
+
+### Drawn wiring
+
+signoff/wiring.toml holds the drawn wiring. Its cell is the core's rc extraction, on which
+`python3 -m bitkeel.measure wiring` takes each path from its device terminals, taken together, to
+the far end (the arms with their MIMs and damper taken as shorts, pa_arm with the damper's nominal
+rppd value added), and sparams runs at every corner. bench/sparams_arm.sp runs the wired core with
+each arm's wiring inductance in series. The wiring figures are one value, read from the layout.
+
+| row | figure | limit | source | tt | ss_hot | ss_cold | ff_cold |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| pa_source | wiring.pa_source_ohm | at most 0.3 ohm | extracted | 0.215 | 0.215 | 0.215 | 0.215 |
+| pa_mid | wiring.pa_mid_ohm | at most 0.3 ohm | extracted | 0.279 | 0.279 | 0.279 | 0.279 |
+| pa_drain | wiring.pa_drain_ohm | at most 0.3 ohm | extracted | 0.227 | 0.227 | 0.227 | 0.227 |
+| pa_arm | wiring.pa_arm_ohm | 1.05 to 1.35 ohm | extracted | 1.201 | 1.201 | 1.201 | 1.201 |
+| drv_source | wiring.drv_source_ohm | at most 1 ohm | extracted | 0.583 | 0.583 | 0.583 | 0.583 |
+| drv_mid | wiring.drv_mid_ohm | at most 1 ohm | extracted | 0.543 | 0.543 | 0.543 | 0.543 |
+| drv_drain | wiring.drv_drain_ohm | at most 1 ohm | extracted | 0.238 | 0.238 | 0.238 | 0.238 |
+| drv_arm_wiring | wiring.drv_arm_wiring_ohm | at most 0.5 ohm | extracted | 1.232 | 1.232 | 1.232 | 1.232 |
+| gain_rc | sparams.gain_db | at least 14 dB | extracted | 16.30 | 15.23 | 15.80 | 17.05 |
+| stability_rc | sparams.mu_min | at least 1 | extracted | 1.205 | 1.207 | 1.208 | 1.189 |
+| cg_ratio_pa | sparams.cg_ratio_pa | at most 0.2 | extracted | 0.0772 | 0.0758 | 0.075 | 0.08 |
+| cg_ratio_pa_2f0 | sparams.cg_ratio_pa_2f0 | at most 0.5 | extracted | 0.092 | 0.0919 | 0.0908 | 0.0942 |
+| cg_ratio_pa_3f0 | sparams.cg_ratio_pa_3f0 | at most 0.5 | extracted | 0.112 | 0.115 | 0.113 | 0.112 |
+| cg_ratio_pa_3f0_deg | sparams.cg_ratio_pa_3f0_deg | at most 90 deg | extracted | 60.26 | 64.32 | 64.32 | 56.42 |
+| cg_ratio_drv | sparams.cg_ratio_drv | at most 0.2 | extracted | 0.12 | 0.115 | 0.115 | 0.127 |
+| cg_ratio_drv_2f0 | sparams.cg_ratio_drv_2f0 | at most 0.5 | extracted | 0.199 | 0.202 | 0.2 | 0.199 |
+| cg_ratio_drv_3f0 | sparams.cg_ratio_drv_3f0 | at most 0.5 | extracted | 0.308 | 0.321 | 0.318 | 0.303 |
+| cg_ratio_drv_3f0_deg | sparams.cg_ratio_drv_3f0_deg | at most 90 deg | extracted | 79.29 | 82.57 | 83.15 | 76.43 |
+| gain_arm | sparams_arm.gain_db | at least 14 dB | extracted | 19.25 | 18.06 | 18.94 | 20.19 |
+| stability_arm | sparams_arm.mu_min | at least 1 | extracted | 1.167 | 1.183 | 1.181 | 1.152 |
+| stability_arm_bond | sparams_arm.mu_min_bond200p | at least 1 | extracted | 1.041 | 1.066 | 1.041 | 1.022 |
+
+The driver arm's wiring misses its 0.5 ohm (listed in signoff/pending, with three layout attempts
+in the design notes), and its damper is drawn as 2.1 ohm so that the arm's total stays at 3.3 ohm.
+The arms' loop inductance, bounded from the drawn geometry, is about 32 pH (power) and 33 pH
+(driver) against 6 and 20 pH, and bench/sparams_arm.sp runs with those values. The whole rc netlist
+reads about 2.8 dB less gain than the merged core with the stage paths in series (15.23 against
+18.03 dB at ss_hot), 1.2 dB of it in vss, whose resistance spreads over every substrate tap of the
+RF devices. A compression run on the whole rc netlist at ss_hot (`signoff sim signoff/wiring.toml compression
+--corner ss_hot` with a compression bench added to a copy of the configuration, outside CI) had not
+ended after 72 CPU-minutes, so no P1dB on the rc netlist is given.
 
 ### Ground return
 
-Every shunt element of the matching returns through vss, so the sparams bench repeats its sweep
-with a coil between the amplifier's vss and the ground of the ports and supplies. On the extracted
-core, mu stays above 1 with 20 pH at every corner (1.10 at tt, 1.18 at ss_hot, 1.12 at ss_cold,
-1.02 at ff_cold). With 40 pH it reads 0.995 at tt, 1.09 at ss_hot, 1.02 at ss_cold and 0.90 at
-ff_cold. These figures are from `signoff sim signoff/bitkeel.toml sparams --corner CORNER --at
-lreturn=20p` (and 40p, 60p), run once outside CI. The bench itself prints mu with 0.1 nH (0.68 at
-tt, 0.53 at ff_cold) and 0.2 nH (0.27 at tt). The return to the ports' ground must therefore stay
-under 20 pH, which is short of the 0.2 nH that the design aims at and is listed in
-signoff/pending. The narrower power-stage common-gate device that brought IMD3 within its limit
-raised the extracted gain by about 1.4 dB and cut this tolerance from 40 pH (see the design notes).
+The sparams bench repeats its sweep with a bond wire on each ground pin (vss between vss_drv and
+vss_pa at 100 um pitch, k of 0.35 between neighbours and 0.21 across 200 um) and a common coil of
+50 pH from the joined pins to the ground of the ports and supplies. With 0.2 nH a pin, mu stays
+above 1 at every corner (1.027 worst, at ff_cold, on the extracted core, where it lies at 2.19 GHz),
+and with the arms' wiring inductance too (1.022 at ff_cold). With 0.3 nH a pin it falls to 0.940 at
+ff_cold and 0.958 to 0.984 at the other corners. The return that holds is therefore 0.2 nH on each
+ground pin with 50 pH in common, and the 0.3 nH stretch is missed. The whole rc netlist, with its
+lower gain, keeps mu of at least 1.15 with 0.3 nH a pin. The separate grounds break the loop that
+a shared vss closed (mu below 1 with 20 to 40 pH of shared return before them), and the 560 ohm
+interstage resistor gave back the gain that the drawn fingers added, to hold mu there (see the
+design notes).
 
 ### Crossings
 
 `make crossings` runs sparams, compression, supply and idle once at the crossings of the
 specification's ranges that the locked corners leave out, outside CI, and writes doc/crossings.rst.
-On the extracted core P1dB misses 8 dBm at the hot crossings (fast at 1.8 and 2.2 V, typical at
-1.8 V, slow with low-resistance passives), and the lv drain-source voltage passes 1.3 V on the last
-overdrive step, 3 dB above P1dB, at slow and cold at 2.2 V (1.37 V). The model bench, run once at
-every crossing, reads IMD3 of -24.75 dBc at fast and cold with high-resistance passives, which
-misses -25 dBc, and -27.1 to -30.3 dBc elsewhere except -25.05 at slow, 2.2 V, -40 C. These cases are listed in
-signoff/pending with their figures, and the design notes record three attempts at the hot P1dB.
+On the extracted core P1dB reads at least 9.94 dBm at every crossing (slow, 1.8 V, 85 C with
+low-resistance passives), and the lv drain-source voltage stays at 1.05 V or below on every step.
+Supply sensitivity misses 0.3 %/% at slow, 1.8 V with low-resistance passives (0.363 at 85 C and
+0.320 at -40 C), where the cg_bias loop has no headroom. The model bench, run once at every
+crossing, reads IMD3 of -23.65 dBc at fast, 2.2 V, -40 C with high-resistance passives and
+-24.54 dBc at slow, 2.2 V, -40 C, which miss -25 dBc, and -26.04 to -30.63 dBc elsewhere. These
+cases are listed in signoff/pending with their figures.
 
 ## Ports
 
@@ -121,57 +186,74 @@ signoff/pending with their figures, and the design notes record three attempts a
 | --- | --- |
 | rf_in | RF input, 50 ohm source |
 | rf_out | RF output, 50 ohm load |
-| vdd | bias rail, reference, cg_bias generator and replicas (0.84 mA at tt) |
-| vdd_drv | driver drain rail through Ld (3.3 mA at tt) |
-| vdd_pa | power-stage drain rail through Lp (5.4 mA quiescent at tt) |
-| vss | ground and substrate |
+| vdd | bias rail, reference, cg_bias generator and replicas (0.90 mA at tt) |
+| vdd_drv | driver drain rail through Ld (3.25 mA at tt) |
+| vdd_pa | power-stage drain rail through Lp (6.40 mA quiescent at tt) |
+| vss | bias ground and every substrate tap |
+| vss_drv | driver ground: its sources, its feedback arm, the input network and the interstage |
+| vss_pa | power-stage ground: its sources, its feedback arm and the output network |
 
-All three supply pins join the one 2.0 V rail in use. They are separate so that each branch can be
-measured and routed apart.
+All three supply pins join the one 2.0 V rail in use, and all three ground pins join the package
+ground. They are separate so that each branch can be measured and routed apart, and so that the
+power stage's current does not drive the driver's source through a shared return. vss_drv and
+vss_pa tap no substrate, which the LVS match of signoff/core.toml shows: a tap on either would
+merge it with vss.
 
 ## Use
 
 Two commands set up a fresh machine and run the work:
 
     make tt      # draws and extracts the core, then sparams and compression at tt; prints gain, P1dB and PAE
-    make test    # pytest on the measurement package, then signoff run on signoff/core.toml and signoff/bitkeel.toml
+    make test    # pytest, then signoff run on signoff/core.toml, signoff/bitkeel.toml and signoff/wiring.toml
 
-`make layout` draws the core into build/layout/core.gds, `make pex` extracts it into
-build/extracted/core_merged.spice, and `make plot` redraws doc/core_layout.png. `make supply` runs
-the supply bench at tt, `make corners` runs sparams and compression on the schematic at every
-corner, and `make crossings` runs the crossings. `make osdi` compiles the envelope model with
-OpenVAF into build/model/bitkeel_pa.osdi. `make model` runs the model bench at tt on the extracted
-core and leaves its records in run/, so that `python -m bitkeel.measure imd3 run/twotone.raw`
-prints IMD3 in dBc. `make twotone-transistor` then runs the extracted amplifier's own two-tone
-transient at the model's level (about 3 minutes of CPU), and `make plots` redraws the datasheet's
-plots from fresh runs. Both take CORNER=ss_hot (or another corner), and write to run/CORNER/ there.
-CI runs `.ci/run`, which makes the virtual environment (numpy, scipy, scikit-rf, matplotlib,
-pytest) in the clone, prints signoff/pending and runs `make test`.
+`make layout` draws the core into build/layout/core.gds. `make pex` extracts it twice: with
+capacitance only, merged into one instance per device (build/extracted/core_merged_unwired.spice),
+and with resistance and capacitance (build/extracted/core_rc.spice). It then measures the drawn
+wiring's resistance on the rc extraction with `python3 -m bitkeel.wiring` and writes
+build/extracted/core_merged.spice, the merged core with each stage path's resistance in series,
+which every row of signoff/bitkeel.toml simulates. It also writes
+build/extracted/bitkeel_arm_inductance.spice, the same amplifier with each feedback arm's wiring
+inductance in series (ARM_INDUCTANCE_PA and ARM_INDUCTANCE_DRV, 32 and 33 pH), for
+bench/sparams_arm.sp. `make plot` redraws doc/core_layout.png. `make supply` runs the supply bench
+at tt, `make corners` runs sparams and compression on the schematic at every corner, and `make
+crossings` runs the crossings. `make osdi` compiles the envelope model with OpenVAF into
+build/model/bitkeel_pa.osdi. `make model` runs the model bench at tt on the extracted core and
+leaves its records in run/, so that `python -m bitkeel.measure imd3 run/twotone.raw` prints IMD3
+in dBc. `make twotone-transistor` then runs the extracted amplifier's own two-tone transient at the
+model's level, and `make plots` redraws the datasheet's plots from fresh runs. Both take
+CORNER=ss_hot (or another corner), and write to run/CORNER/ there. The Makefile makes a virtual
+environment in .venv (numpy, scipy, scikit-rf, matplotlib, pytest) and puts it first on the PATH
+of every target; outside make, `. .venv/bin/activate` does the same. CI runs `.ci/run`, which makes
+the virtual environment in the clone, prints signoff/pending and runs `make test`.
 
 The project needs the `signoff` tool on the PATH, besides ngspice, Magic, netgen, KLayout with its
 Python module, OpenVAF, and the IHP SG13G2 kit under $PDK_ROOT. The last line of `signoff run` is
-the verdict, and only SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS. The rows
-left in signoff/pending are the project's own cases (crossings, ground return, the feedback arms'
-wiring), which no locked row judges, and CI prints them.
+the verdict, and only SIGNOFF PASS is signed off. signoff/core.toml and signoff/bitkeel.toml end
+SIGNOFF PASS. signoff/wiring.toml ends SIGNOFF OPEN, because its row drv_arm_wiring is
+missed and listed in signoff/pending. The other rows left in signoff/pending are the project's own
+cases, which no row judges, and CI prints them.
 
 ## Run time
 
-A whole `.ci/run` in a fresh clone with an empty HOME (pytest, the layout and its extraction,
-`signoff run` on both configurations with their planted faults) took 13 min 1 s of wall time and
-60.6 CPU-minutes (3590 s user and 43 s system, measured with `time`) on an 8-core machine, against the budget of 110
-CPU-minutes. CPU per bench at tt on the extracted core, one sample, from separate `signoff sim`
-runs with /usr/bin/time (the model bench on the final core, the others on the core before the
-change for IMD3, which has the same 46 merged transistors):
+A whole `.ci/run` in a fresh clone of 796785c with an empty HOME (pytest, the layout and both
+extractions, `signoff run` on the three configurations one after another with their planted
+faults) took 27 min 21 s of wall time and 90.7 CPU-minutes (5394 s user and 47 s system, measured
+with /usr/bin/time) on an 8-core machine, while one other simulation ran beside it. make test now
+runs the three sign-off runs side by side. CPU per bench at tt on the extracted
+core, one sample, from separate `signoff sim` runs with /usr/bin/time at the same commit:
 
 | bench | CPU at tt |
 | --- | --- |
-| sparams | 10 s |
-| compression | 149 s |
-| supply | 8 s |
-| idle | 10 s |
-| stress | 178 s |
-| model | 144 s |
-| core_idle (signoff/core.toml) | 10 s |
+| sparams | 12 s |
+| compression | 204 s |
+| supply | 10 s |
+| idle | 12 s |
+| stress | 255 s |
+| model | 205 s |
+| core_idle (signoff/core.toml) | 12 s |
+| wiring (signoff/wiring.toml) | 10 s |
+| sparams on the rc extraction (signoff/wiring.toml) | 342 s |
+| sparams_arm (signoff/wiring.toml) | 4 s |
 
 ## Envelope model
 
@@ -189,23 +271,27 @@ the degree closest to it whose output never falls (bitkeel/fit.py). The bench th
 at -2.5 and +2.5 MHz so that their total output lies 3 dB below the model's P1dB (and at P1dB) and
 prints imd3_dbc and imd3_p1db_dbc through `python -m bitkeel.measure imd3`. It exits non-zero when
 an ngspice run fails, aborts or ends short. The extracted amplifier's own two-tone transient at tt
-reads IMD3 -27.23 dBc against the model's -27.36 dBc at the same input level, and
--26.52 against -26.77 dBc at ss_hot (`make twotone-transistor`, outside CI).
+reads IMD3 -26.88 dBc against the model's -27.19 dBc at the same input level, and -27.16 against
+-27.44 dBc at ss_hot (`make model` then `make twotone-transistor` at 796785c, outside CI).
 
 ## Measurement
 
-`python -m bitkeel.measure` has the subcommands sparams, compression, imd3, supply, idle and
-stress. Each prints figures as `name = number`, and only after every input is read. It exits
+`python -m bitkeel.measure` has the subcommands sparams, compression, imd3, supply, idle, stress
+and wiring. Each prints figures as `name = number`, and only after every input is read. It exits
 non-zero on a missing, garbled or truncated record, on a record that ends short of its stop time,
 on an incomplete window, on a sweep that does not span 0.1 to 10 GHz at 50 points a decade, and on a
 two-tone record whose last two envelope periods disagree. imd3 takes a complex envelope (out_i and
 out_q by default), or a passband vector demodulated at the carrier (`--carrier 1.95G --vector
-vout`).
+vout`). wiring reads an rc extraction of the core and exits non-zero on an unparsed line, a missing
+terminal group, an open path or a singular solve.
 
 ## Documents
 
 doc/datasheet.rst is the datasheet, with every figure, its source and its run, and the plots drawn
 by doc/plots.py. doc/design_review.rst holds the reviews of the architecture, of the first cut, of
-the second cut and of the envelope model, with the test that covers each finding.
+the second cut, of the envelope model, of the drawn and extracted amplifier and of the re-centred
+design, with the test that covers each finding.
 doc/design_notes.rst records each design failure met, with its cause and fix, and each attempt at a
-case that still misses. doc/crossings.rst holds the crossings.
+case that still misses. doc/crossings.rst holds the crossings, written by crossings/table.py, and
+doc/results.py writes the results tables of this README and the datasheet from the runs'
+values.csv files.
