@@ -241,7 +241,8 @@ faults) took 27 min 21 s of wall time and 90.7 CPU-minutes (5394 s user and 47 s
 with /usr/bin/time) on an 8-core machine, while one other simulation ran beside it. make test now
 runs the three sign-off runs side by side, and a whole `.ci/run` in a fresh clone of a804468 with an
 empty HOME took 20 min 46 s of wall time and 101.8 CPU-minutes (6056 s user and 52 s system), with
-the same other simulation beside it for most of the run. Its verdicts and rows equal those above. CPU per bench at tt on the extracted
+the same other simulation beside it for most of the run. Its verdicts are those above, and its
+rows agree with them to the digits shown. CPU per bench at tt on the extracted
 core, one sample, from separate `signoff sim` runs with /usr/bin/time at the same commit:
 
 | bench | CPU at tt |
