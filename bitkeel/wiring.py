@@ -27,11 +27,7 @@ def number(text, where):
 
 def logical_lines(path):
     """Lines with continuations joined, each with its first line number."""
-    try:
-        with open(path) as handle:
-            raw = handle.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"{path}: {error.strerror}") from None
+    raw = open_card(path).splitlines()
     lines = []
     for index, line in enumerate(raw, 1):
         text = line.split("$", 1)[0].strip() if not line.lstrip().startswith("*") else ""
@@ -549,11 +545,7 @@ def write_inductive(core_lines, coils, core_name, amplifier, target):
             if line == resistor:
                 line = "\n".join(replacement)
         lines.append(line)
-    try:
-        with open(amplifier) as handle:
-            top = handle.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"{amplifier}: {error.strerror}") from None
+    top = open_card(amplifier).splitlines()
     renamed = []
     for line in top:
         words = line.split("$", 1)[0].split()
