@@ -8,6 +8,7 @@ from bitkeel.raw import load_transient
 
 TAIL_S = 100e-9
 STARTED_UA = 10.0
+NODE_BAND = 0.02
 
 
 def rise_time(time, values, level):
@@ -62,6 +63,22 @@ def run(args, report):
     settled = settled_time(time, ipa, final)
     if settled is None or final == 0:
         raise MeasureError(f"{args.raw}: ipa does not settle within 5 % of its final value")
+    report("ipa_settle_ns", max(0.0, settled - rail_up) * 1e9)
+
+    # every bias node within 2 % of its final value
+    nodes = plot.prefixed("node_")
+    last_name = None
+    for name, vector in nodes.items():
+        values = np.real(vector)
+        level = waveform.mean(time, values, start, stop)
+        node_settled = settled_time(time, values, level, band=NODE_BAND)
+        if node_settled is None or level == 0:
+            raise MeasureError(f"{args.raw}: {name} does not settle within 2 % of its final value")
+        if node_settled > settled:
+            settled, last_name = node_settled, name
+    if nodes:
+        print(f"bitkeel.measure: idle: {len(nodes)} bias nodes counted, last to settle: "
+              f"{last_name or 'ipa'}", file=sys.stderr)
     report("startup_ns", max(0.0, settled - rail_up) * 1e9)
 
     # overshoot of the stage currents and settling of the common-gate gates

@@ -13,7 +13,7 @@ array set size {
     xn3            {20 0.45 2}
     xn7            {2 1 1}
     xp3            {8 0.5 1}
-    xr2            {1 10}
+    xr2            {0.5 28.8}
     xn5            {20 0.45 2}
     xn6            {2 1 1}
     xs1            {1 20 1}
@@ -25,8 +25,19 @@ array set size {
     xp6            {1200 1 120}
     xp7            {80 0.5 10}
     xp8            {1440 1 144}
-    xp9            {80 0.5 8}
+    xp9            {160 0.5 16}
     xp10           {240 1 24}
+    xp11           {240 1 24}
+    xp11c          {16 0.5 2}
+    xn8            {120 1 12}
+    xra            {2 13.2}
+    xn9            {120 1 12}
+    xrb            {2 61.5}
+    xn10           {8 0.5 2}
+    xp12           {280 1 28}
+    xp12c          {16 0.5 2}
+    xr5            {1 4}
+    xc7            {40 40}
     xc1            {30 30}
     xr3            {1 0.96}
     xc4a           {57.5 57.5}
@@ -42,9 +53,9 @@ array set size {
     xm3            {16 0.45 2}
     xm4            {1.25 0.13 1}
     xm6            {400 0.5 40}
-    xmirror.xr3    {1 60}
+    xmirror.xr3    {1 20}
     xmirror.xc3    {36 36}
-    xr4            {1 6.65}
+    xr4            {1 3.3}
     xmirror.xc4a   {56.6 56.6}
     xmirror.xc4b   {56.6 56.6}
     xm5            {120 0.45 12}
@@ -409,7 +420,7 @@ load core
 box 0um 0um 0um 0um
 
 # the channel between the rows holds the tracks, so its height follows the levels they take
-set row_base(top) 64.0
+set row_base(top) 66.0
 set row_base(bottom) 0.0
 
 # metals and the cuts between them over one rectangle
@@ -711,8 +722,11 @@ cap_over bottom $rf_end {
 # top row: reference resistors, away from the rf stages
 foreach {name generator a b} {
     xr rppd rsrc rsplit
-    xr2 rhigh pdiode pcascode
+    xr2 rppd pdiode pcascode
     xr3 rhigh pgate pfilter
+    xra rhigh pa_ra vss
+    xrb rppd pa_rb vss
+    xr5 rhigh pa_pgate pa_pfilter
 } {
     lassign $size($name) w l
     res top $name $generator $w $l $a $b vss
@@ -728,8 +742,10 @@ set mirror {
     xp1  pgate_source pgate   vdd
     xp2  ngate_source pgate   vdd
     xp6  drv_source   pfilter vdd
-    xp8  pa_source    pfilter vdd
+    xp8  pa_source    pa_pfilter vdd
     xp10 iout_cg      pfilter vdd
+    xp11 pa_feed_source pfilter vdd
+    xp12 pa_pgate_source pa_pgate vdd
 }
 set order {}
 foreach {name drain gate source} $mirror {lappend order [list $name $drain $gate $source]}
@@ -747,6 +763,8 @@ foreach {name drain gate source} {
     xp4  ncascode     pgate    vdd
     xp1c pgate        pcascode pgate_source
     xp2c ngate        pcascode ngate_source
+    xp11c pa_feed     pcascode pa_feed_source
+    xp12c pa_pgate    pcascode pa_pgate_source
     xp7  iout_drv     pcascode drv_source
     xp9  iout_pa      pcascode pa_source
     xp3  pdiode       pdiode   vdd
@@ -786,6 +804,16 @@ foreach {name generator drain gate source} {
     mos top $name $generator $w $l $nf $drain $gate $source vss
 }
 
+# top row: the degenerated pair of the power-stage current in halves, xn9 between xn8's
+foreach {name drain} {xn8.a pa_feed xn9.a pa_sink xn9.b pa_sink xn8.b pa_feed} {
+    set device [lindex [split $name .] 0]
+    set source [expr {$device eq "xn8" ? "pa_ra" : "pa_rb"}]
+    lassign [half $device] w l nf
+    mos top $name sg13_hv_nmos $w $l $nf $drain pa_feed $source vss
+}
+lassign $size(xn10) w l nf
+mos top xn10 sg13_lv_nmos $w $l $nf pa_pgate pa_feed pa_sink vss
+
 # top row: cg_bias generator, with the follower xm6 in its own well on cg_loop
 foreach {name generator drain gate source bulk} {
     xm3 sg13_hv_nmos iout_cg   cg_loop   cg_source vss
@@ -817,6 +845,7 @@ cap_over top 2.0 {
     xc1 pgate vdd
     xc2 pcascode vdd
     xc3 ngate vss
+    xc7 pa_pfilter vdd
     xmirror.xc3 iout_cg vss
     xmirror.xc4a cg_bias vss
     xmirror.xc4b cg_bias vss

@@ -4,10 +4,10 @@
 xm3 iin_cg cg_loop cg_source vss sg13_hv_nmos w=8u l=0.45u ng=1 m=2       $ 3.125 uA/um like the cg devices
 xm4 cg_source cg_source vss vss sg13_lv_nmos w=1.25u l=0.13u ng=1      $ 40 uA/um lifts the cg source near 0.7 V, room for the lv drain dip at p1db
 xm6 vss iin_cg cg_loop cg_loop sg13_hv_pmos w=10u l=0.5u ng=1 m=40        $ follower, wide so its low vsg leaves xm3 saturated
-xr3 vdd cg_loop vss rppd w=1u l=60u                                    $ follower pull-up, 5 to 50 uA over the corners
+xr3 vdd cg_loop vss rppd w=1u l=20u                                    $ follower pull-up, 15 to 150 uA over the corners, charges cg_bias and both arms within the start-up budget
 xc3 iin_cg vss cap_cmim w=36u l=36u                                    $ 2 pF dominant pole of the loop
-xr4 cg_loop cg_bias vss rhigh w=1u l=6.65u                             $ 10 kohm, carries no dc
-xc4a cg_bias vss cap_cmim w=56.6u l=56.6u                              $ 10 pF in two, 1.6 MHz with xr4 takes the rail ripple the loop leaves
+xr4 cg_loop cg_bias vss rhigh w=1u l=3.3u                              $ 5 kohm, carries no dc, short enough that cg_bias and both arms settle within the start-up budget
+xc4a cg_bias vss cap_cmim w=56.6u l=56.6u                              $ 10 pF in two, 3.2 MHz with xr4 takes the rail ripple the loop leaves
 xc4b cg_bias vss cap_cmim w=56.6u l=56.6u                              $ second half, one mim may cover at most 5625 um2
 
 * driver replica

@@ -18,7 +18,7 @@ xn7 nstack nstack vss vss sg13_lv_nmos w=2u l=1u ng=1            $ half unit, pu
 
 * pmos cascode bias
 xp3 pdiode pdiode vdd vdd sg13_hv_pmos w=8u l=0.5u ng=1          $ density of the cascodes at 25 uA
-xr2 pdiode pcascode vss rhigh w=1u l=10u                         $ 15 kohm, leaves 0.2 V across the copies
+xr2 pdiode pcascode vss rppd w=0.5u l=28.8u                         $ 15 kohm, leaves 0.2 V across the copies, rppd so that the drop does not grow at ss_cold
 xn5 pcascode ncascode bias_sink vss sg13_hv_nmos w=10u l=0.45u ng=1 m=2  $ density of xn4
 xn6 bias_sink ngate vss vss sg13_lv_nmos w=2u l=1u ng=1          $ half unit, 25 uA
 
@@ -33,9 +33,24 @@ xs6 pfilter start vss vss sg13_hv_nmos w=4u l=1u ng=1            $ pulls the 20 
 * outputs
 xp6 drv_source pfilter vdd vdd sg13_hv_pmos w=10u l=1u ng=1 m=120       $ 5:1 with xp1, 280 uA for the two-finger driver replica
 xp7 iout_drv pcascode drv_source vdd sg13_hv_pmos w=8u l=0.5u ng=1 m=10  $ cascode for supply rejection, density of xp1c
-xp8 pa_source pfilter vdd vdd sg13_hv_pmos w=10u l=1u ng=1 m=144        $ 6:1 with xp1, 336 uA for the four-finger power replica, 6.5 mA in the stage for IMD3
-xp9 iout_pa pcascode pa_source vdd sg13_hv_pmos w=10u l=0.5u ng=1 m=8  $ cascode for supply rejection, density of xp1c
+xp8 pa_source pa_pfilter vdd vdd sg13_hv_pmos w=10u l=1u ng=1 m=144      $ 36:7 with xp12, 336 uA for the four-finger power replica, 6.5 mA in the stage for IMD3
+xp9 iout_pa pcascode pa_source vdd sg13_hv_pmos w=10u l=0.5u ng=1 m=16  $ cascode for supply rejection, wide so that xp8 keeps its drain room at ss_cold
 xp10 iout_cg pfilter vdd vdd sg13_hv_pmos w=10u l=1u ng=1 m=24         $ 1:1 with xp1, drives the replica drain near 1 V, so it stays saturated at 1.8 V
+
+* power-stage current, scaled by rhigh over rppd
+* xn8 and xn9 copy the reference current times rhigh over rppd, whose fall with temperature
+* (-2500 ppm/K) and at the low-resistance corners cancels the beta multiplier's rise there.
+xp11 pa_feed_source pfilter vdd vdd sg13_hv_pmos w=10u l=1u ng=1 m=24      $ 1:1 with xp1
+xp11c pa_feed pcascode pa_feed_source vdd sg13_hv_pmos w=8u l=0.5u ng=1 m=2  $ density of xp1c
+xn8 pa_feed pa_feed pa_ra vss sg13_hv_nmos w=10u l=1u ng=1 m=12      $ weak inversion, so the 0.45 V across xra is ten times its 1/gm
+xra pa_ra vss vss rhigh w=2u l=13.2u                                 $ 9 kohm, wide for matching
+xn9 pa_sink pa_feed pa_rb vss sg13_hv_nmos w=10u l=1u ng=1 m=12      $ matches xn8
+xrb pa_rb vss vss rppd w=2u l=61.5u                                  $ 8 kohm, the same drop as xra at tt
+xn10 pa_pgate pa_feed pa_sink vss sg13_lv_nmos w=4u l=0.5u ng=1 m=2  $ lv cascode off the diode, keeps the rail's swing at pa_pgate off xn9's gate
+xp12 pa_pgate_source pa_pgate vdd vdd sg13_hv_pmos w=10u l=1u ng=1 m=28      $ 7:36 with xp8, even for the common-centroid halves
+xp12c pa_pgate pcascode pa_pgate_source vdd sg13_hv_pmos w=8u l=0.5u ng=1 m=2  $ density of xp1c
+xr5 pa_pgate pa_pfilter vss rhigh w=1u l=4u                          $ 5.4 kohm, with xc7 and xp8's gate filters the rail's displacement current at pa_pgate
+xc7 pa_pfilter vdd cap_cmim w=40u l=40u                              $ 2.4 pF, vdd on the bottom plate as a screen
 
 * gate filters
 xc1 pgate vdd cap_cmim w=30u l=30u                               $ 1.35 pF, vdd on the bottom plate as a screen
