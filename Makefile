@@ -1,5 +1,6 @@
 VENV := .venv
 PYTHON := $(VENV)/bin/python
+INSTALLED := $(VENV)/.installed
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIG := signoff/bitkeel.toml
@@ -10,21 +11,39 @@ SIM := signoff sim $(CONFIG)
 # printed whole when it ends.
 SIGNOFF_CONFIGS := core bitkeel wiring
 
-.PHONY: tt corners supply crossings layout pex plot plots osdi model twotone-transistor test venv $(SIGNOFF_CONFIGS:%=signoff-%)
+.PHONY: tt corners supply crossings layout pex plot plots osdi model twotone-transistor test venv kit FORCE \
+  $(SIGNOFF_CONFIGS:%=signoff-%)
+.DELETE_ON_ERROR:
 
-MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-PYTHON_EXE ?= python3
+# corner of make model and make twotone-transistor
+CORNER ?= tt
+ifneq ($(words $(CORNER)),1)
+$(error CORNER must name one corner of signoff/bitkeel.limits.toml ($(CORNERS)))
+else ifeq ($(filter $(CORNERS),$(CORNER)),)
+$(error CORNER=$(CORNER) is not a corner of signoff/bitkeel.limits.toml ($(CORNERS)))
+endif
 
-venv: $(VENV)/.installed
+# the kit
+KIT := $(PDK_ROOT)/ihp-sg13g2
+MAGIC_RC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
-$(VENV)/.installed: pyproject.toml
+kit:
+	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set, so the IHP SG13G2 kit (PDK_ROOT/ihp-sg13g2) cannot be found" >&2; exit 1; }
+	@test -d "$(KIT)" || { echo "make: PDK_ROOT is $(PDK_ROOT), which holds no ihp-sg13g2" >&2; exit 1; }
+
+# virtual environment from pyproject.toml
+# The old environment is removed first, so that python3 comes from the PATH outside it.
+venv: $(INSTALLED)
+
+$(INSTALLED): pyproject.toml
+	rm -rf $(VENV)
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --upgrade pip
-	$(PYTHON) -m pip install --quiet numpy scipy scikit-rf matplotlib pytest
+	$(PYTHON) -m pip install --quiet --editable '.[test]'
 	touch $@
 
 # sparams and compression at typical on the extracted core, then gain, P1dB and PAE
-tt: venv pex
+tt: kit venv pex
 	$(SIM) sparams --corner tt --samples 0
 	$(SIM) compression --corner tt
 	@echo "bitkeel at tt (extracted core):"
@@ -33,19 +52,19 @@ tt: venv pex
 	@grep -h '^pae,tt,' build/signoff/bitkeel.sim.compression/spec/values.csv | awk -F, '{print "  PAE", $$3, $$4}'
 
 # the schematic at every corner, beside the extracted figures of signoff run
-corners: venv
+corners: kit venv
 	@for corner in $(CORNERS); do \
 	  $(SIM) sparams --corner $$corner --samples 0 --schematic || exit 1; \
 	  $(SIM) compression --corner $$corner --schematic || exit 1; \
 	done
 
-supply: venv pex
+supply: kit venv pex
 	$(SIM) supply --corner tt
 
 # each block's shortest benches once at the crossings in crossings/list, outside CI
 CROSSING_BENCHES := sparams compression supply idle
 
-crossings: venv pex
+crossings: kit venv pex
 	@mkdir -p build/crossings
 	@while read name config corner at; do \
 	  for bench in $(CROSSING_BENCHES); do \
@@ -58,12 +77,16 @@ crossings: venv pex
 	$(PYTHON) crossings/table.py build/crossings crossings/list > doc/crossings.rst
 
 # the drawn core, with the resistor layers that Magic leaves out added afterwards
-layout:
-	mkdir -p build/layout
-	rm -f build/layout/core_magic.gds build/layout/core.gds
+GDS := build/layout/core.gds
+
+layout: $(GDS)
+
+$(GDS): layout/core.tcl layout/fixup.py | kit $(INSTALLED)
+	mkdir -p $(@D)
+	rm -f build/layout/core_magic.gds $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1
 	@test -s build/layout/core_magic.gds || { tail -20 build/layout/magic.log >&2; exit 1; }
-	$(PYTHON_EXE) layout/fixup.py build/layout/core_magic.gds build/layout/core.gds
+	$(PYTHON) layout/fixup.py build/layout/core_magic.gds $@
 
 # rc extraction, then capacitance only with merged fingers and the drawn wiring in series
 # An empty rc or merged makes signoff extract write Magic's netlist instead of reading the one
@@ -71,39 +94,57 @@ layout:
 # The arm inductances are the bounds from the drawn geometry (doc/design_notes.rst). The sign-off's
 # match takes no inductor in an extraction, so they go only into a renamed copy of the amplifier,
 # which bench/sparams_arm.sp simulates.
-# The insertion runs on python3 from the PATH, so that a planted fault's copy finds the venv's.
 EXTRACTED := build/extracted
+EXTRACTIONS := $(addprefix $(EXTRACTED)/,core_rc_magic.spice core_rc.spice core.spice core_fingers.spice \
+  core_merged_unwired.spice)
+WIRED := $(EXTRACTED)/core_merged.spice $(EXTRACTED)/bitkeel_arm_inductance.spice
 ARM_INDUCTANCE_PA ?= 32p
 ARM_INDUCTANCE_DRV ?= 33p
+ARM_INDUCTANCE := pa=$(ARM_INDUCTANCE_PA) drv=$(ARM_INDUCTANCE_DRV)
 
-pex: layout
-	rm -f $(EXTRACTED)/core.spice $(EXTRACTED)/core_rc_magic.spice
+pex: $(EXTRACTIONS) $(WIRED)
+
+$(EXTRACTIONS) &: $(GDS) layout/merge_fingers.py $(wildcard netlist/*.spice) signoff/wiring.toml signoff/core.toml \
+    signoff/core.limits.toml | kit $(INSTALLED)
+	rm -f $(EXTRACTIONS)
 	signoff extract signoff/wiring.toml core -D rc=
 	mv $(EXTRACTED)/core.spice $(EXTRACTED)/core_rc_magic.spice
 	signoff extract signoff/core.toml core -D merged=
-	$(PYTHON_EXE) layout/merge_fingers.py $(EXTRACTED)/core_rc_magic.spice $(EXTRACTED)/core_rc.spice netlist/core.spice --fingers
-	$(PYTHON_EXE) layout/merge_fingers.py $(EXTRACTED)/core.spice $(EXTRACTED)/core_fingers.spice netlist/core.spice --fingers
-	$(PYTHON_EXE) layout/merge_fingers.py $(EXTRACTED)/core.spice $(EXTRACTED)/core_merged_unwired.spice netlist/core.spice
-	python3 -m bitkeel.wiring $(EXTRACTED)/core_merged_unwired.spice $(EXTRACTED)/core_rc.spice \
+	$(PYTHON) layout/merge_fingers.py $(EXTRACTED)/core_rc_magic.spice $(EXTRACTED)/core_rc.spice netlist/core.spice --fingers
+	$(PYTHON) layout/merge_fingers.py $(EXTRACTED)/core.spice $(EXTRACTED)/core_fingers.spice netlist/core.spice --fingers
+	$(PYTHON) layout/merge_fingers.py $(EXTRACTED)/core.spice $(EXTRACTED)/core_merged_unwired.spice netlist/core.spice
+
+$(WIRED) &: $(EXTRACTED)/core_merged_unwired.spice $(EXTRACTED)/core_rc.spice bitkeel/wiring.py bitkeel/units.py \
+    bitkeel/__init__.py $(EXTRACTED)/arm_inductance | $(INSTALLED)
+	$(PYTHON) -m bitkeel.wiring $(EXTRACTED)/core_merged_unwired.spice $(EXTRACTED)/core_rc.spice \
 	  $(EXTRACTED)/core_merged.spice --arm-inductance pa=$(ARM_INDUCTANCE_PA) --arm-inductance drv=$(ARM_INDUCTANCE_DRV) \
 	  --inductive $(EXTRACTED)/bitkeel_arm_inductance.spice
 
-plot: layout
-	$(PYTHON_EXE) layout/plot.py build/layout/core.gds doc/core_layout.png
+# The file is rewritten only when the inductances given differ from the ones it holds, so that
+# a new value redoes the insertion and an unchanged one leaves it alone.
+$(EXTRACTED)/arm_inductance: FORCE
+	@mkdir -p $(@D)
+	@echo '$(ARM_INDUCTANCE)' | cmp -s - $@ || echo '$(ARM_INDUCTANCE)' > $@
 
-osdi: build/model/bitkeel_pa.osdi
+FORCE:
 
-build/model/bitkeel_pa.osdi: model/bitkeel_pa.va
-	mkdir -p build/model
+plot: venv layout
+	$(PYTHON) layout/plot.py $(GDS) doc/core_layout.png
+
+OSDI := build/model/bitkeel_pa.osdi
+
+osdi: $(OSDI)
+
+$(OSDI): model/bitkeel_pa.va
+	mkdir -p $(@D)
 	openvaf $< -o $@
 
 # the model bench on the extracted core at CORNER (tt unless given), leaving its records in run/
 # (run/CORNER/ at the other corners)
-CORNER ?= tt
 RUN_DIR := run$(if $(filter-out tt,$(CORNER)),/$(CORNER))
 MODEL_RUN := build/signoff/bitkeel.sim.model/spec/model/$(CORNER)
 
-model: venv pex osdi
+model: kit venv pex osdi
 	$(SIM) model --corner $(CORNER)
 	mkdir -p $(RUN_DIR)
 	cp $(MODEL_RUN)/twotone.raw $(MODEL_RUN)/model_sweep.csv $(MODEL_RUN)/levels.csv $(MODEL_RUN)/command.log $(RUN_DIR)/
@@ -114,8 +155,10 @@ MODEL_LOG := $(RUN_DIR)/command.log
 TWOTONE_DIR := build/signoff/twotone.sim.twotone
 NUMBER := ^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$$
 
-twotone-transistor: venv pex
-	@test -f $(MODEL_LOG) || { echo "make $@: $(MODEL_LOG) is missing, so make model CORNER=$(CORNER) has not run" >&2; exit 1; }
+$(MODEL_LOG):
+	@echo "make: $@ is missing, so make model CORNER=$(CORNER) has not run" >&2; exit 1
+
+twotone-transistor: $(MODEL_LOG) kit venv pex
 	@level=$$(awk '$$1 == "tone_pavs_dbm" && $$2 == "=" && $$3 ~ /$(NUMBER)/ {value = $$3} END {print value}' $(MODEL_LOG)); \
 	test -n "$$level" || { echo "make $@: $(MODEL_LOG) holds no line tone_pavs_dbm = NUMBER" >&2; exit 1; }; \
 	rm -rf $(TWOTONE_DIR); \
@@ -131,7 +174,8 @@ twotone-transistor: venv pex
 # Each signoff sim of a bench empties that bench's folder, so every run is copied out before
 # the next. The copies keep the folder's last four levels, from which doc/plots.py names the run.
 # The two-tone records and the model sweep are the ones that make model and make
-# twotone-transistor leave in run/, so those two run first.
+# twotone-transistor leave in run/, so those two run first, and a missing one stops make plots
+# before it builds anything.
 PLOTS := build/plots
 TWOTONE_MODEL ?= run/twotone.raw
 TWOTONE_TRANSISTOR ?= run/twotone_transistor.raw
@@ -139,7 +183,13 @@ MODEL_SWEEP ?= run/model_sweep.csv
 COMPRESSION_COPY := $(PLOTS)/bitkeel.sim.compression/spec/compression
 SPARAMS_COPY := $(PLOTS)/bitkeel.sim.sparams/spec/sparams
 
-plots: venv pex
+$(MODEL_SWEEP) $(TWOTONE_MODEL):
+	@echo "make: $@ is missing, so make model has not run" >&2; exit 1
+
+$(TWOTONE_TRANSISTOR):
+	@echo "make: $@ is missing, so make twotone-transistor has not run" >&2; exit 1
+
+plots: $(MODEL_SWEEP) $(TWOTONE_MODEL) $(TWOTONE_TRANSISTOR) kit venv pex
 	rm -rf $(PLOTS)
 	@for corner in tt ss_hot; do \
 	  $(SIM) compression --corner $$corner; \
@@ -160,7 +210,7 @@ plots: venv pex
 	$(PYTHON) doc/plots.py sparams doc/sparams.png $(SPARAMS_COPY)/tt/sweep.s2p
 	$(PYTHON) doc/plots.py twotone doc/twotone.png $(TWOTONE_MODEL) $(TWOTONE_TRANSISTOR)
 
-test: venv pex osdi
+test: kit venv pex osdi
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory --output-sync=target -j3 $(SIGNOFF_CONFIGS:%=signoff-%)
 
