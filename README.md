@@ -201,10 +201,24 @@ merge it with vss.
 
 ## Use
 
-Two commands set up a fresh machine and run the work:
+The project needs ngspice, Magic, netgen, KLayout, OpenVAF and the `signoff` tool on the PATH,
+and the IHP SG13G2 kit under $PDK_ROOT (the folder that holds ihp-sg13g2). Every target that
+needs the kit checks PDK_ROOT first and stops with an error that names it. Two commands set up a
+fresh clone and run the work:
 
-    make tt      # draws and extracts the core, then sparams and compression at tt; prints gain, P1dB and PAE
+    make tt      # the virtual environment, the layout and both extractions, then sparams and compression at tt; prints gain, P1dB and PAE
     make test    # pytest, then signoff run on signoff/core.toml, signoff/bitkeel.toml and signoff/wiring.toml
+
+`make venv` makes a virtual environment in .venv from pyproject.toml, and the other targets make
+it when they need it. It holds numpy, scipy, scikit-rf, matplotlib, the klayout Python module and
+pytest, with the project's package installed editable, so edits under bitkeel/ need no new
+install. Every script of the Makefile runs on the environment's python, and the Makefile puts
+.venv/bin first on the PATH of every target, where the benches' `python3 -m bitkeel.measure`
+lines find it. The commands of this README that run outside make (`python -m bitkeel.measure`,
+`signoff sim` and `signoff run`) need the same environment. After `make venv`, enter it in the
+clone's root with
+
+    . .venv/bin/activate
 
 `make layout` draws the core into build/layout/core.gds. `make pex` extracts it twice: with
 capacitance only, merged into one instance per device (build/extracted/core_merged_unwired.spice),
@@ -214,24 +228,35 @@ build/extracted/core_merged.spice, the merged core with each stage path's resist
 which every row of signoff/bitkeel.toml simulates. It also writes
 build/extracted/bitkeel_arm_inductance.spice, the same amplifier with each feedback arm's wiring
 inductance in series (ARM_INDUCTANCE_PA and ARM_INDUCTANCE_DRV, 32 and 33 pH), for
-bench/sparams_arm.sp. `make plot` redraws doc/core_layout.png. `make supply` runs the supply bench
-at tt, `make corners` runs sparams and compression on the schematic at every corner, and `make
-crossings` runs the crossings. `make osdi` compiles the envelope model with OpenVAF into
-build/model/bitkeel_pa.osdi. `make model` runs the model bench at tt on the extracted core and
-leaves its records in run/, so that `python -m bitkeel.measure imd3 run/twotone.raw` prints IMD3
-in dBc. `make twotone-transistor` then runs the extracted amplifier's own two-tone transient at the
-model's level, and `make plots` redraws the datasheet's plots from fresh runs. Both take
-CORNER=ss_hot (or another corner), and write to run/CORNER/ there. The Makefile makes a virtual
-environment in .venv (numpy, scipy, scikit-rf, matplotlib, pytest) and puts it first on the PATH
-of every target; outside make, `. .venv/bin/activate` does the same. CI runs `.ci/run`, which makes
-the virtual environment in the clone, prints signoff/pending and runs `make test`.
+bench/sparams_arm.sp. `make osdi` compiles the envelope model with OpenVAF into
+build/model/bitkeel_pa.osdi. These files are remade only when one of their sources is newer, so a
+second `make tt` starts simulating at once.
 
-The project needs the `signoff` tool on the PATH, besides ngspice, Magic, netgen, KLayout with its
-Python module, OpenVAF, and the IHP SG13G2 kit under $PDK_ROOT. The last line of `signoff run` is
-the verdict, and only SIGNOFF PASS is signed off. signoff/core.toml and signoff/bitkeel.toml end
-SIGNOFF PASS. signoff/wiring.toml ends SIGNOFF OPEN, because its row drv_arm_wiring is
-missed and listed in signoff/pending. The other rows left in signoff/pending are the project's own
-cases, which no row judges, and CI prints them.
+| built file | sources |
+| --- | --- |
+| build/layout/core.gds | layout/core.tcl, layout/fixup.py |
+| build/extracted/core_rc.spice, core_fingers.spice, core_merged_unwired.spice | the GDS, layout/merge_fingers.py, netlist/*.spice, signoff/wiring.toml, signoff/core.toml, signoff/core.limits.toml |
+| build/extracted/core_merged.spice, bitkeel_arm_inductance.spice | core_merged_unwired.spice, core_rc.spice, bitkeel/wiring.py, bitkeel/units.py, bitkeel/__init__.py, ARM_INDUCTANCE_PA, ARM_INDUCTANCE_DRV |
+| build/model/bitkeel_pa.osdi | model/bitkeel_pa.va |
+
+`make plot` redraws doc/core_layout.png. `make supply` runs the supply bench at tt, `make
+corners` runs sparams and compression on the schematic at every corner, and `make crossings` runs
+the crossings. `make model` runs the model bench on the extracted core and leaves its records in
+run/, so that `python -m bitkeel.measure imd3 run/twotone.raw` prints IMD3 in dBc. `make
+twotone-transistor` then runs the extracted amplifier's own two-tone transient at the model's
+level. Both take CORNER=ss_hot (or ss_cold or ff_cold, the corners of
+signoff/bitkeel.limits.toml) and write to run/CORNER/ there. Any other CORNER stops make before
+it builds anything. `make plots` redraws the datasheet's plots from fresh runs, with the model
+sweep and both two-tone records at tt from run/. It stops at once when one of them is missing and
+names the target that makes it.
+
+CI runs `.ci/run`, which installs make, patch and python3-venv from Debian where the machine
+lacks them, checks that the tools above are on the PATH, makes the virtual environment in the
+clone, prints signoff/pending and runs `make test`. The last line of `signoff run` is the
+verdict, and only SIGNOFF PASS is signed off. signoff/core.toml and signoff/bitkeel.toml end
+SIGNOFF PASS. signoff/wiring.toml ends SIGNOFF OPEN, because its row drv_arm_wiring is missed and
+listed in signoff/pending. The other rows left in signoff/pending are the project's own cases,
+which no row judges, and CI prints them.
 
 ## Run time
 
