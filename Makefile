@@ -23,14 +23,6 @@ else ifeq ($(filter $(CORNERS),$(CORNER)),)
 $(error CORNER=$(CORNER) is not a corner of signoff/bitkeel.limits.toml ($(CORNERS)))
 endif
 
-# the kit
-KIT := $(PDK_ROOT)/ihp-sg13g2
-MAGIC_RC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
-
-kit:
-	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set, so the IHP SG13G2 kit (PDK_ROOT/ihp-sg13g2) cannot be found" >&2; exit 1; }
-	@test -d "$(KIT)" || { echo "make: PDK_ROOT is $(PDK_ROOT), which holds no ihp-sg13g2" >&2; exit 1; }
-
 # virtual environment from pyproject.toml
 # The old environment is removed first, so that python3 comes from the PATH outside it.
 venv: $(INSTALLED)
@@ -41,6 +33,14 @@ $(INSTALLED): pyproject.toml
 	$(PYTHON) -m pip install --quiet --upgrade pip
 	$(PYTHON) -m pip install --quiet --editable '.[test]'
 	touch $@
+
+# the kit
+KIT := $(PDK_ROOT)/ihp-sg13g2
+MAGIC_RC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+
+kit:
+	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set, so the IHP SG13G2 kit (PDK_ROOT/ihp-sg13g2) cannot be found" >&2; exit 1; }
+	@test -d "$(KIT)" || { echo "make: PDK_ROOT is $(PDK_ROOT), which holds no ihp-sg13g2" >&2; exit 1; }
 
 # sparams and compression at typical on the extracted core, then gain, P1dB and PAE
 tt: kit venv pex
