@@ -33,10 +33,9 @@ array set size {
     xra            {2 13.2}
     xn9            {120 1 12}
     xrb            {2 61.5}
-    xn10           {8 0.5 2}
     xp12           {280 1 28}
     xp12c          {16 0.5 2}
-    xr5            {1 4}
+    xr5            {1 8}
     xc7            {40 40}
     xc1            {30 30}
     xr3            {1 0.96}
@@ -805,14 +804,12 @@ foreach {name generator drain gate source} {
 }
 
 # top row: the degenerated pair of the power-stage current in halves, xn9 between xn8's
-foreach {name drain} {xn8.a pa_feed xn9.a pa_sink xn9.b pa_sink xn8.b pa_feed} {
+foreach {name drain} {xn8.a pa_feed xn9.a pa_pgate xn9.b pa_pgate xn8.b pa_feed} {
     set device [lindex [split $name .] 0]
     set source [expr {$device eq "xn8" ? "pa_ra" : "pa_rb"}]
     lassign [half $device] w l nf
     mos top $name sg13_hv_nmos $w $l $nf $drain pa_feed $source vss
 }
-lassign $size(xn10) w l nf
-mos top xn10 sg13_lv_nmos $w $l $nf pa_pgate pa_feed pa_sink vss
 
 # top row: cg_bias generator, with the follower xm6 in its own well on cg_loop
 foreach {name generator drain gate source bulk} {

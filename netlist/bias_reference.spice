@@ -44,12 +44,11 @@ xp11 pa_feed_source pfilter vdd vdd sg13_hv_pmos w=10u l=1u ng=1 m=24      $ 1:1
 xp11c pa_feed pcascode pa_feed_source vdd sg13_hv_pmos w=8u l=0.5u ng=1 m=2  $ density of xp1c
 xn8 pa_feed pa_feed pa_ra vss sg13_hv_nmos w=10u l=1u ng=1 m=12      $ weak inversion, so the 0.45 V across xra is ten times its 1/gm
 xra pa_ra vss vss rhigh w=2u l=13.2u                                 $ 9 kohm, wide for matching
-xn9 pa_sink pa_feed pa_rb vss sg13_hv_nmos w=10u l=1u ng=1 m=12      $ matches xn8
+xn9 pa_pgate pa_feed pa_rb vss sg13_hv_nmos w=10u l=1u ng=1 m=12      $ matches xn8, hv because its drain sits near the rail
 xrb pa_rb vss vss rppd w=2u l=61.5u                                  $ 8 kohm, the same drop as xra at tt
-xn10 pa_pgate pa_feed pa_sink vss sg13_lv_nmos w=4u l=0.5u ng=1 m=2  $ lv cascode off the diode, keeps the rail's swing at pa_pgate off xn9's gate
 xp12 pa_pgate_source pa_pgate vdd vdd sg13_hv_pmos w=10u l=1u ng=1 m=28      $ 7:36 with xp8, even for the common-centroid halves
 xp12c pa_pgate pcascode pa_pgate_source vdd sg13_hv_pmos w=8u l=0.5u ng=1 m=2  $ density of xp1c
-xr5 pa_pgate pa_pfilter vss rhigh w=1u l=4u                          $ 5.4 kohm, with xc7 and xp8's gate filters the rail's displacement current at pa_pgate
+xr5 pa_pgate pa_pfilter vss rhigh w=1u l=8u                          $ 11 kohm, with xc7 and xp8's gate filters the rail's displacement current at pa_pgate
 xc7 pa_pfilter vdd cap_cmim w=40u l=40u                              $ 2.4 pF, vdd on the bottom plate as a screen
 
 * gate filters

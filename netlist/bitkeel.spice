@@ -12,7 +12,7 @@ xcin rf_in drv_in cap_cmim w=27u l=27u      $ 1.09 pF
 xld vdd_drv drv_out coil l=10n              $ resonates the driver drain with the 96 fingers of the cg device, their fringe included
 xc1 drv_out inter cap_cmim w=32u l=32u      $ 1.54 pF
 xlx inter vss_drv coil l=19.7n              $ holds the middle node at vss below rf, so rail ripple stops here
-xrmid inter vss_drv vss rppd w=2u l=4u     $ 560 ohm holds the gain near 19.5 dB at tt, so the stages' returns on coupled bond wires stay stable, and damps the interstage
+xrmid inter vss_drv vss rppd w=2u l=3.36u     $ 470 ohm holds the gain near 18.6 dB at tt, so the stages' returns on coupled bond wires stay stable at ss_cold, where the flat power-stage current keeps its gain, and damps the interstage
 xc2 inter pa_in cap_cmim w=35.8u l=35.8u    $ 1.92 pF
 
 * output match to a 52 ohm load line
