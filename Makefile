@@ -63,17 +63,16 @@ supply: kit venv pex
 
 # each block's shortest benches once at the crossings in crossings/list, outside CI
 CROSSING_BENCHES := sparams compression supply idle
+# runs side by side, each in its own folder
+CROSSING_JOBS ?= 4
 
 crossings: kit venv pex
-	@mkdir -p build/crossings
+	@rm -rf build/crossings && mkdir -p build/crossings
 	@while read name config corner at; do \
-	  for bench in $(CROSSING_BENCHES); do \
-	    echo "$$name $$bench"; \
-	    signoff sim $$config $$bench --corner $$corner $$at --samples 0 \
-	      < /dev/null > build/crossings/$$name.$$bench.log 2>&1; \
-	    echo "exit $$?" >> build/crossings/$$name.$$bench.log; \
-	  done; \
-	done < crossings/list
+	  for bench in $(CROSSING_BENCHES); do echo "$$name $$bench $$config $$corner $$at"; done; \
+	done < crossings/list | xargs -P $(CROSSING_JOBS) -L 1 sh -c \
+	  'echo "$$0 $$1"; signoff sim $$2 $$1 --corner $$3 $$4 $$5 $$6 $$7 --samples 0 --out build/crossings/$$0.$$1 \
+	     < /dev/null > build/crossings/$$0.$$1.log 2>&1; echo "exit $$?" >> build/crossings/$$0.$$1.log'
 	$(PYTHON) crossings/table.py build/crossings crossings/list > doc/crossings.rst
 
 # the drawn core, with the resistor layers that Magic leaves out added afterwards

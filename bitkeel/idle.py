@@ -72,8 +72,10 @@ def run(args, report):
         values = np.real(vector)
         level = waveform.mean(time, values, start, stop)
         node_settled = settled_time(time, values, level, band=NODE_BAND)
-        if node_settled is None or level == 0:
-            raise MeasureError(f"{args.raw}: {name} does not settle within 2 % of its final value")
+        still_moving = np.ptp(values[time >= start]) > NODE_BAND * abs(level)
+        if node_settled is None or node_settled > start or still_moving or level == 0:
+            raise MeasureError(f"{args.raw}: {name} does not settle within 2 % of its final value "
+                               "before the tail window")
         if node_settled > settled:
             settled, last_name = node_settled, name
     if nodes:

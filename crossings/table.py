@@ -12,10 +12,13 @@ FIGURES = [
     ("compression", "pae_pct", "PAE (%)"),
     ("compression", "lv_vds_peak_v", "lv VDS at P1dB (V)"),
     ("compression", "lv_vds_peak_all_v", "lv VDS, every step (V)"),
+    ("compression", "lv_vgs_peak_all_v", "lv VGS, every step (V)"),
+    ("compression", "lv_vgd_peak_all_v", "lv VGD, every step (V)"),
     ("compression", "hv_vds_peak_v", "hv VDS at P1dB (V)"),
     ("supply", "iq_sensitivity", "Iq sensitivity (%/%)"),
     ("idle", "startup_ns", "start-up (ns)"),
     ("idle", "iref_ua", "Iref (uA)"),
+    ("idle", "iq_pa_ma", "power-stage current (mA)"),
     ("idle", "bias_lv_stress_v", "bias lv stress (V)"),
 ]
 LINE = re.compile(r"^(\w+) (\S+)[^:]*: (.*)$")

@@ -35,8 +35,10 @@ array set size {
     xrb            {2 61.5}
     xp12           {280 1 28}
     xp12c          {16 0.5 2}
-    xr5            {1 8}
-    xc7            {40 40}
+    xr5            {1 4}
+    xc7a           {57.5 57.5}
+    xc7b           {57.5 57.5}
+    xc8            {57.5 57.5}
     xc1            {30 30}
     xr3            {1 0.96}
     xc4a           {57.5 57.5}
@@ -50,7 +52,7 @@ array set size {
     xc2            {36 36}
     xc3            {30 30}
     xm3            {16 0.45 2}
-    xm4            {1.25 0.13 1}
+    xm4            {2 0.13 1}
     xm6            {400 0.5 40}
     xmirror.xr3    {1 20}
     xmirror.xc3    {36 36}
@@ -762,7 +764,6 @@ foreach {name drain gate source} {
     xp4  ncascode     pgate    vdd
     xp1c pgate        pcascode pgate_source
     xp2c ngate        pcascode ngate_source
-    xp11c pa_feed     pcascode pa_feed_source
     xp12c pa_pgate    pcascode pa_pgate_source
     xp7  iout_drv     pcascode drv_source
     xp9  iout_pa      pcascode pa_source
@@ -803,7 +804,11 @@ foreach {name generator drain gate source} {
     mos top $name $generator $w $l $nf $drain $gate $source vss
 }
 
-# top row: the degenerated pair of the power-stage current in halves, xn9 between xn8's
+# top row: the degenerated pair of the power-stage current in halves, xn9 between xn8's, with
+# xp11c beside them, so that the high-impedance pa_feed stays short and the long track is
+# xp11c's low-impedance source
+lassign $size(xp11c) w l nf
+mos top xp11c sg13_hv_pmos $w $l $nf pa_feed pcascode pa_feed_source vdd
 foreach {name drain} {xn8.a pa_feed xn9.a pa_pgate xn9.b pa_pgate xn8.b pa_feed} {
     set device [lindex [split $name .] 0]
     set source [expr {$device eq "xn8" ? "pa_ra" : "pa_rb"}]
@@ -842,7 +847,9 @@ cap_over top 2.0 {
     xc1 pgate vdd
     xc2 pcascode vdd
     xc3 ngate vss
-    xc7 pa_pfilter vdd
+    xc7a pa_pfilter vdd
+    xc7b pa_pfilter vdd
+    xc8 pa_feed vss
     xmirror.xc3 iout_cg vss
     xmirror.xc4a cg_bias vss
     xmirror.xc4b cg_bias vss

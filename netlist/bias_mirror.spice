@@ -2,7 +2,7 @@
 
 * cg_bias generator
 xm3 iin_cg cg_loop cg_source vss sg13_hv_nmos w=8u l=0.45u ng=1 m=2       $ 3.125 uA/um like the cg devices
-xm4 cg_source cg_source vss vss sg13_lv_nmos w=1.25u l=0.13u ng=1      $ 40 uA/um lifts the cg source near 0.7 V, room for the lv drain dip at p1db
+xm4 cg_source cg_source vss vss sg13_lv_nmos w=2u l=0.13u ng=1         $ 28 uA/um puts the cg source near 0.62 V, which leaves the cg_bias loop closed at ss, 1.8 V with low-resistance passives
 xm6 vss iin_cg cg_loop cg_loop sg13_hv_pmos w=10u l=0.5u ng=1 m=40        $ follower, wide so its low vsg leaves xm3 saturated
 xr3 vdd cg_loop vss rppd w=1u l=20u                                    $ follower pull-up, 15 to 150 uA over the corners, charges cg_bias and both arms within the start-up budget
 xc3 iin_cg vss cap_cmim w=36u l=36u                                    $ 2 pF dominant pole of the loop

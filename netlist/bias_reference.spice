@@ -46,10 +46,12 @@ xn8 pa_feed pa_feed pa_ra vss sg13_hv_nmos w=10u l=1u ng=1 m=12      $ weak inve
 xra pa_ra vss vss rhigh w=2u l=13.2u                                 $ 9 kohm, wide for matching
 xn9 pa_pgate pa_feed pa_rb vss sg13_hv_nmos w=10u l=1u ng=1 m=12      $ matches xn8, hv because its drain sits near the rail
 xrb pa_rb vss vss rppd w=2u l=61.5u                                  $ 8 kohm, the same drop as xra at tt
+xc8 pa_feed vss cap_cmim w=57.5u l=57.5u                            $ 5 pF holds pa_feed against the rail's ripple that the feed and the wiring couple in at 1 to 10 MHz, small enough for the start-up budget at ss_cold
 xp12 pa_pgate_source pa_pgate vdd vdd sg13_hv_pmos w=10u l=1u ng=1 m=28      $ 7:36 with xp8, even for the common-centroid halves
 xp12c pa_pgate pcascode pa_pgate_source vdd sg13_hv_pmos w=8u l=0.5u ng=1 m=2  $ density of xp1c
-xr5 pa_pgate pa_pfilter vss rhigh w=1u l=8u                          $ 11 kohm, with xc7 and xp8's gate filters the rail's displacement current at pa_pgate
-xc7 pa_pfilter vdd cap_cmim w=40u l=40u                              $ 2.4 pF, vdd on the bottom plate as a screen
+xr5 pa_pgate pa_pfilter vss rhigh w=1u l=4u                          $ 5.4 kohm, with xc7a, xc7b and xp8's gate filters the rail's displacement current at pa_pgate
+xc7a pa_pfilter vdd cap_cmim w=57.5u l=57.5u                         $ 10 pF in two, outweighs pa_pfilter's wiring cap to vss so vsg holds at 1 to 10 MHz
+xc7b pa_pfilter vdd cap_cmim w=57.5u l=57.5u                         $ second half
 
 * gate filters
 xc1 pgate vdd cap_cmim w=30u l=30u                               $ 1.35 pF, vdd on the bottom plate as a screen

@@ -81,3 +81,35 @@ def test_idle_reference_not_started(tmp_path):
     assert result.returncode == 0
     assert set(figures(result)) == {"iref_ua", "bias_lv_stress_v"}
     assert "did not start" in result.stderr
+
+
+def test_idle_counts_the_last_bias_node(tmp_path):
+    # ipa settles within 5 % near 630 ns after the rail; a slow node within 2 % only at
+    # 50 ns + 400 ns ln 50, a fast one well before either
+    record = idle_record(50e-6)
+    on = np.clip(record["time"] - 1.05e-6, 0, None)
+    record["node_slow"] = 1.5 * (1 - np.exp(-on / 400e-9))
+    record["node_fast"] = 0.6 * (1 - np.exp(-on / 20e-9))
+    path = write_raw(tmp_path / "idle.raw", record)
+    result = run_measure("idle", path, "--tstop", "3u", "--vdd", "2")
+    assert result.returncode == 0, result.stderr
+    value = figures(result)
+    relative = lambda t: (1 - np.exp(-t / 100e-9)) * (1 + 1.5 * np.exp(-t / 150e-9)) - 1.05
+    assert value["ipa_settle_ns"] == pytest.approx(50 + brentq(relative, 200e-9, 3e-6) * 1e9, abs=2)
+    # the final level is the mean of the last 100 ns, which the slow node has not quite reached
+    tail = record["time"] >= 2.9e-6
+    final = np.mean(record["node_slow"][tail])
+    inside = brentq(lambda t: 1.5 * (1 - np.exp(-t / 400e-9)) - 0.98 * final, 100e-9, 2e-6)
+    assert value["startup_ns"] == pytest.approx(50 + inside * 1e9, abs=3)
+    assert value["startup_ns"] > value["ipa_settle_ns"] + 500
+    assert "last to settle: node_slow" in result.stderr
+
+
+def test_idle_node_that_never_settles_fails(tmp_path):
+    record = idle_record(50e-6)
+    record["node_drifting"] = 0.2 + 0.5 * record["time"] / 3e-6
+    path = write_raw(tmp_path / "idle.raw", record)
+    result = run_measure("idle", path, "--tstop", "3u", "--vdd", "2")
+    assert result.returncode != 0
+    assert "node_drifting does not settle" in result.stderr
+    assert "startup_ns" not in figures(result)
