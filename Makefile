@@ -70,7 +70,7 @@ crossings: kit venv pex
 	@rm -rf build/crossings && mkdir -p build/crossings
 	@while read name config corner at; do \
 	  for bench in $(CROSSING_BENCHES); do echo "$$name $$bench $$config $$corner $$at"; done; \
-	done < crossings/list | xargs -P $(CROSSING_JOBS) -L 1 sh -c \
+	done < crossings/list | sed "s/ *$$//" | xargs -P $(CROSSING_JOBS) -L 1 sh -c \
 	  'echo "$$0 $$1"; signoff sim $$2 $$1 --corner $$3 $$4 $$5 $$6 $$7 --samples 0 --out build/crossings/$$0.$$1 \
 	     < /dev/null > build/crossings/$$0.$$1.log 2>&1; echo "exit $$?" >> build/crossings/$$0.$$1.log'
 	$(PYTHON) crossings/table.py build/crossings crossings/list > doc/crossings.rst

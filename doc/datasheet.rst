@@ -35,7 +35,10 @@ stage in class AB at 6.4 mA.
 The drawn core (netlist/core.spice) contains the beta-multiplier current reference with its
 start-up (its resistor an rppd half in series with an rsil half, so that the current holds up in
 the cold), the cg_bias generator, the cascoded replicas that set both stage currents through rhigh
-isolation, both feedback networks and both cascode pairs. The coils, the cap_cmim matching network
+isolation, both feedback networks and both cascode pairs. The driver's replica and the cg_bias
+generator take copies of the beta multiplier's current, whose gm tracks 1/R. The power stage's
+replica takes the reference current scaled by rhigh over rppd in a source-degenerated turn-around,
+so that the power-stage current stays near 6.5 mA over temperature and process. The coils, the cap_cmim matching network
 and the resistors of the matching are placed outside the core (netlist/bitkeel.spice). The coils
 are lumped models with a Q of 10 at 1.95 GHz. The interstage is a high-pass T whose shunt coil
 holds the middle node at its ground below RF, so rail ripple carried by the driver's drain does not
@@ -49,7 +52,7 @@ Pins
 ----
 
 The core's pins are labels in its GDS (build/layout/core.gds), at the positions below in um from
-the core's origin. The core's bounding box runs from (-13.5, -92.3) to (1001.1, 152.4).
+the core's origin. The core's bounding box runs from (-13.5, -92.3) to (1185.3, 154.4).
 
 .. list-table::
    :header-rows: 1
@@ -65,7 +68,7 @@ the core's origin. The core's bounding box runs from (-13.5, -92.3) to (1001.1, 
      - driven from a 50 ohm source
      -
    * - rf_out
-     - pa_out, TopMetal2 at (460.2, -91.3), through the output capacitor
+     - pa_out, TopMetal2 at (460.2, -91.2), through the output capacitor
      - RF output
      - drives a 50 ohm load
      -
@@ -73,7 +76,7 @@ the core's origin. The core's bounding box runs from (-13.5, -92.3) to (1001.1, 
      - vdd, Metal3 at (-12.5, 14.5)
      - supply
      - reference, cg_bias generator and replicas
-     - 0.90 mA
+     - 1.08 mA
    * - vdd_drv
      - drv_out, TopMetal2 at (177.9, -84.9), through Ld
      - supply
@@ -83,7 +86,7 @@ the core's origin. The core's bounding box runs from (-13.5, -92.3) to (1001.1, 
      - pa_out, through Lp
      - supply
      - power-stage drain
-     - 6.40 mA
+     - 6.41 mA
    * - vss
      - vss, Metal3 at (-12.5, 18.1)
      - ground
@@ -95,12 +98,12 @@ the core's origin. The core's bounding box runs from (-13.5, -92.3) to (1001.1, 
      - driver sources and feedback arm, input network, interstage
      -
    * - vss_pa
-     - vss_pa, TopMetal2 at (256.2, -91.3)
+     - vss_pa, TopMetal2 at (256.2, -91.2)
      - ground
      - power-stage sources and feedback arm, output network
      -
 
-The core's pa_in label (Metal3 at (268.9, 6.3)) takes the interstage output. The three supply pins
+The core's pa_in label (Metal3 at (268.9, 6.2)) takes the interstage output. The three supply pins
 must be joined to the one rail in use, and the three ground pins to the package ground. They are
 separate so that each branch can be measured and routed apart, and so that the power stage's
 current does not drive the driver's source through a shared return. vss_drv and vss_pa tap no
@@ -147,7 +150,7 @@ models with a Q of 10 at 1.95 GHz (netlist/coil.spice), off-chip or drawn apart 
      - coil
    * - xrmid
      - interstage node and vss_drv
-     - 560 ohm
+     - 470 ohm
      - rppd 2u/4u
    * - xc2
      - interstage node and pa_in
@@ -225,20 +228,22 @@ of the bitkeel specification (section Rows), and a stretch row gates nothing.
      - command
      - netlist
    * - A
-     - ``.ci/run`` in a fresh clone of 796785c, which runs ``signoff run`` on
+     - ``.ci/run`` in a fresh clone of 1cbdf14 with an empty HOME, which runs ``signoff run`` on
        signoff/bitkeel.toml, signoff/core.toml and signoff/wiring.toml with their faults
      - extracted core (signoff/core.toml: the core alone, with coil drain loads;
        signoff/wiring.toml: its rc extraction)
    * - B
-     - ``signoff sim signoff/bitkeel.toml BENCH --corner CORNER --schematic`` at the same commit
+     - ``signoff sim signoff/bitkeel.toml sparams idle supply --corner tt,ss_hot,ss_cold,ff_cold
+       --schematic --samples 0`` and the same for compression, at the same commit
      - schematic
    * - G
-     - ``make twotone-transistor`` and ``make twotone-transistor CORNER=ss_hot`` after ``make
-       model`` at the same corner
+     - ``make model CORNER=CORNER`` then ``make twotone-transistor CORNER=CORNER`` at each
+       locked corner, at the same commit
      - extracted core
 
 The table is written by doc/results.py from the runs' values.csv files (run A extracted, run B
-schematic). Schematic mismatch rows were not run at this commit.
+schematic). The schematic's stress, model and mismatch rows were not run at this commit. The rows
+powerdown_current and wakeup belong to the power-down mode, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -255,23 +260,23 @@ schematic). Schematic mismatch rows were not run at this commit.
      - sparams.gain_db
      - at least 14 dB
      - extracted
-     - 19.22
-     - 18.03
-     - 18.91
-     - 20.17
+     - 18.54
+     - 17.23
+     - 19.90
+     - 19.40
    * - 
      - 
      - 
      - schematic
-     - 17.77
-     - 16.39
-     - 17.14
-     - 18.87
+     - 17.18
+     - 15.71
+     - 18.15
+     - 18.17
    * - gain_mismatch (worst of 20)
      - sparams.gain_db
      - at least 14 dB
      - extracted
-     - 18.39
+     - 17.88
      - 
      - 
      - 
@@ -279,23 +284,23 @@ schematic). Schematic mismatch rows were not run at this commit.
      - sparams.mu_min
      - at least 1
      - extracted
-     - 1.188
+     - 1.189
      - 1.204
-     - 1.202
-     - 1.174
+     - 1.205
+     - 1.175
    * - 
      - 
      - 
      - schematic
-     - 1.223
+     - 1.224
      - 1.207
      - 1.208
-     - 1.214
+     - 1.215
    * - p1db_typical
      - compression.p1db_dbm
      - at least 8 dBm
      - extracted
-     - 12.58
+     - 12.17
      - 
      - 
      - 
@@ -303,7 +308,7 @@ schematic). Schematic mismatch rows were not run at this commit.
      - 
      - 
      - schematic
-     - 13.00
+     - 12.59
      - 
      - 
      - 
@@ -311,103 +316,103 @@ schematic). Schematic mismatch rows were not run at this commit.
      - compression.p1db_dbm
      - at least 8 dBm
      - extracted
-     - 12.58
-     - 11.25
-     - 12.69
-     - 13.67
+     - 12.17
+     - 10.88
+     - 12.04
+     - 13.34
    * - 
      - 
      - 
      - schematic
-     - 13.00
-     - 11.65
-     - 13.10
-     - 14.09
+     - 12.59
+     - 11.29
+     - 12.52
+     - 13.75
    * - lv_vds_peak
      - compression.lv_vds_peak_v
      - at most 1.3 V
      - extracted
-     - 0.933
-     - 0.95
-     - 0.958
-     - 0.916
+     - 0.866
+     - 0.882
+     - 0.879
+     - 0.857
    * - 
      - 
      - 
      - schematic
-     - 1.001
-     - 1.003
-     - 1.038
-     - 0.999
+     - 0.931
+     - 0.934
+     - 0.943
+     - 0.936
    * - hv_vds_peak
      - compression.hv_vds_peak_v
      - at most 3.3 V
      - extracted
-     - 2.276
-     - 1.886
-     - 2.090
-     - 2.654
+     - 2.279
+     - 1.906
+     - 2.046
+     - 2.655
    * - 
      - 
      - 
      - schematic
-     - 2.326
-     - 1.927
-     - 2.139
-     - 2.708
+     - 2.325
+     - 1.946
+     - 2.101
+     - 2.704
    * - pae
      - compression.pae_pct
      - at least 12 %
      - extracted
-     - 33.78
-     - 30.94
-     - 38.56
-     - 35.95
+     - 31.80
+     - 29.24
+     - 35.84
+     - 34.18
    * - 
      - 
      - 
      - schematic
-     - 33.99
-     - 31.07
-     - 38.16
+     - 32.04
+     - 29.38
      - 36.15
+     - 34.38
    * - bias_settling
      - compression.settle_ns
      - at most 60 ns
      - extracted
-     - 5.823
-     - 5.961
-     - 6.220
-     - 5.645
+     - 5.591
+     - 5.729
+     - 5.955
+     - 5.455
    * - 
      - 
      - 
      - schematic
-     - 5.979
-     - 5.979
-     - 6.119
-     - 5.932
+     - 5.795
+     - 5.811
+     - 5.951
+     - 5.763
    * - supply_sensitivity
      - supply.iq_sensitivity
      - at most 0.3 %/%
      - extracted
-     - 0.159
-     - 0.176
-     - 0.231
-     - 0.205
+     - 0.194
+     - 0.223
+     - 0.255
+     - 0.247
    * - 
      - 
      - 
      - schematic
-     - 0.198
-     - 0.193
-     - 0.264
-     - 0.206
+     - 0.22
+     - 0.235
+     - 0.248
+     - 0.226
    * - quiescent_power
      - idle.pq_mw
      - at most 40 mW
      - extracted
-     - 21.10
+     - 21.48
      - 
      - 
      - 
@@ -415,7 +420,7 @@ schematic). Schematic mismatch rows were not run at this commit.
      - 
      - 
      - schematic
-     - 21.46
+     - 21.85
      - 
      - 
      - 
@@ -423,7 +428,7 @@ schematic). Schematic mismatch rows were not run at this commit.
      - idle.pq_mw
      - at most 40 mW
      - extracted
-     - 22.68
+     - 22.74
      - 
      - 
      - 
@@ -431,24 +436,24 @@ schematic). Schematic mismatch rows were not run at this commit.
      - idle.startup_ns
      - at most 2000 ns
      - extracted
-     - 911
-     - 1288
-     - 1468
-     - 610
+     - 1070
+     - 1484
+     - 1738
+     - 736
    * - 
      - 
      - 
      - schematic
-     - 928
-     - 1315
-     - 1418
-     - 608
+     - 1045
+     - 1461
+     - 1671
+     - 705
    * - reference_started
      - idle.iref_ua
      - at least 10 uA
      - extracted
      - 55.50
-     - 53.18
+     - 53.17
      - 41.18
      - 57.65
    * - 
@@ -457,72 +462,48 @@ schematic). Schematic mismatch rows were not run at this commit.
      - schematic
      - 55.50
      - 53.17
-     - 41.19
+     - 41.18
      - 57.65
    * - imd3
      - model.imd3_dbc
      - at most -25 dBc
      - extracted
-     - -27.19
-     - -27.44
-     - -27.53
-     - -27.36
-   * - 
-     - 
-     - 
-     - schematic
-     - -26.15
-     - -26.84
-     - -25.97
-     - -26.07
+     - -26.56
+     - -26.51
+     - -27.76
+     - -26.75
    * - model_p1db_agreement
      - model.p1db_error_db
      - -0.5 to 0.5 dB
      - extracted
-     - -0.0362
-     - -0.0233
-     - 
-     - 
-   * - 
-     - 
-     - 
-     - schematic
-     - -0.0408
-     - -0.0303
+     - -0.031
+     - -0.0214
      - 
      - 
    * - imd3_at_p1db (stretch)
      - model.imd3_p1db_dbc
      - at most -25 dBc
-     - schematic
-     - 
-     - -9.545
-     - 
-     - 
+     - extracted
+     - -12.83
+     - -12.99
+     - -11.89
+     - -12.35
    * - cg_stress_relief (stretch)
      - stress.vdg_ratio
      - at most 0.999
      - extracted
-     - 0.923
-     - 0.914
-     - 0.922
-     - 0.926
-   * - 
-     - 
-     - 
-     - schematic
-     - 0.903
-     - 0.895
+     - 0.918
      - 0.905
-     - 0.905
+     - 0.924
+     - 0.92
    * - stability_bond
      - sparams.mu_min_bond200p
      - at least 1
      - extracted
-     - 1.045
-     - 1.070
-     - 1.045
-     - 1.027
+     - 1.071
+     - 1.094
+     - 1.017
+     - 1.055
    * - 
      - 
      - 
@@ -530,31 +511,48 @@ schematic). Schematic mismatch rows were not run at this commit.
      - 1.227
      - 1.207
      - 1.208
-     - 1.234
+     - 1.249
    * - stability_bond_stretch (stretch)
      - sparams.mu_min_bond300p
      - at least 1
      - extracted
-     - 0.96
-     - 0.984
-     - 0.958
-     - 0.94
+     - 0.981
+     - 1.010
+     - 0.929
+     - 0.97
    * - 
      - 
      - 
      - schematic
-     - 1.164
-     - 1.185
-     - 1.160
-     - 1.154
+     - 1.190
+     - 1.207
+     - 1.136
+     - 1.188
+   * - power_stage_current
+     - idle.iq_pa_ma
+     - 5.85 to 7.15 mA
+     - extracted
+     - 6.405
+     - 5.962
+     - 6.178
+     - 6.601
+   * - 
+     - 
+     - 
+     - schematic
+     - 6.523
+     - 6.061
+     - 6.302
+     - 6.733
    * - core_startup
      - core_idle.startup_ns
      - at most 2000 ns
      - extracted
-     - 910
+     - 1064
      - 
-     - 1469
-     - 609
+     - 1730
+     - 731
+
 
 Gain and compression
 --------------------
@@ -569,10 +567,9 @@ vdd_drv and vdd_pa.
 .. image:: compression.png
    :alt: gain, output power and PAE against available input power at tt and ss_hot
 
-At P1dB the lowest sg13_lv drain-source voltage is 0.14 V at tt and 0.15 V at ss_hot, and the RF
-lv devices reach at most 1.18 V gate-source and 1.08 V gate-drain at any corner (run A). Over the
-steps up to 3 dB past P1dB they reach 1.41 V gate-source and 1.32 V gate-drain at ss_cold, and
-1.24 to 1.26 V gate-source at the other corners.
+At P1dB the RF lv devices reach at most 1.07 V gate-source and 0.93 V gate-drain at any corner
+(run A). Over the steps up to 3 dB past P1dB they reach at most 1.27 V gate-source and 1.17 V
+gate-drain (ss_cold) and 0.92 V drain-source.
 
 .. image:: ampm.png
    :alt: AM-AM and AM-PM against available input power, with the envelope model where it exists
@@ -599,32 +596,32 @@ Input and output match are reported, not bound. The figures below are the single
      - smallest mu, 1.7 to 2.2 GHz
    * - tt
      - -12.1
-     - -3.4
-     - 19.22
-     - 1.188
-     - 1.456
+     - -3.5
+     - 18.54
+     - 1.189
+     - 1.465
    * - ss_hot
      - -13.3
-     - -3.4
-     - 18.03
+     - -3.5
+     - 17.23
      - 1.204
-     - 1.445
+     - 1.452
    * - ss_cold
      - -13.4
-     - -3.4
-     - 18.91
-     - 1.202
-     - 1.437
+     - -3.5
+     - 19.90
+     - 1.205
+     - 1.446
    * - ff_cold
      - -11.1
      - -3.5
-     - 20.17
-     - 1.174
-     - 1.478
+     - 19.40
+     - 1.175
+     - 1.486
 
 The smallest mu on an ideal ground lies at 10 GHz at every corner. The 41 ohm rppd in series with
 the output shunt capacitor loads the output there, where it would otherwise be almost lossless. S22
-stays near -3.4 dB because the output network transforms 50 ohm to the power stage's load line and
+stays near -3.5 dB because the output network transforms 50 ohm to the power stage's load line and
 not to a conjugate match.
 
 .. image:: sparams.png
@@ -647,24 +644,24 @@ the ground of the ports and supplies (run A).
      - smallest mu, 0.3 nH a pin
      - smallest mu, 0.2 nH a pin and the arms' wiring inductance
    * - tt
-     - 1.045
-     - 0.960
-     - 1.041
+     - 1.071
+     - 0.981
+     - 1.067
    * - ss_hot
-     - 1.070
-     - 0.984
-     - 1.066
+     - 1.094
+     - 1.010
+     - 1.090
    * - ss_cold
-     - 1.045
-     - 0.958
-     - 1.041
+     - 1.017
+     - 0.929
+     - 1.013
    * - ff_cold
-     - 1.027
-     - 0.940
-     - 1.022
+     - 1.055
+     - 0.970
+     - 1.051
 
 The return that holds is therefore at most 0.2 nH on each ground pin with 50 pH in common. With
-0.3 nH a pin mu falls below 1 at every corner, near 2.1 to 2.2 GHz.
+0.3 nH a pin mu falls below 1 at every corner but ss_hot, near 2.1 to 2.2 GHz.
 
 Drawn wiring
 ~~~~~~~~~~~~
@@ -716,10 +713,10 @@ path's device terminals taken together to its far end.
 The wiring inductance of each arm's loop, bounded from the drawn geometry, is about 32 pH on the
 power stage and 33 pH on the driver, against budgets of 6 and 20 pH, so the power arm resonates
 near 8.9 GHz. bench/sparams_arm.sp runs the amplifier with those inductances in series with the
-arms: gain 18.06 to 20.19 dB, mu at least 1.152, and 1.022 with 0.2 nH of bond wire a pin. On the
-whole rc netlist (run A, signoff/wiring.toml) the gain is 15.23 to 17.05 dB and mu at least 1.189,
-and the gate-to-drain ratio reads 0.075 to 0.080 (power stage) and 0.115 to 0.127 (driver) at the
-carrier, and at most 0.115 and 0.321 at 3f0, with phases of at most 64 and 83 degrees.
+arms: gain 17.26 to 19.93 dB, mu at least 1.153, and 1.013 with 0.2 nH of bond wire a pin. On the
+whole rc netlist (run A, signoff/wiring.toml) the gain is 14.44 to 16.83 dB and mu at least 1.190,
+and the gate-to-drain ratio reads 0.069 to 0.079 (power stage) and 0.115 to 0.128 (driver) at the
+carrier, and at most 0.116 and 0.323 at 3f0, with phases of at most 65 and 84 degrees.
 
 Linearity
 ---------
@@ -740,26 +737,31 @@ reaching 1 dB of compression, up to the highest coarse level). The model's P1dB 
 sweep then lies within 0.04 dB of the transistors' fine-pass P1dB at tt and ss_hot (run A).
 
 The extracted amplifier's own two-tone transient (run G) checks the model on a figure that it was
-not fitted to. At the model's input level it reads -26.88 dBc at tt against the model's
--27.19 dBc, and -27.16 dBc at ss_hot against -27.44 dBc.
+not fitted to. At the model's input level it reads -26.14, -26.11, -27.42 and -26.42 dBc at tt,
+ss_hot, ss_cold and ff_cold against the model's -26.56, -26.51, -27.76 and -26.75 dBc, so the model
+reads 0.33 to 0.43 dB better than the transistors.
 
 .. image:: twotone.png
    :alt: two-tone spectra of the envelope model and of the extracted transistors
 
-At P1dB of total output the model reads -11.9 to -12.5 dBc, so the stretch row is missed by about
-13 dB. At ss_cold the two tones cannot reach P1dB of total output through the model's held output,
-so it is not measured there.
+At P1dB of total output the model reads -11.9 to -13.0 dBc, so the stretch row is missed by about
+12 dB.
 
 Start-up and quiescent power
 ----------------------------
 
 The idle bench ramps all three supply pins from 0 to the corner's supply in 1 us with the input
 terminated and runs for 3.5 us. Start-up is the time from the rail passing 90 % until the
-power-stage current stays within 5 % of its final value. The bench prints start-up and quiescent
+power-stage current stays within 5 % of its final value and each of 23 bias nodes (the reference's
+gates and cascodes, the power-stage turn-around, cg_loop, cg_bias, both common-gate gates, the
+replica inputs, gates and follower supplies, and both common-source gates) within 2 % of its own.
+A node that still moves by more than 2 % over the last 100 ns fails the run. The bench prints start-up and quiescent
 power only when the reference current at the end of the run is at least 10 uA, so a reference left
 in its zero-current state fails both rows. Quiescent power counts all three supply pins. The
-common-gate gates settle within 2 % later than the power-stage current (cg_pa 1221 ns at tt and
-2171 ns at ss_cold, run A), which the start-up row does not count.
+power-stage current at the end of the run reads 6.41, 5.96, 6.18 and 6.60 mA at tt, ss_hot, ss_cold
+and ff_cold (run A, row power_stage_current). Over the kit's statistical resistor model, which
+varies rhigh and rppd apart where its corner files move them together, a stand-in of the
+turn-around spread the current with a sigma of about 9 %. That model was not run on the design.
 
 Supply sensitivity
 ------------------
@@ -767,7 +769,7 @@ Supply sensitivity
 The supply bench applies the same AC ripple to vdd, vdd_drv and vdd_pa and sweeps it from 1 Hz to
 10 MHz. The figure is the largest relative change of the power-stage quiescent current per relative
 change of the rail, which is the magnitude of the AC current in vdd_pa over Iq, times vdd over
-the magnitude of the ripple. At tt the power-stage gate moves by 3.8 mV per volt of ripple at
+the magnitude of the ripple. At tt the power-stage gate moves by 4.7 mV per volt of ripple at
 10 MHz (run A).
 
 Common-gate stress relief
@@ -777,13 +779,13 @@ The stress bench runs the amplifier beside a copy whose common-gate gates are ea
 four 133 pF cap_cmim, which makes them hard AC grounds. Both are driven with the same staircase
 around each copy's own P1dB. The figure is the peak common-gate drain-gate voltage of the
 amplifier at P1dB over that of the copy. A ratio below 1 means the feedback network moves part of
-the drain swing off the common-gate device. The gate-to-drain ratio at the carrier is 0.103 on the
-driver and 0.063 on the power stage at tt (run A).
+the drain swing off the common-gate device. The gate-to-drain ratio at the carrier is 0.121 on the
+driver and 0.077 on the power stage at tt on the whole rc netlist (run A, signoff/wiring.toml).
 
 Core layout
 -----------
 
-The core covers 248 200 um2 (about 1015 um by 245 um). ``signoff run signoff/core.toml`` reports
+The core covers 295 600 um2 (about 1199 um by 247 um). ``signoff run signoff/core.toml`` reports
 zero DRC errors and an LVS match (run A). The RF stages lie along the bottom edge, each as its
 common-source replica, its common-source device abutted to its common-gate device and its cascode
 replica, with its feedback arm under the common-gate device and its ground and output straps on
@@ -797,22 +799,22 @@ Not characterised
 
 The following are outside the figures above. The open items also stand in signoff/pending.
 
-- At the crossings of the ranges (doc/crossings.rst, extracted core) P1dB reads at least 9.94 dBm
-  and the lv drain-source voltage at most 1.05 V. Supply sensitivity misses 0.3 %/% at slow, 1.8 V
-  with low-resistance passives (0.363 at 85 C, 0.320 at -40 C), where the cg_bias loop has no
-  headroom and cg_bias follows the rail. Model IMD3 misses -25 dBc at fast, 2.2 V, -40 C with
-  high-resistance passives (-23.65 dBc) and at slow, 2.2 V, -40 C (-24.54 dBc), and reads -26.04 to
-  -30.63 dBc at the other crossings.
+- At the crossings of the ranges (doc/crossings.rst, extracted core) P1dB reads at least
+  10.29 dBm, the power-stage current 6.02 to 6.98 mA and the lv drain-source voltage at most
+  1.04 V. Supply sensitivity misses 0.3 %/% at slow, 1.8 V with low-resistance passives (0.312 at
+  85 C, 0.394 at -40 C). Over the steps to 3 dB past P1dB the RF lv devices reach 1.405 V
+  gate-source and 1.304 V gate-drain at slow, 2.2 V, -40 C and 1.326 V gate-source at typical,
+  2.2 V, -40 C, past the 1.3 V that the design keeps for every lv device. The model bench was not
+  run at the crossings for this circuit. On the earlier circuit it missed -25 dBc at fast, 2.2 V,
+  -40 C with high-resistance passives (-23.65 dBc) and at slow, 2.2 V, -40 C (-24.54 dBc).
 - The driver arm's wiring reads 1.23 ohm against its 0.5 ohm budget, and the arms' loop
   inductance about 32 and 33 pH against 6 and 20 pH (see Drawn wiring).
 - Every row of signoff/bitkeel.toml runs on the merged core with each stage path's resistance in
-  series, which reads about 2.8 dB more gain than the whole rc netlist at ss_hot (18.03 against
-  15.23 dB). The rc netlist is held to the gain and mu rows at every corner. A compression run on
-  it at ss_hot had not ended after 72 CPU-minutes, so no P1dB on the rc netlist is given.
-- On the steps up to 3 dB past P1dB at ss_cold, the RF lv devices reach 1.41 V gate-source and
-  1.32 V gate-drain, past the 1.3 V that the design keeps for every lv device.
+  series, which reads about 2.8 dB more gain than the whole rc netlist at ss_hot (17.23 against
+  14.44 dB). The rc netlist is held to the gain and mu rows at every corner. No compression run on
+  the rc netlist is given.
 - The envelope model has no memory, so it gives equal lower and upper products. The transistors'
-  own two-tone transient is run at tt and ss_hot only (run G).
+  own two-tone transient is run outside CI (run G).
 - Noise is not simulated. There is no figure for the output noise in a receive band or for the
   noise figure.
 - Harmonic output power is not measured. The sparams testbench prints only the common-gate

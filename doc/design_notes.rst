@@ -1541,3 +1541,48 @@ schematic:
 With the loop closed, supply sensitivity at those two crossings still reads 0.53 and 0.38 %/% on
 the schematic, now at 9 to 10 MHz, where xp9 sits 0.10 to 0.11 V short of saturation. That case
 stays listed as crossing_supply.
+
+Two-tone of the transistors at every corner
+-------------------------------------------
+
+``make model CORNER=...`` and then ``make twotone-transistor CORNER=...`` were run at each locked
+corner on the extracted core, each two-tone at the per-tone level that the model bench set for a
+total output 3 dB below its P1dB. The model reads IMD3 0.33 to 0.43 dB better than the
+transistors, and the transistors meet -25 dBc at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Per-tone level (dBm)
+     - Model (dBc)
+     - Transistors (dBc)
+   * - tt
+     - -12.40
+     - -26.56
+     - -26.14
+   * - ss_hot
+     - -12.21
+     - -26.51
+     - -26.11
+   * - ss_cold
+     - -13.80
+     - -27.76
+     - -27.42
+   * - ff_cold
+     - -12.21
+     - -26.75
+     - -26.42
+
+Crossings with the flat power-stage current
+-------------------------------------------
+
+``make crossings`` on the extracted core (doc/crossings.rst) reads the power-stage current within
+9 % of its 6.41 mA at tt at every hot crossing (6.31 to 6.98 mA, the highest at slow, 2.2 V, 85 C
+with low-resistance passives) and P1dB of at least 10.29 dBm at every crossing. The cg_bias loop
+stays closed at slow, 1.8 V with low-resistance passives (see the three attempts above), but supply
+sensitivity there still reads 0.312 %/% at 85 C and 0.394 %/% at -40 C, and it stays listed. The RF
+lv devices stay within 1.3 V at P1dB everywhere, and within 1.27 V gate-source and 1.18 V
+gate-drain over the steps to 3 dB past P1dB at the locked corners. At slow and typical, -40 C,
+2.2 V those steps reach 1.405 V and 1.326 V gate-source (1.304 V gate-drain at slow), which stays
+listed as lv_gate_overdrive. The model bench was not rerun at the crossings for this circuit.

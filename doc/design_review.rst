@@ -442,6 +442,34 @@ The findings below are what failed. No limit was eased.
      - Separate ground pins vss_drv and vss_pa, with vss for the bias and the substrate.
      - sparams at every corner with coupled bond wires on each pin and a common coil (rows
        stability_bond in signoff/bitkeel.toml and stability_arm_bond in signoff/wiring.toml).
+   * - R24
+     - The power-stage current followed the beta multiplier (5.45 mA at tt, 7.49 mA at fast,
+       1.8 V, 85 C), which removed the class-AB expansion and cost P1dB at the hot crossings.
+     - medium
+     - A resistor-ratio turn-around (xp11 to xc8 in bias_reference) scales the reference current
+       by rhigh over rppd before xp8, so the power-stage current stays within 10 % of its
+       typical value at every corner and crossing on the schematic.
+     - row power_stage_current (idle.iq_pa_ma within 10 % of 6.5 mA) at every corner in
+       signoff/bitkeel.toml; ``make crossings`` (power-stage current and P1dB in
+       doc/crossings.rst).
+   * - R25
+     - Start-up was declared before the common-gate gates settled (cg_pa 2149 ns at ss_cold
+       against startup_ns 1477).
+     - medium
+     - The idle and core_idle benches count start-up until the power-stage current is within
+       5 % and each of 23 bias nodes within 2 % of its final value, and fail on a node still
+       moving in the last 100 ns. cg_loop's pull-up xr3 and cg_bias's filter resistor xr4 were
+       lowered (15.6 to 5.2 kohm, 10 to 5 kohm), so cg_bias and both arms charge faster.
+     - rows startup and core_startup at every corner; tests/test_supply_idle.py (a late node
+       sets the start-up time, a node that never settles fails).
+   * - R26
+     - The model read IMD3 0.72 dB better than the transistors at ss_cold (0.13 dB at tt,
+       0.25 dB at ss_hot).
+     - low
+     - None to the model. The transistors' own two-tone is run at every corner and recorded
+       beside the model (design notes, Two-tone of the transistors at every corner).
+     - ``make model CORNER=...`` and ``make twotone-transistor CORNER=...`` at tt, ss_hot,
+       ss_cold and ff_cold, outside CI.
 
 Review of the changed plan
 --------------------------
@@ -491,6 +519,17 @@ R20 to R26.
        wiring, and its wiring inductance bounded from the drawn geometry.
      - row pa_arm in signoff/wiring.toml; bench/sparams_arm.sp with each arm's inductance in
        series (rows gain_arm, stability_arm, stability_arm_bond).
+   * - R31
+     - A second self-biased loop for the flat current could stay dead while idle still prints
+       its figures.
+     - medium
+     - The flat current comes from no second loop. The turn-around is fed forward from the beta
+       multiplier through xp11 and has no zero-current state. The idle bench still prints its
+       figures only with the reference started, and the row power_stage_current holds the
+       power-stage current at the end of the run, so a power stage that never starts fails it.
+       No planted fault was added, because there is no new loop to stop.
+     - row power_stage_current at every corner; the planted start-up fault
+       (tests/faults/startup_pullup_gate.patch), which fails the startup row.
 
 Review of the re-centred design
 -------------------------------
@@ -550,3 +589,55 @@ on the kit's models, so its figures come from that stand-in, not from the design
      - The budget is not a limit of the specification, and quiescent power stays far inside
        40 mW. The datasheet gives the measured branch currents.
      - idle prints iq_bias_ma, iq_pa_ma and iq_drv_ma.
+
+Review of the changed power-stage bias
+--------------------------------------
+
+The resistor-ratio turn-around for the power-stage current and the faster charging of cg_bias
+were reviewed by a reviewer who had no part in them and read only the specification and a
+description of the change. The review was given before the circuit was sized, and its report came
+while the schematic was being sized. The reviewer built a stand-in of the reference and the
+turn-around on the kit's models, so its figures come from that stand-in where they are not hand
+arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - P1
+     - The kit's statistical resistor model varies rhigh (sigma 8.33 %), rppd (3.3 %) and rsil
+       (4.67 %) apart from each other, where its corner files move them together. On the
+       stand-in, one sigma of rhigh alone moves the new power-stage current by 7.1 % and leaves
+       the old one unchanged, and the spread over the three grows from a sigma of 4.2 % to 9.3 %.
+     - high
+     - None in the circuit. The temperature term needs the rhigh share. The corner files, which
+       the sign-off runs, hold the current within 10 %, and the datasheet states the global
+       spread as the stand-in's figure. No run of the statistical model was made.
+     - none in CI; the datasheet's note on the power-stage current.
+   * - P2
+     - The crossing slow, 2.2 V, 85 C with low-resistance passives, which draws the highest
+       reference current, was not in the list of crossings.
+     - medium
+     - Added to crossings/list as ss_hot_bcs_2v2.
+     - ``make crossings`` (doc/crossings.rst).
+   * - P3
+     - An lv M_b with its drain on the rail-following diode adds 0.07 to 0.095 %/% of supply
+       sensitivity through its drain-induced barrier lowering (stand-in at DC).
+     - medium
+     - xn9 is an hv device. The supply rise that the design runs met had other causes (the
+       feed, xp9's headroom at ss_cold and the wiring capacitance of xp8's gate) and is recorded
+       in the design notes. An lv cascode on xn9 was tried and removed, because it saw 1.54 V
+       before the reference started.
+     - supply at every corner (row supply_sensitivity); idle's bias lv stress figure.
+   * - P4
+     - The idle bench prints no start-up figure when the reference does not start, where a
+       failing figure is wanted.
+     - low
+     - None needed. A figure that a bench does not print fails its row in signoff, which the
+       planted start-up fault shows.
+     - the planted start-up fault tests/faults/startup_pullup_gate.patch (fails the startup row).

@@ -29,9 +29,14 @@ that set both stage currents, both feedback networks and both cascode pairs. cg_
 replica of the common-gate source level closed through a pmos follower, so its current source
 never sits at the rail. Each replica is made of fingers of its RF device (four for the power stage,
 two for the driver) under an hv cascode gated by cg_bias, so it runs at the RF device's
-drain-source voltage. The power stage idles at 6.5 mA and the driver at 3.3 mA. The coils (lumped,
-Q of 10 at 1.95 GHz), the cap_cmim matching network, the input termination, the 560 ohm interstage
-resistor, the output shunt arm (0.25 pF in series with 41 ohm) and the output bleed resistor are in
+drain-source voltage. The driver's replica and the cg_bias generator take copies of the beta
+multiplier's current, whose gm tracks 1/R and holds the gain. The power stage's replica takes the
+reference current scaled by rhigh over rppd in a source-degenerated turn-around, whose ratio falls
+with temperature and at the low-resistance corners where the beta multiplier rises, so the power
+stage's quiescent current stays within 10 % of its typical value over the corners and crossings
+and its class-AB expansion with it. The power stage idles at 6.5 mA and the driver at 3.3 mA. The
+coils (lumped, Q of 10 at 1.95 GHz), the cap_cmim matching network, the input termination, the
+470 ohm interstage resistor, the output shunt arm (0.25 pF in series with 41 ohm) and the output bleed resistor are in
 netlist/bitkeel.spice, outside the core.
 
 Every device is written as the layout draws it, one finger's width with ng=1 and m equal to its
@@ -44,73 +49,85 @@ returns on the chip to its own stage's sources.
 
 ## Results
 
-Every extracted figure below is from one whole `.ci/run` in a fresh clone of commit 796785c
-(`signoff run` on signoff/bitkeel.toml, signoff/core.toml and signoff/wiring.toml). The rows of
-signoff/bitkeel.toml run on the drawn core (layout/core.tcl), extracted by `make pex` with
-capacitance only, merged into one instance per device (one finger's width, m fingers), with each
-stage path's resistance from the rc extraction in series. The schematic figures are from `signoff
-sim signoff/bitkeel.toml BENCH --corner CORNER --schematic` on the same netlists. Mismatch figures
-are the worst of 20 fixed-seed samples at tt. Limits are the specification's, and every locked row
-is met at every corner. The table is written by doc/results.py from the runs' values.csv.
+Every extracted figure below is from one whole `.ci/run` in a fresh clone of commit 1cbdf14 with
+an empty HOME and no PYTHON_EXE (`signoff run` on signoff/bitkeel.toml, signoff/core.toml and
+signoff/wiring.toml). The rows of signoff/bitkeel.toml run on the drawn core (layout/core.tcl),
+extracted by `make pex` with capacitance only, merged into one instance per device (one finger's
+width, m fingers), with each stage path's resistance from the rc extraction in series. The
+schematic figures are from `signoff sim signoff/bitkeel.toml sparams idle supply --corner
+tt,ss_hot,ss_cold,ff_cold --schematic --samples 0` and the same for compression, at the same
+commit. The schematic's stress, model and mismatch rows were not run at this commit. Mismatch
+figures are the worst of 20 fixed-seed samples at tt. Limits are the specification's. Every
+locked row that is built is met at every corner. The rows powerdown_current and wakeup, which the
+lock now holds for the power-down mode, are not built yet and are listed in signoff/pending, so
+signoff/bitkeel.toml ends SIGNOFF OPEN. The table is written by doc/results.py from the runs'
+values.csv.
 
 | row | figure | limit | source | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| gain | sparams.gain_db | at least 14 dB | extracted | 19.22 | 18.03 | 18.91 | 20.17 |
-|  |  |  | schematic | 17.77 | 16.39 | 17.14 | 18.87 |
-| gain_mismatch (worst of 20) | sparams.gain_db | at least 14 dB | extracted | 18.39 |  |  |  |
-| stability | sparams.mu_min | at least 1 | extracted | 1.188 | 1.204 | 1.202 | 1.174 |
-|  |  |  | schematic | 1.223 | 1.207 | 1.208 | 1.214 |
-| p1db_typical | compression.p1db_dbm | at least 8 dBm | extracted | 12.58 |  |  |  |
-|  |  |  | schematic | 13.00 |  |  |  |
-| p1db | compression.p1db_dbm | at least 8 dBm | extracted | 12.58 | 11.25 | 12.69 | 13.67 |
-|  |  |  | schematic | 13.00 | 11.65 | 13.10 | 14.09 |
-| lv_vds_peak | compression.lv_vds_peak_v | at most 1.3 V | extracted | 0.933 | 0.95 | 0.958 | 0.916 |
-|  |  |  | schematic | 1.001 | 1.003 | 1.038 | 0.999 |
-| hv_vds_peak | compression.hv_vds_peak_v | at most 3.3 V | extracted | 2.276 | 1.886 | 2.090 | 2.654 |
-|  |  |  | schematic | 2.326 | 1.927 | 2.139 | 2.708 |
-| pae | compression.pae_pct | at least 12 % | extracted | 33.78 | 30.94 | 38.56 | 35.95 |
-|  |  |  | schematic | 33.99 | 31.07 | 38.16 | 36.15 |
-| bias_settling | compression.settle_ns | at most 60 ns | extracted | 5.823 | 5.961 | 6.220 | 5.645 |
-|  |  |  | schematic | 5.979 | 5.979 | 6.119 | 5.932 |
-| supply_sensitivity | supply.iq_sensitivity | at most 0.3 %/% | extracted | 0.159 | 0.176 | 0.231 | 0.205 |
-|  |  |  | schematic | 0.198 | 0.193 | 0.264 | 0.206 |
-| quiescent_power | idle.pq_mw | at most 40 mW | extracted | 21.10 |  |  |  |
-|  |  |  | schematic | 21.46 |  |  |  |
-| quiescent_power_mismatch (worst of 20) | idle.pq_mw | at most 40 mW | extracted | 22.68 |  |  |  |
-| startup | idle.startup_ns | at most 2000 ns | extracted | 911 | 1288 | 1468 | 610 |
-|  |  |  | schematic | 928 | 1315 | 1418 | 608 |
-| reference_started | idle.iref_ua | at least 10 uA | extracted | 55.50 | 53.18 | 41.18 | 57.65 |
-|  |  |  | schematic | 55.50 | 53.17 | 41.19 | 57.65 |
-| imd3 | model.imd3_dbc | at most -25 dBc | extracted | -27.19 | -27.44 | -27.53 | -27.36 |
-|  |  |  | schematic | -26.15 | -26.84 | -25.97 | -26.07 |
-| model_p1db_agreement | model.p1db_error_db | -0.5 to 0.5 dB | extracted | -0.0362 | -0.0233 |  |  |
-|  |  |  | schematic | -0.0408 | -0.0303 |  |  |
-| imd3_at_p1db (stretch) | model.imd3_p1db_dbc | at most -25 dBc | schematic |  | -9.545 |  |  |
-| cg_stress_relief (stretch) | stress.vdg_ratio | at most 0.999 | extracted | 0.923 | 0.914 | 0.922 | 0.926 |
-|  |  |  | schematic | 0.903 | 0.895 | 0.905 | 0.905 |
-| stability_bond | sparams.mu_min_bond200p | at least 1 | extracted | 1.045 | 1.070 | 1.045 | 1.027 |
-|  |  |  | schematic | 1.227 | 1.207 | 1.208 | 1.234 |
-| stability_bond_stretch (stretch) | sparams.mu_min_bond300p | at least 1 | extracted | 0.96 | 0.984 | 0.958 | 0.94 |
-|  |  |  | schematic | 1.164 | 1.185 | 1.160 | 1.154 |
-| core_startup | core_idle.startup_ns | at most 2000 ns | extracted | 910 |  | 1469 | 609 |
+| gain | sparams.gain_db | at least 14 dB | extracted | 18.54 | 17.23 | 19.90 | 19.40 |
+|  |  |  | schematic | 17.18 | 15.71 | 18.15 | 18.17 |
+| gain_mismatch (worst of 20) | sparams.gain_db | at least 14 dB | extracted | 17.88 |  |  |  |
+| stability | sparams.mu_min | at least 1 | extracted | 1.189 | 1.204 | 1.205 | 1.175 |
+|  |  |  | schematic | 1.224 | 1.207 | 1.208 | 1.215 |
+| p1db_typical | compression.p1db_dbm | at least 8 dBm | extracted | 12.17 |  |  |  |
+|  |  |  | schematic | 12.59 |  |  |  |
+| p1db | compression.p1db_dbm | at least 8 dBm | extracted | 12.17 | 10.88 | 12.04 | 13.34 |
+|  |  |  | schematic | 12.59 | 11.29 | 12.52 | 13.75 |
+| lv_vds_peak | compression.lv_vds_peak_v | at most 1.3 V | extracted | 0.866 | 0.882 | 0.879 | 0.857 |
+|  |  |  | schematic | 0.931 | 0.934 | 0.943 | 0.936 |
+| hv_vds_peak | compression.hv_vds_peak_v | at most 3.3 V | extracted | 2.279 | 1.906 | 2.046 | 2.655 |
+|  |  |  | schematic | 2.325 | 1.946 | 2.101 | 2.704 |
+| pae | compression.pae_pct | at least 12 % | extracted | 31.80 | 29.24 | 35.84 | 34.18 |
+|  |  |  | schematic | 32.04 | 29.38 | 36.15 | 34.38 |
+| bias_settling | compression.settle_ns | at most 60 ns | extracted | 5.591 | 5.729 | 5.955 | 5.455 |
+|  |  |  | schematic | 5.795 | 5.811 | 5.951 | 5.763 |
+| supply_sensitivity | supply.iq_sensitivity | at most 0.3 %/% | extracted | 0.194 | 0.223 | 0.255 | 0.247 |
+|  |  |  | schematic | 0.22 | 0.235 | 0.248 | 0.226 |
+| quiescent_power | idle.pq_mw | at most 40 mW | extracted | 21.48 |  |  |  |
+|  |  |  | schematic | 21.85 |  |  |  |
+| quiescent_power_mismatch (worst of 20) | idle.pq_mw | at most 40 mW | extracted | 22.74 |  |  |  |
+| startup | idle.startup_ns | at most 2000 ns | extracted | 1070 | 1484 | 1738 | 736 |
+|  |  |  | schematic | 1045 | 1461 | 1671 | 705 |
+| reference_started | idle.iref_ua | at least 10 uA | extracted | 55.50 | 53.17 | 41.18 | 57.65 |
+|  |  |  | schematic | 55.50 | 53.17 | 41.18 | 57.65 |
+| imd3 | model.imd3_dbc | at most -25 dBc | extracted | -26.56 | -26.51 | -27.76 | -26.75 |
+| model_p1db_agreement | model.p1db_error_db | -0.5 to 0.5 dB | extracted | -0.031 | -0.0214 |  |  |
+| imd3_at_p1db (stretch) | model.imd3_p1db_dbc | at most -25 dBc | extracted | -12.83 | -12.99 | -11.89 | -12.35 |
+| cg_stress_relief (stretch) | stress.vdg_ratio | at most 0.999 | extracted | 0.918 | 0.905 | 0.924 | 0.92 |
+| stability_bond | sparams.mu_min_bond200p | at least 1 | extracted | 1.071 | 1.094 | 1.017 | 1.055 |
+|  |  |  | schematic | 1.227 | 1.207 | 1.208 | 1.249 |
+| stability_bond_stretch (stretch) | sparams.mu_min_bond300p | at least 1 | extracted | 0.981 | 1.010 | 0.929 | 0.97 |
+|  |  |  | schematic | 1.190 | 1.207 | 1.136 | 1.188 |
+| power_stage_current | idle.iq_pa_ma | 5.85 to 7.15 mA | extracted | 6.405 | 5.962 | 6.178 | 6.601 |
+|  |  |  | schematic | 6.523 | 6.061 | 6.302 | 6.733 |
+| core_startup | core_idle.startup_ns | at most 2000 ns | extracted | 1064 |  | 1730 | 731 |
 
 Rows bound at tt alone have no other corners, and core_startup runs at the core's own corners (tt,
 ss_cold and ff_cold) in signoff/core.toml, which ends SIGNOFF PASS with zero DRC errors and an LVS
-match. The model's P1dB is compared with the transistors at tt and ss_hot, as the specification
-asks. The stretch row imd3_at_p1db reads -12.13 dBc at tt, -12.46 at ss_hot and -11.88 at ff_cold
-(extracted), and at ss_cold the two tones cannot reach P1dB of total output through the model's
-held output (12.49 against 12.67 dBm), so it is not measured there. The stretch rows gate nothing.
-stability_bond and stability_bond_stretch are the project's own rows in signoff/bitkeel.toml.
+match. Start-up (startup and core_startup) is counted until the power-stage current is within 5 %
+of its final value and each of 23 bias nodes, the common-gate gates and cg_bias among them, within
+2 % of its own. The model's P1dB is compared with the transistors at tt and ss_hot, as the
+specification asks. The stretch rows gate nothing. stability_bond, stability_bond_stretch and
+power_stage_current are the project's own rows in signoff/bitkeel.toml.
 
-Other figures on the extracted core at tt: S11 -12.1 dB and S22 -3.4 dB at 1.95 GHz, in-band
-(1.7 to 2.2 GHz) mu of at least 1.456, common-gate gate-to-drain ratio 0.103 (driver) and 0.063
-(power stage) at the carrier, power-stage gate ripple 3.8 mV per volt of rail at 10 MHz, lowest lv
-drain-source voltage 0.14 V at P1dB, and stage currents 6.40 mA (power stage), 3.25 mA (driver) and
-0.90 mA (bias). The RF lv devices reach at most 1.18 V gate-source and 1.08 V gate-drain at P1dB at
-any corner, and 1.41 V and 1.32 V on the steps up to 3 dB past P1dB at ss_cold (listed as
-lv_gate_overdrive in signoff/pending). The core covers 248 200 um2 (1015 um by 245 um).
-doc/core_layout.png is drawn from the GDS by layout/plot.py. doc/datasheet.rst gives every figure
-with its corner, source and run, and the plots.
+Other figures on the extracted core at tt: S11 -12.1 dB and S22 -3.5 dB at 1.95 GHz, in-band
+(1.7 to 2.2 GHz) mu of at least 1.465, power-stage gate ripple 4.7 mV per volt of rail at 10 MHz,
+and stage currents 6.41 mA (power stage), 3.25 mA (driver) and 1.08 mA (bias). The RF lv devices
+reach at most 1.07 V gate-source and 0.93 V gate-drain at P1dB at any corner, and 1.27 V and
+1.17 V on the steps up to 3 dB past P1dB (ss_cold). The core covers 295 600 um2 (1199 um by
+247 um). doc/core_layout.png is drawn from the GDS by layout/plot.py. doc/datasheet.rst gives every
+figure with its corner, source and run, and the plots.
+
+### Power-stage current
+
+The power stage's quiescent current comes from the reference through a degenerated turn-around
+whose ratio is rhigh over rppd. Over the locked corners it reads 5.96 to 6.60 mA on the extracted
+core (row power_stage_current, within 10 % of 6.5 mA), and over the crossings 6.02 to 6.98 mA,
+within 9 % of its 6.41 mA at tt at every hot crossing (doc/crossings.rst). The beta multiplier
+alone gave 4.84 mA at ss_cold and about 37 % more than at tt at fast, 1.8 V, 85 C. The kit's
+corner files move rhigh and rppd together; its statistical model varies them apart, and no run with
+that model was made (global_resistor_spread in signoff/pending).
 
 ### Drawn wiring
 
@@ -130,55 +147,55 @@ each arm's wiring inductance in series. The wiring figures are one value, read f
 | drv_mid | wiring.drv_mid_ohm | at most 1 ohm | extracted | 0.543 | 0.543 | 0.543 | 0.543 |
 | drv_drain | wiring.drv_drain_ohm | at most 1 ohm | extracted | 0.238 | 0.238 | 0.238 | 0.238 |
 | drv_arm_wiring | wiring.drv_arm_wiring_ohm | at most 0.5 ohm | extracted | 1.232 | 1.232 | 1.232 | 1.232 |
-| gain_rc | sparams.gain_db | at least 14 dB | extracted | 16.30 | 15.23 | 15.80 | 17.05 |
-| stability_rc | sparams.mu_min | at least 1 | extracted | 1.205 | 1.207 | 1.208 | 1.189 |
-| cg_ratio_pa | sparams.cg_ratio_pa | at most 0.2 | extracted | 0.0772 | 0.0758 | 0.075 | 0.08 |
-| cg_ratio_pa_2f0 | sparams.cg_ratio_pa_2f0 | at most 0.5 | extracted | 0.092 | 0.0919 | 0.0908 | 0.0942 |
-| cg_ratio_pa_3f0 | sparams.cg_ratio_pa_3f0 | at most 0.5 | extracted | 0.112 | 0.115 | 0.113 | 0.112 |
-| cg_ratio_pa_3f0_deg | sparams.cg_ratio_pa_3f0_deg | at most 90 deg | extracted | 60.26 | 64.32 | 64.32 | 56.42 |
-| cg_ratio_drv | sparams.cg_ratio_drv | at most 0.2 | extracted | 0.12 | 0.115 | 0.115 | 0.127 |
-| cg_ratio_drv_2f0 | sparams.cg_ratio_drv_2f0 | at most 0.5 | extracted | 0.199 | 0.202 | 0.2 | 0.199 |
-| cg_ratio_drv_3f0 | sparams.cg_ratio_drv_3f0 | at most 0.5 | extracted | 0.308 | 0.321 | 0.318 | 0.303 |
-| cg_ratio_drv_3f0_deg | sparams.cg_ratio_drv_3f0_deg | at most 90 deg | extracted | 79.29 | 82.57 | 83.15 | 76.43 |
-| gain_arm | sparams_arm.gain_db | at least 14 dB | extracted | 19.25 | 18.06 | 18.94 | 20.19 |
-| stability_arm | sparams_arm.mu_min | at least 1 | extracted | 1.167 | 1.183 | 1.181 | 1.152 |
-| stability_arm_bond | sparams_arm.mu_min_bond200p | at least 1 | extracted | 1.041 | 1.066 | 1.041 | 1.022 |
+| gain_rc | sparams.gain_db | at least 14 dB | extracted | 15.70 | 14.44 | 16.83 | 16.47 |
+| stability_rc | sparams.mu_min | at least 1 | extracted | 1.206 | 1.207 | 1.208 | 1.190 |
+| cg_ratio_pa | sparams.cg_ratio_pa | at most 0.2 | extracted | 0.0765 | 0.0756 | 0.0693 | 0.0794 |
+| cg_ratio_pa_2f0 | sparams.cg_ratio_pa_2f0 | at most 0.5 | extracted | 0.0915 | 0.0922 | 0.0833 | 0.0938 |
+| cg_ratio_pa_3f0 | sparams.cg_ratio_pa_3f0 | at most 0.5 | extracted | 0.112 | 0.116 | 0.103 | 0.112 |
+| cg_ratio_pa_3f0_deg | sparams.cg_ratio_pa_3f0_deg | at most 90 deg | extracted | 60.42 | 64.63 | 62.43 | 56.61 |
+| cg_ratio_drv | sparams.cg_ratio_drv | at most 0.2 | extracted | 0.121 | 0.116 | 0.115 | 0.128 |
+| cg_ratio_drv_2f0 | sparams.cg_ratio_drv_2f0 | at most 0.5 | extracted | 0.199 | 0.203 | 0.203 | 0.199 |
+| cg_ratio_drv_3f0 | sparams.cg_ratio_drv_3f0 | at most 0.5 | extracted | 0.309 | 0.322 | 0.323 | 0.302 |
+| cg_ratio_drv_3f0_deg | sparams.cg_ratio_drv_3f0_deg | at most 90 deg | extracted | 79.27 | 82.54 | 83.55 | 76.28 |
+| gain_arm | sparams_arm.gain_db | at least 14 dB | extracted | 18.57 | 17.26 | 19.93 | 19.42 |
+| stability_arm | sparams_arm.mu_min | at least 1 | extracted | 1.167 | 1.183 | 1.182 | 1.153 |
+| stability_arm_bond | sparams_arm.mu_min_bond200p | at least 1 | extracted | 1.067 | 1.090 | 1.013 | 1.051 |
 
 The driver arm's wiring misses its 0.5 ohm (listed in signoff/pending, with three layout attempts
 in the design notes), and its damper is drawn as 2.1 ohm so that the arm's total stays at 3.3 ohm.
 The arms' loop inductance, bounded from the drawn geometry, is about 32 pH (power) and 33 pH
 (driver) against 6 and 20 pH, and bench/sparams_arm.sp runs with those values. The whole rc netlist
-reads about 2.8 dB less gain than the merged core with the stage paths in series (15.23 against
-18.03 dB at ss_hot), 1.2 dB of it in vss, whose resistance spreads over every substrate tap of the
-RF devices. A compression run on the whole rc netlist at ss_hot (`signoff sim signoff/wiring.toml compression
---corner ss_hot` with a compression bench added to a copy of the configuration, outside CI) had not
-ended after 72 CPU-minutes, so no P1dB on the rc netlist is given.
+reads about 2.8 dB less gain than the merged core with the stage paths in series (14.44 against
+17.23 dB at ss_hot), and it is held to gain and mu at every corner (wired_merge_gain in
+signoff/pending).
 
 ### Ground return
 
 The sparams bench repeats its sweep with a bond wire on each ground pin (vss between vss_drv and
 vss_pa at 100 um pitch, k of 0.35 between neighbours and 0.21 across 200 um) and a common coil of
 50 pH from the joined pins to the ground of the ports and supplies. With 0.2 nH a pin, mu stays
-above 1 at every corner (1.027 worst, at ff_cold, on the extracted core, where it lies at 2.19 GHz),
-and with the arms' wiring inductance too (1.022 at ff_cold). With 0.3 nH a pin it falls to 0.940 at
-ff_cold and 0.958 to 0.984 at the other corners. The return that holds is therefore 0.2 nH on each
-ground pin with 50 pH in common, and the 0.3 nH stretch is missed. The whole rc netlist, with its
-lower gain, keeps mu of at least 1.15 with 0.3 nH a pin. The separate grounds break the loop that
-a shared vss closed (mu below 1 with 20 to 40 pH of shared return before them), and the 560 ohm
-interstage resistor gave back the gain that the drawn fingers added, to hold mu there (see the
-design notes).
+above 1 at every corner (1.017 worst, at ss_cold, on the extracted core, where it lies at
+2.09 GHz), and with the arms' wiring inductance too (1.013 at ss_cold). With 0.3 nH a pin it falls
+to 0.929 at ss_cold and 0.970 to 1.010 at the other corners. The return that holds is therefore
+0.2 nH on each ground pin with 50 pH in common, and the 0.3 nH stretch is missed. The whole rc
+netlist, with its lower gain, keeps mu of at least 1.139 with 0.3 nH a pin. The separate grounds
+break the loop that a shared vss closed, and the 470 ohm interstage resistor holds mu on bond wires
+at ss_cold, where the flat power-stage current keeps the gain at 19.9 dB (see the design notes).
 
 ### Crossings
 
 `make crossings` runs sparams, compression, supply and idle once at the crossings of the
-specification's ranges that the locked corners leave out, outside CI, and writes doc/crossings.rst.
-On the extracted core P1dB reads at least 9.94 dBm at every crossing (slow, 1.8 V, 85 C with
-low-resistance passives), and the lv drain-source voltage stays at 1.05 V or below on every step.
-Supply sensitivity misses 0.3 %/% at slow, 1.8 V with low-resistance passives (0.363 at 85 C and
-0.320 at -40 C), where the cg_bias loop has no headroom. The model bench, run once at every
-crossing, reads IMD3 of -23.65 dBc at fast, 2.2 V, -40 C with high-resistance passives and
--24.54 dBc at slow, 2.2 V, -40 C, which miss -25 dBc, and -26.04 to -30.63 dBc elsewhere. These
-cases are listed in signoff/pending with their figures.
+specification's ranges that the locked corners leave out, outside CI, side by side in their own
+folders, and writes doc/crossings.rst. On the extracted core P1dB reads at least 10.29 dBm at every
+crossing (fast, 1.8 V, 85 C), the power-stage current stays within 9 % of its value at tt at every
+hot crossing, and the lv drain-source voltage stays at 1.04 V or below on every step. Supply
+sensitivity misses 0.3 %/% at slow, 1.8 V with low-resistance passives (0.312 at 85 C and 0.394 at
+-40 C), now with the cg_bias loop closed there. Over the steps to 3 dB past P1dB the RF lv devices
+reach 1.405 V gate-source and 1.304 V gate-drain at slow, 2.2 V, -40 C and 1.326 V gate-source at
+typical, 2.2 V, -40 C. The model bench was not rerun at the crossings for this circuit, and the
+IMD3 misses that it read on the earlier circuit (-23.65 dBc at fast, 2.2 V, -40 C with
+high-resistance passives and -24.54 dBc at slow, 2.2 V, -40 C) stay open. These cases are listed in
+signoff/pending with their figures.
 
 ## Ports
 
@@ -186,9 +203,9 @@ cases are listed in signoff/pending with their figures.
 | --- | --- |
 | rf_in | RF input, 50 ohm source |
 | rf_out | RF output, 50 ohm load |
-| vdd | bias rail, reference, cg_bias generator and replicas (0.90 mA at tt) |
+| vdd | bias rail, reference, cg_bias generator and replicas (1.08 mA at tt) |
 | vdd_drv | driver drain rail through Ld (3.25 mA at tt) |
-| vdd_pa | power-stage drain rail through Lp (6.40 mA quiescent at tt) |
+| vdd_pa | power-stage drain rail through Lp (6.41 mA quiescent at tt) |
 | vss | bias ground and every substrate tap |
 | vss_drv | driver ground: its sources, its feedback arm, the input network and the interstage |
 | vss_pa | power-stage ground: its sources, its feedback arm and the output network |
@@ -253,22 +270,24 @@ names the target that makes it.
 CI runs `.ci/run`, which installs make, patch and python3-venv from Debian where the machine
 lacks them, checks that the tools above are on the PATH, makes the virtual environment in the
 clone, prints signoff/pending and runs `make test`. The last line of `signoff run` is the
-verdict, and only SIGNOFF PASS is signed off. signoff/core.toml and signoff/bitkeel.toml end
-SIGNOFF PASS. signoff/wiring.toml ends SIGNOFF OPEN, because its row drv_arm_wiring is missed and
-listed in signoff/pending. The other rows left in signoff/pending are the project's own cases,
-which no row judges, and CI prints them.
+verdict, and only SIGNOFF PASS is signed off. signoff/core.toml ends SIGNOFF PASS.
+signoff/bitkeel.toml ends SIGNOFF OPEN, because the lock's rows powerdown_current and wakeup are not
+built yet, and signoff/wiring.toml ends SIGNOFF OPEN, because its row drv_arm_wiring is missed.
+Both are listed in signoff/pending. The other rows left there are the project's own cases, which
+no row judges, and CI prints them.
 
 ## Run time
 
-A whole `.ci/run` in a fresh clone of 796785c with an empty HOME (pytest, the layout and both
-extractions, `signoff run` on the three configurations one after another with their planted
-faults) took 27 min 21 s of wall time and 90.7 CPU-minutes (5394 s user and 47 s system, measured
-with /usr/bin/time) on an 8-core machine, while one other simulation ran beside it. make test now
-runs the three sign-off runs side by side, and a whole `.ci/run` in a fresh clone of a804468 with an
-empty HOME took 20 min 46 s of wall time and 101.8 CPU-minutes (6056 s user and 52 s system), with
-the same other simulation beside it for most of the run. Its verdicts are those above, and its
-rows agree with them to the digits shown. CPU per bench at tt on the extracted
-core, one sample, from separate `signoff sim` runs with /usr/bin/time at the same commit:
+A whole `.ci/run` in a fresh clone of 1cbdf14 with an empty HOME and no PYTHON_EXE (the virtual
+environment, pytest, the layout and both extractions, and `signoff run` on the three
+configurations side by side with their planted faults) took 28 min 15 s of wall time and
+131.6 CPU-minutes (7832 s user and 67 s system, measured with /usr/bin/time) on an 8-core machine,
+while `make model` and `make twotone-transistor` ran one corner after another beside it. On a
+fresh clone of 5238858 (this Makefile, with the core before the flat power-stage current), with an
+empty HOME and no PYTHON_EXE, `make tt` took 308 CPU-seconds the first time (the environment, the layout and both
+extractions, then sparams and compression at tt) and 280 CPU-seconds the second, which starts
+simulating at once. CPU per bench at tt on the extracted core, one sample, from separate
+`signoff sim` runs with /usr/bin/time at 796785c, before the bias changes of this commit:
 
 | bench | CPU at tt |
 | --- | --- |
@@ -298,9 +317,11 @@ above the coarse P1dB, follows a monotonic interpolation of the levels on a 0.1 
 the degree closest to it whose output never falls (bitkeel/fit.py). The bench then sets two tones
 at -2.5 and +2.5 MHz so that their total output lies 3 dB below the model's P1dB (and at P1dB) and
 prints imd3_dbc and imd3_p1db_dbc through `python -m bitkeel.measure imd3`. It exits non-zero when
-an ngspice run fails, aborts or ends short. The extracted amplifier's own two-tone transient at tt
-reads IMD3 -26.88 dBc against the model's -27.19 dBc at the same input level, and -27.16 against
--27.44 dBc at ss_hot (`make model` then `make twotone-transistor` at 796785c, outside CI).
+an ngspice run fails, aborts or ends short. The extracted amplifier's own two-tone transient reads IMD3
+-26.14, -26.11, -27.42 and -26.42 dBc at tt, ss_hot, ss_cold and ff_cold against the model's
+-26.56, -26.51, -27.76 and -26.75 dBc at the same input level, so the model reads 0.33 to 0.43 dB
+better (`make model CORNER=...` then `make twotone-transistor CORNER=...` at 1cbdf14, outside
+CI).
 
 ## Measurement
 
