@@ -835,4 +835,6 @@ The plots are drawn by doc/plots.py, and each names its run and netlist in a lin
 of a bench empties that bench's run folder, each run is copied to build/plots before the next. The
 model sweep and the two-tone records are read from run/, where ``make model`` and ``make
 twotone-transistor`` leave them, so those two run first. doc/plots.py stops with an error naming
-any record that is missing. doc/core_layout.png is drawn by ``make plot``.
+any record that is missing. doc/core_layout.png is drawn by ``make plot``. The plots in doc/ were drawn by
+``make plots`` and ``make plot`` on the circuit and layout of 1cbdf14, after ``make model`` and
+``make twotone-transistor`` at tt.
