@@ -34,6 +34,12 @@ def settled_time(time, values, final, band=0.05):
     return t0 + (edge - v0) / (v1 - v0) * (t1 - t0)
 
 
+def tail_settled(time, values, start, stop):
+    """Mean over the tail window, and the time from which the values stay within 2 % of it."""
+    level = waveform.mean(time, values, start, stop)
+    return level, settled_time(time, values, level, band=NODE_BAND)
+
+
 def run(args, report):
     plot, time = load_transient(args.raw, ["vrail", "ipa", "iref", "prail"], args.tstop)
     start, stop = time[-1] - TAIL_S, time[-1]
@@ -70,8 +76,7 @@ def run(args, report):
     last_name = None
     for name, vector in nodes.items():
         values = np.real(vector)
-        level = waveform.mean(time, values, start, stop)
-        node_settled = settled_time(time, values, level, band=NODE_BAND)
+        level, node_settled = tail_settled(time, values, start, stop)
         still_moving = np.ptp(values[time >= start]) > NODE_BAND * abs(level)
         if node_settled is None or node_settled > start or still_moving or level == 0:
             raise MeasureError(f"{args.raw}: {name} does not settle within 2 % of its final value "
@@ -90,8 +95,7 @@ def run(args, report):
         report("iq_drv_peak_ma", np.max(idrv) * 1e3)
     for name in ("cg_pa", "cg_drv"):
         if plot.has(name):
-            gate = np.real(plot.vector(name))
-            level = settled_time(time, gate, waveform.mean(time, gate, start, stop), band=0.02)
+            _, level = tail_settled(time, np.real(plot.vector(name)), start, stop)
             if level is None:
                 raise MeasureError(f"{args.raw}: {name} does not settle within 2 %")
             report(f"{name}_settle_ns", max(0.0, level - rail_up) * 1e9)
