@@ -42,6 +42,7 @@ wrs2p sweep.s2p
 
 * gate-to-drain ratio of each cg device at the carrier and its harmonics
 ac lin 3 1.95G 5.85G
+write rf_nodes.raw
 let ratio_drv = v(xdut.xcore.cg_drv) / v(xdut.drv_out)
 let ratio_pa = v(xdut.xcore.cg_pa) / v(xdut.pa_out)
 let k_drv = abs(ratio_drv)

@@ -49,6 +49,13 @@ def parser():
                          help="points a decade that the sweep must hold (default 50)")
     sparams.add_argument("--ground", action="append", type=named_file, metavar="NAME=FILE",
                          help="the sweep again over a ground-return coil; mu_min_NAME is printed")
+    sparams.add_argument("--bodies", help="AC record of every node at 1.95 GHz, for the largest "
+                                          "body over drain voltage of the rf fingers")
+    sparams.add_argument("--netlist", help="the extracted core that was simulated, with --bodies")
+    sparams.add_argument("--schematic", default="netlist/core.spice",
+                         help="schematic of the core (default netlist/core.spice)")
+    sparams.add_argument("--prefix", default="xdut.xcore.",
+                         help="path of the core's nodes in the record (default xdut.xcore.)")
 
     compression = commands.add_parser("compression", help="P1dB, PAE, stress and settling")
     compression.add_argument("fine", help="raw file of the fine pass")

@@ -93,6 +93,12 @@ def run(args, report):
     # the same sweep over a ground-return coil
     for name, (frequency, s) in grounds:
         report_mu(frequency, s, f"_{name}", report)
+
+    if args.bodies:
+        if not args.netlist:
+            raise MeasureError("--bodies needs --netlist, the extracted core that was simulated")
+        from bitkeel.wiring import body_ratios
+        body_ratios(args.bodies, args.netlist, args.schematic, args.prefix, report)
     return 0
 
 

@@ -7,7 +7,7 @@ import warnings
 import numpy as np
 from scipy.sparse import coo_matrix, csr_matrix
 from scipy.sparse.csgraph import connected_components
-from scipy.sparse.linalg import MatrixRankWarning, spsolve
+from scipy.sparse.linalg import MatrixRankWarning, splu, spsolve
 
 from bitkeel import MeasureError
 from bitkeel.units import PATTERN, SCALE, parse_si
@@ -331,6 +331,107 @@ def resistance(name, resistors, nodes, first, second, shorts=()):
     return ohm
 
 
+def worst_node(name, resistors, nodes, targets, port):
+    """Largest resistance from one node of targets, the others left open, to the port's nodes."""
+    if not targets:
+        raise MeasureError(f"{name}: no nodes to measure")
+    for node in [*targets, *port]:
+        if node not in nodes:
+            raise MeasureError(f"{name}: no node {node}")
+    index = {node: i for i, node in enumerate(sorted(nodes - set(port)))}
+    ground = len(index)
+    row = {**index, **{node: ground for node in port}}
+    i = np.array([row[a] for a, _, _ in resistors])
+    j = np.array([row[b] for _, b, _ in resistors])
+    g = np.array([1.0 / ohm for _, _, ohm in resistors])
+    keep = i != j
+    i, j, g = i[keep], j[keep], g[keep]
+    size = ground + 1
+    graph = coo_matrix((g, (i, j)), shape=(size, size)).tocsr()
+    _, component = connected_components(graph, directed=False)
+    reached = [node for node in targets if component[row[node]] == component[ground]]
+    if len(reached) != len(targets):
+        lost = sorted(set(targets) - set(reached))[0]
+        raise MeasureError(f"{name}: no resistive path from {lost} to the port")
+
+    # the Laplacian of the port's part with the port as ground
+    inside = np.flatnonzero(component == component[ground])
+    inside = inside[inside != ground]
+    local = -np.ones(size, dtype=int)
+    local[inside] = np.arange(len(inside))
+    n = len(inside)
+    both = (local[i] >= 0) & (local[j] >= 0)
+    a, b = local[i[both]], local[j[both]]
+    diagonal = np.zeros(n)
+    np.add.at(diagonal, local[i[local[i] >= 0]], g[local[i] >= 0])
+    np.add.at(diagonal, local[j[local[j] >= 0]], g[local[j] >= 0])
+    matrix = coo_matrix((np.concatenate([-g[both], -g[both], diagonal]),
+                         (np.concatenate([a, b, np.arange(n)]),
+                          np.concatenate([b, a, np.arange(n)]))), shape=(n, n)).tocsc()
+    columns = sorted({int(local[row[node]]) for node in targets})
+    with warnings.catch_warnings():
+        warnings.simplefilter("error", MatrixRankWarning)
+        try:
+            factor = splu(matrix)
+        except (MatrixRankWarning, RuntimeError) as error:
+            raise MeasureError(f"{name}: singular network ({error})") from None
+    unit = np.zeros((n, len(columns)))
+    unit[columns, np.arange(len(columns))] = 1.0
+    voltage = factor.solve(unit)
+    ohm = voltage[columns, np.arange(len(columns))]
+    if not np.all(np.isfinite(ohm)) or not np.all(ohm > 0):
+        raise MeasureError(f"{name}: singular network")
+    return float(ohm.max())
+
+
+def body_ratios(raw_path, netlist_path, schematic_path, prefix, report, frequency_hz=1.95e9):
+    """Largest body over drain voltage of each rf device's fingers at frequency_hz of an AC record.
+
+    Nodes of the core are found in the record under prefix (xdut.xcore. in the benches). A
+    finger whose body or drain sits on a port node cannot be named inside the core, so it stops
+    the measurement rather than being left out.
+    """
+    from bitkeel.raw import find_plot, read_raw
+
+    extraction = Extraction(netlist_path)
+    schematic = Schematic(schematic_path, extraction.name)
+    wiring = Wiring(extraction, schematic)
+    plot = find_plot(read_raw(raw_path), ["frequency"], raw_path)
+    if not plot.complex:
+        raise MeasureError(f"{raw_path}: the plot holding frequency is not an AC record")
+    frequency = np.real(plot.vector("frequency"))
+    index = int(np.argmin(abs(frequency - frequency_hz)))
+    if abs(frequency[index] - frequency_hz) > 1e6:
+        raise MeasureError(f"{raw_path}: no point at {frequency_hz / 1e9:g} GHz")
+    ports = {port.lower() for port in extraction.ports}
+
+    def voltage(node, device):
+        if node.lower() in ports:
+            raise MeasureError(f"{netlist_path}: {device.name} has a terminal on the port node "
+                               f"{node}, which the record names outside the core")
+        return abs(plot.vector(prefix + node)[index])
+
+    largest = 0.0
+    for stage, block in STAGES.items():
+        for kind in ("cs", "cg"):
+            path = f"{block}.x{kind}"
+            drain_net = schematic.device(path).nets[0]
+            worst = 0.0
+            for device in wiring.parts([path]):
+                drains = [node for node in (device.nets[0], device.nets[2])
+                          if wiring.base[node] == drain_net]
+                if len(drains) != 1:
+                    raise MeasureError(f"{netlist_path}: {device.name} has {len(drains)} "
+                                       f"terminals on {drain_net}")
+                drain = voltage(drains[0], device)
+                if not drain > 0:
+                    raise MeasureError(f"{raw_path}: no drain swing on {device.name}")
+                worst = max(worst, voltage(device.nets[3], device) / drain)
+            report(f"body_ratio_{stage}_{kind}", worst)
+            largest = max(largest, worst)
+    report("body_ratio_max", largest)
+
+
 def arm(schematic, cg_net):
     """The feedback arm on one cg gate: its MIMs, their other plates and the damper."""
     mims = [path for path, device in schematic.devices.items()
@@ -404,6 +505,12 @@ def paths(wiring, pdk_root, report):
                wiring.resistance(f"{stage}_bulk_ohm",
                                  wiring.terminals(cs, "b") | wiring.terminals(cg, "b"),
                                  wiring.port(bulk_net)))
+        # each rf finger's body on its own, the worst of each device
+        for device in ("cs", "cg"):
+            report(f"{stage}_{device}_body_ohm",
+                   worst_node(f"{stage}_{device}_body_ohm", wiring.extraction.resistors,
+                              wiring.extraction.nodes, wiring.terminals(f"{block}.x{device}", "b"),
+                              wiring.port(bulk_net)))
         report(f"{stage}_mid_ohm",
                wiring.resistance(f"{stage}_mid_ohm", wiring.terminals(cs, "d"),
                                  wiring.terminals(cg, "s")))

@@ -90,6 +90,18 @@ array set size {
     xpa.xcg        {1200 0.45 120}
 }
 
+# fingers between the tap columns of each rf device and its replica
+array set group {
+    xdrv.xcs 2
+    xdrv.xcg 4
+    xpa.xcs  4
+    xpa.xcg  4
+    xm1      2
+    xm2      4
+    xm5      4
+    xm9      4
+}
+
 # pitches in um
 set grid 0.01
 set gap 2.0
@@ -185,9 +197,12 @@ proc groups {x1 x2} {
     return $centres
 }
 
+# from a generator cell's bounding box to the centre of its guard ring's side
+set ring_inset 0.46
+
 proc mos {row name generator w l nf drain gate source bulk args} {
-    global slot stub_width geometry
-    array set option {local {} sides {left right} vias {} tie narrow}
+    global slot stub_width geometry ring_inset
+    array set option {local {} sides {left right} vias {} tie narrow group {}}
     array set option $args
     set wide $stub_width
     set pitch $slot
@@ -197,9 +212,26 @@ proc mos {row name generator w l nf drain gate source bulk args} {
     set finger [expr {$w / $nf}]
     set vias [expr {$nf == 1 ? {100 100} : {-30 +30}}]
     if {$option(vias) ne {}} {set vias $option(vias)}
-    lassign [place $row $name $generator w $finger l $l nf $nf guard 1 conn_gates 1 \
-        topc 1 botc 1 gtc 0 gbc 0 full_metal 0 viasrc [lindex $vias 0] viadrn [lindex $vias 1] \
-        viagate 0] x1 y1 x2 y2
+    set cell [list w $finger l $l guard 1 conn_gates 1 topc 1 botc 1 gtc 0 gbc 0 full_metal 0 \
+        viasrc [lindex $vias 0] viadrn [lindex $vias 1] viagate 0]
+
+    # An rf device is drawn as cells of a few fingers whose rings overlap, so that a tap column
+    # stands between every group and each finger's body sits within a few fingers of a tap. The
+    # tap columns stop short of the gate straps, which join across them.
+    set seams {}
+    if {$option(group) eq {} || $option(group) >= $nf} {
+        lassign [place $row $name $generator {*}$cell nf $nf] x1 y1 x2 y2
+    } else {
+        set count [expr {$nf / $option(group)}]
+        if {$count * $option(group) != $nf} {error "$name: $nf fingers do not split into groups of $option(group)"}
+        lassign [place $row $name.0 $generator {*}$cell nf $option(group) rlcov 80] x1 y1 x2 y2
+        set step [expr {$x2 - $x1 - 2 * $ring_inset}]
+        for {set index 1} {$index < $count} {incr index} {
+            put $name.$index $generator [expr {$x1 + $index * $step}] $y1 {*}$cell nf $option(group) rlcov 80
+            lappend seams [expr {$x1 + $ring_inset + $index * $step}]
+        }
+        set x2 [expr {$x1 + $count * $step + 2 * $ring_inset}]
+    }
     set middle [expr {($y1 + $y2) / 2.0}]
     set centre [expr {($x1 + $x2) / 2.0}]
     if {$nf == 1} {
@@ -245,6 +277,41 @@ proc mos {row name generator w l nf drain gate source bulk args} {
         strips [list $strip1 $strip2] \
         source [list [expr {min($sx1, $left)}] $sy1 [expr {max($sx2, $right)}] $sy2] \
         drain [list [expr {min($dx1, $left)}] $dy1 [expr {max($dx2, $right)}] $dy2]]
+
+    # Each tap column, the outer ones too, goes up through Via1 to a vss bar in the gap between
+    # the source and drain straps, which meets the ring's tie at the device's end. The gate
+    # straps join across the inner columns.
+    if {$seams ne {}} {
+        set bar_low [expr {min($sy2, $dy2) + 0.22}]
+        set bar_high [expr {max($sy1, $dy1) - 0.22}]
+        if {$bar_high - $bar_low < 0.24} {error "$name: no room for the tap bar between its straps"}
+        set columns [list [expr {$x1 + $ring_inset}] {*}$seams [expr {$x2 - $ring_inset}]]
+        set bar_left [expr {$x1 + $ring_inset - 0.155}]
+        set bar_right [expr {$x2 - $ring_inset + 0.155}]
+        if {$option(tie) eq "wide"} {
+            if {"left" in $option(sides)} {set bar_left [expr {$x1 - 0.5}]}
+            if {"right" in $option(sides)} {set bar_right [expr {$x2 + 0.5}]}
+        } else {
+            set bar_left [expr {$x1 - 0.75}]
+            set bar_right [expr {$x2 + 0.75}]
+        }
+        rect metal2 $bar_left $bar_low $bar_right $bar_high
+
+        # Metal3 and Metal4 double the bar where it keeps 0.6 um from the straps' wide plates
+        # (M3.f, M4.f), that is in the common-gate devices' wider gap.
+        set low [expr {$bar_low + 0.38}]
+        set high [expr {$bar_high - 0.38}]
+        if {$option(tie) eq "wide" && $high - $low >= 0.5} {
+            vias metal2 metal4 $bar_left $low $bar_right $high
+        }
+        foreach xc $columns {
+            vias metal1 metal2 [expr {$xc - 0.155}] $bar_low [expr {$xc + 0.155}] $bar_high
+        }
+        foreach xc $seams {
+            rect metal1 [expr {$xc - 0.75}] [expr {$gate_top - 0.16}] [expr {$xc + 0.75}] $gate_top
+            rect metal1 [expr {$xc - 0.75}] $gate_bottom [expr {$xc + 0.75}] [expr {$gate_bottom + 0.16}]
+        }
+    }
 
     # bulk on the sides of the ring
     foreach side $option(sides) {
@@ -490,7 +557,7 @@ set gate_feeds {}
 # arm's loop stays a few um long. The stage's own ground is a TopMetal2 plane over the arm, fed
 # from the common-source sources and brought down to its port at the bottom edge.
 proc stage {cs cg replica_cs replica_cg nets arm} {
-    global size geometry local_ports
+    global size geometry local_ports group
     lassign $nets in out gate mid source damp
     lassign $arm mims damper midcap
 
@@ -498,18 +565,18 @@ proc stage {cs cg replica_cs replica_cg nets arm} {
     lassign $replica_cs name drain rgate rsource
     lassign $size($name) w l nf
     dummy bottom sg13_lv_nmos [expr {2 * $w / $nf}] $l 2 vss
-    mos bottom $name sg13_lv_nmos $w $l $nf $drain $rgate $rsource vss
+    mos bottom $name sg13_lv_nmos $w $l $nf $drain $rgate $rsource vss group $group($name)
     dummy bottom sg13_lv_nmos [expr {2 * $w / $nf}] $l 2 vss
     lassign $size($cs) w l nf
     mos bottom $cs sg13_lv_nmos $w $l $nf $mid $in $source vss local {source drain} sides left \
-        vias {-40 +40} tie wide
+        vias {-34 +34} tie wide group $group($cs)
     lassign $size($cg) w l nf
     mos bottom $cg sg13_hv_nmos $w $l $nf $out $gate $mid vss local {source drain} sides right \
-        vias {+40 -40} tie wide
+        vias {+40 -40} tie wide group $group($cg)
     lassign $replica_cg name drain rgate rsource
     lassign $size($name) w l nf
     dummy bottom sg13_hv_nmos [expr {2 * $w / $nf}] $l 2 vss
-    mos bottom $name sg13_hv_nmos $w $l $nf $drain $rgate $rsource vss
+    mos bottom $name sg13_hv_nmos $w $l $nf $drain $rgate $rsource vss group $group($name)
     dummy bottom sg13_hv_nmos [expr {2 * $w / $nf}] $l 2 vss
 
     array set a $geometry($cs)
@@ -540,7 +607,7 @@ proc stage {cs cg replica_cs replica_cg nets arm} {
     rect metal6 $dx1 [expr {$ay1 + 0.3}] $dx2 $dy2
     vias metal6 metal7 [expr {$sx1 + 0.3}] [expr {$sy1 + 0.3}] [expr {$sx2 - 0.3}] $sy2
     vias metal6 metal7 [expr {$dx1 + 0.3}] [expr {$ay1 + 0.3}] [expr {$dx2 - 0.3}] $dy2
-    rect metal7 [expr {$dx1 + 0.3}] $low [expr {$sx2 - 0.3}] $sy2
+    rect metal7 [expr {$dx1 + 0.3}] [expr {min($low, $sy2 - 2.0)}] [expr {$sx2 - 0.3}] $sy2
 
     # The bridge continues over the channel on TopMetal1, which no track uses. TopMetal2 stays
     # narrow there, so it keeps clear of TM2.bR beside the drain strip.

@@ -4,9 +4,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from test_raw import ROOT, figures, run_measure
+from test_raw import ROOT, figures, run_measure, write_raw
 from bitkeel import MeasureError
-from bitkeel.wiring import main as insert_main, resistance, rppd_ohm
+from bitkeel.wiring import body_ratios, main as insert_main, resistance, rppd_ohm, worst_node
 
 CASES = ROOT / "tests" / "cases"
 RC = CASES / "wiring" / "rc.spice"
@@ -67,7 +67,9 @@ def test_paths_of_a_small_core():
     expected = {
         "pa_source_ohm": 0.2,
         "pa_gate_ohm": 1.0,
-        "pa_bulk_ohm": 0.075,
+        "pa_bulk_ohm": 0.05 + 1 / (1 / 0.1 + 1 / 0.2 + 1 / 0.3 + 1 / 0.1),
+        "pa_cs_body_ohm": 0.25,
+        "pa_cg_body_ohm": 0.35,
         "pa_mid_ohm": 1.4,
         "pa_drain_ohm": 0.2,
         "pa_arm_wiring_ohm": 2.15,
@@ -77,6 +79,8 @@ def test_paths_of_a_small_core():
         "drv_source_ohm": 0.7,
         "drv_gate_ohm": 2.0,
         "drv_bulk_ohm": 0.15,
+        "drv_cs_body_ohm": 0.3,
+        "drv_cg_body_ohm": 0.3,
         "drv_mid_ohm": 0.9,
         "drv_drain_ohm": 0.4,
         "drv_arm_wiring_ohm": 3.5,
@@ -129,6 +133,27 @@ def test_garbled_line_fails(tmp_path):
     assert "cannot read" in result.stderr
 
 
+def test_worst_body_of_each_device():
+    resistors = [("b1", "n", 1.0), ("b2", "n", 3.0), ("n", "port", 0.5), ("b3", "port", 2.0),
+                 ("b3", "b2", 6.0)]
+    nodes = {"b1", "b2", "b3", "n", "port"}
+    # b2 sees 3 ohm to n (0.5 on to the port) beside 6 ohm to b3 (2 on to the port)
+    b2 = 1 / (1 / 3.5 + 1 / 8.0)
+    assert worst_node("order", resistors, nodes, ["b1", "b2"], {"port"}) == pytest.approx(b2)
+    assert worst_node("order", resistors, nodes, ["b2", "b1"], {"port"}) == pytest.approx(b2)
+    assert worst_node("one", resistors, nodes, ["b1"], {"port"}) == \
+        pytest.approx(1.0 + 1 / (1 / 0.5 + 1 / 11.0))
+    with pytest.raises(MeasureError, match="no nodes"):
+        worst_node("none", resistors, nodes, [], {"port"})
+
+
+def test_open_body_fails(tmp_path):
+    result = measure(edited(tmp_path, "Rb6 vss__t6 vss 0.3", "Rb6 vss__t6 vss__n9 0.3"))
+    assert result.returncode != 0
+    assert "drv_cs_body_ohm: no resistive path from vss__t6" in result.stderr
+    assert " = " not in result.stdout
+
+
 def test_open_path_fails(tmp_path):
     result = measure(edited(tmp_path, "Rs4 vss_pa__n1 vss_pa 0.1", "Rs4 vss_pa__n9 vss_pa 0.1"))
     assert result.returncode != 0
@@ -168,7 +193,7 @@ def test_insertion_moves_terminals_onto_the_wiring(tmp_path):
     assert wired["X3"][:4] == ["xpa.cg_drain", "cg_pa", "xpa.mid", "xpa.bulk"]
     assert wired["X7"][:3] == ["xfeedback.damp_pa", "xfeedback.xrd_pa_return", "vss"]
     assert wired["X8"][:4] == ["xdrv.cs_drain", "xdrv.cs_gate", "xdrv.cs_source", "xdrv.bulk"]
-    assert wired["rwiring_pa_bulk"] == ["xpa.bulk", "vss", "0.075"]
+    assert wired["rwiring_pa_bulk"] == ["xpa.bulk", "vss", "0.0852941"]
     assert wired["rwiring_pa_gate"] == ["xpa.cs_gate", "pa_in", "1"]
     assert wired["rwiring_drv_gate"] == ["xdrv.cs_gate", "drv_in", "2"]
     assert wired["X12"][:4] == ["vss"] * 4
@@ -207,3 +232,35 @@ def test_insertion_needs_both_inductances(tmp_path):
     with pytest.raises(SystemExit) as exit_:
         insert(tmp_path, "pa=0")
     assert exit_.value.code != 0
+
+
+def body_record(path, frequencies=(1.95e9, 3.9e9), drop=None):
+    carrier = {"xpa_mid__t1": 0.5, "vss__t1": 0.01j, "vss__t2": -0.02,
+               "pa_out__t1": 2.0j, "vss__t3": 0.6, "pa_out__t2": 1.0, "vss__t4": 0.1j,
+               "xdrv_mid__t1": 0.4, "vss__t6": 0.004, "drv_out__t1": -1.0, "vss__t7": 0.05}
+    vectors = {"frequency": np.array(frequencies, dtype=complex)}
+    for node, value in carrier.items():
+        if node != drop:
+            # the harmonic swaps the worst fingers, so only the carrier's point can give the answer
+            vectors[f"v(xdut.xcore.{node})"] = np.array([value, 1.0 / value][:len(frequencies)])
+    return write_raw(path, vectors, plotname="AC Analysis")
+
+
+def test_body_over_drain_ratios(tmp_path):
+    found = {}
+    body_ratios(body_record(tmp_path / "nodes.raw"), RC, SCHEMATIC, "xdut.xcore.",
+                found.__setitem__)
+    assert found["body_ratio_pa_cs"] == pytest.approx(0.04)
+    assert found["body_ratio_pa_cg"] == pytest.approx(0.3)
+    assert found["body_ratio_drv_cs"] == pytest.approx(0.01)
+    assert found["body_ratio_drv_cg"] == pytest.approx(0.05)
+    assert found["body_ratio_max"] == pytest.approx(0.3)
+
+
+def test_body_ratios_refuse_a_missing_node_or_carrier(tmp_path):
+    with pytest.raises(MeasureError, match="vss__t4"):
+        body_ratios(body_record(tmp_path / "a.raw", drop="vss__t4"), RC, SCHEMATIC,
+                    "xdut.xcore.", {}.__setitem__)
+    with pytest.raises(MeasureError, match="no point at 1.95 GHz"):
+        body_ratios(body_record(tmp_path / "b.raw", frequencies=(1.0e9, 3.9e9)), RC, SCHEMATIC,
+                    "xdut.xcore.", {}.__setitem__)

@@ -37,8 +37,8 @@ Ro1 drv_out__t1 drv_out 0.8
 Ro2 drv_out__t1 drv_out 0.8
 Rq1 cg_drv__t1 cg_drv__t2 3
 Rb1 vss__t1 vss__n1 0.1
-Rb2 vss__t2 vss__n1 0.1
-Rb3 vss__t3 vss__n1 0.1
+Rb2 vss__t2 vss__n1 0.2
+Rb3 vss__t3 vss__n1 0.3
 Rb4 vss__t4 vss__n1 0.1
 Rb5 vss__n1 vss 0.05
 Rb6 vss__t6 vss 0.3
