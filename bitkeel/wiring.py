@@ -15,6 +15,7 @@ from bitkeel.units import PATTERN, SCALE, parse_si
 MOS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 RESISTORS = {"rppd", "rhigh", "rsil"}
 STAGES = {"pa": "xpa", "drv": "xdrv"}
+REFERENCE = "xref"
 MODELS = os.path.join("ihp-sg13g2", "libs.tech", "ngspice", "models")
 
 
@@ -240,6 +241,17 @@ class Wiring:
             nodes.add(sides[0])
         return nodes
 
+    def ends(self, path, net):
+        """Nodes of one schematic resistor's terminals on a net."""
+        nodes = set()
+        for device in self.parts([path]):
+            sides = [node for node in device.nets[:2] if self.base[node] == net]
+            if len(sides) != 1:
+                raise MeasureError(f"{self.extraction.path}: {device.name} has "
+                                   f"{len(sides)} terminals on {net}")
+            nodes.add(sides[0])
+        return nodes
+
     def port(self, net):
         if net not in [port.lower() for port in self.extraction.ports]:
             raise MeasureError(f"{self.extraction.path}: {net} is not a port of "
@@ -349,6 +361,24 @@ def arm(schematic, cg_net):
     return mims, damper, returns[0]
 
 
+def loop(schematic):
+    """The beta multiplier's loop: the k-fold device, the unit device and the two resistors, with
+    the nets from the k-fold device's source through the resistors to the unit device's source."""
+    pair, unit, upper, lower = (f"{REFERENCE}.{name}" for name in ("xn2", "xn1", "xr", "xrsil"))
+    source = schematic.device(pair).nets[2]
+    ends = schematic.device(upper).nets[:2]
+    if source not in ends:
+        raise MeasureError(f"{upper} does not end on {pair}'s source {source}")
+    split = ends[1 - ends.index(source)]
+    ends = schematic.device(lower).nets[:2]
+    if split not in ends:
+        raise MeasureError(f"{lower} does not end on {split}")
+    ground = ends[1 - ends.index(split)]
+    if schematic.device(unit).nets[2] != ground:
+        raise MeasureError(f"{lower} does not return to {unit}'s source")
+    return pair, unit, upper, lower, source, split, ground
+
+
 def rppd_ohm(w, l, pdk_root):
     """Nominal rppd resistance at typical, from the kit's card: sheet, ends and widening."""
     models = os.path.join(pdk_root, MODELS)
@@ -428,6 +458,18 @@ def paths(wiring, pdk_root, report):
         report(f"{stage}_damper_ohm", nominal)
         report(f"{stage}_arm_ohm", arm_ohm + nominal)
 
+    # reference loop, each link between the terminals of the devices at its ends
+    pair, unit, upper, lower, source, split, ground = loop(schematic)
+    report("ref_source_ohm",
+           wiring.resistance("ref_source_ohm", wiring.terminals(pair, "s"),
+                             wiring.ends(upper, source)))
+    report("ref_resistor_ohm",
+           wiring.resistance("ref_resistor_ohm", wiring.ends(upper, split),
+                             wiring.ends(lower, split)))
+    report("ref_return_ohm",
+           wiring.resistance("ref_return_ohm", wiring.ends(lower, ground),
+                             wiring.terminals(unit, "s")))
+
 
 def run(args, report):
     pdk_root = args.pdk_root or os.environ.get("PDK_ROOT")
@@ -450,6 +492,10 @@ def insert(merged_path, rc_path, schematic_path, target, inductance, pdk_root,
     measured to those source terminals. The sign-off's match takes no inductor in an extraction,
     so the arms' wiring inductance goes only into a copy named core_arm_inductance (inductive),
     with the amplifier around it as bitkeel_arm_inductance, for a bench of its own.
+
+    In the reference loop, xn2's source and both ends of xrsil move likewise, each joined to its
+    old node by the link that the rc extraction puts there. The links hold the resistors' contacts,
+    so xr and xrsil take postsim=1, as on the rc netlist, and the card leaves its contact term out.
     """
     extraction = Extraction(rc_path)
     schematic = Schematic(schematic_path, extraction.name)
@@ -512,16 +558,33 @@ def insert(merged_path, rc_path, schematic_path, target, inductance, pdk_root,
                       [f"rwiring_{stage}_arm {damper_return} {arm_node} {arm_ohm}",
                        f"lwiring_{stage}_arm {arm_node} {cs_source} {inductance[stage]:.6g}"]))
 
+    # reference loop
+    pair, unit, upper, lower, source, split, ground = loop(schematic)
+    pair_source, lower_split, lower_return = (f"{pair}_source", f"{lower}_split",
+                                              f"{lower}_return")
+    move(pair, source, pair_source)
+    move(lower, split, lower_split)
+    move(lower, ground, lower_return)
+    contacts = {device.line for device in merged.parts([upper, lower])}
+    added += [
+        f"rwiring_ref_source {pair_source} {source} {figures['ref_source_ohm']:.6g}",
+        f"rwiring_ref_resistor {lower_split} {split} {figures['ref_resistor_ohm']:.6g}",
+        f"rwiring_ref_return {lower_return} {ground} {figures['ref_return_ohm']:.6g}",
+    ]
+
     out = []
     for line_number, line in enumerate(lines, 1):
-        if line_number in moves:
+        if line_number in moves or line_number in contacts:
             words = line.split()
-            for position, node in moves[line_number].items():
+            for position, node in moves.get(line_number, {}).items():
                 words[position] = node
+            if line_number in contacts:
+                words = [word for word in words if not word.lower().startswith("postsim=")]
+                words.append("postsim=1")
             line = " ".join(words)
         if line.strip().lower().startswith(".ends"):
-            out += ["* drawn wiring of the stages and the feedback arms, from the rc extraction",
-                    *added]
+            out += ["* drawn wiring of the stages, the feedback arms and the reference loop, "
+                    "from the rc extraction", *added]
         out.append(line)
     if len(out) != len(lines) + len(added) + 1:
         raise MeasureError(f"{merged_path}: no .ends line")

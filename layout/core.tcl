@@ -325,6 +325,79 @@ proc res {row name generator w l end1 end2 bulk {options {}}} {
     advance $row [expr {max($x2, $xg + 0.3) + 0.7}]
 }
 
+# The reference resistor beside the beta multiplier pair, wired on its own straps so that no
+# track or single via lies in series with it. The four xn2 sources drop onto an rsrc bus below
+# the row and xn1's source rises onto a vss bus above it, each through the same strap. xr's upper
+# head takes rsrc, its lower head meets xrsil's lower head, and a column between the two resistors
+# brings xrsil's upper head back to the vss bus, which is tied to vss at xn1's own source stub.
+proc reference {units unit} {
+    global size geometry
+    set strap_top 0
+    foreach name [concat $units [list $unit]] {
+        array set device $geometry($name)
+        lassign $device(box) x1 y1 x2 y2
+        set centre [expr {($x1 + $x2) / 2.0}]
+        set source($name) [extent metal2 $x1 $y1 [expr {$centre - 0.3}] $y2]
+        set strap_top [expr {max($strap_top, $y2)}]
+    }
+
+    # xr, its heads and its ring
+    lassign $size(xr) w l
+    lassign [place top xr rppd w $w l $l bar 0] rx1 ry1 rx2 ry2
+    set middle [expr {($ry1 + $ry2) / 2.0}]
+    lassign [extent metal2 $rx1 $middle $rx2 $ry2] ax1 ay1 ax2 ay2
+    lassign [extent metal2 $rx1 $ry1 $rx2 $middle] bx1 by1 bx2 by2
+    lassign [extent metal1 $rx1 $ry1 $rx2 $ry2] mx1 my1 mx2 my2
+    set strap_top [expr {max($strap_top, $ry2)}]
+    advance top [expr {$rx2 + 3.5}]
+
+    # xrsil has no ring, because the generator's ring lies 0.2 um from the cell's own EXTBlock,
+    # short of the 0.31 um that EXTB.c asks
+    lassign $size(xrsil) w l
+    lassign [place top xrsil rsil w $w l $l bar 0 guard 0] sx1 sy1 sx2 sy2
+    set smiddle [expr {($sy1 + $sy2) / 2.0}]
+    lassign [extent metal2 $sx1 $smiddle $sx2 $sy2] ux1 uy1 ux2 uy2
+    lassign [extent metal2 $sx1 $sy1 $sx2 $smiddle] lx1 ly1 lx2 ly2
+    advance top [expr {$sx2 + 1.0}]
+
+    # buses, each 1.4 um of Metal2 under Metal3
+    set low1 [expr {$ry1 - 1.9}]
+    set low2 [expr {$ry1 - 0.5}]
+    set high1 [expr {$strap_top + 1.3}]
+    set high2 [expr {$strap_top + 2.7}]
+    set column1 [expr {$rx2 + 1.5}]
+    set column2 [expr {$rx2 + 3.5}]
+    set first [lindex $source([lindex $units 0]) 0]
+
+    # rsrc: the xn2 drops, the bus and a riser left of xr onto its upper head
+    foreach name $units {
+        lassign $source($name) x1 y1 x2 y2
+        rect metal2 $x1 $low1 $x2 [expr {$y1 + 0.2}]
+    }
+    set riser1 [expr {$rx1 - 1.6}]
+    set riser2 [expr {$rx1 - 0.2}]
+    vias metal2 metal3 $first $low1 $riser2 $low2
+    vias metal2 metal3 $riser1 $low1 $riser2 [expr {$ay2 - 0.2}]
+    rect metal2 $riser1 $ay1 $ax2 $ay2
+
+    # rsplit: xr's lower head across to xrsil's lower head
+    rect metal2 $bx1 $by1 [expr {$column1 + 1.4}] $by2
+    rect metal2 $column1 $ly1 [expr {$column1 + 1.4}] $by2
+    rect metal2 $column1 $ly1 $lx2 $ly2
+
+    # vss: xn1's riser, the bus over xr and the column up to xrsil's upper head
+    lassign $source($unit) x1 y1 x2 y2
+    rect metal2 $x1 [expr {$y2 - 0.2}] $x2 $high2
+    vias metal2 metal3 $x1 $high1 $column2 $high2
+    vias metal2 metal3 $column1 $high1 $column2 $uy2
+    rect metal2 $column1 $uy1 $ux2 $uy2
+
+    # xr's ring tied up to the vss bus
+    set centre [expr {($rx1 + $rx2) / 2.0}]
+    rect metal1 [expr {$centre - 0.3}] [expr {$my2 - 0.3}] [expr {$centre + 0.3}] [expr {$high1 + 0.6}]
+    vias metal1 metal2 [expr {$centre - 0.3}] $high1 [expr {$centre + 0.3}] [expr {$high1 + 0.6}]
+}
+
 # the nearest x to a preferred one where a metal4 pad clears every stub of the row and every x taken
 proc free_x {row preferred taken} {
     global stubs
@@ -722,7 +795,6 @@ cap_over bottom $rf_end {
 
 # top row: reference resistors, away from the rf stages
 foreach {name generator a b} {
-    xr rppd rsrc rsplit
     xr2 rppd pdiode pcascode
     xr3 rhigh pgate pfilter
     xra rhigh pa_ra vss
@@ -732,11 +804,6 @@ foreach {name generator a b} {
     lassign $size($name) w l
     res top $name $generator $w $l $a $b vss
 }
-
-# The generator's rsil guard ring lies 0.2 um from the cell's own EXTBlock, short of the 0.31 um
-# that EXTB.c asks, so xrsil is drawn without a ring. Its low end is vss and takes the bulk tab.
-lassign $size(xrsil) w l
-res top xrsil rsil $w $l rsplit vss vss {guard 0}
 
 # top row: pmos mirror, common centroid in halves between dummies
 set mirror {
@@ -782,10 +849,11 @@ foreach part {a b n1 c d} {
     if {$part eq "n1"} {
         mos top xn1 sg13_lv_nmos {*}$size(xn1) ngate ngate vss vss
     } else {
-        mos top xn2.$part sg13_lv_nmos $unit $l 1 core ngate rsrc vss
+        mos top xn2.$part sg13_lv_nmos $unit $l 1 core ngate rsrc vss local source
     }
 }
 dummy top sg13_lv_nmos $unit $l 1 vss
+reference {xn2.a xn2.b xn2.c xn2.d} xn1
 
 # top row: nmos cascodes, sinks and start-up
 foreach {name generator drain gate source} {

@@ -83,6 +83,9 @@ def test_paths_of_a_small_core():
         "drv_arm_gate_ohm": 3.0,
         "drv_damper_ohm": 4.4,
         "drv_arm_ohm": 7.9,
+        "ref_source_ohm": 11.5,
+        "ref_resistor_ohm": 35.0,
+        "ref_return_ohm": 30.0,
     }
     for name, ohm in expected.items():
         assert value[name] == pytest.approx(ohm, rel=1e-5), name
@@ -136,6 +139,24 @@ def test_open_path_fails(tmp_path):
     assert " = " not in result.stdout
 
 
+def test_open_reference_link_fails(tmp_path):
+    result = measure(edited(tmp_path, "Ra4 xref_rsplit__t1 xref_rsplit__t2 35",
+                            "Ra4 xref_rsplit__t1 xref_rsplit__n9 35"))
+    assert result.returncode != 0
+    assert "ref_resistor_ohm: no resistive path" in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_missing_reference_resistor_fails(tmp_path):
+    path = tmp_path / "rc.spice"
+    path.write_text("".join(line + "\n" for line in RC.read_text().splitlines()
+                            if not line.startswith("X16 ")))
+    result = measure(path)
+    assert result.returncode != 0
+    assert "no device of xref.xrsil" in result.stderr
+    assert " = " not in result.stdout
+
+
 def test_capacitance_only_netlist_fails(tmp_path):
     path = tmp_path / "c.spice"
     path.write_text("".join(line + "\n" for line in RC.read_text().splitlines()
@@ -179,6 +200,20 @@ def test_insertion_moves_terminals_onto_the_wiring(tmp_path):
     assert wired["rwiring_drv_arm"] == ["xfeedback.xrd_drv_return", "xdrv.cs_source", "3.5"]
     assert not any(name.startswith("l") for name in wired)
     assert target.read_text().rstrip().endswith(".ends core")
+
+
+def test_insertion_puts_the_reference_links_in_series(tmp_path):
+    status, target = insert(tmp_path, "pa=6p", "drv=20p")
+    assert status == 0
+    wired = elements(target)
+    assert wired["X13"][:4] == ["xref.core", "xref.ngate", "xref.xn2_source", "vss"]
+    assert wired["X15"][:3] == ["xref.rsrc", "xref.rsplit", "vss"]
+    assert wired["X16"][:3] == ["xref.xrsil_split", "xref.xrsil_return", "vss"]
+    assert wired["X17"][:4] == ["xref.ngate", "xref.ngate", "vss", "vss"]
+    assert wired["X15"][-1] == "postsim=1" and wired["X16"][-1] == "postsim=1"
+    assert wired["rwiring_ref_source"] == ["xref.xn2_source", "xref.rsrc", "11.5"]
+    assert wired["rwiring_ref_resistor"] == ["xref.xrsil_split", "xref.rsplit", "35"]
+    assert wired["rwiring_ref_return"] == ["xref.xrsil_return", "vss", "30"]
 
 
 def test_insertion_with_arm_inductance(tmp_path):

@@ -16,7 +16,15 @@ xcs_pa2 cg_pa damp_pa cap_cmim w=58u l=58u
 xrd_pa damp_pa return_pa vss rppd w=100u l=0.5u
 .ends cg_feedback
 
+.subckt bias_reference vss
+xn2 core ngate rsrc vss sg13_lv_nmos w=4u l=1u ng=1 m=2
+xr rsrc rsplit vss rppd w=1u l=4.6u
+xrsil rsplit vss vss rsil w=0.5u l=87.5u
+xn1 ngate ngate vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
+.ends bias_reference
+
 .subckt core drv_in drv_out pa_in pa_out vss vss_drv vss_pa
+xref vss bias_reference
 xfeedback cg_drv cg_pa vss_drv vss_pa vss cg_feedback
 xdrv drv_in drv_out cg_drv vss_drv vss driver_stage
 xpa pa_in pa_out cg_pa vss_pa vss power_stage

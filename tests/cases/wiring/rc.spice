@@ -12,6 +12,11 @@ X9 drv_out__t1 cg_drv__t1 xdrv_mid__t2 vss__t7 sg13_hv_nmos ad=1.9p pd=10.38u as
 X10 cg_drv__t2 xfeedback_damp_drv__t1 cap_cmim l=41u w=41u
 X11 xfeedback_damp_drv__t1 vss_drv__t2 vss__t8 rppd l=1u w=50u postsim=1
 X12 vss__t9 vss__t9 vss__t9 vss__t9 sg13_lv_nmos ad=1.9p pd=10.38u as=0 ps=0 w=5u l=0.13u pre_layout=0
+X13 xref_core__t1 xref_ngate__t1 xref_rsrc__t1 vss__t10 sg13_lv_nmos ad=1.36p pd=8.68u as=1.36p ps=8.68u w=4u l=1u pre_layout=0
+X14 xref_rsrc__t2 xref_ngate__t2 xref_core__t2 vss__t10 sg13_lv_nmos ad=1.36p pd=8.68u as=1.36p ps=8.68u w=4u l=1u pre_layout=0
+X15 xref_rsrc__t3 xref_rsplit__t1 vss__t10 rppd l=4.6u w=1u postsim=1
+X16 xref_rsplit__t2 vss__t11 vss__t10 rsil l=87.5u w=0.5u postsim=1
+X17 xref_ngate__t3 xref_ngate__t3 vss__t12 vss__t10 sg13_lv_nmos ad=1.36p pd=8.68u as=1.36p ps=8.68u w=4u l=1u pre_layout=0
 Rs1 vss_pa__t1 vss_pa__n1 0.2
 Rs2 vss_pa__t2 vss_pa__n1 0.2
 Rs3 vss_pa__t1 vss_pa__t2 0.2
@@ -47,6 +52,14 @@ Ri1 pa_in__t1 pa_in__n1 1
 Ri2 pa_in__t2 pa_in__n1 1
 Ri3 pa_in__n1 pa_in 0.5
 Ri4 drv_in__t1 drv_in 2
+Ra1 xref_rsrc__t1 xref_rsrc__n1 4
+Ra2 xref_rsrc__t2 xref_rsrc__n1 4
+Ra3 xref_rsrc__n1 xref_rsrc__t3 9.5
+Ra4 xref_rsplit__t1 xref_rsplit__t2 35
+Ra5 vss__t11 vss__n2 24
+Ra6 vss__n2 vss__t12 6
+Ra7 vss__n2 vss 0.5
+Ra8 vss__t10 vss 0.2
 Rfloat0 net_1_2 0 1e15
 C0 pa_out__t1 vss__t3 1e-15
 C1 cg_pa__n1 vss 2e-15
