@@ -16,6 +16,8 @@ MOS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 RESISTORS = {"rppd", "rhigh", "rsil"}
 STAGES = {"pa": "xpa", "drv": "xdrv"}
 REFERENCE = "xref"
+# the common-source replica of each stage, whose source sets the stage's current beside its own
+REPLICAS = {"pa": "xmirror.xm2", "drv": "xmirror.xm1"}
 MODELS = os.path.join("ihp-sg13g2", "libs.tech", "ngspice", "models")
 
 
@@ -535,6 +537,11 @@ def paths(wiring, pdk_root, report):
                wiring.resistance(f"{stage}_bulk_ohm",
                                  wiring.terminals(cs, "b") | wiring.terminals(cg, "b"),
                                  wiring.port(bulk_net)))
+        replica = schematic.device(REPLICAS[stage])
+        report(f"{stage}_replica_source_ohm",
+               wiring.resistance(f"{stage}_replica_source_ohm", wiring.terminals(replica.name, "s"),
+                                 wiring.port(replica.nets[2])))
+
         # each rf finger's body on its own, the worst of each device
         for device in ("cs", "cg"):
             report(f"{stage}_{device}_body_ohm",
@@ -594,7 +601,8 @@ def insert(merged_path, rc_path, schematic_path, target, inductance, pdk_root,
 
     Every stage's cs source, cs drain, cs gate and cg drain move to nodes of their own, each
     joined to its old node by the path's resistance, and so do the bulk terminals of both its
-    devices, whose taps reach vss through the rings. The damper's return end moves too, and reaches the
+    devices, whose taps reach vss through the rings, and the source of the stage's common-source
+    replica. The damper's return end moves too, and reaches the
     stage's own cs source node through the arm's wiring resistance, because the arm's figure is
     measured to those source terminals. The sign-off's match takes no inductor in an extraction,
     so the arms' wiring inductance goes only into a copy named core_arm_inductance (inductive),
@@ -648,12 +656,17 @@ def insert(merged_path, rc_path, schematic_path, target, inductance, pdk_root,
         move(cs.name, cs.nets[3], bulk, role="b")
         move(cg.name, cg.nets[3], bulk, role="b")
         move(damper.name, return_net, damper_return)
+        replica = schematic.device(REPLICAS[stage])
+        replica_source = f"{replica.name}_source"
+        move(replica.name, replica.nets[2], replica_source)
         added += [
             f"rwiring_{stage}_source {cs_source} {source} {figures[f'{stage}_source_ohm']:.6g}",
             f"rwiring_{stage}_mid {cs_drain} {mid} {figures[f'{stage}_mid_ohm']:.6g}",
             f"rwiring_{stage}_drain {cg_drain} {drain} {figures[f'{stage}_drain_ohm']:.6g}",
             f"rwiring_{stage}_gate {cs_gate} {gate} {figures[f'{stage}_gate_ohm']:.6g}",
             f"rwiring_{stage}_bulk {bulk} {cs.nets[3]} {figures[f'{stage}_bulk_ohm']:.6g}",
+            f"rwiring_{stage}_replica_source {replica_source} {replica.nets[2]} "
+            f"{figures[f'{stage}_replica_source_ohm']:.6g}",
         ]
 
         arm_ohm = f"{figures[f'{stage}_arm_wiring_ohm']:.6g}"

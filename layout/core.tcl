@@ -1020,8 +1020,12 @@ set ports {drv_in pa_in vdd vss}
 # the rails reach the left edge, while each rf port stays over its own devices, so that the input
 # and output tracks of a stage do not run side by side along the channel
 set rails {vdd vss}
+# vdd's port sits on the top row's track, whose pmos mirror draws nearly all of its current, so
+# that the riser carries only the bottom row's few microamperes and the mirror's sources stay
+# within a fraction of a millivolt of each other
 proc port_row {net} {
     global nets
+    if {$net eq "vdd"} {return top}
     return [expr {[lsearch $nets(bottom) $net] >= 0 ? "bottom" : "top"}]
 }
 set port_x [expr {$riser - 3.0}]
@@ -1050,10 +1054,11 @@ foreach row {bottom top} {
             set level($row,$net) [expr {[llength $levels] - 1}]
         }
     }
-    foreach net [lsort -command [list apply {{row a b} {
+    # vss takes the lowest level of each row, inside the vss band
+    foreach net [concat [lsearch -all -inline $nets($row) vss] [lsort -command [list apply {{row a b} {
         global reach
         expr {[lindex $reach($row,$a) 0] < [lindex $reach($row,$b) 0] ? -1 : 1}
-    }} $row] $nets($row)] {
+    }} $row] [lsearch -all -inline -not $nets($row) vss]]] {
         if {$net in $rf_inputs} continue
         lassign $reach($row,$net) x1 x2
         set width [track_width $net]
@@ -1166,14 +1171,39 @@ foreach row {bottom top} {
     }
 }
 
+# A second Metal5 band above the vss band carries vdd along the pmos mirror. Fed from one end
+# through the Metal3 track alone, the rail sagged about 8 mV along the mirror, and its curvature
+# left the middle devices 1.5 mV short of the ends even in common centroid. The band ties to
+# every top-row vdd stub that crosses it, stops short of the top-row capacitors' plate islands,
+# and the vdd port sits on its left end.
+set rail_x2 [tcl::mathfunc::max {*}$span(top,vdd)]
+set rail_y1 [expr {$band_y2 + 0.6}]
+set rail_y2 [expr {min($row_base(top) - 6.0, $rail_y1 + 29.0)}]
+if {$rail_y2 - $rail_y1 < 10.0} {error "no room for the vdd band above the vss band"}
+rect metal5 $band_x1 $rail_y1 [expr {$rail_x2 + 1.0}] $rail_y2
+foreach entry $stubs {
+    lassign $entry row net x y width
+    if {$row ne "top" || $net ne "vdd"} continue
+    set low [expr {max($track(top,vdd), $rail_y1) + 0.3}]
+    set high [expr {min($y, $rail_y2) - 0.3}]
+    if {$high - $low > 0.5} {
+        rect via4 [expr {$x - $width / 2.0}] $low [expr {$x + $width / 2.0}] $high
+    }
+}
+
 # port labels on the tracks, and the stages' outputs and grounds at the bottom edge
 set index 0
 foreach net $ports {
     set row [port_row $net]
     set ty $track($row,$net)
     set lx [expr {$net in $rails ? $port_x : [lindex $reach($row,$net) 0] + 0.5}]
+    set layer metal3
+    if {$net eq "vdd"} {
+        set ty [expr {($rail_y1 + $rail_y2) / 2.0}]
+        set layer metal5
+    }
     box [snap [expr {$lx - 0.5}]]um [snap [expr {$ty - 0.2}]]um [snap [expr {$lx + 0.5}]]um [snap [expr {$ty + 0.2}]]um
-    label $net c metal3
+    label $net c $layer
     port make [incr index]
 }
 foreach entry $local_ports {

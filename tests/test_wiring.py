@@ -68,6 +68,7 @@ def test_paths_of_a_small_core():
         "pa_source_ohm": 0.2,
         "pa_gate_ohm": 1.0,
         "pa_bulk_ohm": 0.05 + 1 / (1 / 0.1 + 1 / 0.2 + 1 / 0.3 + 1 / 0.1),
+        "pa_replica_source_ohm": 8.0,
         "pa_cs_body_ohm": 0.25,
         "pa_cg_body_ohm": 0.35,
         "pa_mid_ohm": 1.4,
@@ -79,6 +80,7 @@ def test_paths_of_a_small_core():
         "drv_source_ohm": 0.7,
         "drv_gate_ohm": 2.0,
         "drv_bulk_ohm": 0.15,
+        "drv_replica_source_ohm": 11.0,
         "drv_cs_body_ohm": 0.3,
         "drv_cg_body_ohm": 0.3,
         "drv_mid_ohm": 0.9,
@@ -215,6 +217,10 @@ def test_insertion_moves_terminals_onto_the_wiring(tmp_path):
     assert wired["X7"][:3] == ["xfeedback.damp_pa", "xfeedback.xrd_pa_return", "vss"]
     assert wired["X8"][:4] == ["xdrv.cs_drain", "xdrv.cs_gate", "xdrv.cs_source", "xdrv.bulk"]
     assert wired["rwiring_pa_bulk"] == ["xpa.bulk", "vss", "0.0852941"]
+    assert wired["X18"][:4] == ["xmirror.drv_drain", "xmirror.drv_gate", "xmirror.xm1_source", "vss"]
+    assert wired["X19"][:4] == ["xmirror.xm2_source", "xmirror.pa_gate", "xmirror.pa_drain", "vss"]
+    assert wired["rwiring_pa_replica_source"] == ["xmirror.xm2_source", "vss", "8"]
+    assert wired["rwiring_drv_replica_source"] == ["xmirror.xm1_source", "vss", "11"]
     assert wired["rwiring_pa_gate"] == ["xpa.cs_gate", "pa_in", "1"]
     assert wired["rwiring_drv_gate"] == ["xdrv.cs_gate", "drv_in", "2"]
     assert wired["X12"][:4] == ["vss"] * 4

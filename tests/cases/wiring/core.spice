@@ -23,8 +23,14 @@ xrsil rsplit vss vss rsil w=0.5u l=87.5u
 xn1 ngate ngate vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
 .ends bias_reference
 
+.subckt bias_mirror vss
+xm1 drv_drain drv_gate vss vss sg13_lv_nmos w=5u l=0.2u ng=1 m=1
+xm2 pa_drain pa_gate vss vss sg13_lv_nmos w=5u l=0.13u ng=1 m=1
+.ends bias_mirror
+
 .subckt core drv_in drv_out pa_in pa_out vss vss_drv vss_pa
 xref vss bias_reference
+xmirror vss bias_mirror
 xfeedback cg_drv cg_pa vss_drv vss_pa vss cg_feedback
 xdrv drv_in drv_out cg_drv vss_drv vss driver_stage
 xpa pa_in pa_out cg_pa vss_pa vss power_stage

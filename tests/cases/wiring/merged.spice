@@ -14,5 +14,7 @@ X13 xref.core xref.ngate xref.rsrc vss sg13_lv_nmos w=4e-06 l=1u ng=1 m=2 ad=1.3
 X15 xref.rsrc xref.rsplit vss rppd l=4.6u w=1u
 X16 xref.rsplit vss vss rsil l=87.5u w=0.5u
 X17 xref.ngate xref.ngate vss vss sg13_lv_nmos w=4e-06 l=1u ng=1 m=1 ad=1.36e-12 as=1.36e-12 pd=8.68e-06 ps=8.68e-06 pre_layout=0
+X18 xmirror.drv_drain xmirror.drv_gate vss vss sg13_lv_nmos w=5e-06 l=0.2u ng=1 m=1 ad=9.5e-13 as=1.7e-12 pd=5.38e-06 ps=1.068e-05 pre_layout=0
+X19 vss xmirror.pa_gate xmirror.pa_drain vss sg13_lv_nmos w=5e-06 l=0.13u ng=1 m=1 ad=9.5e-13 as=1.7e-12 pd=5.38e-06 ps=1.068e-05 pre_layout=0
 C0 pa_out vss 1e-15
 .ends core

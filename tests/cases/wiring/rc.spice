@@ -17,6 +17,11 @@ X14 xref_rsrc__t2 xref_ngate__t2 xref_core__t2 vss__t10 sg13_lv_nmos ad=1.36p pd
 X15 xref_rsrc__t3 xref_rsplit__t1 vss__t10 rppd l=4.6u w=1u postsim=1
 X16 xref_rsplit__t2 vss__t11 vss__t10 rsil l=87.5u w=0.5u postsim=1
 X17 xref_ngate__t3 xref_ngate__t3 vss__t12 vss__t10 sg13_lv_nmos ad=1.36p pd=8.68u as=1.36p ps=8.68u w=4u l=1u pre_layout=0
+X18 xmirror_drv_drain__t1 xmirror_drv_gate__t1 vss__t13 vss__t13 sg13_lv_nmos ad=0.95p pd=5.38u as=1.7p ps=10.68u w=5u l=0.2u pre_layout=0
+X19 vss__t14 xmirror_pa_gate__t1 xmirror_pa_drain__t1 vss__t13 sg13_lv_nmos ad=0.95p pd=5.38u as=1.7p ps=10.68u w=5u l=0.13u pre_layout=0
+Rr3 vss__t13 vss__n3 4
+Rr4 vss__n3 vss 7
+Rr5 vss__t14 vss__n3 1
 Rs1 vss_pa__t1 vss_pa__n1 0.2
 Rs2 vss_pa__t2 vss_pa__n1 0.2
 Rs3 vss_pa__t1 vss_pa__t2 0.2
