@@ -7,15 +7,16 @@ CONFIG := signoff/bitkeel.toml
 CORNERS := tt ss_hot ss_cold ff_cold
 SIM := signoff sim $(CONFIG)
 
-# The three sign-off runs share no folder, so make test runs them side by side, each one's output
-# printed whole when it ends.
+# The three sign-off runs and pytest share no folder, so make test runs all four side by side,
+# each one's output printed whole when it ends.
 SIGNOFF_CONFIGS := core bitkeel wiring
 
-.PHONY: tt corners supply crossings layout pex plot plots osdi model twotone-transistor test venv kit FORCE \
+.PHONY: tt corners supply crossings layout pex plot plots osdi model twotone-transistor compression-rc test pytest \
+  venv kit FORCE \
   $(SIGNOFF_CONFIGS:%=signoff-%)
 .DELETE_ON_ERROR:
 
-# corner of make model and make twotone-transistor
+# corner of make model, make twotone-transistor and make compression-rc
 CORNER ?= tt
 ifneq ($(words $(CORNER)),1)
 $(error CORNER must name one corner of signoff/bitkeel.limits.toml ($(CORNERS)))
@@ -209,9 +210,62 @@ plots: $(MODEL_SWEEP) $(TWOTONE_MODEL) $(TWOTONE_TRANSISTOR) kit venv pex
 	$(PYTHON) doc/plots.py sparams doc/sparams.png $(SPARAMS_COPY)/tt/sweep.s2p
 	$(PYTHON) doc/plots.py twotone doc/twotone.png $(TWOTONE_MODEL) $(TWOTONE_TRANSISTOR)
 
+# compression steps on the whole rc extraction beside the merged netlist at CORNER, outside CI
+# The signed-off compression bench runs first on the merged netlist, and the steps are placed
+# around its input P1dB. Both netlists then take the same staircase and the same reading. Each
+# corner has its own folder, so corners can run side by side. STEPS=2 gives a short smoke.
+STEPS ?= 5
+COMPRESSION_RC := build/compression_rc/$(CORNER)
+STEPS_CONFIG := bench/compression_rc.toml
+
+compression-rc: kit venv pex
+	@case "$(STEPS)" in ''|*[!0-9]*) echo "make $@: STEPS=$(STEPS) is not a whole number" >&2; exit 1;; esac; \
+	test "$(STEPS)" -ge 2 || { echo "make $@: STEPS must be at least 2, since P1dB lies between two steps" >&2; exit 1; }
+	rm -rf $(COMPRESSION_RC) && mkdir -p $(COMPRESSION_RC)
+	$(SIM) compression --corner $(CORNER) --out $(COMPRESSION_RC)/signed > $(COMPRESSION_RC)/signed.log 2>&1; \
+	  echo "exit $$?" >> $(COMPRESSION_RC)/signed.log
+	@signed=$(COMPRESSION_RC)/signed/spec/compression/$(CORNER)/post.log; \
+	pc=$$(awk '$$1 == "p1db_in_dbm" && $$2 == "=" && $$3 ~ /$(NUMBER)/ {value = $$3} END {print value}' $$signed 2>/dev/null); \
+	test -n "$$pc" || { cat $(COMPRESSION_RC)/signed.log >&2; echo "make $@: $$signed holds no line p1db_in_dbm = NUMBER" >&2; exit 1; }; \
+	tstop=$$((24 * ($(STEPS) + 1)))n; \
+	status=0; \
+	for form in merged rc; do \
+	  parasitics=c; test $$form = rc && parasitics=rc; \
+	  echo "compression steps at $(CORNER) on core_$$form.spice around $$pc dBm, $(STEPS) steps ($$tstop)"; \
+	  start=$$(date +%s); \
+	  signoff sim $(STEPS_CONFIG) compression_steps --corner $(CORNER) -D form=$$form -D parasitics=$$parasitics \
+	    -D tstop=$$tstop --at pc=$$pc --at steps=$(STEPS) --out $(COMPRESSION_RC)/$$form \
+	    > $(COMPRESSION_RC)/$$form.log 2>&1 || status=1; \
+	  echo "  $$(( $$(date +%s) - start )) s"; \
+	  run=$$(ls -d $(COMPRESSION_RC)/$$form/spec/compression_steps/$(CORNER)_*/ 2>/dev/null); \
+	  test "$$(echo "$$run" | wc -w)" -eq 1 && test -s $${run}post.log && test -s $${run}levels.csv \
+	    || { tail -20 $(COMPRESSION_RC)/$$form.log >&2; echo "make $@: the $$form run left no figures" >&2; exit 1; }; \
+	  { grep -h '^iref_ua = ' $${run}run.log; cat $${run}post.log; } > $(COMPRESSION_RC)/$$form.figures; \
+	  cp $${run}levels.csv $(COMPRESSION_RC)/$$form.levels.csv; \
+	  awk '$$1 == "iref_ua" && $$3 >= 10 {started = 1} END {exit !started}' $(COMPRESSION_RC)/$$form.figures \
+	    || { echo "make $@: the reference did not start on the $$form run (iref_ua under 10 uA)" >&2; status=1; }; \
+	done; \
+	{ grep -h '^iref_ua = ' $(COMPRESSION_RC)/signed/spec/compression/$(CORNER)/run.log; cat $$signed; } \
+	  > $(COMPRESSION_RC)/signed.figures; \
+	echo "bitkeel compression at $(CORNER), the signed-off bench on the merged netlist and the same steps on both:"; \
+	awk 'FNR == 1 {file++} $$2 == "=" {if (!($$1 in seen)) {seen[$$1]; order[++n] = $$1} value[file, $$1] = $$3} \
+	  END {printf "  %-22s %12s %12s %12s\n", "figure", "signed-off", "merged", "rc"; \
+	    for (i = 1; i <= n; i++) {name = order[i]; printf "  %-22s", name; \
+	      for (f = 1; f <= 3; f++) printf " %12s", ((f, name) in value) ? value[f, name] : "-"; printf "\n"}}' \
+	  $(COMPRESSION_RC)/signed.figures $(COMPRESSION_RC)/merged.figures $(COMPRESSION_RC)/rc.figures; \
+	echo "level by level (dBm available, then output dBm, gain dB and PAE % on merged and on rc):"; \
+	paste -d, $(COMPRESSION_RC)/merged.levels.csv $(COMPRESSION_RC)/rc.levels.csv | awk -F, \
+	  'NR == 1 {printf "  %8s %9s %8s %7s %9s %8s %7s %9s\n", "pavs", "merged", "gain", "pae", "rc", "gain", "pae", "gain gap"; next} \
+	  $$2 - $$9 > 1e-3 || $$9 - $$2 > 1e-3 {print "make: the two staircases differ at level " NR - 1 > "/dev/stderr"; exit 1} \
+	  {printf "  %8.2f %9.3f %8.3f %7.2f %9.3f %8.3f %7.2f %9.3f\n", $$2, $$3, $$4, $$7, $$10, $$11, $$14, $$4 - $$11}' \
+	  || exit 1; \
+	exit $$status
+
 test: kit venv pex osdi
+	$(MAKE) --no-print-directory --output-sync=target -j4 pytest $(SIGNOFF_CONFIGS:%=signoff-%)
+
+pytest:
 	$(PYTHON) -m pytest -q tests
-	$(MAKE) --no-print-directory --output-sync=target -j3 $(SIGNOFF_CONFIGS:%=signoff-%)
 
 $(SIGNOFF_CONFIGS:%=signoff-%): signoff-%:
 	signoff run signoff/$*.toml

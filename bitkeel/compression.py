@@ -140,6 +140,37 @@ def write_table(path, passes):
                 handle.write(name + "," + ",".join(f"{value:.6g}" for value in values) + "\n")
 
 
+def report_steps(reference, steps, report, command="compression"):
+    """P1dB, PAE and peak device voltages of the steps, against the reference level's gain.
+
+    Returns the P1dB bracket and input level, or None when the steps do not bracket it.
+    """
+    found = p1db(steps, reference)
+    if found is None:
+        print(f"bitkeel.measure: {command}: the fine steps do not bracket the 1 dB "
+              "compression point, no P1dB figures", file=sys.stderr)
+    else:
+        bracket, pin = found
+        report("p1db_dbm", pin + reference["gain_db"] - 1.0)
+        report("p1db_in_dbm", pin)
+    report("gain_ss_db", reference["gain_db"])
+    for name in ("lv_vds_peak", "lv_vgs_peak", "lv_vgd_peak"):
+        if f"{name}_v" in reference:
+            report(f"{name}_all_v", max(row[f"{name}_v"] for row in steps))
+    if found is None:
+        return None
+    report("pae_pct", 100 * waveform.at([row["pae"] for row in steps], bracket))
+    for name in ("lv_vds_peak_v", "hv_vds_peak_v", "drain_min_v", "lv_vds_min_v",
+                 "hv_vgs_rise_v", "lv_vgs_peak_v", "lv_vgd_peak_v"):
+        if name in reference:
+            report(name, waveform.at([row[name] for row in steps], bracket))
+        else:
+            print(f"bitkeel.measure: {command}: no vectors for {name}", file=sys.stderr)
+    report("first_step_offset_db", steps[0]["pavs_dbm"] - pin)
+    report("last_step_offset_db", steps[-1]["pavs_dbm"] - pin)
+    return found
+
+
 def run(args, report):
     plot, time = load_transient(args.fine, REQUIRED, args.tstop)
     fine = measure_levels(plot, time, label=f"{args.fine}: ")
@@ -153,34 +184,10 @@ def run(args, report):
     if args.table:
         write_table(args.table, [("coarse", coarse), ("fine", fine)])
 
-    # fine pass at the 1 dB point
     reference, steps = fine[0], fine[1:]
-    status = 0
-    found = p1db(steps, reference)
+    found = report_steps(reference, steps, report)
+    status = 0 if found else 1
     coarse_found = p1db(coarse, coarse[0])
-
-    if found is None:
-        print("bitkeel.measure: compression: the fine steps do not bracket the 1 dB "
-              "compression point, no P1dB figures", file=sys.stderr)
-        status = 1
-    else:
-        bracket, pin = found
-        report("p1db_dbm", pin + reference["gain_db"] - 1.0)
-        report("p1db_in_dbm", pin)
-    report("gain_ss_db", reference["gain_db"])
-    for name in ("lv_vds_peak", "lv_vgs_peak", "lv_vgd_peak"):
-        if f"{name}_v" in reference:
-            report(f"{name}_all_v", max(row[f"{name}_v"] for row in steps))
-    if found is not None:
-        report("pae_pct", 100 * waveform.at([row["pae"] for row in steps], bracket))
-        for name in ("lv_vds_peak_v", "hv_vds_peak_v", "drain_min_v", "lv_vds_min_v",
-                     "hv_vgs_rise_v", "lv_vgs_peak_v", "lv_vgd_peak_v"):
-            if name in reference:
-                report(name, waveform.at([row[name] for row in steps], bracket))
-            else:
-                print(f"bitkeel.measure: compression: no vectors for {name}", file=sys.stderr)
-        report("first_step_offset_db", steps[0]["pavs_dbm"] - pin)
-        report("last_step_offset_db", steps[-1]["pavs_dbm"] - pin)
 
     # coarse estimate
     if coarse_found is None:
@@ -203,3 +210,15 @@ def run(args, report):
     if settles:
         report("settle_ns", max(settles) * 1e9)
     return status
+
+
+def run_steps(args, report):
+    """The fine pass alone, a reference level and its steps, read as in run."""
+    plot, time = load_transient(args.raw, REQUIRED, args.tstop)
+    levels = measure_levels(plot, time, label=f"{args.raw}: ")
+    if len(levels) < 3:
+        raise MeasureError(f"{args.raw}: {len(levels)} levels, need a reference and two steps")
+    if args.table:
+        write_table(args.table, [("steps", levels)])
+    found = report_steps(levels[0], levels[1:], report, command="steps")
+    return 0 if found else 1

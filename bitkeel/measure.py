@@ -59,6 +59,13 @@ def parser():
                              help="stop time of the coarse pass, checked when given")
     compression.add_argument("--table", help="CSV file for the per-level table")
 
+    steps = commands.add_parser("steps", help="P1dB, PAE and stress of a reference level and its "
+                                              "steps, with no coarse pass")
+    steps.add_argument("raw", help="raw file of the staircase")
+    steps.add_argument("--tstop", required=True, type=parse_si,
+                       help="stop time of the staircase (e.g. 144n)")
+    steps.add_argument("--table", help="CSV file for the per-level table")
+
     imd3 = commands.add_parser("imd3", help="two-tone IMD3 of a complex envelope")
     imd3.add_argument("raw")
     imd3.add_argument("--i", help="in-phase vector (default out_i)")
@@ -83,6 +90,11 @@ def parser():
     idle.add_argument("--tstop", required=True, type=parse_si)
     idle.add_argument("--vdd", required=True, type=parse_si)
 
+    bias_point = commands.add_parser("bias_point",
+                                     help="stage currents, reference and quiescent power at the "
+                                          "operating point")
+    bias_point.add_argument("raw", help="raw file of the operating point")
+
     stress = commands.add_parser("stress", help="common-gate drain-gate stress at P1dB")
     stress.add_argument("raw")
     stress.add_argument("--tstop", required=True, type=parse_si)
@@ -99,7 +111,7 @@ def main(argv=None):
     args = parser().parse_args(argv)
     if args.command == "sparams":
         from bitkeel import rf as module
-    elif args.command == "compression":
+    elif args.command in ("compression", "steps"):
         from bitkeel import compression as module
     elif args.command == "imd3":
         from bitkeel import imd3 as module
@@ -107,6 +119,8 @@ def main(argv=None):
         from bitkeel import supply as module
     elif args.command == "idle":
         from bitkeel import idle as module
+    elif args.command == "bias_point":
+        from bitkeel import bias_point as module
     elif args.command == "wiring":
         from bitkeel import wiring as module
     else:
@@ -114,7 +128,10 @@ def main(argv=None):
 
     report = Report()
     try:
-        status = module.run(args, report)
+        if args.command == "steps":
+            status = module.run_steps(args, report)
+        else:
+            status = module.run(args, report)
     except MeasureError as error:
         print(f"bitkeel.measure: {args.command}: error: {error}", file=sys.stderr)
         return 2

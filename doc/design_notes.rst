@@ -1586,3 +1586,22 @@ lv devices stay within 1.3 V at P1dB everywhere, and within 1.27 V gate-source a
 gate-drain over the steps to 3 dB past P1dB at the locked corners. At slow and typical, -40 C,
 2.2 V those steps reach 1.405 V and 1.326 V gate-source (1.304 V gate-drain at slow), which stays
 listed as lv_gate_overdrive. The model bench was not rerun at the crossings for this circuit.
+
+Stage currents of the whole rc netlist
+--------------------------------------
+
+bench/bias_point.sp on the whole rc netlist reads the power-stage current at 5.646, 5.370, 5.377
+and 5.676 mA at tt, ss_hot, ss_cold and ff_cold, below the 5.85 mA of power_stage_current_rc at
+every corner, with 2.831 mA in the driver and 0.920 mA from vdd at tt. The merged netlist reads
+6.406, 3.252 and 1.084 mA at tt, so the stage currents run 13 to 18 % high there and
+tests/test_merge_rc.py fails on all three, as it does on gain (18.544 against 15.696 dB). The cause
+is the one of the review of the landed drawn core (R37): the reference resistor reaches its devices
+through extracted links that the merged netlist does not carry. The row stays at its limit and is
+listed in signoff/pending until the reference loop is drawn for its current.
+
+Two deck faults came up while the short compression bench was written. signoff refused
+bench/compression_steps.sp, saying that it never uses {steps}, because it reads a parameter
+expression after an equals sign only up to the first space, and the level centre was written as
+``{pc - 1 + (steps - 1)/2}``. The expression is now written without spaces. The stop time was first
+computed with ``let`` inside the control block, where a ``.param`` is not a vector, so ngspice
+refused the transient (TSTOP is invalid). The deck now passes it through ``.csparam``.

@@ -219,3 +219,76 @@ def test_slow_step_in_record_gives_no_small_settle(tmp_path):
     value = figures(result)
     assert "p1db_dbm" in value
     assert "settle_ns" not in value or value["settle_ns"] > 500
+
+
+# steps alone, 24 ns a level, the 1 dB crossing 0.8 of the way from the +1 dB to the +2 dB step
+SHORT_OFFSETS = np.arange(-1.0, 4.0)
+SHORT_COMPRESSION = np.array([0.0, 0.1, 0.25, 0.6, 1.1, 2.0])
+
+
+def short_steps(compression=SHORT_COMPRESSION):
+    bounds = 24e-9 * np.arange(7)
+    pavs = np.concatenate(([-25.0], CENTRE_DBM + SHORT_OFFSETS))
+    pdc = 0.020 + 0.002 * np.arange(6)
+    return pavs, pdc, record(bounds, pavs, compression, pdc)
+
+
+def test_steps_known_p1db(tmp_path):
+    pavs, pdc, (vectors, swing) = short_steps()
+    table = tmp_path / "levels.csv"
+    result = run_measure("steps", write_raw(tmp_path / "steps.raw", vectors), "--tstop", "144n",
+                         "--table", table)
+    assert result.returncode == 0, result.stderr
+    value = figures(result)
+    assert value["p1db_in_dbm"] == pytest.approx(CENTRE_DBM + 1.8, abs=0.01)
+    assert value["p1db_dbm"] == pytest.approx(CENTRE_DBM + 1.8 + GAIN_DB - 1, abs=0.01)
+    assert value["gain_ss_db"] == pytest.approx(GAIN_DB, abs=0.01)
+    step, fraction = 3, 0.8
+    pout_w = dbm_to_watt(pavs + GAIN_DB - SHORT_COMPRESSION)
+    efficiency = (pout_w - dbm_to_watt(pavs)) / pdc
+    assert value["pae_pct"] == pytest.approx(
+        100 * (efficiency[step] + fraction * (efficiency[step + 1] - efficiency[step])), rel=2e-3)
+    peak = swing[step] + fraction * (swing[step + 1] - swing[step])
+    assert value["lv_vds_peak_v"] == pytest.approx(0.6 + peak, abs=3e-3)
+    assert value["hv_vds_peak_v"] == pytest.approx(1.8 + 2 * peak, abs=6e-3)
+    assert value["lv_vgs_peak_v"] == pytest.approx(0.55 + 1.5 * peak, abs=4e-3)
+    assert value["lv_vgd_peak_v"] == pytest.approx(0.1 + 2 * peak, abs=6e-3)
+    assert "settle_ns" not in value and "coarse_p1db_in_dbm" not in value
+
+    rows = table.read_text().splitlines()
+    assert rows[0] == "pass,pavs_dbm,pout_dbm,gain_db,phase_deg,pdc_mw,pae_pct"
+    assert [float(row.split(",")[1]) for row in rows[1:]] == pytest.approx(list(pavs))
+    assert all(row.startswith("steps,") for row in rows[1:])
+
+
+def test_steps_read_as_the_fine_pass(tmp_path):
+    _, _, _, (vectors, _) = fine_pass(OFFSETS, OFF_CENTRE)
+    fine = write_raw(tmp_path / "fine.raw", vectors)
+    coarse, _, _ = write_coarse(tmp_path)
+    whole = figures(run_measure("compression", fine, "--coarse", coarse, "--tstop", "600n"))
+    alone = figures(run_measure("steps", fine, "--tstop", "600n"))
+    shared = set(whole) - {"coarse_p1db_in_dbm", "settle_ns"}
+    assert "p1db_dbm" in shared and "hv_vds_peak_v" in shared
+    assert set(alone) == shared
+    for name in shared:
+        assert alone[name] == whole[name], name
+
+
+def test_unbracketed_short_steps_fail(tmp_path):
+    _, _, (vectors, _) = short_steps(np.array([0.0, 0.05, 0.1, 0.2, 0.4, 0.8]))
+    result = run_measure("steps", write_raw(tmp_path / "steps.raw", vectors), "--tstop", "144n")
+    assert result.returncode == 1
+    assert "bracket" in result.stderr
+    value = figures(result)
+    assert "p1db_dbm" not in value and "pae_pct" not in value
+    assert "gain_ss_db" in value
+
+
+def test_short_steps_cut_early_fail(tmp_path):
+    _, _, (vectors, _) = short_steps()
+    keep = vectors["time"] <= 130e-9
+    path = write_raw(tmp_path / "steps.raw", {name: column[keep] for name, column in vectors.items()})
+    result = run_measure("steps", path, "--tstop", "144n")
+    assert result.returncode == 2
+    assert "short of the stop time" in result.stderr
+    assert figures(result) == {}

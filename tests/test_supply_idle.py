@@ -113,3 +113,56 @@ def test_idle_node_that_never_settles_fails(tmp_path):
     assert result.returncode != 0
     assert "node_drifting does not settle" in result.stderr
     assert "startup_ns" not in figures(result)
+
+
+def bias_point_record(iref):
+    return {"vrail": [2.0], "ipa": [6.5e-3], "idrv": [3.25e-3], "ibias": [0.9e-3],
+            "iref": [iref], "prail": [2.0 * (6.5e-3 + 3.25e-3 + 0.9e-3)]}
+
+
+def test_bias_point_started(tmp_path):
+    path = write_raw(tmp_path / "bias_point.raw", bias_point_record(50e-6),
+                     plotname="Operating Point")
+    result = run_measure("bias_point", path)
+    assert result.returncode == 0, result.stderr
+    value = figures(result)
+    assert value["iref_ua"] == pytest.approx(50.0)
+    assert value["iq_pa_ma"] == pytest.approx(6.5)
+    assert value["iq_drv_ma"] == pytest.approx(3.25)
+    assert value["iq_bias_ma"] == pytest.approx(0.9)
+    assert value["pq_mw"] == pytest.approx(21.3)
+    assert value["pa_mirror_ratio"] == pytest.approx(130.0)
+    assert value["drv_mirror_ratio"] == pytest.approx(65.0)
+
+
+def test_bias_point_reference_not_started(tmp_path):
+    path = write_raw(tmp_path / "bias_point.raw", bias_point_record(9.9e-6),
+                     plotname="Operating Point")
+    result = run_measure("bias_point", path)
+    assert result.returncode == 0
+    assert set(figures(result)) == {"iref_ua"}
+    assert "did not start" in result.stderr
+
+
+def test_bias_point_missing_vector_fails(tmp_path):
+    record = bias_point_record(50e-6)
+    del record["ibias"]
+    path = write_raw(tmp_path / "bias_point.raw", record, plotname="Operating Point")
+    result = run_measure("bias_point", path)
+    assert result.returncode == 2
+    assert "ibias" in result.stderr
+    assert figures(result) == {}
+
+
+def test_bias_point_refuses_a_transient(tmp_path):
+    record = {name: values * 3 for name, values in bias_point_record(50e-6).items()}
+    path = write_raw(tmp_path / "bias_point.raw", {"time": [0.0, 1e-9, 2e-9], **record})
+    result = run_measure("bias_point", path)
+    assert result.returncode == 2
+    assert "an operating point holds one" in result.stderr
+
+
+def test_bias_point_missing_file_fails(tmp_path):
+    result = run_measure("bias_point", tmp_path / "absent.raw")
+    assert result.returncode == 2
+    assert "no such file" in result.stderr

@@ -160,6 +160,28 @@ each arm's wiring inductance in series. The wiring figures are one value, read f
 | gain_arm | sparams_arm.gain_db | at least 14 dB | extracted | 18.57 | 17.26 | 19.93 | 19.42 |
 | stability_arm | sparams_arm.mu_min | at least 1 | extracted | 1.167 | 1.183 | 1.182 | 1.153 |
 | stability_arm_bond | sparams_arm.mu_min_bond200p | at least 1 | extracted | 1.067 | 1.090 | 1.013 | 1.051 |
+| quiescent_power_rc | bias_point.pq_mw | at most 40 mW | extracted | 18.79 | 16.14 | 14.69 | 21.00 |
+| reference_started_rc | bias_point.iref_ua | at least 10 uA | extracted | 53.40 | 51.06 | 39.37 | 55.83 |
+| power_stage_current_rc | bias_point.iq_pa_ma | 5.85 to 7.15 mA | extracted | 5.646 | 5.370 | 5.377 | 5.676 |
+
+The last three rows come from `signoff sim signoff/wiring.toml bias_point` at each corner.
+
+bench/bias_point.sp takes the stage currents, the reference current and quiescent power from an
+operating point, because the idle transient on the whole rc netlist would not fit in CI. A failed
+operating point falls back to a transient one, which can leave the beta multiplier dead, so the
+bench prints its current and power figures only when the reference current is at least 10 uA. It
+also prints the driver current (iq_drv_ma) and the bias current from vdd (iq_bias_ma). On the
+merged netlist at tt it reads 6.406, 3.252 and 1.084 mA and 21.484 mW, against 6.405, 3.252,
+1.084 mA and 21.482 mW at the end of the idle run. On the rc netlist the reference loop's drawn
+resistance takes every stage current about 12 % down, to 5.646 mA (power stage), 2.831 mA (driver)
+and 0.920 mA (bias) at tt, so power_stage_current_rc is missed at every corner and is listed in
+signoff/pending.
+
+tests/test_merge_rc.py runs sparams and bench/bias_point.sp at tt on the whole rc netlist and on
+the merged netlist side by side, and fails beyond 0.3 dB of gain, 0.02 of mu_min or 2 % of the
+power-stage, driver or bias current. On this layout it fails on gain (18.544 dB merged against
+15.696 dB) and on all three currents (13.4, 14.9 and 17.8 % high on the merged netlist), and
+holds mu (1.189 against 1.206).
 
 The driver arm's wiring misses its 0.5 ohm (listed in signoff/pending, with three layout attempts
 in the design notes), and its damper is drawn as 2.1 ohm so that the arm's total stays at 3.3 ohm.
@@ -224,7 +246,7 @@ needs the kit checks PDK_ROOT first and stops with an error that names it. Two c
 fresh clone and run the work:
 
     make tt      # the virtual environment, the layout and both extractions, then sparams and compression at tt; prints gain, P1dB and PAE
-    make test    # pytest, then signoff run on signoff/core.toml, signoff/bitkeel.toml and signoff/wiring.toml
+    make test    # pytest beside signoff run on signoff/core.toml, signoff/bitkeel.toml and signoff/wiring.toml
 
 `make venv` makes a virtual environment in .venv from pyproject.toml, and the other targets make
 it when they need it. It holds numpy, scipy, scikit-rf, matplotlib, the klayout Python module and
@@ -267,13 +289,29 @@ it builds anything. `make plots` redraws the datasheet's plots from fresh runs, 
 sweep and both two-tone records at tt from run/. It stops at once when one of them is missing and
 names the target that makes it.
 
+`make compression-rc CORNER=...` holds the large-signal figures of the whole rc netlist beside
+the merged netlist's, outside CI. It runs the signed-off compression bench on the merged netlist at
+CORNER, then bench/compression_steps.sp on both netlists. Its staircase holds a reference level at
+-25 dBm and five 1 dB steps from 1 dB below that run's input P1dB to 3 dB above it, 24 ns a level
+(the 39-period window, the 2 ns edge and 2 ns of settling), because the rc netlist's lower gain
+puts its own P1dB about 2 dB higher in input. Both are read by `python -m
+bitkeel.measure steps`, the compression command's reading without its coarse pass and settling
+fit. It prints output P1dB, PAE, gain and the peak device voltages of all three runs side by side,
+then the steps level by level, and leaves its records in build/compression_rc/CORNER/, so that
+CORNER=tt and CORNER=ss_hot can run side by side once `make pex` is up to date (both read
+build/extracted/). The rc run takes about an hour, so its configuration (bench/compression_rc.toml,
+kept outside signoff/ so that CI does not run it) raises signoff's time-out with patience. STEPS=2
+runs a shorter staircase of two steps.
+
 CI runs `.ci/run`, which installs make, patch and python3-venv from Debian where the machine
 lacks them, checks that the tools above are on the PATH, makes the virtual environment in the
 clone, prints signoff/pending and runs `make test`. The last line of `signoff run` is the
 verdict, and only SIGNOFF PASS is signed off. signoff/core.toml ends SIGNOFF PASS.
 signoff/bitkeel.toml ends SIGNOFF OPEN, because the lock's rows powerdown_current and wakeup are not
-built yet, and signoff/wiring.toml ends SIGNOFF OPEN, because its row drv_arm_wiring is missed.
-Both are listed in signoff/pending. The other rows left there are the project's own cases, which
+built yet, and signoff/wiring.toml ends SIGNOFF OPEN, because its rows drv_arm_wiring and
+power_stage_current_rc are missed. Both are listed in signoff/pending. pytest fails
+tests/test_merge_rc.py on this layout, so `make test` fails until the merged netlist follows the
+rc netlist. The other rows left there are the project's own cases, which
 no row judges, and CI prints them.
 
 ## Run time
@@ -302,6 +340,18 @@ simulating at once. CPU per bench at tt on the extracted core, one sample, from 
 | sparams on the rc extraction (signoff/wiring.toml) | 342 s |
 | sparams_arm (signoff/wiring.toml) | 4 s |
 
+On the layout of 8197e38, one `signoff sim` at a time with /usr/bin/time:
+
+| run | CPU | wall |
+| --- | --- | --- |
+| bias_point on the rc extraction, tt | 56 s | 56 s |
+| bias_point on the rc extraction, ss_hot | 40 s | 40 s |
+| bias_point on the rc extraction, ss_cold | 56 s | 57 s |
+| bias_point on the rc extraction, ff_cold | 215 s | 216 s |
+| bias_point on the merged netlist, tt | 12 s | 12 s |
+| tests/test_merge_rc.py (four runs on two workers) | 437 s | 341 s |
+| the rest of tests/ | 23 s | 25 s |
+
 ## Envelope model
 
 model/bitkeel_pa.va is a complex-envelope AM-AM and AM-PM model with ports in_i, in_q, out_i and
@@ -325,8 +375,8 @@ CI).
 
 ## Measurement
 
-`python -m bitkeel.measure` has the subcommands sparams, compression, imd3, supply, idle, stress
-and wiring. Each prints figures as `name = number`, and only after every input is read. It exits
+`python -m bitkeel.measure` has the subcommands sparams, compression, steps, imd3, supply, idle,
+bias_point, stress and wiring. Each prints figures as `name = number`, and only after every input is read. It exits
 non-zero on a missing, garbled or truncated record, on a record that ends short of its stop time,
 on an incomplete window, on a sweep that does not span 0.1 to 10 GHz at 50 points a decade, and on a
 two-tone record whose last two envelope periods disagree. imd3 takes a complex envelope (out_i and
