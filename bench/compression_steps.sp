@@ -4,8 +4,9 @@ bitkeel 1.95 GHz compression steps around a given input P1dB
 .param pc=-5 steps=5
 .include bench/staircase.inc
 
-* Each level holds 24 ns, a 2 ns edge and 2 ns of settling ahead of the 39-period window, so
-* that the whole rc netlist runs in about an hour. The later holds override those of the include.
+* Each level holds 24 ns (a 2 ns edge and 2 ns of settling ahead of the 39-period window),
+* because every level costs the whole rc netlist about 23 minutes. The later holds override
+* those of the include.
 .param ref_hold=24n step_hold=24n
 .csparam tstop={24n*(steps+1)}
 

@@ -299,9 +299,11 @@ bitkeel.measure steps`, the compression command's reading without its coarse pas
 fit. It prints output P1dB, PAE, gain and the peak device voltages of all three runs side by side,
 then the steps level by level, and leaves its records in build/compression_rc/CORNER/, so that
 CORNER=tt and CORNER=ss_hot can run side by side once `make pex` is up to date (both read
-build/extracted/). The rc run takes about an hour, so its configuration (bench/compression_rc.toml,
-kept outside signoff/ so that CI does not run it) raises signoff's time-out with patience. STEPS=2
-runs a shorter staircase of two steps.
+build/extracted/). Every 24 ns level costs the rc netlist about 23 minutes on one thread, so the
+five steps take about 2.3 hours at tt, and its configuration (bench/compression_rc.toml, kept
+outside signoff/ so that CI does not run it) raises signoff's time-out to five hours with
+patience. STEPS=2 runs a shorter staircase of two steps, which took 69 minutes on the rc netlist
+at tt and brackets P1dB only on the merged netlist.
 
 CI runs `.ci/run`, which installs make, patch and python3-venv from Debian where the machine
 lacks them, checks that the tools above are on the PATH, makes the virtual environment in the
@@ -351,6 +353,24 @@ On the layout of 8197e38, one `signoff sim` at a time with /usr/bin/time:
 | bias_point on the merged netlist, tt | 12 s | 12 s |
 | tests/test_merge_rc.py (four runs on two workers) | 437 s | 341 s |
 | the rest of tests/ | 23 s | 25 s |
+
+From these runs and the four runs of tests/test_merge_exact.py (74 s at most each, side by side),
+pytest takes about 7.5 minutes of wall time, so `make test` runs it beside the three sign-off runs
+instead of before them. A whole CI run with this change was not timed.
+
+`make compression-rc CORNER=tt STEPS=2` on the same layout ran the signed-off compression bench
+in 4 min 40 s, the two steps on the merged netlist in 37 s and on the rc netlist in 4127 s, one
+after another on one thread each.
+
+| figure at tt | signed-off bench, merged | two steps, merged | two steps, rc |
+| --- | --- | --- | --- |
+| iref_ua | 55.50 | 55.50 | 53.40 |
+| p1db_dbm | 12.17 | 12.09 | not bracketed |
+| pae_pct | 31.80 | 31.50 | not bracketed |
+| gain_ss_db | 18.57 | 18.56 | 15.71 |
+| lv_vds_peak_all_v | 0.901 | 0.859 | 0.830 |
+| gain at -6.39 dBm, dB | | 18.02 | 15.92 |
+| gain at -5.39 dBm, dB | | 17.52 | 15.68 |
 
 ## Envelope model
 
