@@ -10,8 +10,8 @@ bitkeel 1.95 GHz compression steps around a given input P1dB
 .param ref_hold=24n step_hold=24n
 .csparam tstop={24n*(steps+1)}
 
-* The 1 dB steps start 1 dB below pc (five reach 3 dB above it), because the rc netlist's lower
-* gain puts its input P1dB about 2 dB above the merged netlist's. The centre is written without
+* The 1 dB steps start 1 dB below pc, so that three centre on pc and five reach 3 dB above it for
+* a netlist whose P1dB lies above the merged netlist's. The centre is written without
 * spaces, because signoff reads an expression only up to its first space when it checks that the
 * deck uses the parameters that it sets.
 .param centre={pc-1+(steps-1)/2}

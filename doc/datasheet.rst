@@ -45,8 +45,10 @@ holds the middle node at its ground below RF, so rail ripple carried by the driv
 reach the power-stage gate. Currents are untrimmed.
 
 Every device of the core is drawn as fingers and written as one finger's width with ng=1 and m
-equal to its finger count. The four RF devices carry the drawn finger's areas, whose diffusions
-are shared with the neighbouring fingers.
+equal to its finger count. The four RF devices and their replicas are drawn in groups of four
+fingers (two for the driver's common-source device) with a substrate tap column between groups,
+so that every finger's body lies within 24 ohm of the vss pin, and the RF devices carry the
+average drawn finger's areas.
 
 Pins
 ----
@@ -63,22 +65,22 @@ the core's origin. The core's bounding box runs from (-13.5, -92.3) to (1185.3, 
      - function
      - current at tt, no input
    * - rf_in
-     - drv_in, Metal3 at (34.2, 9.8), through the input capacitor
+     - drv_in, Metal3 at (33.1, 9.8), through the input capacitor
      - RF input
      - driven from a 50 ohm source
      -
    * - rf_out
-     - pa_out, TopMetal2 at (460.2, -91.2), through the output capacitor
+     - pa_out, TopMetal2 at (547.9, -91.3), through the output capacitor
      - RF output
      - drives a 50 ohm load
      -
    * - vdd
-     - vdd, Metal3 at (-12.5, 14.5)
+     - vdd, Metal5 at (-12.5, 49.3)
      - supply
      - reference, cg_bias generator and replicas
      - 1.08 mA
    * - vdd_drv
-     - drv_out, TopMetal2 at (177.9, -84.9), through Ld
+     - drv_out, TopMetal2 at (214.6, -84.9), through Ld
      - supply
      - driver drain
      - 3.25 mA
@@ -88,22 +90,22 @@ the core's origin. The core's bounding box runs from (-13.5, -92.3) to (1185.3, 
      - power-stage drain
      - 6.41 mA
    * - vss
-     - vss, Metal3 at (-12.5, 18.1)
+     - vss, Metal3 at (-12.5, 14.5)
      - ground
      - bias ground and every substrate tap
      -
    * - vss_drv
-     - vss_drv, TopMetal2 at (38.9, -84.9)
+     - vss_drv, TopMetal2 at (41.2, -84.9)
      - ground
      - driver sources and feedback arm, input network, interstage
      -
    * - vss_pa
-     - vss_pa, TopMetal2 at (256.2, -91.2)
+     - vss_pa, TopMetal2 at (313.4, -91.3)
      - ground
      - power-stage sources and feedback arm, output network
      -
 
-The core's pa_in label (Metal3 at (268.9, 6.2)) takes the interstage output. The three supply pins
+The core's pa_in label (Metal3 at (304.7, 6.3)) takes the interstage output. The three supply pins
 must be joined to the one rail in use, and the three ground pins to the package ground. They are
 separate so that each branch can be measured and routed apart, and so that the power stage's
 current does not drive the driver's source through a shared return. vss_drv and vss_pa tap no

@@ -1587,17 +1587,82 @@ gate-drain over the steps to 3 dB past P1dB at the locked corners. At slow and t
 2.2 V those steps reach 1.405 V and 1.326 V gate-source (1.304 V gate-drain at slow), which stays
 listed as lv_gate_overdrive. The model bench was not rerun at the crossings for this circuit.
 
-Stage currents of the whole rc netlist
---------------------------------------
+Bodies of the RF fingers behind the tap ring
+--------------------------------------------
 
-bench/bias_point.sp on the whole rc netlist reads the power-stage current at 5.646, 5.370, 5.377
-and 5.676 mA at tt, ss_hot, ss_cold and ff_cold, below the 5.85 mA of power_stage_current_rc at
-every corner, with 2.831 mA in the driver and 0.920 mA from vdd at tt. The merged netlist reads
-6.406, 3.252 and 1.084 mA at tt, so the stage currents run 13 to 18 % high there and
-tests/test_merge_rc.py fails on all three, as it does on gain (18.544 against 15.696 dB). The cause
-is the one of the review of the landed drawn core (R37): the reference resistor reaches its devices
-through extracted links that the merged netlist does not carry. The row stays at its limit and is
-listed in signoff/pending until the reference loop is drawn for its current.
+On Magic's rc extraction each RF finger's body joined the next through about 16 ohm of substrate,
+and only the guard ring at the device's two ends reached vss, so the body of a middle finger of
+the power stage's common-gate device lay 441 ohm from the vss port and swung with its drain. The
+RF devices and their replicas are now drawn as generator cells of four fingers (two for the
+driver's common-source device) whose rings overlap, so that a tap column stands between every
+group. Each column goes up through Via1 to a vss bar in the gap between the source and drain
+straps, which meets the ring's tie at the device's end, and the gate straps join across the
+columns, which stop short of them (rlcov 80). On the rc extraction the worst finger now lies
+19.0, 23.9, 13.4 and 23.0 ohm from the vss port (power stage common-source and common-gate,
+driver common-source and common-gate), and at 1.95 GHz no body moves more than 1.5 % of its
+drain. The schematic's areas and perimeters follow the grouped fingers, whose outer source
+diffusions are no longer shared.
+
+Three layout faults came up on the way. The bar was first drawn on Metal2 to Metal4 in the
+common-source devices too, where Metal3 and Metal4 sat 0.22 um from the sources' wide plates
+(M3.f and M4.f ask 0.6 um). It now doubles on Metal3 and Metal4 only in the common-gate devices'
+wider gap. The common-source straps were narrowed (via coverage 34 % instead of 40 %) to make room
+for the bar, which left the middle node's TopMetal2 bridge under its 2 um minimum width (TM2.a),
+so the bridge now reaches down to at least 2 um.
+
+Reference loop drawn far from its devices
+-----------------------------------------
+
+The beta multiplier's resistor sat at the left end of the top row, about 850 um from its devices,
+and reached them through a 0.5 um Metal3 track and single-cut via stacks, about 190 ohm on rsrc
+and 120 ohm on rsplit, with stubs of about 19 ohm on each part of xn2. The merged netlist carried
+none of it, so the rc netlist's reference and stage currents ran about 12 % low. The heads
+themselves hold only their contacts (three poly contacts and two Via1 cuts on xr, 9.5 ohm a head),
+which the card leaves to the extraction at postsim=1, so nothing was counted twice. xr and xrsil
+now sit beside the pair, xn2's sources and xn1's source are strapped alike on local Metal2 and
+Metal3 buses, and the loop's ground point is at xn1's own source. The remaining 80.6 ohm, mostly
+the minimum contacts and Via1 cuts of the two heads, is read from the rc extraction and put in
+series in the merged netlist, with postsim=1 on both resistors. The power-stage current fell from
+6.41 to 6.20 mA at tt with it, inside its 5.85 to 7.15 mA.
+
+Replica sources and the vdd rail
+--------------------------------
+
+With the loop mended the rc netlist still ran the power stage 3.4 % high and the bias 2.5 % low.
+Each common-source replica's source reached vss through one 0.5 um stub, 11 ohm, so the replica
+sat 3 to 4 mV above the RF device's source and the stage took more current than the merged netlist
+predicted. That resistance is now carried in the merged netlist (rwiring_pa_replica_source and
+rwiring_drv_replica_source). The vdd rail along the pmos mirror was a 3 um Metal3 track fed from
+its left end, and it sagged 8 mV along the mirror. Common centroid cancels the slope but not the
+curvature, so the middle devices sat 1.5 mV short of the ends, about 2 % of current in weak
+inversion. A Metal5 band over the upper channel now carries vdd along the mirror, tied to every
+top-row vdd stub that crosses it, and the vdd port sits on its left end, so the riser carries only
+the bottom row's few microamperes. The mirror's sources now sit within 1.3 mV of the port and
+within 0.3 mV of each other. Moving the port first broke the vss band's reach of the top vss
+track, because the track levels shifted, so vss now takes the lowest level of each row. The band
+first shorted to the top-row capacitors' plate islands and was lowered to 6 um below the row.
+
+At tt the bias point then reads 6.566, 3.284 and 1.047 mA (power stage, driver, bias) on the rc
+netlist against 6.456, 3.245 and 1.051 mA merged, and gain 18.01 dB against 17.85 dB.
+
+Common-gate ratio lower on the extraction
+-----------------------------------------
+
+From the schematic to the merged netlist k fell from 0.142 to 0.104 (driver) and from 0.082 to
+0.063 (power stage), and gain rose. Bias and the gates' capacitance to ground were ruled out
+before. The extraction writes every device with pre_layout=0, and the kit's cards then take 10 nm
+off the overlap length and drop the outer fringe, expecting the extraction to add that
+capacitance back. An AC run of the power stage's common-gate device (120 fingers, 1.3 V gate,
+0.45 V source, 2 V drain, tt) reads Cgd of 421 fF at pre_layout=1 and 230 fF at pre_layout=0,
+while Magic's rules add 68 fF between cg_pa and pa_out, so the extracted gate sees about 30 % less
+Cgd. The schematic with its four RF devices at pre_layout=0 reads k of 0.098 and 0.060 and
+18.26 dB, within 0.01 and 0.5 dB of the merged netlist, so the drawn wiring accounts for little of
+the difference. Neither the schematic nor the layout is wrong, and the item is listed in
+signoff/pending with a reason that starts with 'tool:'. tests/test_pre_layout.py holds the
+schematic in the extraction's form against the merged netlist.
+
+Compression steps on the rc netlist
+-----------------------------------
 
 Two deck faults came up while the short compression bench was written. signoff refused
 bench/compression_steps.sp, saying that it never uses {steps}, because it reads a parameter
@@ -1605,3 +1670,8 @@ expression after an equals sign only up to the first space, and the level centre
 ``{pc - 1 + (steps - 1)/2}``. The expression is now written without spaces. The stop time was first
 computed with ``let`` inside the control block, where a ``.param`` is not a vector, so ngspice
 refused the transient (TSTOP is invalid). The deck now passes it through ``.csparam``.
+
+At the converged 5 ps step every 24 ns level costs the whole rc netlist about 23 minutes on one
+thread, so a reference level and five steps would have taken about 2.3 hours at each corner.
+Since the rc netlist's gain now follows the merged netlist's, three steps of 1 dB centred on the
+merged netlist's input P1dB bracket it, and ``make compression-rc STEPS=3`` was run.

@@ -641,3 +641,70 @@ arithmetic.
      - None needed. A figure that a bench does not print fails its row in signoff, which the
        planted start-up fault shows.
      - the planted start-up fault tests/faults/startup_pullup_gate.patch (fails the startup row).
+
+Review of the landed drawn core
+-------------------------------
+
+A reviewer with no part in the design read the netlists, the layout script and the plots of the
+landed core and ran AC, operating-point, S-parameter and compression decks at tt on three netlists
+of one layout: the schematic, the merged netlist that signoff/bitkeel.toml signs off and Magic's
+whole rc extraction. The two extracted netlists did not describe the same circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R36
+     - Each RF finger's body reached vss through the tap ring's chain of about 16 ohm links, up to
+       481 ohm away, so the common-gate bodies swung with the drain (33 to 48 % of pa_out at
+       1.95 GHz), which the merged netlist's one lumped bulk resistor hid.
+     - high
+     - Every RF device and its replica are drawn as cells of a few fingers (four, two for the
+       driver's common-source device) whose rings overlap, so a tap column stands between every
+       group. Each column is tied through Via1 to a vss bar between the source and drain straps.
+       The worst finger now lies 23.9 ohm from the vss port, and the bodies swing at most 1.5 %
+       of their drains.
+     - rows pa_cs_body, pa_cg_body, drv_cs_body and drv_cg_body in signoff/wiring.toml (worst
+       finger, at most 30 ohm); body_ratio_max printed by the rc sparams run at every corner;
+       row stability_bond in signoff/bitkeel.toml at every corner.
+   * - R37
+     - The reference resistor reached its devices through extracted links of 167, 116 and 18 to
+       58 ohm, so the drawn reference and every stage current ran about 12 % low, which the merged
+       netlist did not carry.
+     - high
+     - The links were drawn routing (850 um of 0.5 um Metal3 track and single-cut stacks), not a
+       double count of the heads, which hold only their contacts. xr and xrsil now sit beside the
+       pair on their own straps, xn1 and xn2 sources are strapped alike, and the remaining 80.6 ohm
+       goes into the merged netlist in series. The replicas' source wiring (11 ohm) and the vdd
+       rail along the pmos mirror, which sagged 8 mV, were met on the way: the first is carried in
+       the merged netlist, the second is now a Metal5 band with the vdd port on the top row.
+     - rows quiescent_power_rc, reference_started_rc and power_stage_current_rc in
+       signoff/wiring.toml at every corner (bench/bias_point.sp); tests/test_merge_rc.py on the
+       three stage currents; tests/test_wiring.py on the inserted links.
+   * - R38
+     - From the schematic to the merged netlist the common-gate ratio k falls from 0.141 to 0.103
+       (driver) and 0.082 to 0.063 (power stage) and gain rises, cause not found.
+     - medium
+     - Cause found in the device form. The extraction writes every device with pre_layout=0,
+       under which the kit's cards leave out 10 nm of overlap and the outer fringe (the power
+       stage's 120-finger common-gate device loses 191 fF of its 421 fF Cgd at tt) and expect the
+       extraction to add it back. Magic's rules add 68 fF between cg_pa and pa_out. Neither the
+       schematic nor the layout is wrong, so the item is listed as a tool limit
+       (schematic_extraction_k in signoff/pending).
+     - tests/test_pre_layout.py, the schematic with its four RF devices at pre_layout=0 against
+       the merged netlist at tt (gain within 0.5 dB, k within 0.01).
+   * - R39
+     - No large-signal figure had run on the drawn wiring, and the listed cause of the 2.9 dB gap
+       was not borne out.
+     - medium
+     - With R36 and R37 mended, the merged netlist follows the rc netlist within 0.2 dB of gain
+       and 2 % of each stage current at tt. The compression steps ran on both netlists at tt and
+       ss_hot.
+     - tests/test_merge_rc.py (0.3 dB of gain, 0.02 of mu, 2 % of each stage current at tt);
+       ``make compression-rc CORNER=tt`` and ``CORNER=ss_hot``, outside CI, recorded in the
+       README and the datasheet.

@@ -41,8 +41,9 @@ netlist/bitkeel.spice, outside the core.
 
 Every device is written as the layout draws it, one finger's width with ng=1 and m equal to its
 finger count, because the kit's cards apply gate resistance, bulk resistance and outer fringe once
-per instance. The four RF devices also carry the drawn finger's areas, whose diffusions are shared
-with the neighbouring fingers. Three ground pins keep the stages' returns apart: vss_drv takes the
+per instance. The four RF devices and their replicas are drawn in groups of four fingers (two for
+the driver's common-source device) with a substrate tap column between groups, so every finger's
+body sits within 24 ohm of the vss port, and the RF devices carry the average drawn finger's areas. Three ground pins keep the stages' returns apart: vss_drv takes the
 driver, its feedback arm, the input network and the interstage, vss_pa takes the power stage, its
 arm and the output network, and vss takes the bias and every substrate tap. Each feedback arm
 returns on the chip to its own stage's sources.
