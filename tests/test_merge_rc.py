@@ -1,47 +1,20 @@
-import csv
-import os
-import shutil
-import subprocess
-import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from signoff_sim import simulate_form
+
 CONFIG = "tests/cases/merge_rc.toml"
 PARASITICS = {"rc": "rc", "merged": "c"}
 BENCHES = {"sparams": ("gain", "stability"), "bias_point": ("iref", "iq_pa", "iq_drv", "iq_bias")}
 CURRENTS = ("iq_pa", "iq_drv", "iq_bias")
-
-# The post scripts call python3, which must be this interpreter, so that they measure with the
-# bitkeel package of this clone.
-ENVIRONMENT = dict(os.environ, PATH=f"{Path(sys.executable).parent}{os.pathsep}{os.environ['PATH']}")
 
 # the rc sparams run is the longest, so two workers finish as soon as four would
 JOBS = [("rc", "sparams"), ("rc", "bias_point"), ("merged", "sparams"), ("merged", "bias_point")]
 
 
 def simulate(form, bench):
-    netlist = ROOT / "build" / "extracted" / f"core_{form}.spice"
-    assert netlist.is_file(), f"{netlist} is missing, so make pex has not run"
-    folder = ROOT / "build" / "signoff" / f"merge_rc-{form}.sim.{bench}"
-    shutil.rmtree(folder, ignore_errors=True)
-    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt", "--samples", "0",
-                             "-D", f"form={form}", "-D", f"parasitics={PARASITICS[form]}",
-                             "--out", str(folder)],
-                            cwd=ROOT, env=ENVIRONMENT, capture_output=True, text=True, timeout=3600)
-    values = {}
-    table = folder / "spec" / "values.csv"
-    if table.is_file():
-        with open(table) as handle:
-            for row in csv.DictReader(handle):
-                if row["where"] == "tt" and row["value"]:
-                    values[row["row"]] = float(row["value"])
-    missing = [row for row in BENCHES[bench] if row not in values]
-    assert not missing, (f"{bench} on core_{form}.spice gave no {', '.join(missing)} "
-                         f"(exit {result.returncode}):\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    return values
+    return simulate_form(CONFIG, form, bench, BENCHES[bench], [f"parasitics={PARASITICS[form]}"])
 
 
 @pytest.fixture(scope="module")

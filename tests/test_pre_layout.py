@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from test_raw import ROOT
+from signoff_sim import ENVIRONMENT, ROOT
 
 RF_DEVICES = {"driver_stage.spice": 2, "power_stage.spice": 2}
 FIGURES = ("gain_db", "cg_ratio_drv", "cg_ratio_pa")
@@ -29,7 +29,7 @@ def simulate(config, folder):
     shutil.rmtree(out, ignore_errors=True)
     result = subprocess.run(["signoff", "sim", config, "sparams", "--corner", "tt",
                              "--samples", "0", "--out", str(out)],
-                            cwd=ROOT, capture_output=True, text=True, timeout=1800)
+                            cwd=ROOT, env=ENVIRONMENT, capture_output=True, text=True, timeout=1800)
     line = re.search(r"^sparams tt: (.*)$", result.stdout, re.MULTILINE)
     assert line, f"sparams on {config} printed no figures (exit {result.returncode}):\n" \
                  f"{result.stdout[-2000:]}{result.stderr[-2000:]}"

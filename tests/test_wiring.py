@@ -26,6 +26,13 @@ def edited(tmp_path, old, new):
     return path
 
 
+def without(tmp_path, prefix):
+    path = tmp_path / "rc.spice"
+    path.write_text("".join(line + "\n" for line in RC.read_text().splitlines()
+                            if not line.startswith(prefix)))
+    return path
+
+
 def test_series_and_parallel():
     resistors = [("a", "b", 1.0), ("b", "c", 2.0), ("b", "c", 2.0), ("c", "d", 0.5)]
     nodes = {"a", "b", "c", "d"}
@@ -175,20 +182,14 @@ def test_open_reference_link_fails(tmp_path):
 
 
 def test_missing_reference_resistor_fails(tmp_path):
-    path = tmp_path / "rc.spice"
-    path.write_text("".join(line + "\n" for line in RC.read_text().splitlines()
-                            if not line.startswith("X16 ")))
-    result = measure(path)
+    result = measure(without(tmp_path, "X16 "))
     assert result.returncode != 0
     assert "no device of xref.xrsil" in result.stderr
     assert " = " not in result.stdout
 
 
 def test_capacitance_only_netlist_fails(tmp_path):
-    path = tmp_path / "c.spice"
-    path.write_text("".join(line + "\n" for line in RC.read_text().splitlines()
-                            if not line.startswith("R")))
-    result = measure(path)
+    result = measure(without(tmp_path, "R"))
     assert result.returncode != 0
     assert "no rc extraction" in result.stderr
 
