@@ -1020,9 +1020,8 @@ set ports {drv_in pa_in vdd vss}
 # the rails reach the left edge, while each rf port stays over its own devices, so that the input
 # and output tracks of a stage do not run side by side along the channel
 set rails {vdd vss}
-# vdd's port sits on the top row's track, whose pmos mirror draws nearly all of its current, so
-# that the riser carries only the bottom row's few microamperes and the mirror's sources stay
-# within a fraction of a millivolt of each other
+# vdd's port sits on the top row, whose pmos mirror draws nearly all of its current, so that the
+# riser carries only the bottom row's few microamperes
 proc port_row {net} {
     global nets
     if {$net eq "vdd"} {return top}
@@ -1191,7 +1190,8 @@ foreach entry $stubs {
     }
 }
 
-# port labels on the tracks, and the stages' outputs and grounds at the bottom edge
+# port labels on the tracks (vdd's on its band), and the stages' outputs and grounds at the
+# bottom edge
 set index 0
 foreach net $ports {
     set row [port_row $net]

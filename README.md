@@ -135,62 +135,58 @@ that model was made (global_resistor_spread in signoff/pending).
 signoff/wiring.toml holds the drawn wiring. Its cell is the core's rc extraction, on which
 `python3 -m bitkeel.measure wiring` takes each path from its device terminals, taken together, to
 the far end (the arms with their MIMs and damper taken as shorts, pa_arm with the damper's nominal
-rppd value added), and sparams runs at every corner. bench/sparams_arm.sp runs the wired core with
-each arm's wiring inductance in series. The wiring figures are one value, read from the layout.
+rppd value added) and each RF finger's body, alone, to the vss port. sparams and
+bench/bias_point.sp run on the whole rc netlist at every corner, and bench/sparams_arm.sp runs the
+wired core with each arm's wiring inductance in series. The wiring figures are one value, read
+from the layout.
 
-| row | figure | limit | source | tt | ss_hot | ss_cold | ff_cold |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| pa_source | wiring.pa_source_ohm | at most 0.3 ohm | extracted | 0.215 | 0.215 | 0.215 | 0.215 |
-| pa_mid | wiring.pa_mid_ohm | at most 0.3 ohm | extracted | 0.279 | 0.279 | 0.279 | 0.279 |
-| pa_drain | wiring.pa_drain_ohm | at most 0.3 ohm | extracted | 0.227 | 0.227 | 0.227 | 0.227 |
-| pa_arm | wiring.pa_arm_ohm | 1.05 to 1.35 ohm | extracted | 1.201 | 1.201 | 1.201 | 1.201 |
-| drv_source | wiring.drv_source_ohm | at most 1 ohm | extracted | 0.583 | 0.583 | 0.583 | 0.583 |
-| drv_mid | wiring.drv_mid_ohm | at most 1 ohm | extracted | 0.543 | 0.543 | 0.543 | 0.543 |
-| drv_drain | wiring.drv_drain_ohm | at most 1 ohm | extracted | 0.238 | 0.238 | 0.238 | 0.238 |
-| drv_arm_wiring | wiring.drv_arm_wiring_ohm | at most 0.5 ohm | extracted | 1.232 | 1.232 | 1.232 | 1.232 |
-| gain_rc | sparams.gain_db | at least 14 dB | extracted | 15.70 | 14.44 | 16.83 | 16.47 |
-| stability_rc | sparams.mu_min | at least 1 | extracted | 1.206 | 1.207 | 1.208 | 1.190 |
-| cg_ratio_pa | sparams.cg_ratio_pa | at most 0.2 | extracted | 0.0765 | 0.0756 | 0.0693 | 0.0794 |
-| cg_ratio_pa_2f0 | sparams.cg_ratio_pa_2f0 | at most 0.5 | extracted | 0.0915 | 0.0922 | 0.0833 | 0.0938 |
-| cg_ratio_pa_3f0 | sparams.cg_ratio_pa_3f0 | at most 0.5 | extracted | 0.112 | 0.116 | 0.103 | 0.112 |
-| cg_ratio_pa_3f0_deg | sparams.cg_ratio_pa_3f0_deg | at most 90 deg | extracted | 60.42 | 64.63 | 62.43 | 56.61 |
-| cg_ratio_drv | sparams.cg_ratio_drv | at most 0.2 | extracted | 0.121 | 0.116 | 0.115 | 0.128 |
-| cg_ratio_drv_2f0 | sparams.cg_ratio_drv_2f0 | at most 0.5 | extracted | 0.199 | 0.203 | 0.203 | 0.199 |
-| cg_ratio_drv_3f0 | sparams.cg_ratio_drv_3f0 | at most 0.5 | extracted | 0.309 | 0.322 | 0.323 | 0.302 |
-| cg_ratio_drv_3f0_deg | sparams.cg_ratio_drv_3f0_deg | at most 90 deg | extracted | 79.27 | 82.54 | 83.55 | 76.28 |
-| gain_arm | sparams_arm.gain_db | at least 14 dB | extracted | 18.57 | 17.26 | 19.93 | 19.42 |
-| stability_arm | sparams_arm.mu_min | at least 1 | extracted | 1.167 | 1.183 | 1.182 | 1.153 |
-| stability_arm_bond | sparams_arm.mu_min_bond200p | at least 1 | extracted | 1.067 | 1.090 | 1.013 | 1.051 |
-| quiescent_power_rc | bias_point.pq_mw | at most 40 mW | extracted | 18.79 | 16.14 | 14.69 | 21.00 |
-| reference_started_rc | bias_point.iref_ua | at least 10 uA | extracted | 53.40 | 51.06 | 39.37 | 55.83 |
-| power_stage_current_rc | bias_point.iq_pa_ma | 5.85 to 7.15 mA | extracted | 5.646 | 5.370 | 5.377 | 5.676 |
+TABLE_WIRING
 
-The last three rows come from `signoff sim signoff/wiring.toml bias_point` at each corner.
+The RF devices and their replicas are drawn as cells of four fingers (two for the driver's
+common-source device) whose rings overlap, so a substrate tap column stands between every group,
+tied through Via1 to a vss bar between the source and drain straps. The worst finger's body lies
+within 24 ohm of the vss port, and at 1.95 GHz no body moves more than BODY_RATIO of its drain
+(body_ratio_max, printed by the rc sparams run). Behind the guard ring alone the middle fingers
+had sat up to 441 ohm away and swung with their drains.
 
 bench/bias_point.sp takes the stage currents, the reference current and quiescent power from an
 operating point, because the idle transient on the whole rc netlist would not fit in CI. A failed
 operating point falls back to a transient one, which can leave the beta multiplier dead, so the
-bench prints its current and power figures only when the reference current is at least 10 uA. It
-also prints the driver current (iq_drv_ma) and the bias current from vdd (iq_bias_ma). On the
-merged netlist at tt it reads 6.406, 3.252 and 1.084 mA and 21.484 mW, against 6.405, 3.252,
-1.084 mA and 21.482 mW at the end of the idle run. On the rc netlist the reference loop's drawn
-resistance takes every stage current about 12 % down, to 5.646 mA (power stage), 2.831 mA (driver)
-and 0.920 mA (bias) at tt, so power_stage_current_rc is missed at every corner and is listed in
-signoff/pending.
+bench prints its current and power figures only when the reference current is at least 10 uA. On
+the merged netlist at tt it agrees with the end of the idle run within 0.02 %.
 
-tests/test_merge_rc.py runs sparams and bench/bias_point.sp at tt on the whole rc netlist and on
-the merged netlist side by side, and fails beyond 0.3 dB of gain, 0.02 of mu_min or 2 % of the
-power-stage, driver or bias current. On this layout it fails on gain (18.544 dB merged against
-15.696 dB) and on all three currents (13.4, 14.9 and 17.8 % high on the merged netlist), and
-holds mu (1.189 against 1.206).
+The merged netlist carries what the rc extraction puts in series with the bias as well as with the
+stages: the beta multiplier's loop (80.6 ohm, mostly the heads' contacts, against its 2.45 kohm
+resistor) and the sources of the two common-source replicas (11 ohm each). vdd runs along the pmos
+mirror on a Metal5 band whose left end holds the vdd port, so the mirror's sources sit within
+0.3 mV of each other. tests/test_merge_rc.py runs sparams and bench/bias_point.sp at tt on both
+netlists side by side and fails beyond 0.3 dB of gain, 0.02 of mu_min or 2 % of the power-stage,
+driver or bias current. At tt it reads:
+
+| figure | rc netlist | merged netlist | difference |
+| --- | --- | --- | --- |
+| gain (dB) | 18.01 | 17.85 | -0.17 dB |
+| mu_min | 1.162 | 1.159 | -0.002 |
+| power-stage current (mA) | 6.566 | 6.456 | -1.7 % |
+| driver current (mA) | 3.284 | 3.245 | -1.2 % |
+| bias current from vdd (mA) | 1.047 | 1.051 | +0.4 % |
+
+The merged netlist's common-gate ratio k (0.104 and 0.063) lies below the schematic's (0.142 and
+0.082), because the extraction writes its devices with pre_layout=0, under which the kit's cards
+drop 10 nm of overlap and the outer fringe that Magic's rules do not put back (about 190 fF of
+Cgd on the power stage's common-gate device, of which the extraction restores 68 fF). The
+schematic with its four RF devices at pre_layout=0 agrees with the merged netlist within 0.01 of
+k and 0.5 dB of gain (tests/test_pre_layout.py). The item is listed in signoff/pending as a tool
+limit (schematic_extraction_k).
 
 The driver arm's wiring misses its 0.5 ohm (listed in signoff/pending, with three layout attempts
-in the design notes), and its damper is drawn as 2.1 ohm so that the arm's total stays at 3.3 ohm.
-The arms' loop inductance, bounded from the drawn geometry, is about 32 pH (power) and 33 pH
-(driver) against 6 and 20 pH, and bench/sparams_arm.sp runs with those values. The whole rc netlist
-reads about 2.8 dB less gain than the merged core with the stage paths in series (14.44 against
-17.23 dB at ss_hot), and it is held to gain and mu at every corner (wired_merge_gain in
-signoff/pending).
+in the design notes), and its damper is drawn as 2.1 ohm so that the arm's total stays at 3.2 ohm.
+Of its 1.10 ohm, about 0.36 ohm is resistance that Magic puts at the damper segments' heads beyond
+what the rppd card leaves to the extraction. The arms' loop inductance, bounded from the drawn
+geometry, is about 32 pH (power) and 33 pH (driver) against 6 and 20 pH, and
+bench/sparams_arm.sp runs with those values.
+
+COMPRESSION_RC
 
 ### Ground return
 
@@ -292,30 +288,24 @@ names the target that makes it.
 
 `make compression-rc CORNER=...` holds the large-signal figures of the whole rc netlist beside
 the merged netlist's, outside CI. It runs the signed-off compression bench on the merged netlist at
-CORNER, then bench/compression_steps.sp on both netlists. Its staircase holds a reference level at
--25 dBm and five 1 dB steps from 1 dB below that run's input P1dB to 3 dB above it, 24 ns a level
-(the 39-period window, the 2 ns edge and 2 ns of settling), because the rc netlist's lower gain
-puts its own P1dB about 2 dB higher in input. Both are read by `python -m
-bitkeel.measure steps`, the compression command's reading without its coarse pass and settling
-fit. It prints output P1dB, PAE, gain and the peak device voltages of all three runs side by side,
-then the steps level by level, and leaves its records in build/compression_rc/CORNER/, so that
-CORNER=tt and CORNER=ss_hot can run side by side once `make pex` is up to date (both read
-build/extracted/). Every 24 ns level costs the rc netlist about 23 minutes on one thread, so the
-five steps take about 2.3 hours at tt, and its configuration (bench/compression_rc.toml, kept
-outside signoff/ so that CI does not run it) raises signoff's time-out to five hours with
-patience. STEPS=2 runs a shorter staircase of two steps, which took 69 minutes on the rc netlist
-at tt and brackets P1dB only on the merged netlist.
+CORNER, then bench/compression_steps.sp on both netlists, a reference level at -25 dBm and STEPS
+1 dB steps (five unless given) from 1 dB below that run's input P1dB, 24 ns a level (the 39-period
+window, the 2 ns edge and 2 ns of settling). Both are read by `python -m bitkeel.measure steps`,
+the compression command's reading without its coarse pass and settling fit. It prints output
+P1dB, PAE, gain and the peak device voltages of all three runs side by side, then the steps level
+by level, and leaves its records in build/compression_rc/CORNER/, so that CORNER=tt and
+CORNER=ss_hot can run side by side once `make pex` is up to date. Every level costs the rc netlist
+about 23 minutes on one thread, so its configuration (bench/compression_rc.toml, kept outside
+signoff/ so that CI does not run it) raises signoff's time-out to five hours with patience.
 
 CI runs `.ci/run`, which installs make, patch and python3-venv from Debian where the machine
 lacks them, checks that the tools above are on the PATH, makes the virtual environment in the
-clone, prints signoff/pending and runs `make test`. The last line of `signoff run` is the
-verdict, and only SIGNOFF PASS is signed off. signoff/core.toml ends SIGNOFF PASS.
-signoff/bitkeel.toml ends SIGNOFF OPEN, because the lock's rows powerdown_current and wakeup are not
-built yet, and signoff/wiring.toml ends SIGNOFF OPEN, because its rows drv_arm_wiring and
-power_stage_current_rc are missed. Both are listed in signoff/pending. pytest fails
-tests/test_merge_rc.py on this layout, so `make test` fails until the merged netlist follows the
-rc netlist. The other rows left there are the project's own cases, which
-no row judges, and CI prints them.
+clone, prints signoff/pending and runs `make test`, which runs pytest beside the three sign-off
+runs. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off.
+signoff/core.toml ends SIGNOFF PASS. signoff/bitkeel.toml ends SIGNOFF OPEN, because the lock's
+rows powerdown_current and wakeup are not built yet, and signoff/wiring.toml ends SIGNOFF OPEN,
+because its row drv_arm_wiring is missed. Both are listed in signoff/pending. The other rows left
+there are the project's own cases, which no row judges, and CI prints them.
 
 ## Run time
 
