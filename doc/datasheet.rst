@@ -3,8 +3,8 @@ bitkeel datasheet
 
 bitkeel is a two-stage cascode power-amplifier driver for 1.95 GHz with its own bias, delivered as
 IP for IHP SG13G2. It runs from a shared 2.0 V analog rail (1.8 to 2.2 V, -40 to 85 C) and drives
-a 50 ohm load from a 50 ohm source. At typical it has 19.2 dB of gain and 12.6 dBm of
-output-referred 1 dB compression (P1dB) at 33.8 % power-added efficiency, and it draws 21.1 mW
+a 50 ohm load from a 50 ohm source. At typical it has 17.8 dB of gain and 12.4 dBm of
+output-referred 1 dB compression (P1dB) at 32.1 % power-added efficiency, and it draws 21.5 mW
 with no input (extracted core, run A).
 
 Function
@@ -78,17 +78,17 @@ the core's origin. The core's bounding box runs from (-13.5, -92.3) to (1185.3, 
      - vdd, Metal5 at (-12.5, 49.3)
      - supply
      - reference, cg_bias generator and replicas
-     - 1.08 mA
+     - 1.05 mA
    * - vdd_drv
      - drv_out, TopMetal2 at (214.6, -84.9), through Ld
      - supply
      - driver drain
-     - 3.25 mA
+     - 3.24 mA
    * - vdd_pa
      - pa_out, through Lp
      - supply
      - power-stage drain
-     - 6.41 mA
+     - 6.46 mA
    * - vss
      - vss, Metal3 at (-12.5, 14.5)
      - ground
@@ -219,8 +219,8 @@ Electrical characteristics
 
 Each figure names its source and the run that made it. Extracted figures are from the drawn core
 (layout/core.tcl), extracted with capacitance only by ``make pex``, merged into one instance per
-device and simulated inside the whole amplifier with each stage path's extracted resistance in
-series. Model figures are from the Verilog-A envelope model fitted at each corner. Limits are those
+device and simulated inside the whole amplifier with each stage path's, the reference loop's and
+the replica sources' extracted resistance in series. Model figures are from the Verilog-A envelope model fitted at each corner. Limits are those
 of the bitkeel specification (section Rows), and a stretch row gates nothing.
 
 .. list-table:: Runs
@@ -230,18 +230,22 @@ of the bitkeel specification (section Rows), and a stretch row gates nothing.
      - command
      - netlist
    * - A
-     - ``.ci/run`` in a fresh clone of 1cbdf14 with an empty HOME, which runs ``signoff run`` on
+     - ``.ci/run`` in a fresh clone of 8a2f3e1 with an empty HOME, which runs ``signoff run`` on
        signoff/bitkeel.toml, signoff/core.toml and signoff/wiring.toml with their faults
      - extracted core (signoff/core.toml: the core alone, with coil drain loads;
        signoff/wiring.toml: its rc extraction)
    * - B
      - ``signoff sim signoff/bitkeel.toml sparams idle supply --corner tt,ss_hot,ss_cold,ff_cold
-       --schematic --samples 0`` and the same for compression, at the same commit
+       --schematic --samples 0`` and the same for compression, on the netlists of the same commit
      - schematic
    * - G
-     - ``make model CORNER=CORNER`` then ``make twotone-transistor CORNER=CORNER`` at each
-       locked corner, at the same commit
+     - ``make model`` then ``make twotone-transistor`` at tt, on the circuit and layout of the
+       same commit
      - extracted core
+   * - R
+     - ``make compression-rc CORNER=tt STEPS=3`` and ``CORNER=ss_hot STEPS=3``, side by side, on
+       the circuit and layout of the same commit
+     - extracted core, merged and whole rc netlists
 
 The table is written by doc/results.py from the runs' values.csv files (run A extracted, run B
 schematic). The schematic's stress, model and mismatch rows were not run at this commit. The rows
@@ -262,23 +266,23 @@ powerdown_current and wakeup belong to the power-down mode, which is not built y
      - sparams.gain_db
      - at least 14 dB
      - extracted
-     - 18.54
-     - 17.23
-     - 19.90
-     - 19.40
+     - 17.85
+     - 16.35
+     - 18.92
+     - 18.79
    * - 
      - 
      - 
      - schematic
-     - 17.18
-     - 15.71
-     - 18.15
-     - 18.17
+     - 16.98
+     - 15.45
+     - 17.92
+     - 18.00
    * - gain_mismatch (worst of 20)
      - sparams.gain_db
      - at least 14 dB
      - extracted
-     - 17.88
+     - 17.40
      - 
      - 
      - 
@@ -286,23 +290,23 @@ powerdown_current and wakeup belong to the power-down mode, which is not built y
      - sparams.mu_min
      - at least 1
      - extracted
-     - 1.189
-     - 1.204
-     - 1.205
-     - 1.175
+     - 1.159
+     - 1.173
+     - 1.172
+     - 1.147
    * - 
      - 
      - 
      - schematic
-     - 1.224
+     - 1.227
      - 1.207
      - 1.208
-     - 1.215
+     - 1.217
    * - p1db_typical
      - compression.p1db_dbm
      - at least 8 dBm
      - extracted
-     - 12.17
+     - 12.36
      - 
      - 
      - 
@@ -310,7 +314,7 @@ powerdown_current and wakeup belong to the power-down mode, which is not built y
      - 
      - 
      - schematic
-     - 12.59
+     - 12.62
      - 
      - 
      - 
@@ -318,90 +322,90 @@ powerdown_current and wakeup belong to the power-down mode, which is not built y
      - compression.p1db_dbm
      - at least 8 dBm
      - extracted
-     - 12.17
-     - 10.88
-     - 12.04
-     - 13.34
+     - 12.36
+     - 11.10
+     - 12.25
+     - 13.50
    * - 
      - 
      - 
      - schematic
-     - 12.59
-     - 11.29
-     - 12.52
-     - 13.75
+     - 12.62
+     - 11.31
+     - 12.55
+     - 13.77
    * - lv_vds_peak
      - compression.lv_vds_peak_v
      - at most 1.3 V
      - extracted
-     - 0.866
-     - 0.882
-     - 0.879
-     - 0.857
+     - 0.86
+     - 0.874
+     - 0.875
+     - 0.852
    * - 
      - 
      - 
      - schematic
-     - 0.931
-     - 0.934
-     - 0.943
-     - 0.936
+     - 0.925
+     - 0.927
+     - 0.937
+     - 0.93
    * - hv_vds_peak
      - compression.hv_vds_peak_v
      - at most 3.3 V
      - extracted
-     - 2.279
-     - 1.906
-     - 2.046
-     - 2.655
+     - 2.305
+     - 1.933
+     - 2.074
+     - 2.681
    * - 
      - 
      - 
      - schematic
-     - 2.325
-     - 1.946
-     - 2.101
-     - 2.704
+     - 2.330
+     - 1.951
+     - 2.107
+     - 2.708
    * - pae
      - compression.pae_pct
      - at least 12 %
      - extracted
-     - 31.80
-     - 29.24
-     - 35.84
-     - 34.18
+     - 32.05
+     - 29.44
+     - 36.09
+     - 34.44
    * - 
      - 
      - 
      - schematic
-     - 32.04
-     - 29.38
-     - 36.15
-     - 34.38
+     - 31.96
+     - 29.26
+     - 36.05
+     - 34.31
    * - bias_settling
      - compression.settle_ns
      - at most 60 ns
      - extracted
-     - 5.591
-     - 5.729
-     - 5.955
-     - 5.455
+     - 5.849
+     - 5.923
+     - 6.083
+     - 5.757
    * - 
      - 
      - 
      - schematic
-     - 5.795
-     - 5.811
-     - 5.951
-     - 5.763
+     - 5.798
+     - 5.816
+     - 5.950
+     - 5.769
    * - supply_sensitivity
      - supply.iq_sensitivity
      - at most 0.3 %/%
      - extracted
-     - 0.194
-     - 0.223
-     - 0.255
-     - 0.247
+     - 0.201
+     - 0.218
+     - 0.249
+     - 0.259
    * - 
      - 
      - 
@@ -414,7 +418,7 @@ powerdown_current and wakeup belong to the power-down mode, which is not built y
      - idle.pq_mw
      - at most 40 mW
      - extracted
-     - 21.48
+     - 21.50
      - 
      - 
      - 
@@ -430,7 +434,7 @@ powerdown_current and wakeup belong to the power-down mode, which is not built y
      - idle.pq_mw
      - at most 40 mW
      - extracted
-     - 22.74
+     - 23.20
      - 
      - 
      - 
@@ -438,10 +442,10 @@ powerdown_current and wakeup belong to the power-down mode, which is not built y
      - idle.startup_ns
      - at most 2000 ns
      - extracted
-     - 1070
-     - 1484
-     - 1738
-     - 736
+     - 1053
+     - 1448
+     - 1723
+     - 723
    * - 
      - 
      - 
@@ -454,10 +458,10 @@ powerdown_current and wakeup belong to the power-down mode, which is not built y
      - idle.iref_ua
      - at least 10 uA
      - extracted
-     - 55.50
-     - 53.17
-     - 41.18
-     - 57.65
+     - 54.39
+     - 52.33
+     - 40.35
+     - 56.16
    * - 
      - 
      - 
@@ -470,42 +474,42 @@ powerdown_current and wakeup belong to the power-down mode, which is not built y
      - model.imd3_dbc
      - at most -25 dBc
      - extracted
-     - -26.56
-     - -26.51
-     - -27.76
-     - -26.75
+     - -25.73
+     - -25.88
+     - -27.37
+     - -25.65
    * - model_p1db_agreement
      - model.p1db_error_db
      - -0.5 to 0.5 dB
      - extracted
-     - -0.031
-     - -0.0214
+     - -0.0329
+     - -0.0222
      - 
      - 
    * - imd3_at_p1db (stretch)
      - model.imd3_p1db_dbc
      - at most -25 dBc
      - extracted
-     - -12.83
-     - -12.99
-     - -11.89
-     - -12.35
+     - -10.97
+     - -10.41
+     - -11.27
+     - -10.58
    * - cg_stress_relief (stretch)
      - stress.vdg_ratio
      - at most 0.999
      - extracted
-     - 0.918
+     - 0.92
      - 0.905
      - 0.924
-     - 0.92
+     - 0.922
    * - stability_bond
      - sparams.mu_min_bond200p
      - at least 1
      - extracted
+     - 1.080
+     - 1.104
+     - 1.033
      - 1.071
-     - 1.094
-     - 1.017
-     - 1.055
    * - 
      - 
      - 
@@ -518,25 +522,25 @@ powerdown_current and wakeup belong to the power-down mode, which is not built y
      - sparams.mu_min_bond300p
      - at least 1
      - extracted
-     - 0.981
-     - 1.010
-     - 0.929
-     - 0.97
+     - 0.974
+     - 0.991
+     - 0.913
+     - 0.966
    * - 
      - 
      - 
      - schematic
-     - 1.190
+     - 1.196
      - 1.207
-     - 1.136
-     - 1.188
+     - 1.142
+     - 1.194
    * - power_stage_current
      - idle.iq_pa_ma
      - 5.85 to 7.15 mA
      - extracted
-     - 6.405
-     - 5.962
-     - 6.178
+     - 6.455
+     - 6.035
+     - 6.242
      - 6.601
    * - 
      - 
@@ -550,11 +554,10 @@ powerdown_current and wakeup belong to the power-down mode, which is not built y
      - core_idle.startup_ns
      - at most 2000 ns
      - extracted
-     - 1064
+     - 1048
      - 
-     - 1730
-     - 731
-
+     - 1715
+     - 718
 
 Gain and compression
 --------------------
@@ -569,9 +572,14 @@ vdd_drv and vdd_pa.
 .. image:: compression.png
    :alt: gain, output power and PAE against available input power at tt and ss_hot
 
-At P1dB the RF lv devices reach at most 1.07 V gate-source and 0.93 V gate-drain at any corner
-(run A). Over the steps up to 3 dB past P1dB they reach at most 1.27 V gate-source and 1.17 V
-gate-drain (ss_cold) and 0.92 V drain-source.
+At P1dB the RF lv devices reach at most 1.09 V gate-source and 0.97 V gate-drain at any corner
+(run A). Over the steps up to 3 dB past P1dB they reach at most 1.30 V gate-source and 1.21 V
+gate-drain (ss_cold) and 0.88 V drain-source.
+
+On the whole rc netlist (run R, a reference level and three 24 ns steps around the merged
+netlist's P1dB, read with the same code on both) the output P1dB at tt is 12.20 dBm at 31.4 % PAE,
+against 12.27 dBm and 31.7 % on the merged netlist with the same steps, with peaks of 0.857 V lv and
+2.29 V hv drain-source. The same record at ss_hot was not finished.
 
 .. image:: ampm.png
    :alt: AM-AM and AM-PM against available input power, with the envelope model where it exists
@@ -598,32 +606,32 @@ Input and output match are reported, not bound. The figures below are the single
      - smallest mu, 1.7 to 2.2 GHz
    * - tt
      - -12.1
-     - -3.5
-     - 18.54
-     - 1.189
-     - 1.465
+     - -3.8
+     - 17.85
+     - 1.159
+     - 1.491
    * - ss_hot
-     - -13.3
-     - -3.5
-     - 17.23
-     - 1.204
-     - 1.452
+     - -13.2
+     - -3.8
+     - 16.35
+     - 1.173
+     - 1.475
    * - ss_cold
      - -13.4
-     - -3.5
-     - 19.90
-     - 1.205
-     - 1.446
+     - -3.9
+     - 18.92
+     - 1.172
+     - 1.470
    * - ff_cold
      - -11.1
-     - -3.5
-     - 19.40
-     - 1.175
-     - 1.486
+     - -3.9
+     - 18.79
+     - 1.147
+     - 1.515
 
 The smallest mu on an ideal ground lies at 10 GHz at every corner. The 41 ohm rppd in series with
 the output shunt capacitor loads the output there, where it would otherwise be almost lossless. S22
-stays near -3.5 dB because the output network transforms 50 ohm to the power stage's load line and
+stays near -3.8 dB because the output network transforms 50 ohm to the power stage's load line and
 not to a conjugate match.
 
 .. image:: sparams.png
@@ -646,24 +654,24 @@ the ground of the ports and supplies (run A).
      - smallest mu, 0.3 nH a pin
      - smallest mu, 0.2 nH a pin and the arms' wiring inductance
    * - tt
-     - 1.071
-     - 0.981
-     - 1.067
+     - 1.080
+     - 0.974
+     - 1.076
    * - ss_hot
-     - 1.094
-     - 1.010
-     - 1.090
+     - 1.104
+     - 0.991
+     - 1.100
    * - ss_cold
-     - 1.017
-     - 0.929
-     - 1.013
+     - 1.033
+     - 0.913
+     - 1.029
    * - ff_cold
-     - 1.055
-     - 0.970
-     - 1.051
+     - 1.071
+     - 0.966
+     - 1.067
 
 The return that holds is therefore at most 0.2 nH on each ground pin with 50 pH in common. With
-0.3 nH a pin mu falls below 1 at every corner but ss_hot, near 2.1 to 2.2 GHz.
+0.3 nH a pin mu falls below 1 at every corner, near 2.1 GHz.
 
 Drawn wiring
 ~~~~~~~~~~~~
@@ -679,7 +687,7 @@ path's device terminals taken together to its far end.
      - resistance (ohm)
      - budget (ohm)
    * - power-stage sources to vss_pa
-     - 0.215
+     - 0.180
      - at most 0.3
    * - power-stage middle node
      - 0.279
@@ -688,37 +696,62 @@ path's device terminals taken together to its far end.
      - 0.227
      - at most 0.3
    * - power-stage gate feed from pa_in
-     - 0.351
+     - 0.380
      -
    * - power feedback arm, wiring and damper
-     - 1.201 (0.560 of wiring)
+     - 1.172 (0.531 of wiring)
      - 1.05 to 1.35
    * - driver sources to vss_drv
-     - 0.583
+     - 0.364
      - at most 1
    * - driver middle node
-     - 0.543
+     - 0.572
      - at most 1
    * - driver drain to drv_out
-     - 0.238
+     - 0.234
      - at most 1
    * - driver gate feed from drv_in
-     - 0.864
+     - 0.783
      -
    * - driver feedback arm, wiring
-     - 1.232 (3.32 with the damper)
+     - 1.102 (3.19 with the damper)
      - at most 0.5 of wiring, missed
-   * - RF devices' bulk to vss, power stage and driver
-     - 6.67 and 6.09
+   * - worst finger body to vss, power stage common-source and common-gate
+     - 18.9 and 23.8
+     - at most 30
+   * - worst finger body to vss, driver common-source and common-gate
+     - 13.2 and 22.9
+     - at most 30
+   * - all RF bodies of a stage together to vss, power stage and driver
+     - 2.73 and 1.93
      -
+   * - common-source replica sources to vss, power stage and driver
+     - 10.5 and 10.3
+     -
+   * - reference loop: xn2 sources, rsplit link, return to xn1
+     - 11.8, 35.8 and 33.0
+     - small against 2450
 
 The wiring inductance of each arm's loop, bounded from the drawn geometry, is about 32 pH on the
 power stage and 33 pH on the driver, against budgets of 6 and 20 pH, so the power arm resonates
 near 8.9 GHz. bench/sparams_arm.sp runs the amplifier with those inductances in series with the
-arms: gain 17.26 to 19.93 dB, mu at least 1.153, and 1.013 with 0.2 nH of bond wire a pin. On the
-whole rc netlist (run A, signoff/wiring.toml) the gain is 14.44 to 16.83 dB and mu at least 1.190,
-and the gate-to-drain ratio reads 0.069 to 0.079 (power stage) and 0.115 to 0.128 (driver) at the
-carrier, and at most 0.116 and 0.323 at 3f0, with phases of at most 65 and 84 degrees.
+arms: gain 16.39 to 18.96 dB, mu at least 1.128, and 1.029 with 0.2 nH of bond wire a pin. On the
+whole rc netlist (run A, signoff/wiring.toml) the gain is 16.48 to 18.98 dB and mu at least 1.149,
+and the gate-to-drain ratio reads 0.059 to 0.068 (power stage) and 0.099 to 0.111 (driver) at the
+carrier, and at most 0.097 and 0.260 at 3f0, with phases of at most 69 and 88 degrees. At
+1.95 GHz no RF finger's body moves more than 1.7 % of its drain on the rc netlist (run A).
+
+Each resistance in the table except the bodies' is put in series in the merged netlist on which
+the rows run, and the merged netlist follows the whole rc netlist within 0.17 dB of gain, 0.003 of
+mu and 1.7 % of each stage current at tt (tests/test_merge_rc.py, run A). On the rc netlist the
+operating point (bench/bias_point.sp) reads a power-stage current of 6.57, 6.13, 6.27 and 6.72 mA
+and quiescent power of 21.8, 18.4, 17.1 and 24.8 mW at tt, ss_hot, ss_cold and ff_cold (run A).
+
+The merged netlist's common-gate ratio lies below the schematic's (0.104 against 0.142 on the
+driver and 0.063 against 0.082 on the power stage at tt), because the extraction writes its
+devices with pre_layout=0, under which the kit's cards drop overlap and fringe capacitance that
+Magic's rules do not put back. The schematic with its RF devices at pre_layout=0 agrees with the
+merged netlist within 0.01 of k and 0.5 dB of gain.
 
 Linearity
 ---------
@@ -739,15 +772,16 @@ reaching 1 dB of compression, up to the highest coarse level). The model's P1dB 
 sweep then lies within 0.04 dB of the transistors' fine-pass P1dB at tt and ss_hot (run A).
 
 The extracted amplifier's own two-tone transient (run G) checks the model on a figure that it was
-not fitted to. At the model's input level it reads -26.14, -26.11, -27.42 and -26.42 dBc at tt,
-ss_hot, ss_cold and ff_cold against the model's -26.56, -26.51, -27.76 and -26.75 dBc, so the model
-reads 0.33 to 0.43 dB better than the transistors.
+not fitted to. At the model's input level at tt it reads -25.21 dBc against the model's -25.73 dBc,
+so the model reads 0.52 dB better than the transistors, and the transistors keep 0.21 dB to the
+-25 dBc limit. It was run at tt alone on this core. On the core before the tap columns the model
+read 0.33 to 0.43 dB better at all four corners.
 
 .. image:: twotone.png
    :alt: two-tone spectra of the envelope model and of the extracted transistors
 
-At P1dB of total output the model reads -11.9 to -13.0 dBc, so the stretch row is missed by about
-12 dB.
+At P1dB of total output the model reads -10.4 to -11.3 dBc, so the stretch row is missed by about
+14 dB.
 
 Start-up and quiescent power
 ----------------------------
@@ -760,7 +794,7 @@ replica inputs, gates and follower supplies, and both common-source gates) withi
 A node that still moves by more than 2 % over the last 100 ns fails the run. The bench prints start-up and quiescent
 power only when the reference current at the end of the run is at least 10 uA, so a reference left
 in its zero-current state fails both rows. Quiescent power counts all three supply pins. The
-power-stage current at the end of the run reads 6.41, 5.96, 6.18 and 6.60 mA at tt, ss_hot, ss_cold
+power-stage current at the end of the run reads 6.46, 6.04, 6.24 and 6.60 mA at tt, ss_hot, ss_cold
 and ff_cold (run A, row power_stage_current). Over the kit's statistical resistor model, which
 varies rhigh and rppd apart where its corner files move them together, a stand-in of the
 turn-around spread the current with a sigma of about 9 %. That model was not run on the design.
@@ -781,17 +815,20 @@ The stress bench runs the amplifier beside a copy whose common-gate gates are ea
 four 133 pF cap_cmim, which makes them hard AC grounds. Both are driven with the same staircase
 around each copy's own P1dB. The figure is the peak common-gate drain-gate voltage of the
 amplifier at P1dB over that of the copy. A ratio below 1 means the feedback network moves part of
-the drain swing off the common-gate device. The gate-to-drain ratio at the carrier is 0.121 on the
-driver and 0.077 on the power stage at tt on the whole rc netlist (run A, signoff/wiring.toml).
+the drain swing off the common-gate device. The gate-to-drain ratio at the carrier is 0.104 on the
+driver and 0.065 on the power stage at tt on the whole rc netlist (run A, signoff/wiring.toml).
 
 Core layout
 -----------
 
-The core covers 295 600 um2 (about 1199 um by 247 um). ``signoff run signoff/core.toml`` reports
+The core covers 295 700 um2 (about 1199 um by 247 um). ``signoff run signoff/core.toml`` reports
 zero DRC errors and an LVS match (run A). The RF stages lie along the bottom edge, each as its
 common-source replica, its common-source device abutted to its common-gate device and its cascode
 replica, with its feedback arm under the common-gate device and its ground and output straps on
-TopMetal2 down to the bottom edge.
+TopMetal2 down to the bottom edge. Each RF device and its replicas are drawn in groups of a few
+fingers with a substrate tap column between groups, tied to a vss bar between the source and drain
+straps. A Metal5 band over the channel carries vss to the RF bulk, and a second one above it
+carries vdd along the pmos mirror from the vdd pin.
 
 .. image:: core_layout.png
    :alt: layout of the drawn core
@@ -801,7 +838,7 @@ Not characterised
 
 The following are outside the figures above. The open items also stand in signoff/pending.
 
-- At the crossings of the ranges (doc/crossings.rst, extracted core) P1dB reads at least
+- At the crossings of the ranges (doc/crossings.rst, extracted core of an earlier layout) P1dB reads at least
   10.29 dBm, the power-stage current 6.02 to 6.98 mA and the lv drain-source voltage at most
   1.04 V. Supply sensitivity misses 0.3 %/% at slow, 1.8 V with low-resistance passives (0.312 at
   85 C, 0.394 at -40 C). Over the steps to 3 dB past P1dB the RF lv devices reach 1.405 V
@@ -809,12 +846,13 @@ The following are outside the figures above. The open items also stand in signof
   2.2 V, -40 C, past the 1.3 V that the design keeps for every lv device. The model bench was not
   run at the crossings for this circuit. On the earlier circuit it missed -25 dBc at fast, 2.2 V,
   -40 C with high-resistance passives (-23.65 dBc) and at slow, 2.2 V, -40 C (-24.54 dBc).
-- The driver arm's wiring reads 1.23 ohm against its 0.5 ohm budget, and the arms' loop
+- The driver arm's wiring reads 1.10 ohm against its 0.5 ohm budget, and the arms' loop
   inductance about 32 and 33 pH against 6 and 20 pH (see Drawn wiring).
-- Every row of signoff/bitkeel.toml runs on the merged core with each stage path's resistance in
-  series, which reads about 2.8 dB more gain than the whole rc netlist at ss_hot (17.23 against
-  14.44 dB). The rc netlist is held to the gain and mu rows at every corner. No compression run on
-  the rc netlist is given.
+- The extraction writes its devices with pre_layout=0, under which the kit's cards leave out
+  overlap and fringe capacitance that Magic's rules do not put back, so the extracted common-gate
+  ratio k (0.104 and 0.063 at tt) lies below the schematic's (0.142 and 0.082). This is listed as
+  a tool limit in signoff/pending.
+- The crossings were not rerun on the core with tap columns and the vdd band.
 - The envelope model has no memory, so it gives equal lower and upper products. The transistors'
   own two-tone transient is run outside CI (run G).
 - Noise is not simulated. There is no figure for the output noise in a receive band or for the

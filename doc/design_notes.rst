@@ -1598,9 +1598,9 @@ driver's common-source device) whose rings overlap, so that a tap column stands 
 group. Each column goes up through Via1 to a vss bar in the gap between the source and drain
 straps, which meets the ring's tie at the device's end, and the gate straps join across the
 columns, which stop short of them (rlcov 80). On the rc extraction the worst finger now lies
-19.0, 23.9, 13.4 and 23.0 ohm from the vss port (power stage common-source and common-gate,
-driver common-source and common-gate), and at 1.95 GHz no body moves more than 1.5 % of its
-drain. The schematic's areas and perimeters follow the grouped fingers, whose outer source
+18.9, 23.8, 13.2 and 22.9 ohm from the vss port (power stage common-source and common-gate,
+driver common-source and common-gate), and at 1.95 GHz no body moves more than 1.7 % of its
+drain at any corner (CI run at 8a2f3e1). The schematic's areas and perimeters follow the grouped fingers, whose outer source
 diffusions are no longer shared.
 
 Three layout faults came up on the way. The bar was first drawn on Metal2 to Metal4 in the
@@ -1629,18 +1629,18 @@ Replica sources and the vdd rail
 --------------------------------
 
 With the loop mended the rc netlist still ran the power stage 3.4 % high and the bias 2.5 % low.
-Each common-source replica's source reached vss through one 0.5 um stub, 11 ohm, so the replica
-sat 3 to 4 mV above the RF device's source and the stage took more current than the merged netlist
-predicted. That resistance is now carried in the merged netlist (rwiring_pa_replica_source and
-rwiring_drv_replica_source). The vdd rail along the pmos mirror was a 3 um Metal3 track fed from
+Each common-source replica's source reached vss through one 0.5 um stub, about 11 ohm, so the
+replica sat 3 to 4 mV above the RF device's source and the stage took more current than the merged
+netlist predicted. That resistance is now carried in the merged netlist (rwiring_pa_replica_source
+and rwiring_drv_replica_source). The vdd rail along the pmos mirror was a 3 um Metal3 track fed from
 its left end, and it sagged 8 mV along the mirror. Common centroid cancels the slope but not the
 curvature, so the middle devices sat 1.5 mV short of the ends, about 2 % of current in weak
-inversion. A Metal5 band over the upper channel now carries vdd along the mirror, tied to every
-top-row vdd stub that crosses it, and the vdd port sits on its left end, so the riser carries only
-the bottom row's few microamperes. The mirror's sources now sit within 1.3 mV of the port and
-within 0.3 mV of each other. Moving the port first broke the vss band's reach of the top vss
-track, because the track levels shifted, so vss now takes the lowest level of each row. The band
-first shorted to the top-row capacitors' plate islands and was lowered to 6 um below the row.
+inversion. A Metal5 band over the upper channel now carries vdd along the mirror, tied to every top-
+row vdd stub that crosses it, and the vdd port sits on its left end, so the riser carries only the
+bottom row's few microamperes. The mirror's sources now sit within 1.3 mV of the port and within 0.3
+mV of each other. Moving the port first broke the vss band's reach of the top vss track, because the
+track levels shifted, so vss now takes the lowest level of each row. The band first shorted to the
+top-row capacitors' plate islands and was lowered to 6 um below the row.
 
 At tt the bias point then reads 6.566, 3.284 and 1.047 mA (power stage, driver, bias) on the rc
 netlist against 6.456, 3.245 and 1.051 mA merged, and gain 18.01 dB against 17.85 dB.
@@ -1674,4 +1674,6 @@ refused the transient (TSTOP is invalid). The deck now passes it through ``.cspa
 At the converged 5 ps step every 24 ns level costs the whole rc netlist about 23 minutes on one
 thread, so a reference level and five steps would have taken about 2.3 hours at each corner.
 Since the rc netlist's gain now follows the merged netlist's, three steps of 1 dB centred on the
-merged netlist's input P1dB bracket it, and ``make compression-rc STEPS=3`` was run.
+merged netlist's input P1dB bracket it, and ``make compression-rc STEPS=3`` was run. At tt it took
+7290 s on the rc netlist. The ss_hot run, started beside it, had not finished when the record was
+written.

@@ -667,7 +667,7 @@ whole rc extraction. The two extracted netlists did not describe the same circui
      - Every RF device and its replica are drawn as cells of a few fingers (four, two for the
        driver's common-source device) whose rings overlap, so a tap column stands between every
        group. Each column is tied through Via1 to a vss bar between the source and drain straps.
-       The worst finger now lies 23.9 ohm from the vss port, and the bodies swing at most 1.5 %
+       The worst finger now lies 23.8 ohm from the vss port, and the bodies swing at most 1.7 %
        of their drains.
      - rows pa_cs_body, pa_cg_body, drv_cs_body and drv_cg_body in signoff/wiring.toml (worst
        finger, at most 30 ohm); body_ratio_max printed by the rc sparams run at every corner;
@@ -680,7 +680,7 @@ whole rc extraction. The two extracted netlists did not describe the same circui
      - The links were drawn routing (850 um of 0.5 um Metal3 track and single-cut stacks), not a
        double count of the heads, which hold only their contacts. xr and xrsil now sit beside the
        pair on their own straps, xn1 and xn2 sources are strapped alike, and the remaining 80.6 ohm
-       goes into the merged netlist in series. The replicas' source wiring (11 ohm) and the vdd
+       goes into the merged netlist in series. The replicas' source wiring (10.5 ohm) and the vdd
        rail along the pmos mirror, which sagged 8 mV, were met on the way: the first is carried in
        the merged netlist, the second is now a Metal5 band with the vdd port on the top row.
      - rows quiescent_power_rc, reference_started_rc and power_stage_current_rc in
@@ -703,8 +703,8 @@ whole rc extraction. The two extracted netlists did not describe the same circui
        was not borne out.
      - medium
      - With R36 and R37 mended, the merged netlist follows the rc netlist within 0.2 dB of gain
-       and 2 % of each stage current at tt. The compression steps ran on both netlists at tt and
-       ss_hot.
+       and 2 % of each stage current at tt. The compression steps on both netlists at tt read
+       12.20 dBm (rc) against 12.27 dBm (merged); the ss_hot record was not finished and is listed.
      - tests/test_merge_rc.py (0.3 dB of gain, 0.02 of mu, 2 % of each stage current at tt);
        ``make compression-rc CORNER=tt`` and ``CORNER=ss_hot``, outside CI, recorded in the
        README and the datasheet.

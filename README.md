@@ -2,7 +2,7 @@
 
 bitkeel is a 1.95 GHz two-stage cascode power-amplifier driver with its own bias, built as IP on
 IHP SG13G2. It runs from a shared 2.0 V analog rail (1.8 to 2.2 V, -40 to 85 C) and delivers about
-12.6 dBm of output-referred 1 dB compression at 19.2 dB of gain into 50 ohm at typical.
+12.4 dBm of output-referred 1 dB compression at 17.8 dB of gain into 50 ohm at typical.
 Each stage stacks an sg13_lv_nmos common-source device under an sg13_hv_nmos common-gate device.
 The common-gate gates are not bypassed. Each is fed from cg_bias through a resistor-capacitor
 network that holds the gate at about 0.1 of the drain swing, so the signal coupled through Cgd and
@@ -50,14 +50,15 @@ returns on the chip to its own stage's sources.
 
 ## Results
 
-Every extracted figure below is from one whole `.ci/run` in a fresh clone of commit 1cbdf14 with
+Every extracted figure below is from one whole `.ci/run` in a fresh clone of commit 8a2f3e1 with
 an empty HOME and no PYTHON_EXE (`signoff run` on signoff/bitkeel.toml, signoff/core.toml and
 signoff/wiring.toml). The rows of signoff/bitkeel.toml run on the drawn core (layout/core.tcl),
 extracted by `make pex` with capacitance only, merged into one instance per device (one finger's
-width, m fingers), with each stage path's resistance from the rc extraction in series. The
+width, m fingers), with each stage path's resistance, the reference loop's links and the
+replicas' sources from the rc extraction in series. The
 schematic figures are from `signoff sim signoff/bitkeel.toml sparams idle supply --corner
-tt,ss_hot,ss_cold,ff_cold --schematic --samples 0` and the same for compression, at the same
-commit. The schematic's stress, model and mismatch rows were not run at this commit. Mismatch
+tt,ss_hot,ss_cold,ff_cold --schematic --samples 0` and the same for compression, on the
+netlists of the same commit. The schematic's stress, model and mismatch rows were not run at this commit. Mismatch
 figures are the worst of 20 fixed-seed samples at tt. Limits are the specification's. Every
 locked row that is built is met at every corner. The rows powerdown_current and wakeup, which the
 lock now holds for the power-down mode, are not built yet and are listed in signoff/pending, so
@@ -66,43 +67,43 @@ values.csv.
 
 | row | figure | limit | source | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| gain | sparams.gain_db | at least 14 dB | extracted | 18.54 | 17.23 | 19.90 | 19.40 |
-|  |  |  | schematic | 17.18 | 15.71 | 18.15 | 18.17 |
-| gain_mismatch (worst of 20) | sparams.gain_db | at least 14 dB | extracted | 17.88 |  |  |  |
-| stability | sparams.mu_min | at least 1 | extracted | 1.189 | 1.204 | 1.205 | 1.175 |
-|  |  |  | schematic | 1.224 | 1.207 | 1.208 | 1.215 |
-| p1db_typical | compression.p1db_dbm | at least 8 dBm | extracted | 12.17 |  |  |  |
-|  |  |  | schematic | 12.59 |  |  |  |
-| p1db | compression.p1db_dbm | at least 8 dBm | extracted | 12.17 | 10.88 | 12.04 | 13.34 |
-|  |  |  | schematic | 12.59 | 11.29 | 12.52 | 13.75 |
-| lv_vds_peak | compression.lv_vds_peak_v | at most 1.3 V | extracted | 0.866 | 0.882 | 0.879 | 0.857 |
-|  |  |  | schematic | 0.931 | 0.934 | 0.943 | 0.936 |
-| hv_vds_peak | compression.hv_vds_peak_v | at most 3.3 V | extracted | 2.279 | 1.906 | 2.046 | 2.655 |
-|  |  |  | schematic | 2.325 | 1.946 | 2.101 | 2.704 |
-| pae | compression.pae_pct | at least 12 % | extracted | 31.80 | 29.24 | 35.84 | 34.18 |
-|  |  |  | schematic | 32.04 | 29.38 | 36.15 | 34.38 |
-| bias_settling | compression.settle_ns | at most 60 ns | extracted | 5.591 | 5.729 | 5.955 | 5.455 |
-|  |  |  | schematic | 5.795 | 5.811 | 5.951 | 5.763 |
-| supply_sensitivity | supply.iq_sensitivity | at most 0.3 %/% | extracted | 0.194 | 0.223 | 0.255 | 0.247 |
+| gain | sparams.gain_db | at least 14 dB | extracted | 17.85 | 16.35 | 18.92 | 18.79 |
+|  |  |  | schematic | 16.98 | 15.45 | 17.92 | 18.00 |
+| gain_mismatch (worst of 20) | sparams.gain_db | at least 14 dB | extracted | 17.40 |  |  |  |
+| stability | sparams.mu_min | at least 1 | extracted | 1.159 | 1.173 | 1.172 | 1.147 |
+|  |  |  | schematic | 1.227 | 1.207 | 1.208 | 1.217 |
+| p1db_typical | compression.p1db_dbm | at least 8 dBm | extracted | 12.36 |  |  |  |
+|  |  |  | schematic | 12.62 |  |  |  |
+| p1db | compression.p1db_dbm | at least 8 dBm | extracted | 12.36 | 11.10 | 12.25 | 13.50 |
+|  |  |  | schematic | 12.62 | 11.31 | 12.55 | 13.77 |
+| lv_vds_peak | compression.lv_vds_peak_v | at most 1.3 V | extracted | 0.86 | 0.874 | 0.875 | 0.852 |
+|  |  |  | schematic | 0.925 | 0.927 | 0.937 | 0.93 |
+| hv_vds_peak | compression.hv_vds_peak_v | at most 3.3 V | extracted | 2.305 | 1.933 | 2.074 | 2.681 |
+|  |  |  | schematic | 2.330 | 1.951 | 2.107 | 2.708 |
+| pae | compression.pae_pct | at least 12 % | extracted | 32.05 | 29.44 | 36.09 | 34.44 |
+|  |  |  | schematic | 31.96 | 29.26 | 36.05 | 34.31 |
+| bias_settling | compression.settle_ns | at most 60 ns | extracted | 5.849 | 5.923 | 6.083 | 5.757 |
+|  |  |  | schematic | 5.798 | 5.816 | 5.950 | 5.769 |
+| supply_sensitivity | supply.iq_sensitivity | at most 0.3 %/% | extracted | 0.201 | 0.218 | 0.249 | 0.259 |
 |  |  |  | schematic | 0.22 | 0.235 | 0.248 | 0.226 |
-| quiescent_power | idle.pq_mw | at most 40 mW | extracted | 21.48 |  |  |  |
+| quiescent_power | idle.pq_mw | at most 40 mW | extracted | 21.50 |  |  |  |
 |  |  |  | schematic | 21.85 |  |  |  |
-| quiescent_power_mismatch (worst of 20) | idle.pq_mw | at most 40 mW | extracted | 22.74 |  |  |  |
-| startup | idle.startup_ns | at most 2000 ns | extracted | 1070 | 1484 | 1738 | 736 |
+| quiescent_power_mismatch (worst of 20) | idle.pq_mw | at most 40 mW | extracted | 23.20 |  |  |  |
+| startup | idle.startup_ns | at most 2000 ns | extracted | 1053 | 1448 | 1723 | 723 |
 |  |  |  | schematic | 1045 | 1461 | 1671 | 705 |
-| reference_started | idle.iref_ua | at least 10 uA | extracted | 55.50 | 53.17 | 41.18 | 57.65 |
+| reference_started | idle.iref_ua | at least 10 uA | extracted | 54.39 | 52.33 | 40.35 | 56.16 |
 |  |  |  | schematic | 55.50 | 53.17 | 41.18 | 57.65 |
-| imd3 | model.imd3_dbc | at most -25 dBc | extracted | -26.56 | -26.51 | -27.76 | -26.75 |
-| model_p1db_agreement | model.p1db_error_db | -0.5 to 0.5 dB | extracted | -0.031 | -0.0214 |  |  |
-| imd3_at_p1db (stretch) | model.imd3_p1db_dbc | at most -25 dBc | extracted | -12.83 | -12.99 | -11.89 | -12.35 |
-| cg_stress_relief (stretch) | stress.vdg_ratio | at most 0.999 | extracted | 0.918 | 0.905 | 0.924 | 0.92 |
-| stability_bond | sparams.mu_min_bond200p | at least 1 | extracted | 1.071 | 1.094 | 1.017 | 1.055 |
+| imd3 | model.imd3_dbc | at most -25 dBc | extracted | -25.73 | -25.88 | -27.37 | -25.65 |
+| model_p1db_agreement | model.p1db_error_db | -0.5 to 0.5 dB | extracted | -0.0329 | -0.0222 |  |  |
+| imd3_at_p1db (stretch) | model.imd3_p1db_dbc | at most -25 dBc | extracted | -10.97 | -10.41 | -11.27 | -10.58 |
+| cg_stress_relief (stretch) | stress.vdg_ratio | at most 0.999 | extracted | 0.92 | 0.905 | 0.924 | 0.922 |
+| stability_bond | sparams.mu_min_bond200p | at least 1 | extracted | 1.080 | 1.104 | 1.033 | 1.071 |
 |  |  |  | schematic | 1.227 | 1.207 | 1.208 | 1.249 |
-| stability_bond_stretch (stretch) | sparams.mu_min_bond300p | at least 1 | extracted | 0.981 | 1.010 | 0.929 | 0.97 |
-|  |  |  | schematic | 1.190 | 1.207 | 1.136 | 1.188 |
-| power_stage_current | idle.iq_pa_ma | 5.85 to 7.15 mA | extracted | 6.405 | 5.962 | 6.178 | 6.601 |
+| stability_bond_stretch (stretch) | sparams.mu_min_bond300p | at least 1 | extracted | 0.974 | 0.991 | 0.913 | 0.966 |
+|  |  |  | schematic | 1.196 | 1.207 | 1.142 | 1.194 |
+| power_stage_current | idle.iq_pa_ma | 5.85 to 7.15 mA | extracted | 6.455 | 6.035 | 6.242 | 6.601 |
 |  |  |  | schematic | 6.523 | 6.061 | 6.302 | 6.733 |
-| core_startup | core_idle.startup_ns | at most 2000 ns | extracted | 1064 |  | 1730 | 731 |
+| core_startup | core_idle.startup_ns | at most 2000 ns | extracted | 1048 |  | 1715 | 718 |
 
 Rows bound at tt alone have no other corners, and core_startup runs at the core's own corners (tt,
 ss_cold and ff_cold) in signoff/core.toml, which ends SIGNOFF PASS with zero DRC errors and an LVS
@@ -112,20 +113,21 @@ of its final value and each of 23 bias nodes, the common-gate gates and cg_bias 
 specification asks. The stretch rows gate nothing. stability_bond, stability_bond_stretch and
 power_stage_current are the project's own rows in signoff/bitkeel.toml.
 
-Other figures on the extracted core at tt: S11 -12.1 dB and S22 -3.5 dB at 1.95 GHz, in-band
-(1.7 to 2.2 GHz) mu of at least 1.465, power-stage gate ripple 4.7 mV per volt of rail at 10 MHz,
-and stage currents 6.41 mA (power stage), 3.25 mA (driver) and 1.08 mA (bias). The RF lv devices
-reach at most 1.07 V gate-source and 0.93 V gate-drain at P1dB at any corner, and 1.27 V and
-1.17 V on the steps up to 3 dB past P1dB (ss_cold). The core covers 295 600 um2 (1199 um by
+Other figures on the extracted core at tt: S11 -12.1 dB and S22 -3.8 dB at 1.95 GHz, in-band
+(1.7 to 2.2 GHz) mu of at least 1.491, power-stage gate ripple 4.7 mV per volt of rail at 10 MHz,
+and stage currents 6.46 mA (power stage), 3.24 mA (driver) and 1.05 mA (bias). The RF lv devices
+reach at most 1.09 V gate-source and 0.97 V gate-drain at P1dB at any corner, and 1.30 V and
+1.21 V on the steps up to 3 dB past P1dB (ss_cold). The core covers 295 700 um2 (1199 um by
 247 um). doc/core_layout.png is drawn from the GDS by layout/plot.py. doc/datasheet.rst gives every
 figure with its corner, source and run, and the plots.
 
 ### Power-stage current
 
 The power stage's quiescent current comes from the reference through a degenerated turn-around
-whose ratio is rhigh over rppd. Over the locked corners it reads 5.96 to 6.60 mA on the extracted
-core (row power_stage_current, within 10 % of 6.5 mA), and over the crossings 6.02 to 6.98 mA,
-within 9 % of its 6.41 mA at tt at every hot crossing (doc/crossings.rst). The beta multiplier
+whose ratio is rhigh over rppd. Over the locked corners it reads 6.04 to 6.60 mA on the extracted
+core (row power_stage_current, within 10 % of 6.5 mA) and 6.13 to 6.72 mA on the whole rc netlist.
+Over the crossings, on the layout before the tap columns, it read 6.02 to 6.98 mA, within 9 % of
+its 6.41 mA at tt then at every hot crossing (doc/crossings.rst). The beta multiplier
 alone gave 4.84 mA at ss_cold and about 37 % more than at tt at fast, 1.8 V, 85 C. The kit's
 corner files move rhigh and rppd together; its statistical model varies them apart, and no run with
 that model was made (global_resistor_spread in signoff/pending).
@@ -140,12 +142,41 @@ bench/bias_point.sp run on the whole rc netlist at every corner, and bench/spara
 wired core with each arm's wiring inductance in series. The wiring figures are one value, read
 from the layout.
 
-TABLE_WIRING
+| row | figure | limit | source | tt | ss_hot | ss_cold | ff_cold |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| pa_source | wiring.pa_source_ohm | at most 0.3 ohm | extracted | 0.18 | 0.18 | 0.18 | 0.18 |
+| pa_mid | wiring.pa_mid_ohm | at most 0.3 ohm | extracted | 0.279 | 0.279 | 0.279 | 0.279 |
+| pa_drain | wiring.pa_drain_ohm | at most 0.3 ohm | extracted | 0.227 | 0.227 | 0.227 | 0.227 |
+| pa_arm | wiring.pa_arm_ohm | 1.05 to 1.35 ohm | extracted | 1.172 | 1.172 | 1.172 | 1.172 |
+| drv_source | wiring.drv_source_ohm | at most 1 ohm | extracted | 0.364 | 0.364 | 0.364 | 0.364 |
+| drv_mid | wiring.drv_mid_ohm | at most 1 ohm | extracted | 0.572 | 0.572 | 0.572 | 0.572 |
+| drv_drain | wiring.drv_drain_ohm | at most 1 ohm | extracted | 0.234 | 0.234 | 0.234 | 0.234 |
+| drv_arm_wiring | wiring.drv_arm_wiring_ohm | at most 0.5 ohm | extracted | 1.102 | 1.102 | 1.102 | 1.102 |
+| pa_cs_body | wiring.pa_cs_body_ohm | at most 30 ohm | extracted | 18.88 | 18.88 | 18.88 | 18.88 |
+| pa_cg_body | wiring.pa_cg_body_ohm | at most 30 ohm | extracted | 23.76 | 23.76 | 23.76 | 23.76 |
+| drv_cs_body | wiring.drv_cs_body_ohm | at most 30 ohm | extracted | 13.19 | 13.19 | 13.19 | 13.19 |
+| drv_cg_body | wiring.drv_cg_body_ohm | at most 30 ohm | extracted | 22.87 | 22.87 | 22.87 | 22.87 |
+| gain_rc | sparams.gain_db | at least 14 dB | extracted | 18.01 | 16.48 | 18.96 | 18.98 |
+| stability_rc | sparams.mu_min | at least 1 | extracted | 1.162 | 1.175 | 1.175 | 1.149 |
+| cg_ratio_pa | sparams.cg_ratio_pa | at most 0.2 | extracted | 0.0651 | 0.064 | 0.0589 | 0.0677 |
+| cg_ratio_pa_2f0 | sparams.cg_ratio_pa_2f0 | at most 0.5 | extracted | 0.0758 | 0.0764 | 0.0691 | 0.0777 |
+| cg_ratio_pa_3f0 | sparams.cg_ratio_pa_3f0 | at most 0.5 | extracted | 0.0933 | 0.097 | 0.0861 | 0.093 |
+| cg_ratio_pa_3f0_deg | sparams.cg_ratio_pa_3f0_deg | at most 90 deg | extracted | 63.66 | 69.01 | 65.80 | 58.91 |
+| cg_ratio_drv | sparams.cg_ratio_drv | at most 0.2 | extracted | 0.104 | 0.0988 | 0.099 | 0.111 |
+| cg_ratio_drv_2f0 | sparams.cg_ratio_drv_2f0 | at most 0.5 | extracted | 0.161 | 0.165 | 0.165 | 0.161 |
+| cg_ratio_drv_3f0 | sparams.cg_ratio_drv_3f0 | at most 0.5 | extracted | 0.248 | 0.259 | 0.26 | 0.242 |
+| cg_ratio_drv_3f0_deg | sparams.cg_ratio_drv_3f0_deg | at most 90 deg | extracted | 83.56 | 88.18 | 88.40 | 79.39 |
+| quiescent_power_rc | bias_point.pq_mw | at most 40 mW | extracted | 21.79 | 18.40 | 17.12 | 24.76 |
+| reference_started_rc | bias_point.iref_ua | at least 10 uA | extracted | 56.67 | 53.90 | 41.88 | 59.53 |
+| power_stage_current_rc | bias_point.iq_pa_ma | 5.85 to 7.15 mA | extracted | 6.566 | 6.128 | 6.273 | 6.723 |
+| gain_arm | sparams_arm.gain_db | at least 14 dB | extracted | 17.88 | 16.39 | 18.96 | 18.82 |
+| stability_arm | sparams_arm.mu_min | at least 1 | extracted | 1.141 | 1.155 | 1.152 | 1.128 |
+| stability_arm_bond | sparams_arm.mu_min_bond200p | at least 1 | extracted | 1.076 | 1.100 | 1.029 | 1.067 |
 
 The RF devices and their replicas are drawn as cells of four fingers (two for the driver's
 common-source device) whose rings overlap, so a substrate tap column stands between every group,
 tied through Via1 to a vss bar between the source and drain straps. The worst finger's body lies
-within 24 ohm of the vss port, and at 1.95 GHz no body moves more than BODY_RATIO of its drain
+within 24 ohm of the vss port, and at 1.95 GHz no body moves more than 1.7 % of its drain
 (body_ratio_max, printed by the rc sparams run). Behind the guard ring alone the middle fingers
 had sat up to 441 ohm away and swung with their drains.
 
@@ -157,11 +188,11 @@ the merged netlist at tt it agrees with the end of the idle run within 0.02 %.
 
 The merged netlist carries what the rc extraction puts in series with the bias as well as with the
 stages: the beta multiplier's loop (80.6 ohm, mostly the heads' contacts, against its 2.45 kohm
-resistor) and the sources of the two common-source replicas (11 ohm each). vdd runs along the pmos
+resistor) and the sources of the two common-source replicas (10.5 and 10.3 ohm). vdd runs along the pmos
 mirror on a Metal5 band whose left end holds the vdd port, so the mirror's sources sit within
 0.3 mV of each other. tests/test_merge_rc.py runs sparams and bench/bias_point.sp at tt on both
 netlists side by side and fails beyond 0.3 dB of gain, 0.02 of mu_min or 2 % of the power-stage,
-driver or bias current. At tt it reads:
+driver or bias current. In the CI run at 8a2f3e1 it reads at tt:
 
 | figure | rc netlist | merged netlist | difference |
 | --- | --- | --- | --- |
@@ -186,31 +217,42 @@ what the rppd card leaves to the extraction. The arms' loop inductance, bounded 
 geometry, is about 32 pH (power) and 33 pH (driver) against 6 and 20 pH, and
 bench/sparams_arm.sp runs with those values.
 
-COMPRESSION_RC
+`make compression-rc CORNER=tt STEPS=3` on the circuit and layout of 8a2f3e1 (run R of the
+datasheet) reads on the whole rc netlist an output P1dB of 12.20 dBm and 31.4 % PAE, against
+12.27 dBm and 31.7 % on the merged netlist with the same staircase and reading, and 12.36 dBm and
+32.0 % from the signed-off bench. The peaks at P1dB are 0.857 V lv drain-source and 2.29 V hv
+drain-source on the rc netlist, against 0.851 and 2.30 V merged, so no row misses there. Step by
+step the two netlists' gains agree within 0.05 dB under drive and 0.16 dB at the reference level.
+The same run at ss_hot was started beside it but had not finished when this was written, so no
+figure at ss_hot is given (rc_compression_ss_hot in signoff/pending).
 
 ### Ground return
 
 The sparams bench repeats its sweep with a bond wire on each ground pin (vss between vss_drv and
 vss_pa at 100 um pitch, k of 0.35 between neighbours and 0.21 across 200 um) and a common coil of
 50 pH from the joined pins to the ground of the ports and supplies. With 0.2 nH a pin, mu stays
-above 1 at every corner (1.017 worst, at ss_cold, on the extracted core, where it lies at
-2.09 GHz), and with the arms' wiring inductance too (1.013 at ss_cold). With 0.3 nH a pin it falls
-to 0.929 at ss_cold and 0.970 to 1.010 at the other corners. The return that holds is therefore
+above 1 at every corner (1.033 worst, at ss_cold, on the extracted core, where it lies at
+2.0 GHz), and with the arms' wiring inductance too (1.029 at ss_cold). With 0.3 nH a pin it falls
+to 0.913 at ss_cold and 0.966 to 0.991 at the other corners. The return that holds is therefore
 0.2 nH on each ground pin with 50 pH in common, and the 0.3 nH stretch is missed. The whole rc
-netlist, with its lower gain, keeps mu of at least 1.139 with 0.3 nH a pin. The separate grounds
-break the loop that a shared vss closed, and the 470 ohm interstage resistor holds mu on bond wires
-at ss_cold, where the flat power-stage current keeps the gain at 19.9 dB (see the design notes).
+netlist, whose bodies are now tied at the fingers, reads 0.909 to 0.986 with 0.3 nH a pin, close
+to the merged netlist, where behind the tap ring alone its lossy bodies had held 1.139. The
+separate grounds break the loop that a shared vss closed, and the 470 ohm interstage resistor holds
+mu on bond wires at ss_cold, where the flat power-stage current keeps the gain at 18.9 dB (see the
+design notes).
 
 ### Crossings
 
 `make crossings` runs sparams, compression, supply and idle once at the crossings of the
 specification's ranges that the locked corners leave out, outside CI, side by side in their own
-folders, and writes doc/crossings.rst. On the extracted core P1dB reads at least 10.29 dBm at every
-crossing (fast, 1.8 V, 85 C), the power-stage current stays within 9 % of its value at tt at every
-hot crossing, and the lv drain-source voltage stays at 1.04 V or below on every step. Supply
-sensitivity misses 0.3 %/% at slow, 1.8 V with low-resistance passives (0.312 at 85 C and 0.394 at
--40 C), now with the cg_bias loop closed there. Over the steps to 3 dB past P1dB the RF lv devices
-reach 1.405 V gate-source and 1.304 V gate-drain at slow, 2.2 V, -40 C and 1.326 V gate-source at
+folders, and writes doc/crossings.rst. It was last run on the layout before the tap columns, the
+reference loop's own straps and the vdd band, and was not rerun on this one. On that extracted core
+P1dB read at least 10.29 dBm at every
+crossing (fast, 1.8 V, 85 C), the power-stage current stayed within 9 % of its value at tt at every
+hot crossing, and the lv drain-source voltage stayed at 1.04 V or below on every step. Supply
+sensitivity missed 0.3 %/% at slow, 1.8 V with low-resistance passives (0.312 at 85 C and 0.394 at
+-40 C), with the cg_bias loop closed there. Over the steps to 3 dB past P1dB the RF lv devices
+reached 1.405 V gate-source and 1.304 V gate-drain at slow, 2.2 V, -40 C and 1.326 V gate-source at
 typical, 2.2 V, -40 C. The model bench was not rerun at the crossings for this circuit, and the
 IMD3 misses that it read on the earlier circuit (-23.65 dBc at fast, 2.2 V, -40 C with
 high-resistance passives and -24.54 dBc at slow, 2.2 V, -40 C) stay open. These cases are listed in
@@ -222,9 +264,9 @@ signoff/pending with their figures.
 | --- | --- |
 | rf_in | RF input, 50 ohm source |
 | rf_out | RF output, 50 ohm load |
-| vdd | bias rail, reference, cg_bias generator and replicas (1.08 mA at tt) |
-| vdd_drv | driver drain rail through Ld (3.25 mA at tt) |
-| vdd_pa | power-stage drain rail through Lp (6.41 mA quiescent at tt) |
+| vdd | bias rail, reference, cg_bias generator and replicas (1.05 mA at tt) |
+| vdd_drv | driver drain rail through Ld (3.24 mA at tt) |
+| vdd_pa | power-stage drain rail through Lp (6.46 mA quiescent at tt) |
 | vss | bias ground and every substrate tap |
 | vss_drv | driver ground: its sources, its feedback arm, the input network and the interstage |
 | vss_pa | power-stage ground: its sources, its feedback arm and the output network |
@@ -309,11 +351,12 @@ there are the project's own cases, which no row judges, and CI prints them.
 
 ## Run time
 
-A whole `.ci/run` in a fresh clone of 1cbdf14 with an empty HOME and no PYTHON_EXE (the virtual
-environment, pytest, the layout and both extractions, and `signoff run` on the three
-configurations side by side with their planted faults) took 28 min 15 s of wall time and
-131.6 CPU-minutes (7832 s user and 67 s system, measured with /usr/bin/time) on an 8-core machine,
-while `make model` and `make twotone-transistor` ran one corner after another beside it. On a
+A whole `.ci/run` in a fresh clone of 8a2f3e1 with an empty HOME and no PYTHON_EXE (the virtual
+environment, the layout and both extractions, then pytest beside `signoff run` on the three
+configurations with their planted faults) took 27 min 41 s of wall time and 139.8 CPU-minutes
+(8319 s user and 67 s system, measured with /usr/bin/time) on an 8-core machine, while the two
+`make compression-rc` runs below took two more cores beside it. pytest alone took 14 min 41 s of
+that, 122 tests. On a
 fresh clone of 5238858 (this Makefile, with the core before the flat power-stage current), with an
 empty HOME and no PYTHON_EXE, `make tt` took 308 CPU-seconds the first time (the environment, the layout and both
 extractions, then sparams and compression at tt) and 280 CPU-seconds the second, which starts
@@ -345,23 +388,12 @@ On the layout of 8197e38, one `signoff sim` at a time with /usr/bin/time:
 | tests/test_merge_rc.py (four runs on two workers) | 437 s | 341 s |
 | the rest of tests/ | 23 s | 25 s |
 
-From these runs and the four runs of tests/test_merge_exact.py (74 s at most each, side by side),
-pytest takes about 7.5 minutes of wall time, so `make test` runs it beside the three sign-off runs
-instead of before them. A whole CI run with this change was not timed.
+On the rc netlist of that earlier layout, pytest took about 7.5 minutes of wall time, so `make
+test` runs it beside the three sign-off runs instead of before them.
 
-`make compression-rc CORNER=tt STEPS=2` on the same layout ran the signed-off compression bench
-in 4 min 40 s, the two steps on the merged netlist in 37 s and on the rc netlist in 4127 s, one
-after another on one thread each.
-
-| figure at tt | signed-off bench, merged | two steps, merged | two steps, rc |
-| --- | --- | --- | --- |
-| iref_ua | 55.50 | 55.50 | 53.40 |
-| p1db_dbm | 12.17 | 12.09 | not bracketed |
-| pae_pct | 31.80 | 31.50 | not bracketed |
-| gain_ss_db | 18.57 | 18.56 | 15.71 |
-| lv_vds_peak_all_v | 0.901 | 0.859 | 0.830 |
-| gain at -6.39 dBm, dB | | 18.02 | 15.92 |
-| gain at -5.39 dBm, dB | | 17.52 | 15.68 |
+`make compression-rc CORNER=tt STEPS=3` took 7290 s on the rc netlist (the reference level and
+three steps, 96 ns, one thread, with a whole CI run beside it for part of the time), 56 s for the
+same steps on the merged netlist and about 5 minutes for the signed-off bench.
 
 ## Envelope model
 
