@@ -61,8 +61,8 @@ def main(folder, crossings):
     rows = [line.split(None, 3) for line in Path(crossings).read_text().splitlines()
             if line.strip()]
     out = ["Crossings", "=========", "",
-           "Each block's shortest benches were run once, outside CI, at the crossings of the",
-           "specification's ranges that the locked corners leave out. The command of each",
+           "Each block's shortest benches were run once, outside CI, at the crossings in crossings/list,",
+           "which leave out slow, 2.2 V, 85 C and fast, 1.8 V, -40 C. The command of each",
            "crossing is ``signoff sim CONFIG BENCH --corner CORNER [--at ...] --samples 0`` for",
            "the benches sparams, compression, supply and idle. The rows missed are those that",
            "signoff judged missed in these runs. The ratings without a row are 1.3 V for every",

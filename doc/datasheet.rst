@@ -211,8 +211,8 @@ return). Every figure below is taken at one of four corners.
      - -40 C
      - low-resistance end (bcs)
 
-Mismatch is drawn as 20 fixed-seed samples at tt. The crossings of the ranges that these corners
-leave out are summarised under Not characterised.
+Mismatch is drawn as 20 fixed-seed samples at tt. The crossings in crossings/list are summarised
+under Not characterised.
 
 Electrical characteristics
 --------------------------
@@ -838,14 +838,17 @@ Not characterised
 
 The following are outside the figures above. The open items also stand in signoff/pending.
 
-- At the crossings of the ranges (doc/crossings.rst, extracted core of an earlier layout) P1dB reads at least
+- The crossings in crossings/list leave out slow, 2.2 V, 85 C and fast, 1.8 V, -40 C. At the
+  crossings in the list (doc/crossings.rst, extracted core of an earlier layout) P1dB reads at least
   10.29 dBm, the power-stage current 6.02 to 6.98 mA and the lv drain-source voltage at most
   1.04 V. Supply sensitivity misses 0.3 %/% at slow, 1.8 V with low-resistance passives (0.312 at
   85 C, 0.394 at -40 C). Over the steps to 3 dB past P1dB the RF lv devices reach 1.405 V
   gate-source and 1.304 V gate-drain at slow, 2.2 V, -40 C and 1.326 V gate-source at typical,
   2.2 V, -40 C, past the 1.3 V that the design keeps for every lv device. The model bench was not
   run at the crossings for this circuit. On the earlier circuit it missed -25 dBc at fast, 2.2 V,
-  -40 C with high-resistance passives (-23.65 dBc) and at slow, 2.2 V, -40 C (-24.54 dBc).
+  -40 C with high-resistance passives (-23.65 dBc) and at slow, 2.2 V, -40 C (-24.54 dBc). At
+  slow, 2.2 V, 85 C the transistors' two-tone IMD3 misses -25 dBc, with the lower product the
+  worse.
 - The driver arm's wiring reads 1.10 ohm against its 0.5 ohm budget, and the arms' loop
   inductance about 32 and 33 pH against 6 and 20 pH (see Drawn wiring).
 - The extraction writes its devices with pre_layout=0, under which the kit's cards leave out

@@ -708,3 +708,22 @@ whole rc extraction. The two extracted netlists did not describe the same circui
      - tests/test_merge_rc.py (0.3 dB of gain, 0.02 of mu, 2 % of each stage current at tt);
        ``make compression-rc CORNER=tt`` and ``CORNER=ss_hot``, outside CI, recorded in the
        README and the datasheet.
+
+Review of the crossing documents
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - D1
+     - The documents said every crossing left out by the locked corners was run, but
+       crossings/list omits slow, 2.2 V, 85 C, where the transistors' IMD3 misses -25 dBc.
+     - medium
+     - The documents name both omitted crossings.
+     - crossing_imd3 in signoff/pending.

@@ -243,20 +243,20 @@ design notes).
 
 ### Crossings
 
-`make crossings` runs sparams, compression, supply and idle once at the crossings of the
-specification's ranges that the locked corners leave out, outside CI, side by side in their own
-folders, and writes doc/crossings.rst. It was last run on the layout before the tap columns, the
-reference loop's own straps and the vdd band, and was not rerun on this one. On that extracted core
-P1dB read at least 10.29 dBm at every
-crossing (fast, 1.8 V, 85 C), the power-stage current stayed within 9 % of its value at tt at every
-hot crossing, and the lv drain-source voltage stayed at 1.04 V or below on every step. Supply
-sensitivity missed 0.3 %/% at slow, 1.8 V with low-resistance passives (0.312 at 85 C and 0.394 at
--40 C), with the cg_bias loop closed there. Over the steps to 3 dB past P1dB the RF lv devices
-reached 1.405 V gate-source and 1.304 V gate-drain at slow, 2.2 V, -40 C and 1.326 V gate-source at
-typical, 2.2 V, -40 C. The model bench was not rerun at the crossings for this circuit, and the
-IMD3 misses that it read on the earlier circuit (-23.65 dBc at fast, 2.2 V, -40 C with
-high-resistance passives and -24.54 dBc at slow, 2.2 V, -40 C) stay open. These cases are listed in
-signoff/pending with their figures.
+`make crossings` runs sparams, compression, supply and idle once, outside CI, at the crossings in
+crossings/list, which leave out slow, 2.2 V, 85 C and fast, 1.8 V, -40 C. The runs go side by side
+in their own folders and write doc/crossings.rst. It was last run on the layout before the tap
+columns, the reference loop's own straps and the vdd band, and was not rerun on this one. On that
+extracted core P1dB read at least 10.29 dBm at every crossing (fast, 1.8 V, 85 C), the power-stage
+current stayed within 9 % of its value at tt at every hot crossing, and the lv drain-source voltage
+stayed at 1.04 V or below on every step. Supply sensitivity missed 0.3 %/% at slow, 1.8 V with
+low-resistance passives (0.312 at 85 C and 0.394 at -40 C), with the cg_bias loop closed there. Over
+the steps to 3 dB past P1dB the RF lv devices reached 1.405 V gate-source and 1.304 V gate-drain at
+slow, 2.2 V, -40 C and 1.326 V gate-source at typical, 2.2 V, -40 C. The model bench was not rerun
+at the crossings for this circuit, and the IMD3 misses that it read on the earlier circuit (-23.65
+dBc at fast, 2.2 V, -40 C with high-resistance passives and -24.54 dBc at slow, 2.2 V, -40 C) stay
+open. At slow, 2.2 V, 85 C the transistors' two-tone IMD3 misses -25 dBc, with the lower product the
+worse. These cases are listed in signoff/pending with their figures.
 
 ## Ports
 
