@@ -11,7 +11,7 @@ SIM := signoff sim $(CONFIG)
 # each one's output printed whole when it ends.
 SIGNOFF_CONFIGS := core bitkeel wiring
 
-.PHONY: tt corners supply crossings layout pex plot plots osdi model twotone-transistor compression-rc test pytest \
+.PHONY: tt corners supply crossings layout spacing pex plot plots osdi model twotone-transistor compression-rc test pytest \
   venv kit FORCE \
   $(SIGNOFF_CONFIGS:%=signoff-%)
 .DELETE_ON_ERROR:
@@ -87,6 +87,12 @@ $(GDS): layout/core.tcl layout/fixup.py | kit $(INSTALLED)
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1
 	@test -s build/layout/core_magic.gds || { tail -20 build/layout/magic.log >&2; exit 1; }
 	$(PYTHON) layout/fixup.py build/layout/core_magic.gds $@
+
+# The kit's KLayout deck flags no break of its wide-line spacing rules, so layout/wide_spacing.py
+# judges the two that the drawn core comes near (M2.e beside the tap bars, TM2.bR beside the
+# middle node's TopMetal2).
+spacing: $(GDS)
+	$(PYTHON) layout/wide_spacing.py $(GDS)
 
 # rc extraction, then capacitance only with merged fingers and the drawn wiring in series
 # An empty rc or merged makes signoff extract write Magic's netlist instead of reading the one

@@ -280,10 +280,11 @@ proc mos {row name generator w l nf drain gate source bulk args} {
 
     # Each tap column, the outer ones too, goes up through Via1 to a vss bar in the gap between
     # the source and drain straps, which meets the ring's tie at the device's end. The gate
-    # straps join across the inner columns.
+    # straps join across the inner columns. The bar keeps 0.24 um from the straps, because both
+    # are wider than 0.39 um and run side by side for more than 1 um (M2.e).
     if {$seams ne {}} {
-        set bar_low [expr {min($sy2, $dy2) + 0.22}]
-        set bar_high [expr {max($sy1, $dy1) - 0.22}]
+        set bar_low [expr {min($sy2, $dy2) + 0.24}]
+        set bar_high [expr {max($sy1, $dy1) - 0.24}]
         if {$bar_high - $bar_low < 0.24} {error "$name: no room for the tap bar between its straps"}
         set columns [list [expr {$x1 + $ring_inset}] {*}$seams [expr {$x2 - $ring_inset}]]
         set bar_left [expr {$x1 + $ring_inset - 0.155}]
@@ -299,8 +300,8 @@ proc mos {row name generator w l nf drain gate source bulk args} {
 
         # Metal3 and Metal4 double the bar where it keeps 0.6 um from the straps' wide plates
         # (M3.f, M4.f), that is in the common-gate devices' wider gap.
-        set low [expr {$bar_low + 0.38}]
-        set high [expr {$bar_high - 0.38}]
+        set low [expr {min($sy2, $dy2) + 0.6}]
+        set high [expr {max($sy1, $dy1) - 0.6}]
         if {$option(tie) eq "wide" && $high - $low >= 0.5} {
             vias metal2 metal4 $bar_left $low $bar_right $high
         }
@@ -327,6 +328,13 @@ proc mos {row name generator w l nf drain gate source bulk args} {
             set outer [expr {$side eq "left" ? $x1 - 1.9 : $x2 + 1.9}]
             set inner [expr {$side eq "left" ? $x1 - 0.2 : $x2 + 0.2}]
             rect metal1 $outer [expr {$y1 + 0.5}] $edge [expr {$y2 - 0.5}]
+            # Magic writes each via piece's Metal2 0.06 um wider on either side than the plate
+            # between the pieces, so the plate's Metal2 is drawn that wide along its whole length.
+            # The tap bar ends in it and would otherwise leave a notch where its edge falls just
+            # inside a gap between pieces (M2.b).
+            set wide_outer [expr {$side eq "left" ? $outer - 0.06 : $outer + 0.06}]
+            set wide_inner [expr {$side eq "left" ? $inner + 0.06 : $inner - 0.06}]
+            rect metal2 $wide_outer [expr {$y1 + 0.5}] $wide_inner [expr {$y2 - 0.5}]
             vias metal1 metal4 $outer [expr {$y1 + 0.5}] $inner [expr {$y2 - 0.5}]
             stub $row $bulk [expr {($outer + $inner) / 2.0}] $middle 1.7
         } else {
@@ -784,17 +792,23 @@ proc stage {cs cg replica_cs replica_cg nets arm} {
     # and a strip down to the port
     set plane_left [expr {min($ux1, $xd)}]
     set plane_right $tx2
+    # TopMetal2 lines of which one is wider than 5 um keep 5 um apart where they run side by side
+    # for more than 50 um (TM2.bR). The middle node's TopMetal2 over the common-source drains is
+    # wider than that, so where it runs over the plane for more than 50 um, as over the power
+    # stage's 80 fingers, the plane's top keeps 5 um below it; under the driver's shorter run it
+    # keeps 2.3 um.
+    set run [expr {min($dx2 - 0.3, $ux2) - max($dx1 + 0.3, $plane_left)}]
+    set plane_top [expr {$run > 50.0 ? $ay1 + 0.3 - 5.0 : $ay1 - 2.0}]
     vias metal2 metal5 $ux1 $uy1 $ux2 $uy2
     plate metal3 metal5 $ux1 [expr {$yd + 1.1}] $ux2 $uy2
-    vias metal5 metal7 [expr {$ux1 + 0.5}] [expr {$yd + 1.1}] [expr {min($ux2 - 0.5, $tx1 - 1.7)}] [expr {$ay1 - 2.0}]
+    vias metal5 metal7 [expr {$ux1 + 0.5}] [expr {$yd + 1.1}] [expr {min($ux2 - 0.5, $tx1 - 1.7)}] $plane_top
 
     # The resistor's ground end also runs left on Metal3 to Metal5 under the gate band into the
     # sources' drop, so the arm's current returns to its own sources below TopMetal1.
     plate metal3 metal4 [expr {min($ux1, $xd)}] [expr {$yd + 1.1}] [expr {$xd + $rw}] [expr {$gb - 3.3}]
     rect metal5 [expr {min($ux1, $xd)}] [expr {$yd + 1.1}] [expr {$xd + $rw}] [expr {$gb - 5.3}]
     vias metal4 metal5 $xd [expr {$yd + 4.0}] [expr {$xd + $rw}] [expr {$gb - 5.3}]
-    # TopMetal2 lines wider than 2.5 um that run side by side for over 50 um keep 5 um apart
-    # (TM2.bR), so under the common-gate device the plane stops that far below the drain strip.
+    # Under the common-gate device the plane stops 5 um below the drain strip (TM2.bR).
     rect metal7 $ux2 [expr {$yd + 0.6}] $plane_right [expr {$oy1 - 5.0}]
 
     # middle-node cap left of the resistor, under the port strip
@@ -809,7 +823,7 @@ proc stage {cs cg replica_cs replica_cg nets arm} {
         rect metal5 [expr {$cx - 4.5}] [expr {$ym - $side}] [expr {$cx + 0.2}] [expr {$ym - 0.2 * $side}]
         vias metal5 metal7 [expr {$cx - 4.5}] [expr {$ym - $side}] [expr {$cx - 1.0}] [expr {$ym - 0.2 * $side}]
     }
-    rect metal7 $plane_left [expr {$yd + 0.6}] $ux2 [expr {$ay1 - 2.0}]
+    rect metal7 $plane_left [expr {$yd + 0.6}] $ux2 $plane_top
     set port_x2 [expr {$plane_left + 28.0}]
     rect metal7 $plane_left $bottom_edge $port_x2 [expr {$yd + 1.0}]
     lappend local_ports [list $source metal7 [expr {($plane_left + $port_x2) / 2.0}] [expr {$bottom_edge + 1.0}]]
