@@ -88,9 +88,9 @@ $(GDS): layout/core.tcl layout/fixup.py | kit $(INSTALLED)
 	@test -s build/layout/core_magic.gds || { tail -20 build/layout/magic.log >&2; exit 1; }
 	$(PYTHON) layout/fixup.py build/layout/core_magic.gds $@
 
-# The kit's KLayout deck flags no break of its wide-line spacing rules, so layout/wide_spacing.py
-# judges the two that the drawn core comes near (M2.e beside the tap bars, TM2.bR beside the
-# middle node's TopMetal2).
+# The kit's KLayout deck reports no break of the wide-line spacing rules M2.e and TM2.bR, so
+# layout/wide_spacing.py judges both (M2.e beside the tap bars, TM2.bR beside the middle node's
+# TopMetal2).
 spacing: $(GDS)
 	$(PYTHON) layout/wide_spacing.py $(GDS)
 

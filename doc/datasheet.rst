@@ -246,6 +246,10 @@ of the bitkeel specification (section Rows), and a stretch row gates nothing.
      - ``make compression-rc CORNER=tt STEPS=3`` and ``CORNER=ss_hot STEPS=3``, side by side, on
        the circuit and layout of the same commit
      - extracted core, merged and whole rc netlists
+   * - S
+     - ``make spacing``, ``signoff sim signoff/bitkeel.toml sparams --corner tt --samples 0`` and
+       ``signoff sim signoff/wiring.toml wiring --corner tt`` on the circuit and layout of 1c7dee5
+     - extracted core (merged; wiring on its rc extraction)
 
 The table is written by doc/results.py from the runs' values.csv files (run A extracted, run B
 schematic). The schematic's stress, model and mismatch rows were not run at this commit. The rows
@@ -829,6 +833,14 @@ TopMetal2 down to the bottom edge. Each RF device and its replicas are drawn in 
 fingers with a substrate tap column between groups, tied to a vss bar between the source and drain
 straps. A Metal5 band over the channel carries vss to the RF bulk, and a second one above it
 carries vdd along the pmos mirror from the vdd pin.
+
+Each tap bar keeps 0.24 um from its source and drain straps (M2.e), and the power stage's ground
+plane keeps 5 um below the middle node's TopMetal2, which runs over its 80 common-source fingers
+for more than 50 um (TM2.bR). The kit's KLayout deck does not report breaks of these two rules, so
+``make spacing`` judges them, and it finds none on the core of 1c7dee5 (run S). The other figures of
+this datasheet are of the core of 8a2f3e1 (run A), whose tap bars kept 0.22 um and whose plane kept
+2.3 um there. On the core of 1c7dee5 the gain at tt reads 17.88 dB and mu 1.160, and every
+resistance in the table under Drawn wiring lies within 0.01 ohm of run A's (run S).
 
 .. image:: core_layout.png
    :alt: layout of the drawn core

@@ -1677,3 +1677,26 @@ Since the rc netlist's gain now follows the merged netlist's, three steps of 1 d
 merged netlist's input P1dB bracket it, and ``make compression-rc STEPS=3`` was run. At tt it took
 7290 s on the rc netlist. The ss_hot run, started beside it, had not finished when the record was
 written.
+
+Wide-line spacing on Metal2 and TopMetal2
+-----------------------------------------
+
+The core of 8a2f3e1 broke two of the kit's wide-line spacing rules, and ``signoff run
+signoff/core.toml`` passed its drc. The kit's KLayout deck, as installed, reports neither rule: its
+metaln and topmetal2 tables pass a 0.22 um gap between two 0.5 um Metal2 lines over 5 um and a
+2.3 um gap between two 6 um TopMetal2 lines over 60 um.
+
+Each tap bar sat 0.22 um from its source and drain straps, past Metal2's 0.21 um minimum but short
+of the 0.24 um that M2.e asks beside a line wider than 0.39 um over more than 1 um (30 places). The
+bar now keeps 0.24 um. Its first redraw ended 0.01 um inside a gap between the via pieces of a
+common-gate device's ring tie, where Magic writes the plate 0.06 um narrower on either side than
+over the pieces, and drc reported four M2.b notches there. The tie's Metal2 is now drawn at the
+pieces' width along its whole length.
+
+The power stage's ground plane stopped 2.3 um below the middle node's TopMetal2, which is wider
+than 5 um and runs over the 80 common-source fingers for about 59 um, where TM2.bR asks 5 um. The
+plane now keeps 5 um wherever that run exceeds 50 um. The driver's run is 26 um, so its plane keeps
+2.3 um. ``make spacing`` (layout/wide_spacing.py) judges both rules on the drawn core, and two
+planted slips in signoff/core.toml must make it fail. On the redrawn core at tt the gain reads
+17.88 dB and mu 1.160 against 17.85 dB and 1.159, and the wiring resistances move by less than
+0.01 ohm.

@@ -50,20 +50,23 @@ returns on the chip to its own stage's sources.
 
 ## Results
 
-Every extracted figure below is from one whole `.ci/run` in a fresh clone of commit 8a2f3e1 with
-an empty HOME and no PYTHON_EXE (`signoff run` on signoff/bitkeel.toml, signoff/core.toml and
-signoff/wiring.toml). The rows of signoff/bitkeel.toml run on the drawn core (layout/core.tcl),
-extracted by `make pex` with capacitance only, merged into one instance per device (one finger's
-width, m fingers), with each stage path's resistance, the reference loop's links and the
-replicas' sources from the rc extraction in series. The
-schematic figures are from `signoff sim signoff/bitkeel.toml sparams idle supply --corner
-tt,ss_hot,ss_cold,ff_cold --schematic --samples 0` and the same for compression, on the
-netlists of the same commit. The schematic's stress, model and mismatch rows were not run at this commit. Mismatch
-figures are the worst of 20 fixed-seed samples at tt. Limits are the specification's. Every
-locked row that is built is met at every corner. The rows powerdown_current and wakeup, which the
-lock now holds for the power-down mode, are not built yet and are listed in signoff/pending, so
-signoff/bitkeel.toml ends SIGNOFF OPEN. The table is written by doc/results.py from the runs'
-values.csv.
+Every extracted figure below is from one whole `.ci/run` in a fresh clone of commit 8a2f3e1 with an
+empty HOME and no PYTHON_EXE (`signoff run` on signoff/bitkeel.toml, signoff/core.toml and
+signoff/wiring.toml). The drawn core of 1c7dee5 differs from that of 8a2f3e1 only where it keeps the
+kit's wide-line spacing (M2.e and TM2.bR, under Core layout in doc/datasheet.rst). On its extraction
+at tt, `signoff sim signoff/bitkeel.toml sparams --corner tt --samples 0` reads 17.88 dB of gain and
+mu of 1.160, and `signoff sim signoff/wiring.toml wiring --corner tt` gives the rows pa_source to
+drv_cg_body under Drawn wiring within 0.01 ohm. The rows of signoff/bitkeel.toml run on the drawn
+core (layout/core.tcl), extracted by `make pex` with capacitance only, merged into one instance per
+device (one finger's width, m fingers), with each stage path's resistance, the reference loop's
+links and the replicas' sources from the rc extraction in series. The schematic figures are from
+`signoff sim signoff/bitkeel.toml sparams idle supply --corner tt,ss_hot,ss_cold,ff_cold --schematic
+--samples 0` and the same for compression, on the netlists of the same commit. The schematic's
+stress, model and mismatch rows were not run at this commit. Mismatch figures are the worst of 20
+fixed-seed samples at tt. Limits are the specification's. Every locked row that is built is met at
+every corner. The rows powerdown_current and wakeup, which the lock now holds for the power-down
+mode, are not built yet and are listed in signoff/pending, so signoff/bitkeel.toml ends SIGNOFF
+OPEN. The table is written by doc/results.py from the runs' values.csv.
 
 | row | figure | limit | source | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -107,11 +110,14 @@ values.csv.
 
 Rows bound at tt alone have no other corners, and core_startup runs at the core's own corners (tt,
 ss_cold and ff_cold) in signoff/core.toml, which ends SIGNOFF PASS with zero DRC errors and an LVS
-match. Start-up (startup and core_startup) is counted until the power-stage current is within 5 %
-of its final value and each of 23 bias nodes, the common-gate gates and cg_bias among them, within
-2 % of its own. The model's P1dB is compared with the transistors at tt and ss_hot, as the
-specification asks. The stretch rows gate nothing. stability_bond, stability_bond_stretch and
-power_stage_current are the project's own rows in signoff/bitkeel.toml.
+match. The kit's KLayout deck does not report a break of its wide-line spacing rules M2.e and
+TM2.bR, so `make spacing` (layout/wide_spacing.py) judges both on the drawn core, and make test runs
+it (tests/test_wide_spacing.py). Start-up (startup and core_startup) is counted until the
+power-stage current is within 5 % of its final value and each of 23 bias nodes, the common-gate
+gates and cg_bias among them, within 2 % of its own. The model's P1dB is compared with the
+transistors at tt and ss_hot, as the specification asks. The stretch rows gate nothing.
+stability_bond, stability_bond_stretch and power_stage_current are the project's own rows in
+signoff/bitkeel.toml.
 
 Other figures on the extracted core at tt: S11 -12.1 dB and S22 -3.8 dB at 1.95 GHz, in-band
 (1.7 to 2.2 GHz) mu of at least 1.491, power-stage gate ripple 4.7 mV per volt of rail at 10 MHz,
@@ -298,7 +304,8 @@ clone's root with
 
     . .venv/bin/activate
 
-`make layout` draws the core into build/layout/core.gds. `make pex` extracts it twice: with
+`make layout` draws the core into build/layout/core.gds, and `make spacing` checks it against
+M2.e and TM2.bR and exits non-zero on a break. `make pex` extracts it twice: with
 capacitance only, merged into one instance per device (build/extracted/core_merged_unwired.spice),
 and with resistance and capacitance (build/extracted/core_rc.spice). It then measures the drawn
 wiring's resistance on the rc extraction with `python3 -m bitkeel.wiring` and writes
