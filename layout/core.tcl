@@ -687,7 +687,10 @@ proc stage {cs cg replica_cs replica_cg nets arm} {
     }
     rect metal6 $dx1 [expr {$ay1 + 0.3}] $dx2 $dy2
     vias metal6 metal7 [expr {$sx1 + 0.3}] [expr {$sy1 + 0.3}] [expr {$sx2 - 0.3}] $sy2
-    vias metal6 metal7 [expr {$dx1 + 0.3}] [expr {$ay1 + 0.3}] [expr {$dx2 - 0.3}] $dy2
+    set mid_x1 [expr {$dx1 + 0.3}]
+    set mid_x2 [expr {$dx2 - 0.3}]
+    set mid_y1 [expr {$ay1 + 0.3}]
+    vias metal6 metal7 $mid_x1 $mid_y1 $mid_x2 $dy2
     rect metal7 [expr {$dx1 + 0.3}] [expr {min($low, $sy2 - 2.0)}] [expr {$sx2 - 0.3}] $sy2
 
     # The bridge continues over the channel on TopMetal1, which no track uses. TopMetal2 stays
@@ -797,8 +800,8 @@ proc stage {cs cg replica_cs replica_cg nets arm} {
     # wider than that, so where it runs over the plane for more than 50 um, as over the power
     # stage's 80 fingers, the plane's top keeps 5 um below it; under the driver's shorter run it
     # keeps 2.3 um.
-    set run [expr {min($dx2 - 0.3, $ux2) - max($dx1 + 0.3, $plane_left)}]
-    set plane_top [expr {$run > 50.0 ? $ay1 + 0.3 - 5.0 : $ay1 - 2.0}]
+    set run [expr {min($mid_x2, $ux2) - max($mid_x1, $plane_left)}]
+    set plane_top [expr {$run > 50.0 ? $mid_y1 - 5.0 : $mid_y1 - 2.3}]
     vias metal2 metal5 $ux1 $uy1 $ux2 $uy2
     plate metal3 metal5 $ux1 [expr {$yd + 1.1}] $ux2 $uy2
     vias metal5 metal7 [expr {$ux1 + 0.5}] [expr {$yd + 1.1}] [expr {min($ux2 - 0.5, $tx1 - 1.7)}] $plane_top
